@@ -1,0 +1,34 @@
+# achene-bridge: build, benches and tests.
+#   make rtl       the calibration logic for ngspice's d_cosim (build/rtl/calctl_cosim.vvp)
+#   make demo      the cal and tone benches at typical, and the README's plot
+#   make test      own tests (pytest), then signoff run on every configuration in signoff/
+SHELL := /bin/bash
+PYTHON ?= python3
+RTL := rtl/calctl.sv rtl/calctl_cosim.sv
+
+.PHONY: all rtl demo test pytest signoff clean
+all: rtl
+
+rtl: build/rtl/calctl_cosim.vvp
+build/rtl/calctl_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+demo: rtl
+	signoff sim signoff/achene.toml cal --corner tt --samples 0
+	signoff sim signoff/achene.toml tone --corner tt --samples 0
+	$(PYTHON) scripts/plot_cal.py build/signoff/achene.sim.cal/spec/cal/tt/cal.dat docs/cal_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+"""Post script of the cal bench: reads cal.dat in $SIGNOFF_DIR and prints the figures.
+
+  t_cal_us       EN rising (DVDD/2 at the pin) to DONE rising (DVDD/2)
+  offset_mv      |mean(OUTP - OUTN)| over the whole carrier periods from 20 us after RUN to the end
+  offset_raw_mv  the untrimmed output offset, from int1's ramp in the first SAR step (code 128):
+                 Rfb*C1*slope + Rfb*ILSB/2 (the half-LSB cell is on during decisions), with the
+                 design values Rfb = 200 k, C1 = 40 pF, ILSB = 1 uA/256
+  pop_mv         peak |OUTP - OUTN| through the 20 kHz fourth-order low-pass, from 20 us before RUN on
+  vcm_err_mv     |VCM - VDD/2| at the start, from the operating point with EN low (second review, case 4)
+  iq_ma          all supply current (VDD + PVDD + DVDD), mean over the same whole periods, unmuted
+  trim_code      the final trim code, read from the level-shifted trim bits
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+RFB, C1, ILSB = 200e3, 40e-12, 1e-6 / 256
+PERIOD = 4e-6
+
+
+def figures(data, vdd, dvdd):
+    t = data["time"]
+    diff = data["v(outp)"] - data["v(outn)"]
+    t_en = measure.first_edge(t, data["v(en)"], dvdd / 2)
+    t_done = measure.first_edge(t, data["v(done)"], dvdd / 2, after=t_en)
+    t_run = measure.first_edge(t, data["v(xdut.run5)"], vdd / 2, after=t_en)
+    out = {"t_cal_us": (t_done - t_en) * 1e6}
+    # VCM as the operating point with EN low left it (solved, not preset): its error from VDD/2.
+    out["vcm_err_mv"] = abs(data["v(vcm)"][0] - vdd / 2) * 1e3
+
+    # Whole carrier periods from a clock edge 20 us after RUN to the end of the record.
+    t0 = measure.first_edge(t, data["v(clk)"], dvdd / 2, after=t_run + 20e-6)
+    count = int((t[-1] - t0) / PERIOD)
+    if count < 5:
+        raise measure.MeasureError(f"only {count} whole carrier periods after RUN: the record is too short")
+    out["offset_mv"] = abs(measure.period_mean(t, diff, t0, PERIOD, count)) * 1e3
+    supply = data["i(vivdd)"] + data["i(vipvdd)"] + data["i(vidvdd)"]
+    out["iq_ma"] = measure.period_mean(t, supply, t0, PERIOD, count) * 1e3
+
+    # int1's ramp in the first SAR step, averaged over its first and last whole periods.
+    t_rel = measure.first_edge(t, data["v(xdut.rst15)"], vdd / 2, rising=False, after=t_en)
+    o1 = data["v(xdut.o1p)"] - data["v(xdut.o1n)"]
+    early = measure.period_mean(t, o1, t_rel, PERIOD, 1)
+    late = measure.period_mean(t, o1, t_rel + 5 * PERIOD, PERIOD, 1)
+    slope = (late - early) / (5 * PERIOD)
+    out["offset_raw_mv"] = abs(RFB * C1 * slope + RFB * ILSB / 2) * 1e3
+
+    grid, filtered = measure.lowpass4(t, diff, 20e3, 5e-9)
+    window = grid >= t_run - 20e-6
+    out["pop_mv"] = float(abs(filtered[window]).max()) * 1e3
+
+    bits = [data.get(f"v(xdut.t{k}5)") for k in range(8)]
+    if all(bit is not None for bit in bits):
+        out["trim_code"] = sum((1 << k) for k, bit in enumerate(bits) if bit[-1] > vdd / 2)
+    return out
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "5"))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
+    try:
+        values = figures(measure.read_wrdata(folder / "cal.dat"), vdd, dvdd)
+    except (measure.MeasureError, KeyError) as error:
+        print(f"Error: cal post: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+"""psrr bench (a signoff command bench): PSRR of the whole driver at 20 kHz with 3-sigma branch
+mismatch of both integrators' networks, on transistors.
+
+1. Short mismatch runs (30 fixed seeds, the kit's mismatch switched on in these decks only) of the
+   branch passives exactly as the netlist draws them: for int1 and int2, the R, Rfb and C branch of
+   each summing node (sa, sb), found by net names (scripts/netlist.py). Each run gives the reference's
+   mismatch fractions, R_sa = (1-a)R, R_sb = (1+a)R, Rfb (1-/+b), C (1-/+c); their sigmas follow.
+2. A copy of $SIGNOFF_NETLIST with both networks scaled to 3 sigma in the worst polarity of the PSRR
+   expression ("Analysis and Design of Switching Amplifiers for Smartphones", section 3.3.1, eqs.
+   3.16a-b: the output error goes as (a + c) s + (a - b)/(Rfb C), so a and c of one sign, b of the
+   other).
+3. The whole circuit from EN low: calibration, RUN with the inputs at VCM, then 100 mV peak of
+   20 kHz ripple on the 5 V source (VDD and PVDD) from 330 us; the 20 kHz parts of the VDD pin and
+   of OUTP - OUTN are taken over 4 whole ripple periods from 380 us.
+Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+import netlist  # noqa: E402
+
+SEEDS = range(1, 31)
+NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
+FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
+RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 330e-6, 380e-6, 20e3, 4, 580e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", line)]
+    if done.returncode or bad:
+        raise BenchError(f"ngspice {name}: exit {done.returncode}; {bad[:2]}")
+    return log
+
+
+def branch_deck(header, net_text, seed):
+    """One mismatch sample of every branch: each chain from 1 V to ground, each capacitor branch at 1 MHz."""
+    lines, probes = [], []
+    for cell, pair in NETWORKS.items():
+        sub, _, _ = netlist.find_subckt(net_text, cell)
+        for side in pair:
+            found = netlist.branches(sub, side, FB, OUTS)
+            for key in ("r", "rfb"):
+                tag = f"{cell}_{side}_{key}"
+                start = side.lower()
+                for k, e in enumerate(found[key]):
+                    a, b = (n.lower() for n in e.nodes[:2])
+                    rename = {start: f"{tag}_top"}
+                    nodes = [rename.get(a, f"{tag}_{a}"), rename.get(b, f"{tag}_{b}")]
+                    params = " ".join(f"{k2}={v}" for k2, v in e.params.items())
+                    lines.append(f"X{tag}_{k} {nodes[0]} {nodes[1]} 0 {e.model} {params}")
+                # The chain's far end goes to ground.
+                far_end = netlist.res_chain(sub, start, found[key][0])[1]
+                lines = [re.sub(rf"\b{tag}_{re.escape(far_end)}\b", "0", line) for line in lines]
+                lines.append(f"V{tag} {tag}_top 0 dc 1")
+                probes.append((tag, f"V{tag}", "r"))
+            tag = f"{cell}_{side}_c"
+            for k, e in enumerate(found["c"]):
+                a, b = (n.lower() for n in e.nodes[:2])
+                first, second = (f"{tag}_top", "0") if a == side.lower() else ("0", f"{tag}_top")
+                params = " ".join(f"{k2}={v}" for k2, v in e.params.items())
+                lines.append(f"X{tag}_{k} {first} {second} {e.model} {params}")
+            lines.append(f"V{tag} {tag}_top 0 dc 0 ac 1")
+            probes.append((tag, f"V{tag}", "c"))
+    control = ["op"] + [f"print {tag} = 1/abs(i({src}))" for tag, src, kind in probes if kind == "r"]
+    control += ["ac lin 1 1meg 1meg"] + [f"print {tag} = abs(i({src}))/(2*pi*1e6)" for tag, src, kind in probes if kind == "c"]
+    return "\n".join([f"* branch mismatch, seed {seed}", header, ".param MC_MM_SWITCH=1", f".option seed={seed}",
+                      *lines, ".control", *control, ".endc", ".end", ""]), [tag for tag, _, _ in probes]
+
+
+def mismatch(header, net_text, folder):
+    samples = []
+    for seed in SEEDS:
+        deck, tags = branch_deck(header, net_text, seed)
+        log = ngspice(deck, folder, f"branches_{seed}")
+        found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
+        missing = [tag for tag in tags if tag.lower() not in found]
+        if missing:
+            raise BenchError(f"seed {seed}: no value for {missing[:3]}")
+        samples.append(found)
+    sigmas = {}
+    for cell, (sa, sb) in NETWORKS.items():
+        for key, letter in (("r", "a"), ("rfb", "b"), ("c", "c")):
+            x = np.array([(s[f"{cell}_{sb}_{key}"] - s[f"{cell}_{sa}_{key}"]) / (s[f"{cell}_{sb}_{key}"] + s[f"{cell}_{sa}_{key}"])
+                          for s in samples])
+            if not np.all(np.isfinite(x)) or np.all(x == 0):
+                raise BenchError(f"{cell} {key}: mismatch runs gave no spread (mismatch not switched on?)")
+            sigmas[(cell, letter)] = float(np.std(x, ddof=1))
+    return sigmas
+
+
+def whole_deck(header, cells_path, vvp_link):
+    board = (ROOT / "benches" / "board.spice").read_text()
+    top = (ROOT / "blocks" / "achene.spice").read_text()
+    top = top.replace('"$ROOT/build/rtl/calctl_cosim.vvp"', f'"./{vvp_link}"')
+    board = re.sub(r"(?m)^\.include \$ROOT/blocks/achene\.spice\s*$", lambda _: top, board)
+    return "\n".join([
+        "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
+        f".include {cells_path}", board,
+        f".param ripple={RIPPLE} tripple={T_RIPPLE}",
+        "VSIGP inps icm 0", "VSIGN inns icm 0",
+        ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5n {T_END} 0 50n",
+        "wrdata psrr.dat v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)", ".endc", ".end", ""])
+
+
+def psrr_figures(data):
+    t = data["time"]
+    ripple = abs(measure.tone(t, data["v(vdd)"], F_RIPPLE, T_MEAS, PERIODS))
+    out = abs(measure.tone(t, data["v(outp)"] - data["v(outn)"], F_RIPPLE, T_MEAS, PERIODS))
+    if ripple < 0.01:
+        raise measure.MeasureError(f"only {ripple * 1e3:.3g} mV of ripple reached the VDD pin")
+    if out <= 0:
+        raise measure.MeasureError("no output at the ripple frequency")
+    t_run = measure.first_edge(t, data["v(xdut.run5)"], float(os.environ.get("SIGNOFF_VDD", "5")) / 2)
+    if t_run > T_RIPPLE:
+        raise measure.MeasureError(f"RUN came at {t_run * 1e6:.0f} us, after the ripple started")
+    return {"psrr_db": 20 * math.log10(ripple / out), "ripple_mv": ripple * 1e3, "out_uv": out * 1e6}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    net_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vvp = ROOT / "build" / "rtl" / "calctl_cosim.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    link = folder / "calctl_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+    sigmas = mismatch(header, net_text, folder)
+    worst = {}
+    scaled = net_text
+    for cell, pair in NETWORKS.items():
+        a, b, c = 3 * sigmas[(cell, "a")], -3 * sigmas[(cell, "b")], 3 * sigmas[(cell, "c")]
+        worst[cell] = (a, b, c)
+        scaled = netlist.scale_integrator(scaled, cell, pair, FB, OUTS, a, b, c)
+    (folder / "psrr_cells.spice").write_text(scaled)
+    ngspice(whole_deck(header, "psrr_cells.spice", link.name), folder, "psrr")
+    values = psrr_figures(measure.read_wrdata(folder / "psrr.dat"))
+    for cell, (a, b, c) in worst.items():
+        n = "1" if cell == "int1_net" else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2
+        values[f"a{n}_pct"], values[f"b{n}_pct"], values[f"c{n}_pct"] = a * 100, b * 100, c * 100
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
+        print(f"Error: psrr: {error}")
+        sys.exit(1)

@@ -1,0 +1,136 @@
+"""Short tests of scripts/measure.py: known answers tight enough to catch a factor of 2 or a swapped
+sign or edge, worst-picking in both orders, and garbled or missing input that must fail."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(period=4e-6, duty=0.5, high=5.0, cycles=20, offset=0.0):
+    """A square wave with 1 ns edges, as a piecewise-linear record."""
+    t, y = [0.0], [offset]
+    for k in range(cycles):
+        start = k * period
+        t += [start + 1e-9, start + duty * period, start + duty * period + 1e-9, start + period]
+        y += [offset + high, offset + high, offset, offset]
+    return np.array(t), np.array(y)
+
+
+def test_read_wrdata_known_columns():
+    data = measure.read_wrdata(CASES / "wrdata_ok.dat")
+    assert list(data) == ["time", "v(outp)", "v(outn)"]
+    assert data["v(outn)"][2] == pytest.approx(-0.5)
+    assert data["time"][-1] == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_short.dat", "wrdata_noheader.dat", "absent.dat"])
+def test_read_wrdata_refuses_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_period_mean_of_square_is_duty_times_high():
+    t, y = square(duty=0.3, high=5.0)
+    assert measure.period_mean(t, y, 4e-6, 4e-6, 10) == pytest.approx(1.5, rel=2e-3)
+
+
+def test_period_mean_sign_and_window():
+    t, y = square(duty=0.5, high=2.0, offset=-3.0)
+    assert measure.period_mean(t, y, 0, 4e-6, 5) == pytest.approx(-2.0, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.period_mean(t, y, 70e-6, 4e-6, 5)  # runs past the record's 80 us
+
+
+def test_moving_period_mean_removes_carrier():
+    t, y = square(duty=0.25, high=4.0, cycles=30)
+    grid, avg = measure.moving_period_mean(t, y, 4e-6, 50e-9)
+    assert np.all(np.abs(avg - 1.0) < 0.01)
+
+
+def test_edges_rising_and_falling_are_not_swapped():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert measure.first_edge(t, y, 1.0, rising=True) == pytest.approx(0.5)
+    assert measure.first_edge(t, y, 1.0, rising=False) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_edge(t, y, 1.0, rising=True, after=1.0)
+
+
+def test_lowpass4_corner_and_order():
+    # A 20 kHz sine through the 20 kHz Butterworth is down 3 dB; 80 kHz is down 4 x 12 dB = 48 dB.
+    for freq, gain_db in ((20e3, -3.01), (80e3, -48.2), (2e3, 0.0)):
+        t = np.linspace(0, 1e-3, 200001)
+        grid, out = measure.lowpass4(t, np.sin(2 * math.pi * freq * t), 20e3, 5e-9)
+        tail = grid >= 0.5e-3
+        amp = np.sqrt(2 * np.mean(out[tail] ** 2))
+        assert 20 * math.log10(amp) == pytest.approx(gain_db, abs=0.3)
+
+
+def test_lowpass4_step_keeps_sign_and_dc():
+    t = np.array([0.0, 10e-6, 10.001e-6, 300e-6])
+    y = np.array([0.0, 0.0, -0.02, -0.02])
+    grid, out = measure.lowpass4(t, y)
+    assert out[-1] == pytest.approx(-0.02, rel=1e-3)
+    # A fourth-order Butterworth overshoots its step by about 10.8 %.
+    assert -np.min(out) == pytest.approx(0.02 * 1.108, rel=0.01)
+
+
+def test_lowpass4_refuses_coarse_step():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.lowpass4(t, t, 20e3, 1e-6)
+
+
+def test_tone_amplitude_and_phase():
+    t = np.linspace(0, 2e-3, 40001)
+    y = 2.83 * np.cos(2 * math.pi * 1e3 * t - 0.5) + 0.7 * np.cos(2 * math.pi * 3e3 * t) + 0.1
+    a = measure.tone(t, y, 1e3, 0.5e-3, 1)
+    assert abs(a) == pytest.approx(2.83, rel=1e-3)
+    assert math.atan2(a.imag, a.real) == pytest.approx(-0.5 + 2 * math.pi * 1e3 * 0, abs=1e-3)
+
+
+def test_tone_refuses_window_outside():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(t, t, 1e3, 0.5e-3, 1)
+
+
+def second_order_step(zeta, sign=1.0):
+    wn = 2 * math.pi * 50e3
+    t = np.linspace(0, 200e-6, 20001)
+    ts = 20e-6
+    tau = np.clip(t - ts, 0, None)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    step = 1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    return t, 0.3 + sign * 0.05 * step, ts
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_overshoot_second_order_both_signs(sign):
+    zeta = 0.5
+    t, y, ts = second_order_step(zeta, sign)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))  # 16.3 %
+    assert measure.overshoot_pct(t, y, ts, t[-1]) == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_of_monotone_step_is_zero_and_flat_fails():
+    t = np.linspace(0, 1e-4, 1001)
+    y = 1 - np.exp(-t / 1e-5)
+    assert measure.overshoot_pct(t, y, 1e-7, t[-1]) < 0.1
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(t, np.zeros_like(t), 1e-5, t[-1])
+
+
+def test_nan_input_fails():
+    t = np.linspace(0, 1, 11)
+    y = np.ones(11)
+    y[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, y, 0.1, 0.9)

@@ -1,0 +1,106 @@
+"""Short tests of the benches' post scripts on synthetic records with known answers."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
+import cal_post  # noqa: E402
+import measure  # noqa: E402
+import tone_post  # noqa: E402
+
+
+def pwm(t, duty, period=4e-6, high=5.0, shift=0.0):
+    """A PWM wave with edges at whole steps of the grid: high for duty of each period."""
+    phase = ((t - shift) % period) / period
+    return np.where(phase < duty, high, 0.0)
+
+
+def cal_record(offset=1e-3, slope=1e3, supply_a=1.5e-3, pop=0.0):
+    t = np.arange(0, 420e-6, 5e-9)
+    step = lambda t0, hi: np.where(t >= t0, hi, 0.0)  # noqa: E731
+    outp = pwm(t, 0.5) + offset
+    outn = pwm(t, 0.5)
+    if pop:
+        outp = outp + pop * np.exp(-np.clip(t - 322e-6, 0, None) / 20e-6) * (t >= 322e-6)
+    t_rel = 96e-6
+    o1 = np.where((t >= t_rel) & (t < t_rel + 24e-6), slope * (t - t_rel), 0.0)
+    return {
+        "time": t, "v(outp)": outp, "v(outn)": outn, "v(en)": step(6e-6, 1.8), "v(done)": step(316e-6, 1.8),
+        "v(clk)": pwm(t, 0.5, high=1.8, shift=1e-6), "v(xdut.o1p)": 2.5 + o1 / 2, "v(xdut.o1n)": 2.5 - o1 / 2,
+        "v(xdut.rst15)": 5.0 - step(t_rel, 5.0), "v(xdut.run5)": step(320e-6, 5.0),
+        "i(vivdd)": np.full_like(t, supply_a / 3), "i(vipvdd)": np.full_like(t, supply_a / 2),
+        "i(vidvdd)": np.full_like(t, supply_a / 6), "v(vcm)": np.full_like(t, 2.5),
+    }
+
+
+def test_cal_known_answers():
+    out = cal_post.figures(cal_record(), 5.0, 1.8)
+    assert out["t_cal_us"] == pytest.approx(310.0, abs=0.01)
+    assert out["offset_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert out["iq_ma"] == pytest.approx(1.5, rel=1e-3)
+    # slope 1 mV/us: Rfb*C1*slope = 8 us * 1e3 V/s = 8 mV, plus the half LSB (0.39 mV)
+    assert out["offset_raw_mv"] == pytest.approx(8.0 + 0.390625, rel=1e-3)
+    assert out["vcm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_cal_pop_sees_sign_of_neither_and_scale():
+    quiet = cal_post.figures(cal_record(), 5.0, 1.8)["pop_mv"]
+    loud = cal_post.figures(cal_record(pop=-0.05), 5.0, 1.8)["pop_mv"]
+    assert quiet < 2.0
+    assert 20.0 < loud < 50.0  # a 50 mV, 20 us decay seen through the 20 kHz filter
+
+
+def test_cal_negative_ramp_gives_the_same_magnitude_less_the_half_lsb():
+    out = cal_post.figures(cal_record(slope=-1e3), 5.0, 1.8)
+    assert out["offset_raw_mv"] == pytest.approx(8.0 - 0.390625, rel=1e-3)
+
+
+def test_cal_missing_vector_or_no_done_fails():
+    data = cal_record()
+    del data["v(xdut.o1p)"]
+    with pytest.raises(KeyError):
+        cal_post.figures(data, 5.0, 1.8)
+    data = cal_record()
+    data["v(done)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        cal_post.figures(data, 5.0, 1.8)
+
+
+def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6):
+    t = np.arange(0, 1.56e-3, 20e-9)
+    vin = 0.025 * (t >= 360e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 450e-6)) * (t >= 450e-6)
+    wn, zeta = 2 * math.pi * 30e3, 0.59
+    tau = np.clip(t - 360e-6, 0, None)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    step = (1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))) * (t >= 360e-6)
+    vout = gain * (0.025 * step + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 450e-6)) * (t >= 450e-6))
+    i_load = vout / 8.0
+    return {"time": t, "v(outp)": 2.5 + vout / 2, "v(outn)": 2.5 - vout / 2, "v(inp)": 2.5 + vin / 2,
+            "v(inn)": 2.5 - vin / 2, "i(lspk)": i_load, "v(pvdd)": np.full_like(t, 5.0), "v(vdd)": np.full_like(t, 5.0),
+            "v(dvdd)": np.full_like(t, 1.8), "i(vipvdd)": np.full_like(t, supply_w / 5.0 - 1e-3),
+            "i(vivdd)": np.full_like(t, 1e-3), "i(vidvdd)": np.zeros_like(t)}
+
+
+def test_tone_known_answers():
+    out = tone_post.figures(tone_record())
+    assert out["gain"] == pytest.approx(4.0, rel=1e-3)
+    # (4 * 0.7071)^2 / 2 / 8 of the tone, and (4 * 25 mV)^2 / 8 of the step that stays
+    assert out["pout_w"] == pytest.approx(0.5 + 0.1 ** 2 / 8, rel=1e-3)
+    assert out["eff_pct"] == pytest.approx(100 * 0.50125 / 0.6, rel=1e-3)
+    assert out["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.59 / math.sqrt(1 - 0.59 ** 2)), abs=0.5)
+
+
+def test_tone_gain_not_inverted_by_half():
+    assert tone_post.figures(tone_record(gain=2.0))["gain"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_tone_without_input_fails():
+    data = tone_record()
+    data["v(inp)"] = data["v(inn)"].copy()
+    with pytest.raises(measure.MeasureError):
+        tone_post.figures(data)

@@ -1,0 +1,47 @@
+# achene-bridge: blocks, ports and conventions
+
+One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY130 kit. The top cell
+`achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads.
+
+## Conventions
+
+- Devices: `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, L >= 0.5 um, called
+  as subcircuits (`XMn d g s b sky130_fd_pr__nfet_g5v0d10v5 L=.. W=.. nf=.. ad=.. as=.. pd=.. ps=..`).
+  Every MOSFET carries ad/as/pd/ps: for one finger ad = as = 0.29*W um2 and pd = ps = 2*(W + 0.29) um;
+  for nf fingers the shared drains halve the area (ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps scaled alike).
+  NMOS bodies on VSS (PGND in the bridge), PMOS bodies on their own supply.
+- Resistors: `sky130_fd_pr__res_high_po_W` (W = 0p35, 0p69, 1p41, 2p85 or 5p73 only, the widths that the
+  kit's Magic generator draws), `l=` in um, body on VSS; about 320 ohm per square. Never res_xhigh_po.
+- Capacitors: `sky130_fd_pr__cap_mim_m3_1 W=.. L=..`, about 2 fF/um2, one instance a unit (the kit's
+  model ignores `MF=`).
+- Matched units (common-centroid R and C) are separate instances. Copies made with `m` share one
+  mismatch draw, so `m` is used only where one draw is the right statistics (a DAC bit's cell), and
+  then always as `m=N mult=N`: the kit divides the mismatch sigma by sqrt(mult), which `m` alone leaves at 1.
+- No ideal source, switch, delay or amplifier inside or between blocks.
+- Bias: `bias` sources 10 uA into each block's `IB` pin (off, 0 A, while EN is low); the block ends it in
+  a diode-connected nfet to VSS and mirrors what it needs from there.
+- Logic levels: 5 V control inputs swing VSS..VDD (from `lsup`); 1.8 V ones VSS..DVDD.
+- Differential integrator polarity (both `int1` and `int2`): INP -> R -> SA, INN -> R -> SB, FBP -> Rfb ->
+  SB, FBN -> Rfb -> SA, C from ON to SA and from OP to SB; the OTA takes SA as its + input and gives OP as
+  its + output. So d(OP-ON)/dt = [(INP-INN)/R - (FBP-FBN)/Rfb]/C, and the loop settles at
+  OUTP-OUTN = (Rfb/R)(INP-INN).
+
+## Ports
+
+| cell | ports (in order) | function |
+|---|---|---|
+| `ota` | VDD VSS IB INP INN OUTP OUTN CMREF | fully differential folded cascode, PMOS input; OUTP-OUTN = A(INP-INN); continuous-time CMFB holds (OUTP+OUTN)/2 at CMREF |
+| `trimdac` | VDD VSS IB B0 B1 B2 B3 B4 B5 B6 B7 HALF IOP ION | 8-bit current-steering DAC, differential current into int1's summing nodes: I(IOP) - I(ION) = (code - 128)*ILSB - HALF*ILSB/2, ILSB = 1 uA/256 (+-0.5 uA into 200 k = +-100 mV at the output); HALF high during calibration decisions makes the search round |
+| `int1` | VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON | outer integrator: input T-switches (series on while RUN; shunt of R1/R2's outer end to VCM while BREN and not RUN; both open while BREN is low), R1 = R2 = 50 k, Rfb1 = Rfb2 = 200 k, C1 = C2 = 40 pF, RST shorts C1 and C2, `ota` with CMREF = VCM, `trimdac` (IB = IBD, HALF = not RUN) into SA/SB |
+| `int2` | VDD VSS IB INP INN VH FBP FBN RST OP ON | inner integrator: R3 = R4 = 200 k from int1, Rfb3 = Rfb4 = 200 k from the bridge, C3 = C4 = 33 pF, RST shorts C3 and C4, `ota` with CMREF = VH |
+| `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH, slow DC servo to VH; TRI peaks at the clock edges, Vpp = 0.4*VDD |
+| `pwmcmp` | VDD VSS IB INP INN OUT | continuous comparator, OUT = VDD while INP > INN; delay <= 30 ns; inputs VH +- 1.2 V at 4.5 V |
+| `signcmp` | VDD VSS IB INP INN RUN TRK STB OUT | correlated double sampling comparator: tracks INP-INN while TRK is high, holds it as TRK falls, and at STB rising decides whether INP-INN has risen since (OUT = VDD) or fallen (OUT = 0); OUT held until the next STB; biased off while RUN is high |
+| `hbridge` | PVDD PGND INA INB SEL EN OUT | half bridge: follows INA while SEL is low and INB while SEL is high; EN low is a low request ahead of the non-overlap stage; dead time 5-15 ns; Ron <= 0.6 ohm per switch at ss/125 C/4.5 V |
+| `bias` | VDD VSS EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 | self-biased constant-gm reference with start-up; 10 uA out of each IBk while EN is high (held 1-2 us after EN falls) |
+| `vcm` | VDD VSS VCM VH | VCM = VDD/2 through 2 x 200 k to the bypassed pin; VH = VDD/2 from a separate, unbypassed divider |
+| `lsup` | DVDD VDD VSS A Y | 1.8 V to 5 V level shifter; Y low while DVDD is absent |
+| `lsdn` | VDD DVDD VSS A Y | 5 V to 1.8 V level shifter |
+
+Bias outputs: IB1 int1's OTA, IB2 int2's OTA, IB3 trigen, IB4 pwmcmp (P), IB5 pwmcmp (N), IB6 signcmp,
+IB7 trimdac.
