@@ -2,7 +2,6 @@
 * A 1.8 V pulse drives a kit sky130_fd_sc_hd__buf_2 on DVDD, which drives lsup (as calctl does);
 * lsup's 5 V output drives lsdn, whose output drives a buf_2 on DVDD (as pgood and sign do).
 * A second lsup sees VDD ramp with DVDD absent (0 V) and must hold Y low.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 VDD  vdd  0 {vdd}
 VDVD dvdd 0 {dvdd}

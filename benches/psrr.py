@@ -79,9 +79,13 @@ def branch_deck(header, net_text, seed):
                 lines.append(f"X{tag}_{k} {first} {second} {e.model} {params}")
             lines.append(f"V{tag} {tag}_top 0 dc 0 ac 1")
             probes.append((tag, f"V{tag}", "c"))
-    control = ["op"] + [f"print {tag} = 1/abs(i({src}))" for tag, src, kind in probes if kind == "r"]
-    control += ["ac lin 1 1meg 1meg"] + [f"print {tag} = abs(i({src}))/(2*pi*1e6)" for tag, src, kind in probes if kind == "c"]
-    return "\n".join([f"* branch mismatch, seed {seed}", header, ".param MC_MM_SWITCH=1", f".option seed={seed}",
+    control = ["op"] + [f"let {tag} = 1/abs(i({src}))" for tag, src, kind in probes if kind == "r"]
+    control += [f"print {tag}" for tag, src, kind in probes if kind == "r"]
+    control += ["ac lin 1 1meg 1meg"] + [f"let {tag} = abs(i({src}))/(2*pi*1e6)" for tag, src, kind in probes if kind == "c"]
+    control += [f"print {tag}" for tag, src, kind in probes if kind == "c"]
+    # This deck's own fixed seed replaces the header's.
+    header = re.sub(r"(?m)^(\.option\s+)seed=\d+", rf"\g<1>seed={seed}", header)
+    return "\n".join([f"* branch mismatch, seed {seed}", header, ".param MC_MM_SWITCH=1",
                       *lines, ".control", *control, ".endc", ".end", ""]), [tag for tag, _, _ in probes]
 
 
@@ -106,6 +110,19 @@ def mismatch(header, net_text, folder):
     return sigmas
 
 
+def kit_cells(names):
+    """The kit's SPICE of the standard cells that the top cell uses (a command bench's netlist holds
+    only the project's cells)."""
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", library)
+        if not match:
+            raise BenchError(f"the kit has no {name}")
+        found.append(match[0])
+    return "\n".join(found)
+
+
 def whole_deck(header, cells_path, vvp_link):
     board = (ROOT / "benches" / "board.spice").read_text()
     top = (ROOT / "blocks" / "achene.spice").read_text()
@@ -113,7 +130,7 @@ def whole_deck(header, cells_path, vvp_link):
     board = re.sub(r"(?m)^\.include \$ROOT/blocks/achene\.spice\s*$", lambda _: top, board)
     return "\n".join([
         "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
-        f".include {cells_path}", board,
+        f".include {cells_path}", kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", top)))), board,
         f".param ripple={RIPPLE} tripple={T_RIPPLE}",
         "VSIGP inps icm 0", "VSIGN inns icm 0",
         ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)",
