@@ -1,7 +1,12 @@
 """Post script of the cal bench: reads cal.dat in $SIGNOFF_DIR and prints the figures.
 
   t_cal_us       EN rising (DVDD/2 at the pin) to DONE rising (DVDD/2)
-  offset_mv      |mean(OUTP - OUTN)| over the whole carrier periods from 20 us after RUN to the end
+  offset_mv      |mean(OUTP - OUTN)| over whole carrier periods from 10 us after RUN to the end, as the
+                 loop holds it: the window mean plus int1's charge change over the window
+                 (tau1 = Rfb*C1 = 8 us times the change of int1's period-averaged output over the
+                 window's length; measure.loop_mean), so that the idle limit cycle that the transient
+                 shows does not enter
+  offset_window_mv  the plain window mean, |mean(OUTP - OUTN)| over the same whole periods
   offset_raw_mv  the untrimmed output offset, from int1's ramp in the first SAR step (code 128):
                  Rfb*C1*slope + Rfb*ILSB/2 (the half-LSB cell is on during decisions), with the
                  design values Rfb = 200 k, C1 = 40 pF, ILSB = 1 uA/256
@@ -18,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
 
 RFB, C1, ILSB = 200e3, 40e-12, 1e-6 / 256
+TAU1 = RFB * C1
 PERIOD = 4e-6
 
 
@@ -31,22 +37,23 @@ def figures(data, vdd, dvdd):
     # VCM as the operating point with EN low left it (solved, not preset): its error from VDD/2.
     out["vcm_err_mv"] = abs(data["v(vcm)"][0] - vdd / 2) * 1e3
 
-    # Whole carrier periods from a clock edge 20 us after RUN to the end of the record.
-    t0 = measure.first_edge(t, data["v(clk)"], dvdd / 2, after=t_run + 20e-6)
+    # Whole carrier periods from a clock edge 10 us after RUN to the end of the record.
+    t0 = measure.first_edge(t, data["v(clk)"], dvdd / 2, after=t_run + 10e-6)
     count = int((t[-1] - t0) / PERIOD)
-    if count < 5:
+    if count < 6:
         raise measure.MeasureError(f"only {count} whole carrier periods after RUN: the record is too short")
-    out["offset_mv"] = abs(measure.period_mean(t, diff, t0, PERIOD, count)) * 1e3
+    o1 = data["v(xdut.o1p)"] - data["v(xdut.o1n)"]
+    out["offset_mv"] = abs(measure.loop_mean(t, diff, o1, t0, PERIOD, count - 1, TAU1)) * 1e3
+    out["offset_window_mv"] = abs(measure.period_mean(t, diff, t0, PERIOD, count)) * 1e3
     supply = data["i(vivdd)"] + data["i(vipvdd)"] + data["i(vidvdd)"]
     out["iq_ma"] = measure.period_mean(t, supply, t0, PERIOD, count) * 1e3
 
     # int1's ramp in the first SAR step, averaged over its first and last whole periods.
     t_rel = measure.first_edge(t, data["v(xdut.rst15)"], vdd / 2, rising=False, after=t_en)
-    o1 = data["v(xdut.o1p)"] - data["v(xdut.o1n)"]
     early = measure.period_mean(t, o1, t_rel, PERIOD, 1)
     late = measure.period_mean(t, o1, t_rel + 5 * PERIOD, PERIOD, 1)
     slope = (late - early) / (5 * PERIOD)
-    out["offset_raw_mv"] = abs(RFB * C1 * slope + RFB * ILSB / 2) * 1e3
+    out["offset_raw_mv"] = abs(TAU1 * slope + RFB * ILSB / 2) * 1e3
 
     grid, filtered = measure.lowpass4(t, diff, 20e3, 5e-9)
     window = grid >= t_run - 20e-6

@@ -11,7 +11,9 @@ mismatch of both integrators' networks, on transistors.
    other).
 3. The whole circuit from EN low: calibration, RUN with the inputs at VCM, then 100 mV peak of
    20 kHz ripple on the 5 V source (VDD and PVDD) from 330 us; the 20 kHz parts of the VDD pin and
-   of OUTP - OUTN are taken over 4 whole ripple periods from 380 us.
+   of OUTP - OUTN are taken over 2 whole ripple periods from 350 us. This deck runs with ngspice's
+   trtol at 1 (the value it takes by itself with an XSPICE device), not the 7 of the other benches:
+   a 300 uV output at 20 kHz is 0.25 ns of pulse width, finer than the edges that trtol 7 resolves.
 Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
 """
 import math
@@ -31,7 +33,7 @@ import netlist  # noqa: E402
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
-RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 330e-6, 380e-6, 20e3, 4, 580e-6
+RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 330e-6, 350e-6, 20e3, 2, 452e-6
 
 
 class BenchError(Exception):
@@ -124,6 +126,9 @@ def kit_cells(names):
 
 
 def whole_deck(header, cells_path, vvp_link):
+    header = re.sub(r"\bxtrtol=\d+", "xtrtol=1", header)
+    if "xtrtol=1" not in header:
+        raise BenchError("the header sets no xtrtol to tighten")
     board = (ROOT / "benches" / "board.spice").read_text()
     top = (ROOT / "blocks" / "achene.spice").read_text()
     top = top.replace('"$ROOT/build/rtl/calctl_cosim.vvp"', f'"./{vvp_link}"')

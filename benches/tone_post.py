@@ -1,8 +1,8 @@
 """Post script of the tone bench: reads tone.dat in $SIGNOFF_DIR and prints the figures.
 
-  overshoot_pct  overshoot of the carrier-period average of OUTP - OUTN after the 25 mV input step
-                 at tstep = 360 us, over the 80 us after it
-  gain           |OUTP - OUTN| / |INP - INN| at 1 kHz over one whole period from tmeas = 0.55 ms
+  overshoot_pct  overshoot of the carrier-period average of OUTP - OUTN after the 250 mV input step
+                 at tstep = 330 us, over the 70 us after it
+  gain           |OUTP - OUTN| / |INP - INN| at 1 kHz over one whole period from tmeas = 0.45 ms
   pout_w         power into the speaker (8 ohm + 40 uH) over that period: mean(v_load * i_load)
   eff_pct        pout_w over all supply power at the pins (VDD, PVDD, DVDD) in the same period
 """
@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
 
-PERIOD, TSTEP, TMEAS, FREQ = 4e-6, 360e-6, 0.55e-3, 1e3
+PERIOD, TSTEP, TMEAS, FREQ = 4e-6, 330e-6, 0.45e-3, 1e3
 
 
 def figures(data):
@@ -22,7 +22,7 @@ def figures(data):
     vin = data["v(inp)"] - data["v(inn)"]
     out = {}
     grid, avg = measure.moving_period_mean(t, vout, PERIOD, 20e-9)
-    out["overshoot_pct"] = measure.overshoot_pct(grid, avg, TSTEP, TSTEP + 80e-6)
+    out["overshoot_pct"] = measure.overshoot_pct(grid, avg, TSTEP, TSTEP + 70e-6)
 
     gain_in = measure.tone(t, vin, FREQ, TMEAS)
     if abs(gain_in) < 0.1:

@@ -26,14 +26,13 @@ XBCLK CLK VSS VSS DVDD DVDD clkd sky130_fd_sc_hd__buf_2
 XBEN EN VSS VSS DVDD DVDD end sky130_fd_sc_hd__buf_2
 XBMUTE MUTE VSS VSS DVDD DVDD muted sky130_fd_sc_hd__buf_2
 AIN [end muted signd DVDD DVDD clkd] [d_en d_mute d_sign d_pok d_vok d_clk] achene_lin
-* in = {vok, pok, sign, mute, en, clk}; out = {rst2, done, stb, bren, run, rst1, trim[7:0]}
+* in = {vok, pok, sign, mute, en, clk}; out = {rst2, done, bren, run, rst1, trim[7:0]}
 * (MSB first, as d_cosim maps a vector port)
 ACAL [d_vok d_pok d_sign d_mute d_en d_clk]
-+ [d_rst2 d_done d_stb d_bren d_run d_rst1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] achene_calctl
-AOUT [d_rst2 d_done d_stb d_bren d_run d_rst1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
-+ [q_rst2 q_done q_stb q_bren q_run q_rst1 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0] achene_lout
++ [d_rst2 d_done d_bren d_run d_rst1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] achene_calctl
+AOUT [d_rst2 d_done d_bren d_run d_rst1 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [q_rst2 q_done q_bren q_run q_rst1 q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0] achene_lout
 XBDONE q_done VSS VSS DVDD DVDD DONE sky130_fd_sc_hd__buf_2
-XBSTB q_stb VSS VSS DVDD DVDD b_stb sky130_fd_sc_hd__buf_2
 XBBREN q_bren VSS VSS DVDD DVDD b_bren sky130_fd_sc_hd__buf_2
 XBRUN q_run VSS VSS DVDD DVDD b_run sky130_fd_sc_hd__buf_2
 XBRST1 q_rst1 VSS VSS DVDD DVDD b_rst1 sky130_fd_sc_hd__buf_2
@@ -50,7 +49,6 @@ XBT0 q_t0 VSS VSS DVDD DVDD b_t0 sky130_fd_sc_hd__buf_2
 * ---- level shifters: 1.8 V -> 5 V ----
 XUCLK DVDD VDD VSS clkd clk5 lsup
 XUEN DVDD VDD VSS end en5 lsup
-XUSTB DVDD VDD VSS b_stb stb5 lsup
 XUBREN DVDD VDD VSS b_bren bren5 lsup
 XURUN DVDD VDD VSS b_run run5 lsup
 XURST1 DVDD VDD VSS b_rst1 rst15 lsup
@@ -76,7 +74,7 @@ XINT2 VDD VSS ib2 o1p o1n VH OUTP OUTN rst25 o2p o2n int2
 XTRI VDD VSS ib3 clk5 VH tri trigen
 XCMPP VDD VSS ib4 o2p tri cmpp pwmcmp
 XCMPN VDD VSS ib5 o2n tri cmpn pwmcmp
-XSIGN VDD VSS ib6 o1p o1n run5 rst15 stb5 sign5 signcmp
+XSIGN VDD VSS ib6 o1p o1n run5 rst15 sign5 signcmp
 
 * ---- bridge: in CAL and MUTED (run low) the P-side comparator drives both halves ----
 XHBP pvddi pgndi cmpp cmpp run5 bren5 hop hbridge
@@ -89,7 +87,6 @@ CWMUTE muted VSS 20f
 CWSIGND signd VSS 20f
 CWCLK5 clk5 VSS 60f
 CWEN5 en5 VSS 40f
-CWSTB5 stb5 VSS 30f
 CWBREN5 bren5 VSS 120f
 CWRUN5 run5 VSS 150f
 CWRST15 rst15 VSS 60f

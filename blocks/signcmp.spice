@@ -11,15 +11,16 @@
 *     the coupling caps: 1 mV at the input is 0.4 V at stage 2's output; output common mode
 *     VDD - 1.5 V, equal to VB from a 5 uA replica of one load). Stage 3: nfet pair into a pfet
 *     mirror, then a common-source pfet with a 2.5 uA sink: a rail-to-rail D.
-*   STB rising: a static edge-triggered flip-flop takes D (D = VDD when INP-INN has risen since TRK
-*     fell) and holds OUT until the next STB rising. D reaches it through a 20 ns RC, and the
-*     resets wait 100 ns after TRK rises: int1 is reset on the same clock edge as STB rises.
+*   OUT = D, buffered: VDD while INP-INN has risen since TRK fell. The strobe is calctl's own
+*     register, which takes OUT at the clock edge that ends the 6th integrate clock; int1 goes back
+*     into reset (TRK rises) half a clock later. (A flip-flop strobed here lost its state in the
+*     whole-circuit transient when the bridge switched 1 us after the strobe: see design notes.)
 * Supply current while calibrating (RUN low): about 38 uA at tt (three 10 uA tails, 5 uA replica,
 * 2.5 uA sinks), plus IB's 10 uA.
 *   RUN high: the bias line IB is grounded (its 10 uA goes to VSS through MRUN), every stage
 *     stops, O3 is pulled to VDD and O4 to VSS so no gate floats: no current from VDD.
-* Polarity: INP up -> GP up -> O1P up -> G2P up -> O2P up -> O3 up -> O4 down -> D up -> OUT up.
-.subckt signcmp VDD VSS IB INP INN RUN TRK STB OUT
+* Polarity: INP up -> GP up -> O1P up -> G2P up -> O2P up -> O3 up -> O4 down -> DA down -> OUT up.
+.subckt signcmp VDD VSS IB INP INN RUN TRK OUT
 * ---- bias ----
 * MNB: diode for IB = 10 uA, L = 2 um like the tails it feeds (1:1)
 XMNB  IB   IB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -68,16 +69,16 @@ XMD4  O4   RUN  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=
 * DA = not O4
 XMI1P DA   O4   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1N DA   O4   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold-time delay: int1 is reset on the same clock edge as STB rises, and 2 mV at the input flips
-* D within a few ns; 100 k x 0.2 pF (tau 20 ns) keeps D still until the flip-flop has closed
+* 100 k x 0.2 pF (tau 20 ns) on the decision: it filters the narrow glitches that the bridge edges
+* couple into the stages, 1 us before each decision
 XRD   DA   DR   VSS sky130_fd_pr__res_high_po_0p35 l=100
 XCD   DR   VSS  sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
 XMI2P DRB  DR   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N DRB  DR   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3P D    DRB  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3N D    DRB  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- TRK timing. TRK rises with STB (the next step's reset starts at the decision edge), so the
-* resets must wait until the flip-flop has closed: TA falls through a 2.5 uA sink into 0.1 pF, so
+XMI3P OUT  DRB  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3N OUT  DRB  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- TRK timing. The stages' resets wait about 100 ns after TRK rises (margin if TRK ever rises at
+* the decision edge itself): TA falls through a 2.5 uA sink into 0.1 pF, so
 * TRK1B (two inverters on) falls about 100 ns after TRK rises; it rises within ns after TRK falls,
 * so the input sampling instant is not moved. TRK2B rises about 0.5 us after TRK1B: TDN is
 * discharged by a 2.5 uA sink into 0.5 pF, then squared by one inverter ----
@@ -95,45 +96,4 @@ XMT2S TDS  IB  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.2
 XCTD  TDN  VSS  sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 XMT3P TRK2B TDN VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3N TRK2B TDN VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- positive-edge D flip-flop on STB (six NAND gates, every node driven by a full CMOS gate:
-* a transmission-gate flip-flop with weak keepers lost its state in ngspice at a 5 ns step when
-* the nearby switches moved). CK = STB through two local inverters (sharp edges).
-* CK low: N2 = N3 = 1 and the output latch (Q, QB) holds; N1 = D, N4 = not D.
-* CK rising: N2 = not D, N3 = D set or reset the output latch; later changes of D are locked out.
-XMK1P STBB STB  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK1N STBB STB  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK2P CK   STBB VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK2N CK   STBB VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G1: N1 = nand(N4, N2)
-XG1P1 N1   N4   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1P2 N1   N2   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1N1 N1   N4   G1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1N2 G1_1 N2   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G2: N2 = nand(N1, CK)
-XG2P1 N2   N1   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2P2 N2   CK   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2N1 N2   N1   G2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2N2 G2_1 CK   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G3: N3 = nand(N2, CK, N4)
-XG3P1 N3   N2   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3P2 N3   CK   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3P3 N3   N4   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3N1 N3   N2   G3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3N2 G3_1 CK   G3_2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3N3 G3_2 N4   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G4: N4 = nand(N3, D)
-XG4P1 N4   N3   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4P2 N4   D    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4N1 N4   N3   G4_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4N2 G4_1 D    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G5: OUT = nand(N2, QB), drives OUT into lsdn and the wire
-XG5P1 OUT  N2   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG5P2 OUT  QB   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG5N1 OUT  N2   G5_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG5N2 G5_1 QB   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G6: QB = nand(OUT, N3)
-XG6P1 QB   OUT  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG6P2 QB   N3   VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG6N1 QB   OUT  G6_1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG6N2 G6_1 N3   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends signcmp

@@ -5,9 +5,9 @@
 //   START  16 clocks counted from the cycle after the supply is good and VCM has settled (pok and
 //          vok): bias, CMFB and triangle settle while both halves switch in phase at 50 %.
 //   CAL    8 successive-approximation steps of 1 reset clock + 6 integrate clocks. int1 is released
-//          at a rising CLK edge, and the sign comparator is strobed (stb) at the rising edge 6 whole
-//          periods later; int1 goes back into reset at the next falling edge, where the sign is read
-//          and the trim code moves (clear the tried bit if the ramp rose, then try the next bit).
+//          at a rising CLK edge, and the sign comparator's output is strobed into sign_q at the
+//          rising edge 6 whole periods later; int1 goes back into reset at the next falling edge,
+//          where the trim code moves (clear the tried bit if the ramp rose, then try the next bit).
 //   MUTED  while MUTE is high after calibration: as CAL, trim held, DONE high.
 //   RUN    both integrators released at a rising edge, B half on its own comparator, inputs on.
 // A falling MUTE in MUTED re-runs the 8 steps (DONE low meanwhile), then RUN; MUTE rising in RUN
@@ -17,7 +17,7 @@
 // rst1 must rise at a falling edge and fall at a rising one, so int1's reset is the XOR of two
 // toggle flops, one on each edge: rel = rel_p ^ rel_n, glitch-free since only one flop moves at an
 // edge.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module calctl (
     input  logic       clk,    // carrier clock, 250 kHz
@@ -31,7 +31,6 @@ module calctl (
     output logic       run,    // RUN: int2 released, B half on its own comparator, inputs on
     output logic       rst2,   // int2 held in reset: the complement of run, from its flop
     output logic       bren,   // bridge enabled (low: both halves low)
-    output logic       stb,    // sign comparator strobe, one clock long
     output logic       done    // trim code final
 );
   localparam int START_CLOCKS = 16;
@@ -67,6 +66,7 @@ module calctl (
   logic [3:0] cnt;   // clock within START or within a CAL step
   logic [3:0] step;  // CAL step 0..7; 8 = the final reset clock that applies bit 0's decision
   logic rel_p, rel_n;
+  logic sign_q;      // the sign comparator's decision, strobed at the step's last rising edge
   wire rel = rel_p ^ rel_n;  // int1 released
   wire last_clock = (cnt == STEP_CLOCKS - 1);
 
@@ -76,7 +76,7 @@ module calctl (
       cnt   <= '0;
       step  <= '0;
       run   <= 1'b0;
-      stb   <= 1'b0;
+      sign_q <= 1'b0;
       done  <= 1'b0;
       rel_p <= 1'b0;
     end else if (!pok_q) begin
@@ -84,11 +84,9 @@ module calctl (
       cnt   <= '0;
       step  <= '0;
       run   <= 1'b0;
-      stb   <= 1'b0;
       done  <= 1'b0;
       rel_p <= rel_p ^ rel;  // back into reset; rel_n must not move, so equalise here
     end else begin
-      stb <= 1'b0;
       case (state)
         IDLE: if (vok_q) begin
           state <= START;
@@ -117,7 +115,7 @@ module calctl (
           end else if (last_clock) begin
             cnt  <= '0;
             step <= step + 1'b1;
-            stb  <= 1'b1;  // decide at this rising edge; int1 resets at the falling edge
+            sign_q <= sign;  // decide at this rising edge; int1 resets at the falling edge
           end else cnt <= cnt + 1'b1;
         end
         MUTED: begin
@@ -153,7 +151,7 @@ module calctl (
           // The ramp rose (sign = 1): this trial code was too high, so clear the tried bit.
           logic [7:0] next;
           next = trim;
-          if (sign) next[4'd8-step] = 1'b0;
+          if (sign_q) next[4'd8-step] = 1'b0;
           if (step < 4'd8) next[4'd7-step] = 1'b1;  // try the next bit
           trim <= next;
         end

@@ -1,12 +1,12 @@
 // calctl_cosim: calctl with one input vector and one output vector, the form that ngspice's
 // d_cosim (Icarus, simulation="ivlng") connects in the whole-circuit benches.
 //   in  = {vok, pok, sign, mute, en, clk}                       (d_cosim maps a vector MSB first)
-//   out = {rst2, done, stb, bren, run, rst1, trim[7:0]}
-`timescale 1ns / 1ps
+//   out = {rst2, done, bren, run, rst1, trim[7:0]}
+`timescale 1ns / 1ns
 
 module calctl_cosim (
     input  logic [5:0]  in,
-    output logic [13:0] out
+    output logic [12:0] out
 );
   calctl u_calctl (
       .clk (in[0]),
@@ -19,8 +19,7 @@ module calctl_cosim (
       .rst1(out[8]),
       .run (out[9]),
       .bren(out[10]),
-      .stb (out[11]),
-      .done(out[12]),
-      .rst2(out[13])
+      .done(out[11]),
+      .rst2(out[12])
   );
 endmodule

@@ -70,6 +70,31 @@ def period_mean(t, y, t0, period, count):
     return window_mean(t, y, t0, t0 + count * period)
 
 
+def loop_mean(t, out, state, t0, period, count, tau):
+    """DC that an integrating loop holds at its output, from count + 1 whole periods from t0.
+
+    A loop whose integrator (time constant tau, state `state`) integrates its output error obeys
+    tau * d(state)/dt = x - out. Averaged over every start within one period, this is exact:
+    mean over [t0 + P, t0 + (n+1) P] of the period average of out, plus tau times the change of the
+    state's period average (over [t0, t0 + P] and [t0 + n P, t0 + (n+1) P]) divided by n P, is the
+    mean of x: the DC the loop settles to, whatever zero-mean limit cycle the window catches.
+    """
+    if count < 1 or period <= 0:
+        raise MeasureError("the loop mean needs a positive period and at least one period")
+    t, out = _check(t, out)
+    t, state = _check(t, state)
+    end = t0 + (count + 1) * period
+    if not (t[0] <= t0 and end <= t[-1]):
+        raise MeasureError(f"{count + 1} periods from {t0:g} s do not fit the record")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (out[1:] + out[:-1]) * np.diff(t))))
+    grid = np.linspace(t0 + period, end, 64 * count + 1)
+    moving = (np.interp(grid, t, cumulative) - np.interp(grid - period, t, cumulative)) / period
+    averaged = float(np.trapezoid(moving, grid) / (grid[-1] - grid[0]))
+    first = period_mean(t, state, t0, period, 1)
+    last = period_mean(t, state, t0 + count * period, period, 1)
+    return averaged + tau * (last - first) / (count * period)
+
+
 def moving_period_mean(t, y, period, dt):
     """The carrier-period average of y on a uniform grid of step dt: (grid, average).
 

@@ -134,3 +134,35 @@ def test_nan_input_fails():
     y[3] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.window_mean(t, y, 0.1, 0.9)
+
+
+def limit_cycle_loop(x_dc=2e-3, tau=8e-6, amp=0.05, seed=0):
+    """A loop with a zero-mean limit cycle: out = x + ripple, state integrates (x - out)/tau."""
+    rng = np.random.default_rng(seed)
+    t = np.linspace(0, 200e-6, 200001)
+    kicks = np.repeat(rng.choice([-1.0, 0.0, 1.0], size=51), 4000)[: len(t)]
+    out = x_dc + amp * kicks
+    error = x_dc - out
+    state = np.concatenate(([0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * np.diff(t)))) / tau
+    return t, out, state
+
+
+def test_loop_mean_recovers_dc_under_a_limit_cycle():
+    t, out, state = limit_cycle_loop()
+    raw = measure.period_mean(t, out, 20e-6, 4e-6, 10)
+    held = measure.loop_mean(t, out, state, 20e-6, 4e-6, 10, 8e-6)
+    assert held == pytest.approx(2e-3, abs=2e-6)
+    assert abs(raw - 2e-3) > 1e-3  # the raw window mean is far off: the case the correction serves
+
+
+def test_loop_mean_sign_and_tau_matter():
+    t, out, state = limit_cycle_loop(x_dc=-1e-3, seed=3)
+    assert measure.loop_mean(t, out, state, 40e-6, 4e-6, 8, 8e-6) == pytest.approx(-1e-3, abs=2e-6)
+    wrong = measure.loop_mean(t, out, state, 40e-6, 4e-6, 8, 16e-6)  # a factor 2 in tau shows
+    assert abs(wrong + 1e-3) > 5e-5
+
+
+def test_loop_mean_refuses_short_records():
+    t, out, state = limit_cycle_loop()
+    with pytest.raises(measure.MeasureError):
+        measure.loop_mean(t, out, state, 190e-6, 4e-6, 5, 8e-6)

@@ -72,13 +72,13 @@ def test_cal_missing_vector_or_no_done_fails():
 
 
 def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6):
-    t = np.arange(0, 1.56e-3, 20e-9)
-    vin = 0.025 * (t >= 360e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 450e-6)) * (t >= 450e-6)
+    t = np.arange(0, 1.46e-3, 20e-9)
+    vin = 0.25 * (t >= 330e-6) * (t < 400e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 400e-6)) * (t >= 400e-6)
     wn, zeta = 2 * math.pi * 30e3, 0.59
-    tau = np.clip(t - 360e-6, 0, None)
+    tau = np.clip(t - 330e-6, 0, None)
     wd = wn * math.sqrt(1 - zeta ** 2)
-    step = (1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))) * (t >= 360e-6)
-    vout = gain * (0.025 * step + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 450e-6)) * (t >= 450e-6))
+    step = (1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))) * (t >= 330e-6)
+    vout = gain * (0.25 * step * (t < 400e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 400e-6)) * (t >= 400e-6))
     i_load = vout / 8.0
     return {"time": t, "v(outp)": 2.5 + vout / 2, "v(outn)": 2.5 - vout / 2, "v(inp)": 2.5 + vin / 2,
             "v(inn)": 2.5 - vin / 2, "i(lspk)": i_load, "v(pvdd)": np.full_like(t, 5.0), "v(vdd)": np.full_like(t, 5.0),
@@ -89,9 +89,8 @@ def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6):
 def test_tone_known_answers():
     out = tone_post.figures(tone_record())
     assert out["gain"] == pytest.approx(4.0, rel=1e-3)
-    # (4 * 0.7071)^2 / 2 / 8 of the tone, and (4 * 25 mV)^2 / 8 of the step that stays
-    assert out["pout_w"] == pytest.approx(0.5 + 0.1 ** 2 / 8, rel=1e-3)
-    assert out["eff_pct"] == pytest.approx(100 * 0.50125 / 0.6, rel=1e-3)
+    assert out["pout_w"] == pytest.approx(0.5, rel=1e-3)       # (4 * 0.7071)^2 / 2 / 8
+    assert out["eff_pct"] == pytest.approx(100 * 0.5 / 0.6, rel=1e-3)
     assert out["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.59 / math.sqrt(1 - 0.59 ** 2)), abs=0.5)
 
 
@@ -104,3 +103,20 @@ def test_tone_without_input_fails():
     data["v(inp)"] = data["v(inn)"].copy()
     with pytest.raises(measure.MeasureError):
         tone_post.figures(data)
+
+
+def test_cal_offset_is_the_dc_the_loop_holds_under_a_limit_cycle():
+    data = cal_record(offset=0.0)
+    t = data["time"]
+    run = t >= 320e-6
+    # +-50 mV period-long excursions after RUN, with int1 integrating them (tau1 = 8 us), over a
+    # 1.5 mV DC: the window mean wanders, the loop's DC does not.
+    kicks = np.where(run, 0.05 * np.sign(np.sin(2 * math.pi * t / 37e-6)), 0.0) + np.where(run, 1.5e-3, 0.0)
+    data["v(outp)"] = data["v(outp)"] + kicks
+    error = np.where(run, 1.5e-3, 0.0) - kicks
+    o1 = np.concatenate(([0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * np.diff(t)))) / 8e-6
+    data["v(xdut.o1p)"] = np.where(run, 2.5 + o1 / 2, data["v(xdut.o1p)"])
+    data["v(xdut.o1n)"] = np.where(run, 2.5 - o1 / 2, data["v(xdut.o1n)"])
+    out = cal_post.figures(data, 5.0, 1.8)
+    assert out["offset_mv"] == pytest.approx(1.5, abs=0.01)
+    assert abs(out["offset_window_mv"] - 1.5) > 0.1

@@ -36,7 +36,7 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `int2` | VDD VSS IB INP INN VH FBP FBN RST OP ON | inner integrator: R3 = R4 = 200 k from int1, Rfb3 = Rfb4 = 200 k from the bridge, C3 = C4 = 33 pF, RST shorts C3 and C4, `ota` with CMREF = VH |
 | `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH, slow DC servo to VH; TRI peaks at the clock edges, Vpp = 0.4*VDD |
 | `pwmcmp` | VDD VSS IB INP INN OUT | continuous comparator, OUT = VDD while INP > INN; delay <= 30 ns; inputs VH +- 1.2 V at 4.5 V |
-| `signcmp` | VDD VSS IB INP INN RUN TRK STB OUT | correlated double sampling comparator: tracks INP-INN while TRK is high, holds it as TRK falls, and at STB rising decides whether INP-INN has risen since (OUT = VDD) or fallen (OUT = 0); OUT held until the next STB; biased off while RUN is high |
+| `signcmp` | VDD VSS IB INP INN RUN TRK OUT | correlated double sampling comparator: tracks INP-INN while TRK is high, holds it as TRK falls, and then shows whether INP-INN has risen since (OUT = VDD) or fallen (OUT = 0); calctl strobes OUT into its register at the clock edge that ends the 6th integrate clock; biased off while RUN is high |
 | `hbridge` | PVDD PGND INA INB SEL EN OUT | half bridge: follows INA while SEL is low and INB while SEL is high; EN low is a low request ahead of the non-overlap stage; dead time 5-15 ns; Ron <= 0.6 ohm per switch at ss/125 C/4.5 V |
 | `bias` | VDD VSS EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 | self-biased constant-gm reference with start-up; 10 uA out of each IBk while EN is high (held 1-2 us after EN falls) |
 | `vcm` | VDD VSS VCM VH | VCM = VDD/2 through 2 x 200 k to the bypassed pin; VH = VDD/2 from a separate, unbypassed divider |
