@@ -16,7 +16,7 @@ VSIGN inns icm 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 380u 0 50n
+tran 5n 360u 0 50n
 wrdata cal.dat v(OUTP) v(OUTN) v(EN) v(DONE) v(CLK) v(xdut.o1p) v(xdut.o1n) v(xdut.rst15)
 + v(xdut.run5) i(VIVDD) i(VIPVDD) i(VIDVDD) v(VCM) v(xdut.t05) v(xdut.t15) v(xdut.t25) v(xdut.t35)
 + v(xdut.t45) v(xdut.t55) v(xdut.t65) v(xdut.t75)

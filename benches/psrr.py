@@ -9,11 +9,13 @@ mismatch of both integrators' networks, on transistors.
    expression ("Analysis and Design of Switching Amplifiers for Smartphones", section 3.3.1, eqs.
    3.16a-b: the output error goes as (a + c) s + (a - b)/(Rfb C), so a and c of one sign, b of the
    other).
-3. The whole circuit from EN low: calibration, RUN with the inputs at VCM, then 100 mV peak of
-   20 kHz ripple on the 5 V source (VDD and PVDD) from 330 us; the 20 kHz parts of the VDD pin and
-   of OUTP - OUTN are taken over 2 whole ripple periods from 350 us. This deck runs with ngspice's
-   trtol at 1 (the value it takes by itself with an XSPICE device), not the 7 of the other benches:
-   a 300 uV output at 20 kHz is 0.25 ns of pulse width, finer than the edges that trtol 7 resolves.
+3. The whole circuit from EN low, with calctl's d_cosim model pointed at benches/psrr_hold.v, which
+   holds calctl's RUN outputs with the trim at code 128 from EN on (calibration returns 128 here:
+   only passives are mismatched), the inputs at VCM; 100 mV peak of 20 kHz ripple on the 5 V source
+   (VDD and PVDD) from 60 us; the 20 kHz parts of the VDD pin and of OUTP - OUTN over 2 whole ripple
+   periods from 80 us. This deck runs with ngspice's trtol at 1 (the value it takes by itself with
+   an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is 0.25 ns of pulse
+   width, finer than the edges that trtol 7 resolves.
 Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
 """
 import math
@@ -33,7 +35,7 @@ import netlist  # noqa: E402
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
-RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 330e-6, 350e-6, 20e3, 2, 452e-6
+RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 80e-6, 20e3, 2, 182e-6
 
 
 class BenchError(Exception):
@@ -125,13 +127,16 @@ def kit_cells(names):
     return "\n".join(found)
 
 
-def whole_deck(header, cells_path, vvp_link):
+def whole_deck(header, cells_path, vvp):
     header = re.sub(r"\bxtrtol=\d+", "xtrtol=1", header)
     if "xtrtol=1" not in header:
         raise BenchError("the header sets no xtrtol to tighten")
     board = (ROOT / "benches" / "board.spice").read_text()
     top = (ROOT / "blocks" / "achene.spice").read_text()
-    top = top.replace('"$ROOT/build/rtl/calctl_cosim.vvp"', f'"./{vvp_link}"')
+    model = '"$ROOT/build/rtl/calctl_cosim.vvp"'
+    if model not in top:
+        raise BenchError("the top cell's calctl model line is not the one this bench replaces")
+    top = top.replace(model, f'"./{vvp}"')
     board = re.sub(r"(?m)^\.include \$ROOT/blocks/achene\.spice\s*$", lambda _: top, board)
     return "\n".join([
         "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
@@ -152,8 +157,8 @@ def psrr_figures(data):
     if out <= 0:
         raise measure.MeasureError("no output at the ripple frequency")
     t_run = measure.first_edge(t, data["v(xdut.run5)"], float(os.environ.get("SIGNOFF_VDD", "5")) / 2)
-    if t_run > T_RIPPLE:
-        raise measure.MeasureError(f"RUN came at {t_run * 1e6:.0f} us, after the ripple started")
+    if t_run > T_RIPPLE - 40e-6:
+        raise measure.MeasureError(f"RUN came at {t_run * 1e6:.0f} us, too late before the ripple")
     return {"psrr_db": 20 * math.log10(ripple / out), "ripple_mv": ripple * 1e3, "out_uv": out * 1e6}
 
 
@@ -161,12 +166,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     net_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    vvp = ROOT / "build" / "rtl" / "calctl_cosim.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing: run make rtl")
-    link = folder / "calctl_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    hold = folder / "psrr_hold.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(hold), str(ROOT / "benches" / "psrr_hold.v")],
+                          capture_output=True, text=True)
+    if done.returncode or not hold.is_file():
+        raise BenchError(f"iverilog could not build psrr_hold: {done.stderr.strip()}")
 
     sigmas = mismatch(header, net_text, folder)
     worst = {}
@@ -176,7 +180,7 @@ def main():
         worst[cell] = (a, b, c)
         scaled = netlist.scale_integrator(scaled, cell, pair, FB, OUTS, a, b, c)
     (folder / "psrr_cells.spice").write_text(scaled)
-    ngspice(whole_deck(header, "psrr_cells.spice", link.name), folder, "psrr")
+    ngspice(whole_deck(header, "psrr_cells.spice", hold.name), folder, "psrr")
     values = psrr_figures(measure.read_wrdata(folder / "psrr.dat"))
     for cell, (a, b, c) in worst.items():
         n = "1" if cell == "int1_net" else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2

@@ -49,3 +49,32 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   loop-breaking variants) were missing. Fix: each block bench instantiates the real cell too.
 - **d_cosim maps a vector port MSB first**: with bit 0 listed first the clock landed on vok and every
   output stayed unknown. Fix: calctl_cosim's ports listed MSB first in the top cell.
+- **The sign comparator's flip-flop lost its state in the whole driver** (20-seed cal run, seed 3: a
+  ramp of +9.8 mV decided as "fell", code 136 where about 130 was right, offset 3.2 mV). The decision
+  (D) was right before the strobe, the flip-flop took it, and lost it about 1.9 us later, when the
+  bridge switched, before calctl read it half a clock after the strobe. The block bench had run at
+  trtol 1 and gear, which hid it; at the whole circuit's numerics (trap, trtol 7, 50 ns steps) the
+  bench made 1-2 errors in 5 on every seed. Fix: calctl strobes the comparator's output into its own
+  register at the decision edge, the flip-flop and the STB line are gone, and the signcmp bench runs
+  at the whole circuit's numerics with calctl's timing (0 errors in 10 seeds).
+- **An idle limit cycle that the transient makes**: at trtol 7 with 50 ns steps, ngspice computes the
+  two comparators' edges as simultaneous whenever they lie within about 15 ns, a dead zone around
+  zero differential that turns the double-integrator loop into a limit cycle of +-20 to 50 mV per
+  carrier period at idle (a loop-only deck: edges 0.00 ns apart with 15 mV between int2's outputs;
+  at trtol 1 the same deck gives smooth 2-3 ns edges). Ten periods' plain mean then wanders by mV
+  (2.2 and 14.9 mV over seeds). Fix: the offset is the DC that the loop holds, the window mean plus
+  int1's charge change (tau1 x change of int1's period-averaged output / window): across trtol 1, 2,
+  3 and 7 the same deck gives -2.9 to -3.2 mV by it, against -1.1 to -4.6 mV by the plain mean. The
+  plain mean is printed beside it (offset_window_mv). PSRR (0.25 ns of pulse width for 300 uV) runs
+  at trtol 1.
+- **d_cosim reported "time reversal in Icarus Shim VPI"** (ss_cold cal, 28-76 ps back after a rejected
+  step), which voids the run: the shim counts in the Verilog precision, 1 ps. Fix: calctl's timescale
+  precision 1 ns, far below its 4 us clock.
+- **The tone's 25 mV step gave 100 mV at the output**, inside the transient's dead zone: its overshoot
+  would be numerical. Fix: a 250 mV step (1 V out, a fifth of the range), ended when the sine starts
+  so that its DC (0.125 W) stays out of the efficiency period.
+- **psrr bench decks**: `print x = expr` is no ngspice syntax (the branch values came out empty), and a
+  command bench's netlist holds only the project's cells, so the kit's buf_2 was missing. Fix: `let`
+  then `print`; the bench takes buf_2 from the kit's SPICE itself. Calibration made each psrr run
+  0.45 ms at trtol 1; the psrr deck now holds calctl's RUN outputs with a bench module (code 128,
+  which calibration returns when only passives are mismatched) and reaches RUN at once.
