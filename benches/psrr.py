@@ -13,7 +13,7 @@ mismatch of both integrators' networks, on transistors.
    holds calctl's RUN outputs with the trim at code 128 from EN on (calibration returns 128 here:
    only passives are mismatched), the inputs at VCM; 100 mV peak of 20 kHz ripple on the 5 V source
    (VDD and PVDD) from 60 us; the 20 kHz parts of the VDD pin and of OUTP - OUTN over 2 whole ripple
-   periods from 80 us. This deck runs with ngspice's trtol at 1 (the value it takes by itself with
+   periods from 120 us (RUN's own settling, 4 mV at 50 us, is below 10 uV by then). This deck runs with ngspice's trtol at 1 (the value it takes by itself with
    an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is 0.25 ns of pulse
    width, finer than the edges that trtol 7 resolves.
 Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
@@ -35,7 +35,7 @@ import netlist  # noqa: E402
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
-RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 80e-6, 20e3, 2, 182e-6
+RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 120e-6, 20e3, 2, 222e-6
 
 
 class BenchError(Exception):

@@ -31,7 +31,7 @@ def main(argv):
     axes[2].set_xlabel("time (us)")
     for ax in axes:
         ax.grid(alpha=0.3)
-    fig.suptitle(argv[3] if len(argv) > 3 else "achene cal bench (schematic, tt)")
+    fig.suptitle(argv[3] if len(argv) > 3 else "achene cal bench (schematic, tt)", fontsize=10)
     fig.tight_layout()
     fig.savefig(argv[2], dpi=90)
     return 0
