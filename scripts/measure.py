@@ -133,31 +133,36 @@ def first_edge(t, y, level, rising=True, after=None):
 def lowpass4(t, y, fc=20e3, dt=5e-9):
     """y(t) through a fourth-order Butterworth low-pass at fc, on a uniform grid of step dt.
 
-    The waveform is taken as piecewise linear, sampled at dt, and filtered from rest by the
-    filter's bilinear image (prewarped at fc), which at dt = 5 ns is the analogue filter to well
-    within 0.01 dB below 1 MHz. Returns (grid, filtered).
+    The waveform is taken as piecewise linear and averaged over each step of dt (so that pulses
+    narrower than dt keep their area), then filtered from rest by the filter's bilinear image, which
+    at dt = 5 ns is the analogue filter to well within 0.01 dB below 1 MHz. Returns (grid, filtered),
+    the grid at the ends of the steps.
     """
     t, y = _check(t, y)
     if fc <= 0 or dt <= 0 or fc * dt > 0.01:
         raise MeasureError("the filter needs fc > 0 and a step of less than a hundredth of 1/fc")
-    grid = np.arange(t[0], t[-1], dt)
-    if len(grid) < 16:
+    edges_ = np.arange(t[0], t[-1], dt)
+    if len(edges_) < 16:
         raise MeasureError("record too short for the filter")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    area = np.diff(np.interp(edges_, t, cumulative)) / dt
     sos = signal.butter(4, fc, btype="low", fs=1.0 / dt, output="sos")
-    return grid, signal.sosfilt(sos, np.interp(grid, t, y))
+    return edges_[1:], signal.sosfilt(sos, area)
 
 
 def tone(t, y, freq, t0, periods=1):
     """Complex amplitude of the freq component of y over whole periods from t0: A e^{j phi} with
-    y ~ |A| cos(2 pi f t + phi). Exact for a piecewise-linear y to the sampling's accuracy."""
+    y ~ |A| cos(2 pi f t + phi). The integral runs over the record's own points (trapezoids), so
+    pulses narrower than any fixed grid (a bridge's ns-wide idle pulses) keep their area."""
     t, y = _check(t, y)
     t1 = t0 + periods / freq
     if not (t[0] <= t0 and t1 <= t[-1]):
         raise MeasureError(f"{periods} period(s) of {freq:g} Hz from {t0:g} s do not fit the record")
-    grid = np.linspace(t0, t1, max(4096, int(200 * periods)) + 1)
-    yy = np.interp(grid, t, y)
-    phase = np.exp(-2j * math.pi * freq * grid)
-    return complex(2.0 * np.trapezoid(yy * phase, grid) / (t1 - t0))
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    phase = np.exp(-2j * math.pi * freq * tt)
+    return complex(2.0 * np.trapezoid(yy * phase, tt) / (t1 - t0))
 
 
 def overshoot_pct(t, y, t_step, t_end):

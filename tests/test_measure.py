@@ -166,3 +166,29 @@ def test_loop_mean_refuses_short_records():
     t, out, state = limit_cycle_loop()
     with pytest.raises(measure.MeasureError):
         measure.loop_mean(t, out, state, 190e-6, 4e-6, 5, 8e-6)
+
+
+def narrow_pulses(width_ns, depth_ns, fmod=20e3, period=4e-6, cycles=60, high=5.0):
+    """Pulses of width_ns + depth_ns sin(2 pi fmod t) ns each carrier period, 0.1 ns edges."""
+    t, y = [0.0], [0.0]
+    for k in range(cycles):
+        start = k * period + 1e-6
+        w = (width_ns + depth_ns * math.sin(2 * math.pi * fmod * start)) * 1e-9
+        t += [start, start + 0.1e-9, start + 0.1e-9 + w, start + 0.2e-9 + w]
+        y += [0.0, high, high, 0.0]
+    t.append(cycles * period)
+    y.append(0.0)
+    return np.array(t), np.array(y)
+
+
+def test_tone_keeps_the_area_of_ns_pulses():
+    # 1 ns of width modulation at 20 kHz in 4 us periods of 5 V: 5 V * 1 ns / 4 us = 1.25 mV
+    t, y = narrow_pulses(3.0, 1.0)
+    assert abs(measure.tone(t, y, 20e3, 0.0, 4)) == pytest.approx(1.25e-3, rel=0.02)
+
+
+def test_lowpass4_keeps_the_area_of_ns_pulses():
+    # 3 ns pulses (3.1 ns with their 0.1 ns edges) of 5 V every 4 us: a mean of 3.875 mV
+    t, y = narrow_pulses(3.0, 0.0, cycles=100)
+    grid, out = measure.lowpass4(t, y)
+    assert np.mean(out[grid > 300e-6]) == pytest.approx(3.875e-3, rel=0.01)
