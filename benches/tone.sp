@@ -20,7 +20,7 @@ VSINN stpn icm dc 0 sin(0 {-vpk/2} 1k {tsine})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 1.46m 0 50n
+tran 5n 1.46m 0 100n
 wrdata tone.dat v(OUTP) v(OUTN) v(INP) v(INN) v(EN) v(DONE) v(CLK) v(xdut.run5) v(PVDD) v(VDD)
 + v(DVDD) i(VIVDD) i(VIPVDD) i(VIDVDD) i(LSPK)
 .endc

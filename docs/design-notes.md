@@ -78,3 +78,11 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   then `print`; the bench takes buf_2 from the kit's SPICE itself. Calibration made each psrr run
   0.45 ms at trtol 1; the psrr deck now holds calctl's RUN outputs with a bench module (code 128,
   which calibration returns when only passives are mismatched) and reaches RUN at once.
+- **The psrr figure read 33.5 dB from a measurement fault**: tone() resampled the record on 4096
+  points, 24 ns apart over two ripple periods, and the idle bridge's pulses are a few ns wide, so
+  their area aliased into the 20 kHz bin (2.1 mV where the carrier-period average showed 0.1 mV).
+  Fix: tone() integrates over the record's own points, and lowpass4() averages each 5 ns step instead
+  of sampling it; a test with 3 +- 1 ns pulses catches the old way (4.9 mV for 1.25 mV). The same
+  psrr run then reads 61.3 dB at tt (86 uV at the output).
+- **The first psrr window started inside RUN's settling** (4 mV at 50 us, 0.5 mV at 80 us): the 20 kHz
+  bin took part of that decay. Fix: the window starts at 120 us, where the decay is below 10 uV.
