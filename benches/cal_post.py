@@ -66,17 +66,9 @@ def figures(data, vdd, dvdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "5"))
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
-    try:
-        values = figures(measure.read_wrdata(folder / "cal.dat"), vdd, dvdd)
-    except (measure.MeasureError, KeyError) as error:
-        print(f"Error: cal post: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post("cal", "cal.dat", lambda data: figures(data, vdd, dvdd))
 
 
 if __name__ == "__main__":

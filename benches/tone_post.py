@@ -6,7 +6,6 @@
   pout_w         power into the speaker (8 ohm + 40 uH) over that period: mean(v_load * i_load)
   eff_pct        pout_w over all supply power at the pins (VDD, PVDD, DVDD) in the same period
 """
-import os
 import sys
 from pathlib import Path
 
@@ -39,17 +38,5 @@ def figures(data):
     return out
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(measure.read_wrdata(folder / "tone.dat"))
-    except (measure.MeasureError, KeyError) as error:
-        print(f"Error: tone post: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(measure.post("tone", "tone.dat", figures))

@@ -183,3 +183,18 @@ def overshoot_pct(t, y, t_step, t_end):
     after = (t >= t_step) & (t <= t_end)
     peak = float(np.max(y[after] * math.copysign(1.0, size))) * math.copysign(1.0, size)
     return max(0.0, 100.0 * (peak - final) / size)
+
+
+def post(name, datafile, figures):
+    """A bench's post script: figures(data) on $SIGNOFF_DIR/datafile, printed as 'name = value'.
+    Returns the exit code; a measurement that can't be made prints an error line and returns 1."""
+    import os
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(read_wrdata(folder / datafile))
+    except (MeasureError, KeyError) as error:
+        print(f"Error: {name} post: {error}")
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0

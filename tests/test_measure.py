@@ -192,3 +192,12 @@ def test_lowpass4_keeps_the_area_of_ns_pulses():
     t, y = narrow_pulses(3.0, 0.0, cycles=100)
     grid, out = measure.lowpass4(t, y)
     assert np.mean(out[grid > 300e-6]) == pytest.approx(3.875e-3, rel=0.01)
+
+
+def test_post_prints_figures_and_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "x.dat").write_text((CASES / "wrdata_ok.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.post("x", "x.dat", lambda d: {"peak_v": float(d["v(outp)"].max())}) == 0
+    assert "peak_v = 5" in capsys.readouterr().out
+    assert measure.post("x", "absent.dat", lambda d: {}) == 1
+    assert "Error: x post" in capsys.readouterr().out

@@ -36,6 +36,14 @@ clocks) -> MUTED or RUN.
 
 RESULTS_TABLE
 
+Bench run times (one core each, from the CI run below, with eight runs sharing the machine's eight
+cores): `cal` (0.36 ms of the whole driver) about 9 minutes, `tone` (1.46 ms) about RUNTIME_TONE,
+`psrr` (30 branch-mismatch decks and 0.22 ms of the whole driver at trtol 1) about RUNTIME_PSRR, the
+block benches from seconds (`trimdac`, `lsup`) to 5 minutes (`hbridge`). The whole CI (`.ci/run` on
+a clean clone) took CI_TIME, over the plan's 25 minutes: the whole driver simulates at about 1.5 s
+per carrier microsecond (about 600 MOSFETs with the logic's kit buffers and 14 level shifters), not
+the plan's 0.2 s.
+
 ## Running it
 
 Tools the project needs: `signoff` (the sign-off command installed on this machine; only its last

@@ -86,3 +86,15 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   psrr run then reads 61.3 dB at tt (86 uV at the output).
 - **The first psrr window started inside RUN's settling** (4 mV at 50 us, 0.5 mV at 80 us): the 20 kHz
   bin took part of that decay. Fix: the window starts at 120 us, where the decay is below 10 uV.
+
+### Misses still open (signoff/pending)
+- **Dead time 3.55 ns at ff_cold** (limit 5-15 ns; 14.8 ns at ss_hot): the non-overlap delay is two
+  slow inverters into MIM, which scales with the process and the supply about 4 to 1 across the
+  corners, wider than the window's 3 to 1. A delay from a bias current (constant over corners to the
+  current's spread) is the likely fix; not done.
+- **EN falling: peak PVDD current 1.34-1.47 x the load current** (limit 1.1) at every corner, worst
+  when EN falls mid-pulse with 50-60 mA in the load. No gate overlaps: the excess is the drivers
+  charging the power gates (about 10 and 30 pF). The row as the review wrote it counts that charge;
+  a smaller last driver stage or a slower turn-off would lower it. Not done.
+- **Trim DAC step 1.55 LSB on one of 20 seeds** (limit 1.5 at 3 sigma; the others 1.02-1.5): the
+  splitter's output unit sets the zero-code spread and the MSB transition. Not done.
