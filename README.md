@@ -9,9 +9,12 @@ searched by successive approximation from a correlated-double-sampling sign comp
 DC heats the voice coil and unmute does not pop.
 
 This is the first cut: every block as hand-written transistor-level SPICE, the calibration logic
-(SystemVerilog) running inside the transistor simulation through ngspice's d_cosim, working at
-typical. Corners, mismatch closure, the drawn first integrator, the real-number model, the logic's
-own bench and flow come next; what is open stands in `signoff/pending`.
+(SystemVerilog) running inside the transistor simulation through ngspice's d_cosim. It calibrates
+(311 us, offset at most 1.14 mV over 20 mismatch seeds), plays the 1 kHz tone and holds 61 dB of
+PSRR at every corner, but its closed-loop gain is 3.78, not 4 +- 3 %: the first integrator's
+amplifier has too little gain for the load that the second integrator puts on it (design notes).
+Mending that, the drawn first integrator, the real-number model, the logic's own bench and flow
+come next; what is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -22,7 +25,7 @@ own bench and flow come next; what is open stands in `signoff/pending`.
       trimdac -->+--------+      +----------+     +--------+ |  +---------+  +--- OUTN
                   Rfb1,2 ^          Rfb3,4 ^          ^ tri   |  mux: in CAL/MUTED the P comparator
                          +------ OUTP/OUTN -+---------+       |       drives both halves
-  calctl (SV, 1.8 V) --buf_2--> lsup x15 --> trim[7:0] rst1 rst2 run bren stb clk en (5 V)
+  calctl (SV, 1.8 V) --buf_2--> lsup x14 --> trim[7:0] rst1 rst2 run bren clk en (5 V)
         ^--- lsdn <-- signcmp (CDS of int1's output)    trigen <-- CLK;  bias, vcm (VCM pin, VH)
 ```
 
@@ -34,13 +37,68 @@ clocks) -> MUTED or RUN.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (transistors; no layout exists yet), made by one run of
+`.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 1090507, 2026-12-20, at the
+locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
+-40 C) and over signoff's 20 fixed mismatch seeds at tt. Its own table is `docs/results.md`
+(signoff's spec/table.md of that run, copied as it was written). Rows not met, and every part not
+built yet, stand in `signoff/pending`, which CI prints.
+
+| row (specification) | limit | tt | worst over the corners | status |
+|---|---|---|---|---|
+| output offset after calibration | <= 2 mV | 0.0004 mV | 0.004 mV (ss_hot) | met |
+| offset over 20 mismatch seeds (tt) | <= 2 mV | | 1.14 mV (seed 1) | met |
+| offset before trim, 20 seeds (reported) | (<= 100 mV) | | 18.8 mV (seed 9) | reported |
+| calibration time from EN | <= 350 us | 311 us | 311 us | met |
+| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.0000001 mV | 5.0 mV (seed 1) | met |
+| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 61.3 dB | 61.2 dB (ss_cold) | met |
+| efficiency at 0.5 W, 1 kHz | >= 75 % | 89.9 % (at 0.447 W) | 86.7 % (ss_hot, 0.449 W) | met, but at 0.44-0.45 W while the gain is low (pending) |
+| idle supply current (tt) | <= 3 mA | 1.09 mA | | met |
+| closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.784 | 3.755 (ss_cold) | **missed**, pending: int1's OTA gain (design notes) |
+| loop overshoot after a 1 V output step | <= 20 % | 10.4 % | 14.1 % (ss_hot) | met |
+| int1 / int2 phase margin | >= 60 deg | 93.1 / 91.0 deg | 92.7 / 90.7 deg | met |
+| int1 / int2 CMFB phase margin | >= 60 deg | 71.3 / 68.6 deg | 69.2 / 66.5 deg (ff_cold) | met |
+| trigen phase margin | >= 60 deg | 80.5 deg | 80.1 deg (ss_hot) | met |
+| bias start-up | <= 20 us | 0.04 us | 0.17 us (ss_hot) | met |
+| THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
+| model agreement on PSRR | <= 3 dB | | | open: model is step 3 |
+| logic bench, flow violations and slack | 0 / 0 / >= 0 ns | | | open: step 3 |
+
+Project rows (the review's answers and the blocks' own limits, same run):
+
+| project row | limit | worst | status |
+|---|---|---|---|
+| VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.043 mV (ss_hot) | met |
+| bridge switch on-resistance | <= 0.6 ohm | 0.54 ohm (ss_hot) | met |
+| dead time, shorter edge | >= 5 ns | 3.55 ns (ff_cold) | missed, pending |
+| dead time, longer edge | <= 15 ns | 14.8 ns (ss_hot) | met |
+| EN falling: peak PVDD current / load current (DR7) | <= 1.1 | 1.47 (ff_cold) | missed, pending |
+| PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
+| trim DAC largest step / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.55 LSB | met / missed, pending |
+| trim DAC span, signed | 0.98-1.1 uA | 0.988 uA (ff_cold) | met |
+| sign comparator wrong decisions (DR3) | 0 | 0 | met |
+| level shifters reach their rails | 1 | 1 | met |
+| triangle mean minus VH at 50 % duty | <= 50 mV | 6.8 mV (ff_cold) | met |
+| bias current change for 100 mV of supply | <= 0.05 % | 0.041 % (ff_cold) | met |
+
+The calibration at tt with mismatch seed 1 (`docs/cal_tt_seed1.png`, from a `signoff sim` run of
+the same benches): int1's ramps in the eight SAR steps, DONE at 317 us, and the unmute transient
+of the carrier-period average of OUTP - OUTN.
+
+![cal at tt, seed 1](docs/cal_tt_seed1.png)
+
+The offset is the DC that the loop holds: the mean of OUTP - OUTN over whole carrier periods plus
+the charge int1's capacitors took in the window. At ngspice's trtol 7 the transient shows an idle
+limit cycle that is numerical (docs/design-notes.md); the plain window mean is printed beside it as
+offset_window_mv (up to 2.8 mV over the seeds). PSRR runs at trtol 1, where that limit cycle is
+absent.
+
 
 Bench run times (one core each, from the CI run below, with eight runs sharing the machine's eight
-cores): `cal` (0.36 ms of the whole driver) about 9 minutes, `tone` (1.46 ms) about RUNTIME_TONE,
-`psrr` (30 branch-mismatch decks and 0.22 ms of the whole driver at trtol 1) about RUNTIME_PSRR, the
+cores): `cal` (0.36 ms of the whole driver) about 9 minutes, `tone` (1.46 ms) about 48 minutes,
+`psrr` (30 branch-mismatch decks and 0.22 ms of the whole driver at trtol 1) about 14 minutes, the
 block benches from seconds (`trimdac`, `lsup`) to 5 minutes (`hbridge`). The whole CI (`.ci/run` on
-a clean clone) took CI_TIME, over the plan's 25 minutes: the whole driver simulates at about 1.5 s
+a clean clone) took 72 minutes (4349 s), over the plan's 25 minutes: the whole driver simulates at about 1.5 s
 per carrier microsecond (about 600 MOSFETs with the logic's kit buffers and 14 level shifters), not
 the plan's 0.2 s.
 
@@ -52,8 +110,8 @@ line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that 
 under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
-  typical (`signoff sim`), and plots the calibration (`docs/cal_tt.png`: EN, DONE, int1's ramps and
-  the carrier-period average of OUTP - OUTN).
+  typical (`signoff sim`, about an hour on two cores), and plots the calibration (`docs/cal_tt.png`:
+  EN, DONE, int1's ramps and the carrier-period average of OUTP - OUTN).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
   scripts), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it uses
   and runs exactly this.
@@ -68,5 +126,6 @@ whole-circuit bench starts from the operating point with EN low and solves VCM t
 
 `blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks and post scripts,
 `scripts/` measurements (Python), `tests/` own tests (`tests/cases/` inputs, `tests/faults/` planted
-faults), `signoff/` configuration, locked limits and the open items, `docs/` block ports, design
-notes, the review table.
+faults), `signoff/` configuration, locked limits and the open items, `docs/` block ports
+(`blocks.md`), design notes, the review table (`review.md`), the CI run's table (`results.md`) and
+plots; `doc/design_review.rst` the second review's cases.

@@ -45,7 +45,7 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   switches plots; `.param` expressions in a `meas ... val=` inside `.control` are not evaluated;
   `v(vdd)` after AC is complex; a node left out of `.save` reads empty. Fix: echo each figure right
   after its analysis, measure on `let` vectors, keep supply values in shell variables, save what is read.
-- **signoff ships only the cells that a deck instantiates**, so helper subcircuits of a block (the
+- **signoff ships only the cells that a deck instantiates**, so a block's inner subcircuits (the
   loop-breaking variants) were missing. Fix: each block bench instantiates the real cell too.
 - **d_cosim maps a vector port MSB first**: with bit 0 listed first the clock landed on vok and every
   output stayed unknown. Fix: calctl_cosim's ports listed MSB first in the top cell.
@@ -88,6 +88,14 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   bin took part of that decay. Fix: the window starts at 120 us, where the decay is below 10 uV.
 
 ### Misses still open (signoff/pending)
+- **Closed-loop gain 3.78, not 4** (tt; 3.76-3.79 at the corners; a static error: the 250 mV step gives
+  0.944 V). In steady state int2's summing nodes balance only if int1's output carries the whole
+  output signal (R3 = Rfb3), so int1's summing nodes sit Vout/A1 off, and
+  Vout = 4 Vin - 5 Vout/A1: with A1 = 94 (int1's OTA, 39.5 dB loaded by int2's 200 k, as the int1 bench's
+  ota_gain_db showed) that is 5.3 % low, as measured. The block bench's figure of merit (phase margin)
+  passed and hid it; the gain row needs A1 >= 60 dB loaded. Fix for the next attempt: a second gain
+  stage in int1's OTA, or R3 = Rfb3 ten times larger with C3 ten times smaller (tau3 kept). Attempt 1
+  of 3 recorded here; not changed yet, since each tone run takes about 50 minutes.
 - **Dead time 3.55 ns at ff_cold** (limit 5-15 ns; 14.8 ns at ss_hot): the non-overlap delay is two
   slow inverters into MIM, which scales with the process and the supply about 4 to 1 across the
   corners, wider than the window's 3 to 1. A delay from a bias current (constant over corners to the
