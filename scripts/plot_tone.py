@@ -1,0 +1,43 @@
+"""Plot of a tone bench run: the carrier-period average of OUTP - OUTN against 4 x the input, and
+the bridge outputs over 20 us of the tone. Usage: plot_tone.py TONE_DAT OUT_PNG [TITLE]"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: plot_tone.py TONE_DAT OUT_PNG [TITLE]")
+        return 2
+    data = measure.read_wrdata(argv[1])
+    t = data["time"]
+    grid, avg = measure.moving_period_mean(t, data["v(outp)"] - data["v(outn)"], 4e-6, 0.2e-6)
+    fig, axes = plt.subplots(2, 1, figsize=(8, 5.5))
+    axes[0].plot(grid * 1e3, avg, lw=0.8, label="OUTP-OUTN, carrier-period average")
+    axes[0].plot(t * 1e3, 4 * (data["v(inp)"] - data["v(inn)"]), lw=0.6, label="4 x (INP-INN)")
+    axes[0].set_xlabel("time (ms)")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower left", fontsize=8)
+    window = (t > 0.70e-3) & (t < 0.72e-3)
+    axes[1].plot(t[window] * 1e6, data["v(outp)"][window], lw=0.8, label="OUTP")
+    axes[1].plot(t[window] * 1e6, data["v(outn)"][window], lw=0.8, label="OUTN")
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="center right", fontsize=8)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.suptitle(argv[3] if len(argv) > 3 else "achene tone bench (schematic, tt)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(argv[2], dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -87,6 +87,14 @@ of the carrier-period average of OUTP - OUTN.
 
 ![cal at tt, seed 1](docs/cal_tt_seed1.png)
 
+The tone at tt (`docs/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
+output runs 5 % under 4 x the input (the gain miss above), and the bridge outputs in BD modulation.
+The edges overshoot the rails by up to 2 V at 0.35 A (OUTN to PVDD + 2 V, OUTP to -1.7 V) while the
+dead time lets the load current reach the switches' body diodes; that is not yet looked at on a finer
+time step (design notes).
+
+![tone at tt](docs/tone_tt.png)
+
 The offset is the DC that the loop holds: the mean of OUTP - OUTN over whole carrier periods plus
 the charge int1's capacitors took in the window. At ngspice's trtol 7 the transient shows an idle
 limit cycle that is numerical (docs/design-notes.md); the plain window mean is printed beside it as
@@ -111,7 +119,8 @@ under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`req
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
   typical (`signoff sim`, about an hour on two cores), and plots the calibration (`docs/cal_tt.png`:
-  EN, DONE, int1's ramps and the carrier-period average of OUTP - OUTN).
+  EN, DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone
+  (`docs/tone_tt.png`).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
   scripts), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it uses
   and runs exactly this.

@@ -1,7 +1,8 @@
 # achene-bridge: design notes
 
 Each design failure met, with its cause and fix, newest session last. Figures are from the schematic
-(transistors) at tt unless a note says otherwise.
+(transistors) at tt unless a note says otherwise: from `signoff sim` runs of the named bench, from
+scratch decks where a note says so, and from the CI run that README.md names.
 
 ## Session 1: first cut of the whole driver at typical
 
@@ -104,5 +105,8 @@ Each design failure met, with its cause and fix, newest session last. Figures ar
   when EN falls mid-pulse with 50-60 mA in the load. No gate overlaps: the excess is the drivers
   charging the power gates (about 10 and 30 pF). The row as the review wrote it counts that charge;
   a smaller last driver stage or a slower turn-off would lower it. Not done.
+- **Bridge outputs overshoot the rails by up to 2 V at 0.35 A** (tone at tt: OUTN to PVDD + 2 V, OUTP
+  to -1.7 V at edges): in the dead time the load current flows in the switches' body diodes. Not yet
+  checked on a finer time step, nor against the devices' ratings and latch-up; open.
 - **Trim DAC step 1.55 LSB on one of 20 seeds** (limit 1.5 at 3 sigma; the others 1.02-1.5): the
   splitter's output unit sets the zero-code spread and the MSB transition. Not done.
