@@ -17,8 +17,8 @@ build/rtl/calctl_cosim.vvp: $(RTL)
 demo: rtl
 	signoff sim signoff/achene.toml cal --corner tt --samples 0
 	signoff sim signoff/achene.toml tone --corner tt --samples 0
-	$(PYTHON) scripts/plots.py cal build/signoff/achene.sim.cal/spec/cal/tt/cal.dat docs/cal_tt.png
-	$(PYTHON) scripts/plots.py tone build/signoff/achene.sim.tone/spec/tone/tt/tone.dat docs/tone_tt.png
+	$(PYTHON) scripts/plots.py cal build/signoff/achene.sim.cal/spec/cal/tt/cal.dat doc/cal_tt.png
+	$(PYTHON) scripts/plots.py tone build/signoff/achene.sim.tone/spec/tone/tt/tone.dat doc/tone_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,7 @@ come next; what is open stands in `signoff/pending`.
         ^--- lsdn <-- signcmp (CDS of int1's output)    trigen <-- CLK;  bias, vcm (VCM pin, VH)
 ```
 
-Blocks (one file each in `blocks/`, ports in `docs/blocks.md`): `ota`, `trimdac`, `int1`, `int2`,
+Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `trimdac`, `int1`, `int2`,
 `trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`; the top cell `achene`
 (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
@@ -40,7 +40,7 @@ clocks) -> MUTED or RUN.
 All figures below are from the schematic (transistors; no layout exists yet), made by one run of
 `.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 1090507, 2026-12-20, at the
 locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
--40 C) and over signoff's 20 fixed mismatch seeds at tt. Its own table is `docs/results.md`
+-40 C) and over signoff's 20 fixed mismatch seeds at tt. Its own table is `doc/results.md`
 (signoff's spec/table.md of that run, copied as it was written). Rows not met, and every part not
 built yet, stand in `signoff/pending`, which CI prints.
 
@@ -81,23 +81,23 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | triangle mean minus VH at 50 % duty | <= 50 mV | 6.8 mV (ff_cold) | met |
 | bias current change for 100 mV of supply | <= 0.05 % | 0.041 % (ff_cold) | met |
 
-The calibration at tt with mismatch seed 1 (`docs/cal_tt_seed1.png`, from the CI run's cal.dat):
+The calibration at tt with mismatch seed 1 (`doc/cal_tt_seed1.png`, from the CI run's cal.dat):
 int1's ramps in the eight SAR steps, DONE at 317 us (311 us after EN), and the unmute transient of
 the carrier-period average of OUTP - OUTN.
 
-![cal at tt, seed 1](docs/cal_tt_seed1.png)
+![cal at tt, seed 1](doc/cal_tt_seed1.png)
 
-The tone at tt (`docs/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
+The tone at tt (`doc/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
 output runs 5 % under 4 x the input (the gain miss above), and the bridge outputs in BD modulation.
 The edges overshoot the rails by up to 2 V at 0.35 A (OUTN to PVDD + 2 V, OUTP to -1.7 V) while the
 dead time lets the load current reach the switches' body diodes; that is not yet looked at on a finer
 time step (design notes).
 
-![tone at tt](docs/tone_tt.png)
+![tone at tt](doc/tone_tt.png)
 
 The offset is the DC that the loop holds: the mean of OUTP - OUTN over whole carrier periods plus
 the charge int1's capacitors took in the window. At ngspice's trtol 7 the transient shows an idle
-limit cycle that is numerical (docs/design-notes.md); the plain window mean is printed beside it as
+limit cycle that is numerical (doc/design-notes.md); the plain window mean is printed beside it as
 offset_window_mv (up to 2.8 mV over the seeds). PSRR runs at trtol 1, where that limit cycle is
 absent.
 
@@ -118,9 +118,9 @@ line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that 
 under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
-  typical (`signoff sim`, about an hour on two cores), and plots the calibration (`docs/cal_tt.png`:
+  typical (`signoff sim`, about an hour on two cores), and plots the calibration (`doc/cal_tt.png`:
   EN, DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone
-  (`docs/tone_tt.png`).
+  (`doc/tone_tt.png`).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
   scripts), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it uses
   and runs exactly this.
@@ -135,6 +135,6 @@ whole-circuit bench starts from the operating point with EN low and solves VCM t
 
 `blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks and post scripts,
 `scripts/` measurements (Python), `tests/` own tests (`tests/cases/` inputs, `tests/faults/` planted
-faults), `signoff/` configuration, locked limits and the open items, `docs/` block ports
+faults), `signoff/` configuration, locked limits and the open items, `doc/` block ports
 (`blocks.md`), design notes, the review table (`review.md`), the CI run's table (`results.md`) and
 plots; `doc/design_review.rst` the second review's cases.

@@ -9,7 +9,7 @@ scratch decks where a note says so, and from the CI run that README.md names.
 ### Blocks
 - **MIM `MF=` is ignored.** The kit's cap_mim_m3_1 model multiplies only with `m`, so `MF=` silently
   gave one unit's capacitance. Fix: one instance a unit (C1 = 8 x 5 pF units), convention corrected in
-  docs/blocks.md.
+  doc/blocks.md.
 - **`m=` alone kept one unit's mismatch.** The kit divides the Vth sigma by sqrt(l*w*mult), and `m`
   leaves `mult=1`, so an m=128 DAC bit drew one unit's sigma: steps up to 6.8 LSB and non-monotonic
   over seeds. Fix: `m=N mult=N` on every bit cell.
