@@ -1,32 +1,205 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review table
+===================
 
-The four cases that a second reading of the plan raised, in brief, with what the design does about
-each. The project's review table (``docs/review.md``) carries the first review (DR1-DR10) and points
-here; open parts stand in ``signoff/pending``.
+Every finding of the reviews of the plan, with its failing case, its severity, what the design does
+about it, the test or run that answers it, and that test's result. Three rounds: the first review
+of the plan (DR1-DR10), the second review's cases (1-4), and the review after the first cut
+(R2-1 to R2-5). Open parts stand in ``signoff/pending``. Figures are from the schematic
+(transistors, no layout yet) unless a row says otherwise; the run that made each is named in the
+row ("CI run" is the clean-clone run that README.md names; "first-cut CI run" is the earlier run of
+commit 1090507).
 
-1. **A small supply step drops pgood in mid-chime.** In RUN a legal step of VDD moves VDD/2 at once,
-   while the bypassed VCM pin follows in about 100 ms, so a VCM-window check would stop the driver
-   for a long time; the 20 kHz ripple of the PSRR bench would trip it too. The case held for the
-   plan. The logic now reads the VCM window (vok) only while it waits to start; after that only
-   undervoltage (pok) returns it to reset. The pgood block itself and a supply-step run are not
-   built yet (pending: pgood, review_supply_step).
+Severity: *high* breaks a binding row of the specification; *medium* breaks a project row or a
+mode of operation; *low* costs margin or time.
 
-2. **A constant-gm current cannot keep the trim over temperature.** The trim is I x Rfb, and a
-   constant-gm current times a poly resistor rises roughly with absolute temperature, so a trim set
-   cold is worth about 1.7 times as much hot. The case held. Still open: a temperature-stable
-   reference through Rfb's poly, and a cold-to-hot run with about 30 mV of raw offset (pending:
-   trim_temperature).
+First review (DR1-DR10)
+-----------------------
 
-3. **START could time out while pgood holds the blocks off.** If the 16 start clocks ran while pgood
-   was low, calibration would begin with bias and triangle unsettled. The case held. The bias now
-   follows EN alone (the EN pin through its level shifter), and the logic counts its 16 start clocks
-   only once pok and vok are both high. The power-up run with 20 mV of raw offset of each sign waits
-   for pgood (pending: review_powerup).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 20 22
 
-4. **With EN low the feedback resistors pull VCM down.** With the bridge held low and R1/R2 on VCM,
-   each branch loads the VCM divider with 250 k to ground, so VCM would settle far below mid-rail and
-   calibrate at the wrong common mode. The case held. int1's input T-switches now open both legs
-   while the bridge is held low, and every whole-circuit bench solves VCM from its operating point
-   with EN low instead of presetting it: the cal bench reads VCM within 0.043 mV of VDD/2 at every
-   corner (row vcm_at_start).
+   * - DR
+     - finding and failing case
+     - severity
+     - fix in the design
+     - test or run
+     - result
+   * - DR1
+     - The triangle's common mode follows the supply ripple; fails ``psrr`` at every corner.
+     - high
+     - ``trigen`` integrates against the unbypassed tap VH; int2's CMFB refers to VH (``vcm`` makes
+       VH).
+     - ``psrr`` at every corner; project row "triangle CM minus int2 output CM <= 5 mV with 100 mV of
+       20 kHz ripple".
+     - psrr: see README's table (CI run). The tracking row is not built (pending:
+       review_tracking).
+   * - DR2
+     - The PSRR budget did not add up; fails with 3-sigma branch mismatch.
+     - high
+     - Both networks built of equal 50 k units (Rfb = 4 units, R1 = 2 x 2 units), about 5000 um2
+       a resistor.
+     - ``psrr`` scales both networks to 3 sigma from 30-seed runs and prints a, b, c of each.
+     - First-cut CI run, 3 sigma: a = 0.056 %, b = -0.060 %, c = 0.006 % (int1); a3 = 0.070 %,
+       b3 = -0.059 %, c3 = 0.008 % (int2).
+   * - DR3
+     - int1 leaves reset holding its own offset; fails the 20-seed offset row.
+     - high
+     - ``signcmp`` stores int1's output at reset release and decides on the change (correlated
+       double sampling).
+     - ``cal`` (offset_mv); the 20-seed rows ``offset_mismatch`` and ``offset_untrimmed`` on the
+       ``trim`` bench; ``signcmp`` bench.
+     - First-cut CI run: over 20 seeds of the whole driver, at most 1.14 mV after trim (0.4-18.8 mV
+       before); signcmp 0 wrong decisions. The locked rows now read the ``trim`` bench, which is not
+       built yet (pending: offset_mismatch, offset_untrimmed).
+   * - DR4
+     - The SAR truncates; fails every calibration by up to one step.
+     - high
+     - A half-LSB cell is on during decisions (HALF = not RUN); the search clears a bit when the ramp
+       rose.
+     - ``trimdac`` bench (steps over all codes, 20 seeds); the logic bench with offsets at and
+       between codes (step 3).
+     - Largest step 1.003 LSB at the corners; 1.55 LSB on one of 20 seeds (first-cut CI run,
+       pending: trim_step_mismatch); logic bench pending.
+   * - DR5
+     - Calibration drove the bridge from CLK; fails with CLK at 45 % or 55 % duty.
+     - medium
+     - In START, CAL and MUTED int2 is held in reset and the P-side ``pwmcmp`` drives both halves
+       through each ``hbridge``'s selector.
+     - ``cal`` at every corner; ``cal`` with CLK at 45 % and 55 % duty.
+     - cal: see README's table. The duty runs are not run (pending: review_duty).
+   * - DR6
+     - Calibration could run before VDD and VCM are valid; fails with EN tied high at power-up.
+     - high
+     - calctl waits for pok and vok and counts START from them; ``pgood`` and the VCM precharge are
+       the next step (until then pok and vok are tied to DVDD in the top cell).
+     - ``startup`` with a VDD ramp and EN high.
+     - Not built (pending: pgood, vcm_precharge, review_powerup).
+   * - DR7
+     - EN low could shoot through the bridge; fails when EN falls mid-pulse at ff_cold.
+     - high
+     - EN (bren) enters each ``hbridge`` as a low request ahead of its non-overlap stage.
+     - ``hbridge`` bench: EN falling at several phases, peak PVDD current over the load current.
+     - No gate overlap; 1.34-1.47 x the load current against 1.1 (first-cut CI run), from the
+       drivers' gate charge; the row's restatement (R2, against a normal edge) is open (pending:
+       en_fall_current).
+   * - DR8
+     - The trim drifts with temperature and was kept across MUTE; fails calibrating cold and playing
+       hot.
+     - medium
+     - MUTE falling re-runs the 8 steps (calctl); a temperature-stable unit current is open (case 2,
+       R2-4).
+     - Calibrate cold, measure offset and pop hot (project row).
+     - Not run (pending: review_cold_hot, trim_temperature).
+   * - DR9
+     - The up-shifter was never checked at DVDD 1.62 V with VDD 5.5 V at ss, -40 C.
+     - medium
+     - ``lsup`` sized with the pull-down at least 3 x the pull-up at that crossing.
+     - ``lsup`` bench at the four corners; the crossing in the crossings run.
+     - Levels met at the four corners (first-cut CI run); the crossings run is not run (pending:
+       review_crossings).
+   * - DR10
+     - CI would take too long.
+     - low
+     - DAC bits as binary cells with ``m`` and ``mult``; tone reaches RUN through a bench module;
+       ``klu bypass=1``.
+     - CI time and each bench's CPU-minutes in README.
+     - See README's CPU table (CI run).
+
+Second review (cases 1-4)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 20 22
+
+   * - case
+     - finding and failing case
+     - severity
+     - fix in the design
+     - test or run
+     - result
+   * - 1
+     - A small supply step drops pgood in mid-chime: in RUN a legal VDD step moves VDD/2 at once while
+       the bypassed VCM pin follows in about 100 ms, so a VCM-window check would stop the driver; the
+       20 kHz ripple of the PSRR bench would trip it too.
+     - medium
+     - calctl reads the VCM window (vok) only while it waits to start; after that only undervoltage
+       (pok) returns it to reset.
+     - A 5.0 to 4.9 V step in RUN.
+     - The logic is built; ``pgood`` and the run are not (pending: pgood, review_supply_step).
+   * - 2
+     - A constant-gm current cannot keep the trim over temperature: I x Rfb rises roughly with
+       absolute temperature, so a trim set cold is worth about 1.7 times as much hot.
+     - high
+     - Open: a temperature-stable reference through Rfb's poly (R2-4).
+     - ``trimdac`` step at -40 and 125 C, 4.5 and 5.5 V; calibrate at 27 C, measure at 85 C.
+     - Not built (pending: trim_temperature).
+   * - 3
+     - START could time out while pgood holds the blocks off, so calibration would begin with bias and
+       triangle unsettled.
+     - medium
+     - The bias follows EN alone (the EN pin through its level shifter); calctl counts its 16 start
+       clocks only once pok and vok are both high.
+     - Power-up with EN high and 20 mV of raw offset of each sign.
+     - The logic is built; the run waits for ``pgood`` (pending: review_powerup).
+   * - 4
+     - With EN low the feedback resistors pull VCM down: with the bridge held low and R1/R2 on VCM,
+       each branch loads the VCM divider with 250 k to ground.
+     - high
+     - int1's input T-switches open both legs while the bridge is held low; every whole-circuit
+       bench solves VCM from its operating point with EN low instead of presetting it.
+     - Project row ``vcm_at_start`` (cal).
+     - See README's project rows (CI run).
+
+Review after the first cut (R2-1 to R2-5)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 24 20 22
+
+   * - R2
+     - finding and failing case
+     - severity
+     - fix in the design
+     - test or run
+     - result
+   * - R2-1
+     - R3 < Rfb3 cannot mend the gain: A1 x Rfb3/R3 is bounded by gm1 x Rfb3, about 100; raising
+       Rfb3 and tau1 shrinks CAL's ramp tenfold. Fails ``gain`` at tt.
+     - high
+     - int1's OTA is a two-stage amplifier (``ota2s``), loaded gain >= 60 dB at +-1.5 V a side.
+     - ``int1`` prints ota_gain_db and ota_gain_swing_db (project rows); ``tone`` prints the gain at
+       every corner.
+     - See README's table (CI run).
+   * - R2-2
+     - The short ``trim`` bench would miss the bridge's share of the offset (the halves' width
+       difference in CAL), and without seeds the pop row cannot fail.
+     - high
+     - ``trim`` drives FBP/FBN from the two real ``hbridge`` halves; ``hbridge`` prints the halves'
+       width difference over 20 seeds; ``cal`` keeps 5 seeds at tt.
+     - ``trim`` (20 seeds), ``hbridge`` seeds, ``cal`` seeds.
+     - Not built yet (pending: offset_mismatch, offset_untrimmed, cal_seeds, hbridge_width_seeds).
+   * - R2-3
+     - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
+     - medium
+     - ``klu bypass=1``; ``tone`` from RUN through a bench module, 1.05 ms; the 20 seeds on the short
+       ``trim`` bench; README's CPU table.
+     - README's CPU table from the clean-clone run.
+     - See README (CI run).
+   * - R2-4
+     - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
+       the DAC's supply sensitivity.
+     - high
+     - A temperature-stable unit current from a bandgap over Rfb's poly (step 3); ``psrr`` at a
+       3-sigma code.
+     - ``trimdac`` over temperature and supply; calibrate at 27 C, measure at 85 C; ``psrr`` at code
+       88 or 168.
+     - Not built (pending: trim_temperature, psrr_code).
+   * - R2-5
+     - A dead time from the bias current leaves the EN-low outputs undriven.
+     - high
+     - Open: the dead-time current from an always-on PVDD resistor or a keeper.
+     - Both outputs within 0.1 V of PGND at the EN-low operating point and after 10 ms at ss_hot.
+     - Not built (pending: dead_time_min, outputs_en_low).
