@@ -1,14 +1,17 @@
 * int1: outer integrator of the double-feedback loop.
 * Ports: VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON
 * INP -> Tsw -> R1 -> SA, INN -> Tsw -> R2 -> SB, FBN -> Rfb1 -> SA, FBP -> Rfb2 -> SB, C1 ON-SA, C2 OP-SB,
-* ota(+in SA, +out OP, CMREF = VCM), trimdac IOP -> SA, ION -> SB, HALF = not RUN.
+* ota2s(+in SA, +out OP, CMREF = VCM), trimdac IOP -> SA, ION -> SB, HALF = not RUN.
 * d(OP-ON)/dt = [(INP-INN)/R1 - (FBP-FBN)/Rfb + I(IOP) - I(ION)]/C1; in the loop OUTP-OUTN = 4(INP-INN).
 * R1 = R2 = 50 k, Rfb = 200 k, C = 40 pF (tau1 = Rfb*C = 8 us).
+* The amplifier is the two-stage ota2s, not int2's folded cascode: int1's output carries the whole output
+* signal (int2 has R3 = Rfb3), so its summing nodes err by Vout/A1 and the driver's gain by 5/A1; ota2s
+* gives A1 of about 80 dB loaded by int2's 200 k (ota gave 39.5 dB, gain 3.78 instead of 4).
 * The cell is split in two so that a bench can break the OTA's loops at its input gates: int1_net holds
-* everything but the OTA; int1 joins int1_net and ota.
+* everything but the OTA; int1 joins int1_net and ota2s.
 .subckt int1 VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON
 XNET VDD VSS IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON SA SB int1_net
-XOTA VDD VSS IB SA SB OP ON VCM ota
+XOTA VDD VSS IB SA SB OP ON VCM ota2s
 .ends int1
 
 * int1_net: switches, network, reset, trim DAC and local logic of int1; SA/SB are the summing nodes.
