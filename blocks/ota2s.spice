@@ -3,7 +3,7 @@
 * Why two stages: in the loop int1's output carries the whole output signal (R3 = Rfb3 in int2), so the
 * gain error is 5/A1 with A1 loaded by int2's 200 k; the folded cascode (ota) gives 39.5 dB there. Here
 * the first stage gives gm1 x ~0.5 Mohm (~45 dB) and the common-source second stage gm2 x (ro || 200 k)
-* (~35 dB): about 80 dB loaded, and still about 76 dB with the outputs at +-1.5 V a side at 4.5 V.
+* (~35 dB): 74.7-82.5 dB loaded over the corners, 73.7-80.9 dB with the outputs at +-1.5 V a side.
 * Stage 1: PMOS pair (40 uA tail) into NMOS loads whose gates sit at M, the midpoint of two 2 Mohm
 * resistors across the stage's outputs X and Y (bypassed by 0.3 pF each): for the difference the loads are
 * current sources, for the common mode diodes, so X and Y self-bias at the loads' Vgs, which is also the
@@ -13,8 +13,9 @@
 * CMFB: the outputs' CM (ota2s_cms) against CMREF on an NMOS pair whose CMREF-side drain is the diode that
 * the PMOS output sources copy (1:7): output CM high -> less current there -> the sources pull less.
 * Budget (tt, 5 V): tail 40 uA, second stage 2 x 72 uA, CMFB 20 uA, bias leg 10 uA (+10 uA IB from the
-* bias block): 225 uA from VDD (220-227 uA over the corners). 17 MOSFETs.
-* Figures (benches/int1.sp in int1's network, loaded by int2's R3/R4): see doc/design-notes.md, Session 2.
+* bias block): 225 uA from VDD (218-227 uA over the corners). 17 MOSFETs.
+* Figures (the int1 bench, in int1's network loaded by int2's R3/R4): design notes, "Session 2: int1's
+* two-stage OTA".
 .subckt ota2s VDD VSS IB INP INN OUTP OUTN CMREF
 * the CMFB loop is split at the sense node (the gate of XM12) so that a bench can break it there
 XCORE VDD VSS IB INP INN OUTP OUTN CMREF SNS ota2s_core
