@@ -14,7 +14,7 @@ int1 bench: int1's two-stage OTA in int1's own network: its loops, its loaded ga
 * the OTA has ~80 dB, so uV of imbalance would rail the outputs. A slow servo holds OUTP-OUTN at VTGT:
 * an integrator (1 uS into 1 F) moves INP-INN by at most +-10 mV (tanh-limited, so that the operating
 * point cannot be found at absurd input voltages), which reaches the summing nodes through R1/R2 as a
-* DC current of at most +-0.2 uA. Its share of T is 0.6 % of T at 1 Hz and falls as 1/f^2: nothing near
+* DC current of at most +-0.2 uA. Its share of T is about 1 % of T at 1 Hz and falls as 1/f^2: nothing near
 * the crossovers (MHz), and it does not enter the OTA's gain v(out)/v(gate).
 * Figures: pm_deg, ugf_mhz (differential loop), cmfb_pm_deg, cmfb_ugf_mhz, ota_gain_db (the OTA's gain
 * OUTP-OUTN over its gate difference at 10 Hz in this network, int2's R3/R4 as load, outputs at CMREF),
@@ -128,6 +128,10 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 let adm = (v(op)-v(on))/(v(ga)-v(gb))
 let admdb = db(adm)
+* the curves for the datasheet's plot (scripts/plots.py loop), in this run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata int1_loop.dat tdb tph admdb
 let m_ugf = -1
 meas ac m_ugf when tdb=0 fall=last
 let m_phu = 999
@@ -161,6 +165,7 @@ let ok_ac = abs(vo6-vo7) lt 0.01 and abs((vo6+vo7)/2 - $vddv/2) lt 0.05
 let tc = -v(sr)/v(gs)
 let tcdb = db(tc)
 let tcph = 180/pi*cph(tc)
+wrdata int1_cmloop.dat tcdb tcph
 let m_ugfc = -1
 meas ac m_ugfc when tcdb=0 fall=last
 let m_phuc = 999

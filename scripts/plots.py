@@ -1,11 +1,15 @@
 """Plots of the benches' records, for README and the datasheet. Usage:
     plots.py cal  CAL_DAT  OUT_PNG [TITLE]   EN, DONE, int1's ramps, carrier-period average of OUTP - OUTN
     plots.py tone TONE_DAT OUT_PNG [TITLE]   period average of OUTP - OUTN against 4 x the input, and the
-                                            bridge outputs over 20 us of the tone"""
+                                            bridge outputs over 20 us of the tone
+    plots.py loop OUT_PNG CORNER=RUN_DIR ...  int1 bench: return ratio of the differential and CM loops and
+                                            the OTA's loaded gain, one curve a corner (int1_loop.dat and
+                                            int1_cmloop.dat in each corner's run folder)"""
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -48,7 +52,49 @@ def tone(data):
     return fig, axes
 
 
+def read_ac(path, names):
+    """Columns of an ngspice wrdata file of an AC run (wr_singlescale, wr_vecnames), by name."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if header[:1] != ["frequency"] or any(name not in header for name in names):
+        raise measure.MeasureError(f"{path}: header {header} lacks frequency or one of {names}")
+    rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    return {name: rows[:, header.index(name)] for name in ["frequency"] + names}
+
+
+def loop(out_png, runs):
+    fig, axes = plt.subplots(3, 1, figsize=(8, 8), sharex=True)
+    for run in runs:
+        corner, folder = run.split("=", 1)
+        dm = read_ac(Path(folder) / "int1_loop.dat", ["tdb", "tph", "admdb"])
+        cm = read_ac(Path(folder) / "int1_cmloop.dat", ["tcdb", "tcph"])
+        line, = axes[0].semilogx(dm["frequency"], dm["tdb"], lw=0.9, label=f"{corner}: |T| differential")
+        axes[0].semilogx(cm["frequency"], cm["tcdb"], lw=0.9, ls="--", color=line.get_color(),
+                         label=f"{corner}: |T| CM")
+        axes[1].semilogx(dm["frequency"], dm["tph"], lw=0.9, color=line.get_color())
+        axes[1].semilogx(cm["frequency"], cm["tcph"], lw=0.9, ls="--", color=line.get_color())
+        axes[2].semilogx(dm["frequency"], dm["admdb"], lw=0.9, color=line.get_color(), label=corner)
+    axes[0].axhline(0, color="k", lw=0.5)
+    axes[0].set_ylabel("return ratio (dB)")
+    axes[0].set_ylim(-60, 60)
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[1].axhline(-120, color="k", lw=0.5, ls=":")
+    axes[1].set_ylabel("phase of T (deg)")
+    axes[1].set_ylim(-270, 180)
+    axes[2].set_ylabel("OTA gain, loaded (dB)")
+    axes[2].set_xlabel("frequency (Hz)")
+    axes[2].legend(fontsize=7)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.suptitle("int1's ota2s in int1's network, loaded by int2's R3/R4 (int1 bench, schematic)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    return 0
+
+
 def main(argv):
+    if len(argv) >= 4 and argv[1] == "loop":
+        return loop(argv[2], argv[3:])
     kinds = {"cal": cal, "tone": tone}
     if len(argv) < 4 or argv[1] not in kinds:
         print(__doc__)
