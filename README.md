@@ -21,7 +21,7 @@ come next; what is open stands in `signoff/pending`.
 ```
  INP --[Tsw]-R1--+--------+      +----------+     +--------+    +---------+   OUTP
  INN --[Tsw]-R2--+ int1   |--R3--| int2     |-----| pwmcmp |-+--| hbridge |--+--->  8 ohm
-                 | ota+C1 |--R4--| ota+C3   |-----| x2     | |  | x2      |  |     40 uH
+                 |ota2s+C1|--R4--| ota+C3   |-----| x2     | |  | x2      |  |     40 uH
       trimdac -->+--------+      +----------+     +--------+ |  +---------+  +--- OUTN
                   Rfb1,2 ^          Rfb3,4 ^          ^ tri   |  mux: in CAL/MUTED the P comparator
                          +------ OUTP/OUTN -+---------+       |       drives both halves
@@ -29,9 +29,9 @@ come next; what is open stands in `signoff/pending`.
         ^--- lsdn <-- signcmp (CDS of int1's output)    trigen <-- CLK;  bias, vcm (VCM pin, VH)
 ```
 
-Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `trimdac`, `int1`, `int2`,
-`trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`; the top cell `achene`
-(`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
+Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
+`int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`; the top cell
+`achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.
 

@@ -31,8 +31,9 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | cell | ports (in order) | function |
 |---|---|---|
 | `ota` | VDD VSS IB INP INN OUTP OUTN CMREF | fully differential folded cascode, PMOS input; OUTP-OUTN = A(INP-INN); continuous-time CMFB holds (OUTP+OUTN)/2 at CMREF |
+| `ota2s` | VDD VSS IB INP INN OUTP OUTN CMREF | int1's amplifier: fully differential two-stage Miller OTA, PMOS input, first-stage CM self-biased through a resistive midpoint, NMOS common-source second stage; OUTP-OUTN = A(INP-INN), A 74.7-82.5 dB over the corners loaded by int2's R3/R4 (73.7-80.9 dB with the outputs at +-1.5 V a side); continuous-time CMFB holds (OUTP+OUTN)/2 at CMREF; 225 uA at tt with IB; split as `ota2s_core` + `ota2s_cms` (CM sense) like `ota` |
 | `trimdac` | VDD VSS IB B0 B1 B2 B3 B4 B5 B6 B7 HALF IOP ION | 8-bit current-steering DAC, differential current into int1's summing nodes: I(IOP) - I(ION) = (code - 128)*ILSB - HALF*ILSB/2, ILSB = 1 uA/256 (+-0.5 uA into 200 k = +-100 mV at the output); HALF high during calibration decisions makes the search round |
-| `int1` | VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON | outer integrator: input T-switches (series on while RUN; shunt of R1/R2's outer end to VCM while BREN and not RUN; both open while BREN is low), R1 = R2 = 50 k, Rfb1 = Rfb2 = 200 k, C1 = C2 = 40 pF, RST shorts C1 and C2, `ota` with CMREF = VCM, `trimdac` (IB = IBD, HALF = not RUN) into SA/SB |
+| `int1` | VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON | outer integrator: input T-switches (series on while RUN; shunt of R1/R2's outer end to VCM while BREN and not RUN; both open while BREN is low), R1 = R2 = 50 k, Rfb1 = Rfb2 = 200 k, C1 = C2 = 40 pF, RST shorts C1 and C2, `ota2s` with CMREF = VCM, `trimdac` (IB = IBD, HALF = not RUN) into SA/SB |
 | `int2` | VDD VSS IB INP INN VH FBP FBN RST OP ON | inner integrator: R3 = R4 = 200 k from int1, Rfb3 = Rfb4 = 200 k from the bridge, C3 = C4 = 33 pF, RST shorts C3 and C4, `ota` with CMREF = VH |
 | `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH, slow DC servo to VH; TRI peaks at the clock edges, Vpp = 0.4*VDD |
 | `pwmcmp` | VDD VSS IB INP INN OUT | continuous comparator, OUT = VDD while INP > INN; delay <= 30 ns; inputs VH +- 1.2 V at 4.5 V |

@@ -110,3 +110,97 @@ scratch decks where a note says so, and from the CI run that README.md names.
   checked on a finer time step, nor against the devices' ratings and latch-up; open.
 - **Trim DAC step 1.55 LSB on one of 20 seeds** (limit 1.5 at 3 sigma; the others 1.02-1.5): the
   splitter's output unit sets the zero-code spread and the MSB transition. Not done.
+
+## Session 2: int1's two-stage OTA
+
+The fix of the gain miss (R2-1): int1's amplifier is now `ota2s` (blocks/ota2s.spice), a two-stage
+Miller OTA; int2 keeps `ota`. Sizes were found with scratch decks (not committed) on the kit's
+combined models with signoff's headers and .spiceinit; the figures below are from `signoff sim` runs
+of the int1 bench (benches/int1.sp) on the schematic, one run a corner.
+
+### Block
+- **First sizing left the output CM 9-10 mV low** (scratch). The second-stage NMOS (L = 1, copying
+  L = 1 loads at 2.5x) carried 56.5 uA by channel-length modulation (2.5 V against the loads' 1 V),
+  while the PMOS sources, 5x the CMFB diode, give about 52 uA with the CMFB pair balanced: the pair sat
+  unbalanced. Fix: both copy ratios set so that the pair balances at the operating point (second stage
+  3.5x of the loads, PMOS sources 7x of the CMFB diode, same fingers); the output CM is now 0.3-7.1 mV
+  from CMREF over the corners.
+- **Input offset sigma 2.5 mV** (16 mismatch seeds at tt, scratch) with a W = 80 input pair (pfet Vth
+  sigma 12 mV.um) and L = 1 loads that counted 0.6 of their mismatch at the input: 3 sigma about 37 mV
+  at the driver's output, more than the first cut's. Fix: W = 160 pair, L = 2 loads in strong inversion
+  (gm a third of gm1), the second stage at L = 2 to copy them: sigma 1.3 mV (30 seeds at tt, mean
+  0.5 mV), about 19 mV at the output at 3 sigma. The systematic offset is zero by symmetry (the gates'
+  difference at the bench's operating point is below 1 pV at every corner).
+- **Phase margin 67 deg at ss_hot after that change** (scratch) (L = 2 second stage: less gm2, more gate
+  capacitance on X/Y), with 4.0 pF and 2.6 kohm. Fix: 4.6 pF Miller capacitors and 3.3 kohm nulling
+  resistors: 84-102 deg. A larger nulling resistor (4.1 kohm) gave more degrees but a shelf of |T|
+  just under 0 dB that moved the crossover at ss_cold from 16 to 26 MHz: not taken.
+- **The first stage's own CM loop had 52 deg** (scratch break at the loads' gate node M, which holds
+  ~90 fF of gates behind 1 Mohm, against the Miller capacitance on X/Y). Fix: 0.3 pF across each 2 Mohm
+  sense resistor: 102-107 deg over the corners. This inner loop is not broken by the int1 bench.
+- **CM ripple 74 mV at tt with 2 x 56 uA in the second stage** (scratch; met, but 26 % from the limit): the CM
+  loop's transconductance is the PMOS sources' current times the CMFB pair's gm/Id over 2, and the pair
+  was already at gm/Id 20. Fix: 2 x 72 uA: 33-62 mV over the corners, 225 uA in all at tt.
+
+### Bench
+- **The DC servo first had the wrong sign.** From INP to OP the integrator is non-inverting at DC (C1
+  open), so the servo was positive feedback: the operating point at 0 V was still a solution and
+  looked right, the one at 3 V was railed. Fix: the sign, and a test at both targets.
+- **The swing run's operating point failed at ss_cold** (a linear servo could push the inputs by volts;
+  Newton stopped at railed, unconverged values), and an AC run solves its own operating point, so the
+  `op` printed before it need not be the one it used. Fix: the servo moves the inputs by at most
+  +-10 mV (tanh), and every AC figure is printed only if the output devices' own Vds after that AC run
+  show the outputs where they should be (3.000 V differential for the swing gain).
+- **The ripple transient stalled** (over 10 minutes, step collapsed after 20 us) at ss_cold and then at
+  tt: the loop-break copy was left with its differential break open (80 dB open loop behind 1 F and
+  1 MH), or with every break at 1 MH and 1 F. Fix: before the transient the copy's IB goes to 0 and its
+  breaks are closed; the int1 bench takes 13-16 s of CPU a corner.
+- **`<` and `&` inside `let` are shell syntax to ngspice's control language**: the checks came out as
+  missing vectors and every figure was withheld. Fix: `lt`, `gt` and `and`.
+- **Scratch decks without signoff's .spiceinit** (`ngbehavior=hsa`) read the output CM 3.3 mV where the
+  bench read 7.1 mV (ss_cold), and the gains 0.1-0.4 dB apart. Fix: scratch decks use the same
+  .spiceinit.
+
+### Figures of the int1 bench (signoff sim, schematic)
+One `signoff sim signoff/achene.toml int1 --corner C` run a corner, schematic, no mismatch. Loads:
+int2's R3/R4 (kit poly units, at the corner's resistance) to VH and 1 pF; gains at 10 Hz.
+
+| corner | pm_deg | ugf_mhz | cmfb_pm_deg | cmfb_ugf_mhz | ota_gain_db | ota_gain_swing_db | cm_ripple_mv | cm_offset_mv | ota_iq_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 85.9 | 12.0 | 117.7 | 10.0 | 81.2 | 79.5 | 53.7 | 1.1 | 224.9 |
+| ss_cold | 102.1 | 15.1 | 109.8 | 14.8 | 79.9 | 79.4 | 32.9 | 7.1 | 218.5 |
+| ss_hot | 83.7 | 8.2 | 122.1 | 7.5 | 74.7 | 73.7 | 45.8 | 6.9 | 224.4 |
+| ff_cold | 86.6 | 16.6 | 113.3 | 13.3 | 82.5 | 80.9 | 62.0 | 0.3 | 227.2 |
+
+Limits: pm_deg and cmfb_pm_deg >= 60 (locked rows), both gains >= 60 dB (project rows int1_ota_gain
+and int1_ota_gain_swing), cm_ripple_mv <= 100: all met. The lowest gain is at ss_hot (73.7 dB at
++-1.5 V), not at ss_cold (79.4 dB): gm falls with temperature (crossover 8.2 MHz against 15.1). With
+A1 >= 73.7 dB the gain error 5/A1 is below 0.011 %. The bench takes 13-16 s of CPU a corner. Curves: doc/int1_ota2s_loop.png
+(`scripts/plots.py loop` on the four runs' int1_loop.dat and int1_cmloop.dat).
+
+Scratch checks (decks not committed, signoff's headers and .spiceinit):
+- Reset (RST high, C1/C2 shorted, the OTA a follower through the switches): PM 84.5-102.8 deg,
+  crossover 8.3-16.9 MHz.
+- First stage's CM loop, broken at M: PM 102.4-106.6 deg, crossover 1.4-2.9 MHz.
+- Start-up from EN low (IB and IBD stepping 0 -> 10 uA in 0.1 us, int1 cell with its closed loops):
+  the output CM overshoots by 0.34-0.49 V and settles to CMREF within about 2 us at every corner; the
+  differential ends below 16 uV.
+- Input offset over 30 mismatch seeds at tt (the kit's mismatch switch on): sigma 1.3 mV, largest
+  2.5 mV; output CM offset sigma 3.8 mV.
+
+### Whole driver with ota2s
+- `signoff sim signoff/achene.toml cal --corner tt --samples 0` (one run, 9.4 CPU-minutes): t_cal_us
+  311, offset_mv 8.2e-05, pop_mv 4.2e-06, iq_ma 1.067 (first cut 1.094: ota2s draws 225 uA against
+  ota's 246), trim_code 128, offset_raw_mv 0.032, vcm_err_mv 0.0013; all its rows met. int1's outputs
+  in that record (cal.dat): after the start-up both stay within 2.40-2.61 V; in the SAR steps int1
+  ramps by 162, 81, 40, 19, 9 and 4 mV, each halving the last (the first cut's first ramp was about
+  140 mV: the folded cascode's summing nodes sat Vout/A1 off and leaked through R1 || Rfb), and each reset
+  empties C1/C2 within about 0.3 us with no ringing; the output CM carries about +-25 mV of the bridge's
+  square.
+- Closed-loop gain, scratch deck only (the cal deck with calctl's model pointed at
+  benches/psrr_hold.v, which holds RUN at code 128 from EN; 180 us at tt, 6.2 CPU-minutes): the input
+  stepped to +0.5 V and then -0.5 V differential at the pins (+-2 V out), 7 whole carrier periods
+  each after 30 us of settling: gain 3.991 by the loop-corrected mean of the cal post (int1's charge
+  change included), 4.009 by the plain window mean (the idle limit cycle of the transient's numerics
+  moves a 7-period mean by several mV). The first cut read 3.784 in the tone bench at tt. This is not
+  the tone bench (being reworked), so the gain rows stay pending until it runs.
