@@ -1,5 +1,6 @@
 # achene-bridge: build, benches and tests.
-#   make rtl       the calibration logic for ngspice's d_cosim (build/rtl/calctl_cosim.vvp)
+#   make rtl       the logic for ngspice's d_cosim: calctl (build/rtl/calctl_cosim.vvp) and the
+#                  bench module that holds its RUN outputs (build/rtl/run_hold.vvp)
 #   make demo      the cal and tone benches at typical, and the README's plot
 #   make test      own tests (pytest), then signoff run on every configuration in signoff/
 SHELL := /bin/bash
@@ -9,10 +10,13 @@ RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 .PHONY: all rtl demo test pytest signoff clean
 all: rtl
 
-rtl: build/rtl/calctl_cosim.vvp
+rtl: build/rtl/calctl_cosim.vvp build/rtl/run_hold.vvp
 build/rtl/calctl_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
+build/rtl/run_hold.vvp: benches/run_hold.v
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
 
 demo: rtl
 	signoff sim signoff/achene.toml cal --corner tt --samples 0

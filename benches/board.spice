@@ -8,6 +8,8 @@
 * source from tripple on (psrr). Logic inputs through 50 ohm with 5 ns edges: CLK runs from 1 us,
 * EN rises at ten, MUTE low. Inputs through 100 ohm per leg from sources whose common mode is VCM.
 * VCM has its off-chip 1 uF bypass. The load is the speaker, 8 ohm + 40 uH, bridge-tied.
+* The deck also includes one logic file (benches/logic_calctl.spice or logic_run_hold.spice): the
+* model of the top cell's d_cosim instance.
 
 .include $ROOT/blocks/achene.spice
 

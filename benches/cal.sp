@@ -4,6 +4,8 @@ achene cal bench: enable, calibration, unmute, inputs at VCM (whole circuit, tra
 * Figures (benches/cal_post.py, from cal.dat): offset_mv, offset_raw_mv, t_cal_us, pop_mv, iq_ma.
 
 .include $ROOT/benches/board.spice
+* The real calibration logic in the top cell's d_cosim instance.
+.include $ROOT/benches/logic_calctl.spice
 
 * No signal: both inputs at VCM through their 100 ohm.
 VSIGP inps icm 0

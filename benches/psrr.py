@@ -9,13 +9,14 @@ mismatch of both integrators' networks, on transistors.
    expression ("Analysis and Design of Switching Amplifiers for Smartphones", section 3.3.1, eqs.
    3.16a-b: the output error goes as (a + c) s + (a - b)/(Rfb C), so a and c of one sign, b of the
    other).
-3. The whole circuit from EN low, with calctl's d_cosim model pointed at benches/psrr_hold.v, which
-   holds calctl's RUN outputs with the trim at code 128 from EN on (calibration returns 128 here:
-   only passives are mismatched), the inputs at VCM; 100 mV peak of 20 kHz ripple on the 5 V source
-   (VDD and PVDD) from 60 us; the 20 kHz parts of the VDD pin and of OUTP - OUTN over 2 whole ripple
-   periods from 120 us (RUN's own settling, 4 mV at 50 us, is below 10 uV by then). This deck runs with ngspice's trtol at 1 (the value it takes by itself with
-   an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is 0.25 ns of pulse
-   width, finer than the edges that trtol 7 resolves.
+3. The whole circuit from EN low, with the top cell's logic model (benches/logic_run_hold.spice)
+   pointed at benches/run_hold.v, built here, which holds calctl's RUN outputs with the trim at code
+   128 from EN on (calibration returns 128 here: only passives are mismatched), the inputs at VCM;
+   100 mV peak of 20 kHz ripple on the 5 V source (VDD and PVDD) from 60 us; the 20 kHz parts of the
+   VDD pin and of OUTP - OUTN over 2 whole ripple periods from 120 us (RUN's own settling, 4 mV at
+   50 us, is below 10 uV by then). This deck runs with ngspice's trtol at 1 (the value it takes by
+   itself with an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is
+   0.25 ns of pulse width, finer than the edges that trtol 7 resolves.
 Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
 """
 import math
@@ -133,14 +134,20 @@ def whole_deck(header, cells_path, vvp):
         raise BenchError("the header sets no xtrtol to tighten")
     board = (ROOT / "benches" / "board.spice").read_text()
     top = (ROOT / "blocks" / "achene.spice").read_text()
-    model = '"$ROOT/build/rtl/calctl_cosim.vvp"'
-    if model not in top:
-        raise BenchError("the top cell's calctl model line is not the one this bench replaces")
-    top = top.replace(model, f'"./{vvp}"')
+    if re.search(r"(?im)^\.model\s+achene_calctl\b", top):
+        raise BenchError("the top cell defines its logic model itself: the deck's would be ignored")
+    # The deck's logic: logic_run_hold.spice, pointed at the hold module built in this folder.
+    logic = (ROOT / "benches" / "logic_run_hold.spice").read_text()
+    model = '"$ROOT/build/rtl/run_hold.vvp"'
+    if model not in logic:
+        raise BenchError("logic_run_hold.spice's model line is not the one this bench points at its own build")
+    logic = logic.replace(model, f'"./{vvp}"')
     board = re.sub(r"(?m)^\.include \$ROOT/blocks/achene\.spice\s*$", lambda _: top, board)
+    if "$ROOT" in board + logic:
+        raise BenchError("a $ROOT path is left in the deck, which ngspice run here would not expand")
     return "\n".join([
         "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
-        f".include {cells_path}", kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", top)))), board,
+        f".include {cells_path}", kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", top)))), board, logic,
         f".param ripple={RIPPLE} tripple={T_RIPPLE}",
         "VSIGP inps icm 0", "VSIGN inns icm 0",
         ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)",
@@ -166,11 +173,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     net_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    hold = folder / "psrr_hold.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(hold), str(ROOT / "benches" / "psrr_hold.v")],
+    hold = folder / "run_hold.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(hold), str(ROOT / "benches" / "run_hold.v")],
                           capture_output=True, text=True)
     if done.returncode or not hold.is_file():
-        raise BenchError(f"iverilog could not build psrr_hold: {done.stderr.strip()}")
+        raise BenchError(f"iverilog could not build run_hold: {done.stderr.strip()}")
 
     sigmas = mismatch(header, net_text, folder)
     worst = {}

@@ -7,6 +7,8 @@ achene tone bench: calibration, a small input step, then 1 kHz at 0.5 W (whole c
 * Figures (benches/tone_post.py, from tone.dat): gain, eff_pct, pout_w, overshoot_pct.
 
 .include $ROOT/benches/board.spice
+* The real calibration logic in the top cell's d_cosim instance.
+.include $ROOT/benches/logic_calctl.spice
 
 .param tstep=330u tsine=400u vstep=250m vpk=0.7071
 VSTPP inps stpp pwl(0 0 {tstep} 0 {tstep+10n} {vstep/2} {tsine} {vstep/2} {tsine+10n} 0)

@@ -1,8 +1,11 @@
 * achene: top cell of achene-bridge, a filterless class-D BTL speaker driver on SKY130.
 * Instances, wiring and estimated wire loads only; every block is its own file in blocks/.
-* The calibration logic calctl (rtl/calctl.sv) runs through ngspice's d_cosim with Icarus:
-* `make rtl` builds build/rtl/calctl_cosim.vvp. Its inputs are taken after kit input buffers,
-* its outputs enter the analog through kit sky130_fd_sc_hd__buf_2 cells (DVDD) and lsup.
+* The calibration logic calctl (rtl/calctl.sv) runs through ngspice's d_cosim with Icarus as the
+* instance ACAL of model achene_calctl. The deck defines that model, so that a bench chooses the
+* logic: benches/logic_calctl.spice runs the real calctl (build/rtl/calctl_cosim.vvp, `make rtl`),
+* benches/logic_run_hold.spice a bench module that holds calctl's RUN outputs. Its inputs are
+* taken after kit input buffers, its outputs enter the analog through kit sky130_fd_sc_hd__buf_2
+* cells (DVDD) and lsup.
 *
 * Ports:
 *   VDD VSS     5 V analog supply          PVDD PGND  5 V bridge supply
@@ -13,7 +16,6 @@
 * Not built yet (signoff/pending): pgood (UVLO and VCM window) and the VCM precharge. Until then
 * calctl's pok and vok inputs are tied to DVDD, so START counts its 16 clocks from EN.
 
-.model achene_calctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calctl_cosim.vvp"]
 * Logic boundary of the co-simulated calctl: thresholds at DVDD/2, outputs at the DVDD rail.
 * These model the register pins of calctl only; every signal reaches the analog through kit cells.
 .model achene_lin adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
