@@ -1,28 +1,46 @@
-achene tone bench: calibration, a small input step, then 1 kHz at 0.5 W (whole circuit, transistors)
-* After calibration (RUN from about 318 us), a 250 mV differential input step at tstep (1 V at the
-* output, a fifth of the bridge's range: small signal for the loop, and large against the ns-level
-* edge timing of the transient) shows the modulator loop's overshoot; it ends as a 1 kHz sine of 0.707 V
-* peak differential (2.83 V peak out, 0.5 W into 8 ohm) from tsine, measured over one whole period
-* from tmeas = 0.45 ms.
+achene tone bench: from RUN, a small input step, then 1 kHz at 0.5 W (whole circuit, transistors)
+* The logic is benches/run_hold.v in calctl's place: RUN from EN (6 us) on with trim code 128, no
+* calibration (that is the cal bench's). The timing below is the one place that tone_post.py reads.
+*   tstep  the 250 mV differential input step (1 V at the output, a fifth of the bridge's range:
+*          small signal for the loop, and large against the ns-level edge timing of the transient),
+*          94 us after RUN. RUN's settling is the triangle's DC servo, which starts with EN as in
+*          the real sequence (there START and CAL give it 0.3 ms): at tt its mean overshoots VH by
+*          1.3 V 20 us after EN, holding both halves low until about 40 us, is 150 mV off at 70 us
+*          and within 5 mV of VH from 94 us on, when the bridge idles at its common mode (a scratch
+*          run of this deck with the step at 100 us, inputs at VCM before it).
+*   tsine  40 us later, the input goes on as a 1 kHz sine of 0.7071 V peak differential (2.83 V
+*          peak out, 0.5 W into 8 ohm). The step's window [tstep, tsine] is 5 x tau1 (int1's 8 us,
+*          the loop's slowest mode; it crosses over near 60 kHz), and its last fifth, two carrier
+*          periods, gives the final value. The sine starts at the phase where it equals the step's
+*          level, so the output takes no second step and needs no second settling: from tsine the
+*          input is the sine alone, with no DC.
+*   tmeas  one whole sine period from here, ending 1 us before tstop, gives gain, power and
+*          efficiency.
 * Figures (benches/tone_post.py, from tone.dat): gain, eff_pct, pout_w, overshoot_pct.
 
 .include $ROOT/benches/board.spice
-* The real calibration logic in the top cell's d_cosim instance.
-.include $ROOT/benches/logic_calctl.spice
+* The top cell's logic: calctl's RUN outputs held from EN on.
+.include $ROOT/benches/logic_run_hold.spice
 
-.param tstep=330u tsine=400u vstep=250m vpk=0.7071
-VSTPP inps stpp pwl(0 0 {tstep} 0 {tstep+10n} {vstep/2} {tsine} {vstep/2} {tsine+10n} 0)
-VSINP stpp icm dc 0 sin(0 {vpk/2} 1k {tsine})
-VSTPN inns stpn pwl(0 0 {tstep} 0 {tstep+10n} {-vstep/2} {tsine} {-vstep/2} {tsine+10n} 0)
-VSINN stpn icm dc 0 sin(0 {-vpk/2} 1k {tsine})
+.param tstep=100u tsine=140u tmeas=140u tstop=1.141m vstep=250m vpk=0.7071
+* The sine's start phase (degrees), where vpk*sin(phase) = vstep: ngspice's SIN holds
+* VO + VA*sin(phase) before its delay, so each sine source carries the step's level from time 0 and
+* a PWL takes it away until tstep. Each leg carries half the differential signal.
+.param phase={asin(vstep/vpk)*180/3.141592653589793}
+VSTPP inps stpp pwl(0 {-vstep/2} {tstep} {-vstep/2} {tstep+10n} 0)
+VSINP stpp icm sin(0 {vpk/2} 1k {tsine} 0 {phase})
+VSTPN inns stpn pwl(0 {vstep/2} {tstep} {vstep/2} {tstep+10n} 0)
+VSINN stpn icm sin(0 {-vpk/2} 1k {tsine} 0 {phase})
 
 .save v(OUTP) v(OUTN) v(INP) v(INN) v(EN) v(DONE) v(CLK) v(xdut.run5) v(PVDD) v(VDD) v(DVDD)
 + i(VIVDD) i(VIPVDD) i(VIDVDD) i(LSPK)
+* 100 ns largest step; trtol 7 (xtrtol in signoff/achene.toml), as in cal.
+.tran 5n {tstop} 0 100n
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 1.46m 0 100n
+run
 wrdata tone.dat v(OUTP) v(OUTN) v(INP) v(INN) v(EN) v(DONE) v(CLK) v(xdut.run5) v(PVDD) v(VDD)
 + v(DVDD) i(VIVDD) i(VIPVDD) i(VIDVDD) i(LSPK)
 .endc

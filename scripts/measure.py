@@ -5,6 +5,8 @@ Every function raises MeasureError where its input is missing, garbled or too sh
 measurement that cannot be made is never a zero or a pass.
 """
 import math
+import re
+from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
@@ -183,6 +185,45 @@ def overshoot_pct(t, y, t_step, t_end):
     after = (t >= t_step) & (t <= t_end)
     peak = float(np.max(y[after] * math.copysign(1.0, size))) * math.copysign(1.0, size)
     return max(0.0, 100.0 * (peak - final) / size)
+
+
+_SCALE = {"f": "1e-15", "p": "1e-12", "n": "1e-9", "u": "1e-6", "m": "1e-3", "k": "1e3", "meg": "1e6",
+          "g": "1e9", "t": "1e12", "mil": "25.4e-6"}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: '20u' -> 2e-05, '1.05m' -> 0.00105, '2meg' -> 2e6."""
+    match = _NUMBER.fullmatch(text.strip())
+    if not match:
+        raise MeasureError(f"{text!r} is not a plain SPICE number")
+    # In decimal, so that '50u' + '1m' is the double nearest 1.05e-3, as '1.05m' is.
+    return float(Decimal(match[1]) * Decimal(_SCALE.get((match[2] or "").lower(), "1")))
+
+
+def deck_params(path, names):
+    """Values of the named parameters of a deck's .param lines, as plain SPICE numbers.
+
+    A bench's timing stands once, in its deck; its post script reads it here. A parameter that is
+    missing, given twice, or given as an expression fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such deck")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not re.match(r"\s*\.param\s", line, re.I):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line.split(None, 1)[1]):
+            name = name.lower()
+            if name in found:
+                raise MeasureError(f"{path}: parameter {name} is given twice")
+            found[name] = value
+    out = {}
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"{path}: no .param {name}")
+        out[name] = spice_number(found[name.lower()])
+    return out
 
 
 def post(name, datafile, figures):

@@ -201,3 +201,31 @@ def test_post_prints_figures_and_fails_on_a_missing_file(tmp_path, monkeypatch, 
     assert "peak_v = 5" in capsys.readouterr().out
     assert measure.post("x", "absent.dat", lambda d: {}) == 1
     assert "Error: x post" in capsys.readouterr().out
+
+
+def test_spice_number_scales():
+    assert measure.spice_number("20u") == pytest.approx(20e-6, rel=1e-12)
+    assert measure.spice_number("1.05m") == pytest.approx(1.05e-3, rel=1e-12)
+    assert measure.spice_number("2meg") == pytest.approx(2e6, rel=1e-12)   # meg, not milli
+    assert measure.spice_number("-3.3k") == pytest.approx(-3300.0, rel=1e-12)
+    assert measure.spice_number("5V") == 5.0
+    assert measure.spice_number("49u") + 1e-3 == 1.049e-3   # sums of times land where they are written
+    for bad in ("{2*x}", "abc", ""):
+        with pytest.raises(measure.MeasureError):
+            measure.spice_number(bad)
+
+
+def test_deck_params_reads_plain_values_and_refuses_the_rest(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* a deck\n.param tstep=100u tsine = 140u  vstep=250m\n.PARAM phase={asin(0.3)}\nR1 a b 1k\n")
+    assert measure.deck_params(deck, ["tstep", "tsine", "vstep"]) == pytest.approx(
+        {"tstep": 100e-6, "tsine": 140e-6, "vstep": 0.25})
+    with pytest.raises(measure.MeasureError):
+        measure.deck_params(deck, ["phase"])          # an expression is no plain number
+    with pytest.raises(measure.MeasureError):
+        measure.deck_params(deck, ["tmeas"])          # missing
+    deck.write_text(".param tstep=100u\n.param tstep=50u\n")
+    with pytest.raises(measure.MeasureError):
+        measure.deck_params(deck, ["tstep"])          # given twice
+    with pytest.raises(measure.MeasureError):
+        measure.deck_params(tmp_path / "absent.sp", ["tstep"])

@@ -71,14 +71,37 @@ def test_cal_missing_vector_or_no_done_fails():
         cal_post.figures(data, 5.0, 1.8)
 
 
-def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6):
-    t = np.arange(0, 1.46e-3, 20e-9)
-    vin = 0.25 * (t >= 330e-6) * (t < 400e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 400e-6)) * (t >= 400e-6)
-    wn, zeta = 2 * math.pi * 30e3, 0.59
-    tau = np.clip(t - 330e-6, 0, None)
+TONE_TIMES = {"tstep": 100e-6, "tsine": 140e-6, "tmeas": 140e-6, "tstop": 1.141e-3}
+TONE_WN, TONE_ZETA = 2 * math.pi * 60e3, 0.59   # a loop that settles well inside the 40 us window
+
+
+def carrier_averaged_overshoot_pct(wn=TONE_WN, zeta=TONE_ZETA, period=4e-6):
+    """The known answer: the peak of the unit step response averaged over one carrier period,
+    (1/P) * integral over [g - P, g], in closed form, less 1."""
     wd = wn * math.sqrt(1 - zeta ** 2)
-    step = (1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))) * (t >= 330e-6)
-    vout = gain * (0.25 * step * (t < 400e-6) + 0.7071 * np.sin(2 * math.pi * 1e3 * (t - 400e-6)) * (t >= 400e-6))
+    g = np.linspace(period, 40e-6, 40001)
+    def integral(x):  # integral from 0 to x of 1 - e^(-zeta wn s) (cos wd s + zeta wn / wd sin wd s) ds
+        a = zeta * wn
+        e = np.exp(-a * x)
+        ic = (a - e * (a * np.cos(wd * x) - wd * np.sin(wd * x))) / (a ** 2 + wd ** 2)
+        is_ = (wd - e * (a * np.sin(wd * x) + wd * np.cos(wd * x))) / (a ** 2 + wd ** 2)
+        return x - ic - (a / wd) * is_
+    return 100 * (float(np.max((integral(g) - integral(g - period)) / period)) - 1)
+
+
+def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6, times=TONE_TIMES):
+    """The tone bench's input and a second-order loop's output: a 250 mV step at tstep, then from
+    tsine a 0.7071 V sine that starts at the step's level (no DC from then on)."""
+    tstep, tsine = times["tstep"], times["tsine"]
+    t = np.arange(0, times["tstop"], 20e-9)
+    phase = math.asin(0.25 / 0.7071)
+    sine = 0.7071 * np.sin(2 * math.pi * 1e3 * (t - tsine) + phase)
+    vin = np.where(t < tstep, 0.0, np.where(t < tsine, 0.25, sine))
+    wn, zeta = TONE_WN, TONE_ZETA
+    tau = np.clip(t - tstep, 0, None)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    step = (1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))) * (t >= tstep)
+    vout = gain * np.where(t < tsine, 0.25 * step, sine)
     i_load = vout / 8.0
     return {"time": t, "v(outp)": 2.5 + vout / 2, "v(outn)": 2.5 - vout / 2, "v(inp)": 2.5 + vin / 2,
             "v(inn)": 2.5 - vin / 2, "i(lspk)": i_load, "v(pvdd)": np.full_like(t, 5.0), "v(vdd)": np.full_like(t, 5.0),
@@ -87,22 +110,46 @@ def tone_record(gain=4.0, overshoot=0.1, supply_w=0.6):
 
 
 def test_tone_known_answers():
-    out = tone_post.figures(tone_record())
+    out = tone_post.figures(tone_record(), TONE_TIMES)
     assert out["gain"] == pytest.approx(4.0, rel=1e-3)
     assert out["pout_w"] == pytest.approx(0.5, rel=1e-3)       # (4 * 0.7071)^2 / 2 / 8
     assert out["eff_pct"] == pytest.approx(100 * 0.5 / 0.6, rel=1e-3)
-    assert out["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.59 / math.sqrt(1 - 0.59 ** 2)), abs=0.5)
+    # 9.1 %: the 4 us carrier average takes about 1 % off the bare response's 10.1 %
+    assert out["overshoot_pct"] == pytest.approx(carrier_averaged_overshoot_pct(), abs=0.2)
 
 
 def test_tone_gain_not_inverted_by_half():
-    assert tone_post.figures(tone_record(gain=2.0))["gain"] == pytest.approx(2.0, rel=1e-3)
+    assert tone_post.figures(tone_record(gain=2.0), TONE_TIMES)["gain"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_tone_without_input_fails():
     data = tone_record()
     data["v(inp)"] = data["v(inn)"].copy()
     with pytest.raises(measure.MeasureError):
-        tone_post.figures(data)
+        tone_post.figures(data, TONE_TIMES)
+
+
+def test_tone_record_shorter_than_the_measured_period_fails():
+    data = tone_record()
+    keep = data["time"] < TONE_TIMES["tmeas"] + 0.9e-3
+    with pytest.raises(measure.MeasureError):
+        tone_post.figures({name: column[keep] for name, column in data.items()}, TONE_TIMES)
+
+
+def test_tone_timing_is_read_from_the_deck_and_in_order(tmp_path):
+    times = tone_post.timing()
+    assert times["tstep"] < times["tsine"] <= times["tmeas"]
+    assert times["tmeas"] + 1e-3 <= times["tstop"]
+    deck = tmp_path / "tone.sp"
+    deck.write_text(".param tstep=100u tsine=140u tmeas=140u tstop=1.141m\n")
+    assert tone_post.timing(deck) == pytest.approx(TONE_TIMES)
+    # A measured period that runs past the end of the run, or a missing time, fails.
+    deck.write_text(".param tstep=100u tsine=140u tmeas=140u tstop=1.1m\n")
+    with pytest.raises(measure.MeasureError):
+        tone_post.timing(deck)
+    deck.write_text(".param tstep=100u tsine=140u tstop=1.141m\n")
+    with pytest.raises(measure.MeasureError):
+        tone_post.timing(deck)
 
 
 def test_cal_offset_is_the_dc_the_loop_holds_under_a_limit_cycle():
