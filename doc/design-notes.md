@@ -110,3 +110,89 @@ scratch decks where a note says so, and from the CI run that README.md names.
   checked on a finer time step, nor against the devices' ratings and latch-up; open.
 - **Trim DAC step 1.55 LSB on one of 20 seeds** (limit 1.5 at 3 sigma; the others 1.02-1.5): the
   splitter's output unit sets the zero-code spread and the MSB transition. Not done.
+
+## Session 2: run time
+
+Figures from `signoff sim ... --corner tt --samples 0` runs of the named bench on a machine shared
+with other runs (3 to 6 ngspice runs on 8 cores; CPU times of the same run vary by about 10 %), and
+from scratch decks where a note says so.
+
+### Solver
+- **`bypass=1` gives a false operating point.** With `klu bypass=1` (and with `bypass=1` alone on
+  Sparse) the operating point with EN low ended, after true gmin stepping, with every logic node near
+  mid-rail (kit buffers at 0.65 V with their inputs at 0 V), both bridge halves conducting (OUTP =
+  OUTN = 3.56 V, 2.0 A from PVDD, 0.67 A from VDD) and VCM 41 mV low, at all four corners (op-only
+  scratch decks cut from the cal deck). `klu` alone and Sparse agree on the right state to 1e-8 V.
+  In the cal run the transient recovered before EN (t_cal, offset and trim code as with Sparse), but
+  vcm_err_mv read 41 mV against 10, and a bench with no such row would start from it unseen. Cause:
+  bypass skips devices whose terminal voltages barely moved, as they barely move between gmin steps,
+  so Newton stops on stale device currents. ngspice's `option` in a .control section sets the
+  default task, not the one a `tran` runs, so bypass can't be switched on after the operating point;
+  bypass with source stepping (gminsteps=0) hung in its transient op, and with `optran` gave an
+  operating point that was not the DC solution (VDD current 143 uA against 26 uA). Fix: no bypass.
+- **KLU stopped the tone at the sine's peak** ("Timestep too small" at 330.566 us, node
+  xdut.xhbn.xma3n dbody: the last driver of the N half's PMOS gate, while OUTN swings 1.5 V above
+  PVDD in the dead time with 0.36 A in the load, the open bridge_overshoot item). Sparse ran through
+  the same deck; KLU with `itl4=40` stopped at the same time to the ns (no iteration limit was
+  reached before it). Cause, as far as these runs show: KLU's pivot threshold (pivrel 1e-3; KLU has
+  no absolute pivot tolerance) let a poor pivot through at that stiff point. Fix: `pivrel=1e-2` with
+  KLU, which ran through it at no cost in CPU (below); its operating points match Sparse's at all
+  four corners.
+- The [spice] options are now `reltol=1e-3 xtrtol=7 klu pivrel=1e-2`. No bench runs `.noise`,
+  which KLU breaks (int1, int2 and trigen run `ac`, trimdac `dc`, psrr `op` and `ac` in its branch
+  decks). psrr builds its decks from $SIGNOFF_HEADER, whose `.option` line carries the same options
+  (its whole-circuit deck shows "Using KLU" at xtrtol 1).
+
+cal at tt, old options against new: CPU of the whole `signoff sim` (user + system), run in pairs at
+the same time so that each pair shares one load (rows 1-2, 3-4, 5-6).
+
+| options | CPU | offset_mv | offset_window_mv | t_cal_us | pop_mv | iq_ma | trim_code | vcm_err_mv |
+|---|---|---|---|---|---|---|---|---|
+| reltol=1e-3 xtrtol=7 (Sparse, old) | 501 s | 0.00036 | 5.0e-10 | 311.00 | 1.0e-7 | 1.0941 | 128 | 0.0013 |
+| + klu bypass=1 | 265 s | 0.00016 | 0.00014 | 311.00 | 1.9e-4 | 1.0901 | 128 | **41.0** (false operating point) |
+| + klu | 383 s | 0.00035 | 2.3e-5 | 311.00 | 2.8e-5 | 1.0887 | 128 | 0.0013 |
+| + klu pivrel=1e-2 | 381 s | 0.00038 | 0.00046 | 311.00 | 2.4e-5 | 1.0883 | 128 | 0.0013 |
+| reltol=1e-3 xtrtol=7 (Sparse, old) | 538 s | as row 1 | | | | | | |
+| + klu pivrel=1e-2 (kept) | 403 s | as row 4 | | | | | | |
+
+Each set of options gives the same figures on every run. Against Sparse, KLU with pivrel=1e-2 takes
+0.75 of the CPU (not the 0.55 planned with bypass); the figures agree within 0.0003 mV of offset,
+0.0005 mV of window mean, 0.006 mA of idle current and 0.00002 mV of pop, against margins of 2 mV,
+20 mV and 3 mA; t_cal and the trim code are the same.
+
+### tone from RUN
+- **A deck's `.model` does not override one from an include**: ngspice keeps the first definition
+  of a model name and says nothing (a scratch deck: a resistor model with rsh=1 in an include, rsh=2
+  in the deck after it, took the include's; placed before it, the deck's). Fix: the top cell no
+  longer defines achene_calctl; each whole-circuit deck includes benches/logic_calctl.spice (cal) or
+  logic_run_hold.spice (tone), and psrr refuses a top cell that defines it.
+- **RUN's settling is the triangle's DC servo, about 90 us from EN.** With benches/run_hold.v the
+  loop runs from EN, while trigen's servo starts with the bias: at tt the triangle's mean rises 1.3 V
+  above VH 20 us after EN, both halves sit low from 18 to 38 us (0 % duty), the mean is 150 mV off at
+  70 us and within 5 mV of VH from 94 us (a scratch tone run, inputs at VCM to 100 us). The planned
+  1.05 ms in all (step about 15 us after RUN, one sine period from 50 us) would have taken both the
+  step and the first sine periods while the bridge was clamped. Fix: the step at 100 us, its window
+  40 us (5 x tau1), the sine from 140 us starting at the step's level (no second settling), one
+  period measured from 140 us: 1.141 ms in all. In the real sequence START (64 us) is shorter than
+  this settling too, so CAL's first SAR step runs with the triangle 150 mV off VH (common mode
+  only; the cal figures are as before); noted for the designers, not changed.
+- **The step response at trtol 7 is mostly the numerical limit cycle**: the carrier-period average
+  wanders by +-30 mV around its final value, so overshoot_pct over windows of 20 to 60 us from one
+  run reads 0.9 to 7.0 %. The figure is printed as before; the trtol-1 rerun of the Revision 2
+  numerics note is what judges the loop.
+- **`scipy` was missing** on this machine, so the first cal post failed (ModuleNotFoundError):
+  installed requirements.txt with pip; .ci/run installs it already.
+- **The tone takes 37 CPU-minutes at tt, over the 25 a run may take** (2196 s for 1.141 ms, with 4
+  to 6 runs on the machine's 8 cores). Its figures: gain 3.785 (the open gain miss; the first cut's
+  CI run read 3.784), pout_w 0.448, eff_pct 89.9, overshoot_pct 4.2; RUN 3.5 ns after EN, the
+  output 0.9 mV of DC over the measured period, the bridge outputs 2.1-2.3 V beyond the rails in the
+  dead time at 0.365 A (bridge_overshoot). Cause: in RUN with load current each time point costs
+  about 38 ms against cal's 26 ms. `rusage all` on the first 330 us: 80 % of the CPU is device
+  evaluation, 7.2 Newton iterations per time point, 24 % of the time points rejected (truncation
+  error, not the iteration limit: itl4=40 left the run unchanged), 47 accepted points per us. Not
+  fixed: bypass, the planned lever for device evaluation, is out (above); what is left is a bench or
+  circuit decision (signoff/pending, ci_budget).
+- **hbridge is the one block bench over a CPU-minute a corner** (307 s at tt): its transient forces a
+  0.2 ns largest step over 10.3 us (at least 51,500 time points) with six switching halves. Not
+  changed here: its dead-time and EN-fall figures rest on that resolution, and the bench is being
+  reworked for the dead-time and excursion rows.
