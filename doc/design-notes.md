@@ -174,25 +174,25 @@ Each set of options gives the same figures on every run. Against Sparse, KLU wit
   step and the first sine periods while the bridge was clamped. Fix: the step at 100 us, its window
   40 us (5 x tau1), the sine from 140 us starting at the step's level (no second settling), one
   period measured from 140 us: 1.141 ms in all. In the real sequence START (64 us) is shorter than
-  this settling too, so CAL's first SAR step runs with the triangle 150 mV off VH (common mode
-  only; the cal figures are as before); noted for the designers, not changed.
+  this settling too, so CAL's first SAR step (from about 78 us) runs with the triangle 75-150 mV
+  off VH (common mode only; the cal figures are as before); noted for the designers, not changed.
 - **The step response at trtol 7 is mostly the numerical limit cycle**: the carrier-period average
   wanders by +-30 mV around its final value, so overshoot_pct over windows of 20 to 60 us from one
   run reads 0.9 to 7.0 %. The figure is printed as before; the trtol-1 rerun of the Revision 2
   numerics note is what judges the loop.
 - **`scipy` was missing** on this machine, so the first cal post failed (ModuleNotFoundError):
-  installed requirements.txt with pip; .ci/run installs it already.
+  installed requirements.txt with pip; .ci/run installs it into its own venv already.
 - **The tone takes 37 CPU-minutes at tt, over the 25 a run may take** (2196 s for 1.141 ms, with 4
   to 6 runs on the machine's 8 cores). Its figures: gain 3.785 (the open gain miss; the first cut's
   CI run read 3.784), pout_w 0.448, eff_pct 89.9, overshoot_pct 4.2; RUN 3.5 ns after EN, the
   output 0.9 mV of DC over the measured period, the bridge outputs 2.1-2.3 V beyond the rails in the
   dead time at 0.365 A (bridge_overshoot). Cause: in RUN with load current each time point costs
-  about 38 ms against cal's 26 ms. `rusage all` on the first 330 us: 80 % of the CPU is device
+  about 38 ms against cal's 27 ms. `rusage all` on the first 330 us: 80 % of the CPU is device
   evaluation, 7.2 Newton iterations per time point, 24 % of the time points rejected (truncation
   error, not the iteration limit: itl4=40 left the run unchanged), 47 accepted points per us. Not
   fixed: bypass, the planned lever for device evaluation, is out (above); what is left is a bench or
   circuit decision (signoff/pending, ci_budget).
 - **hbridge is the one block bench over a CPU-minute a corner** (307 s at tt): its transient forces a
   0.2 ns largest step over 10.3 us (at least 51,500 time points) with six switching halves. Not
-  changed here: its dead-time and EN-fall figures rest on that resolution, and the bench is being
-  reworked for the dead-time and excursion rows.
+  changed here: its dead-time and EN-fall figures rest on that resolution, and Revision 2 replans
+  the bench (dead time from a current, an excursion run at 1 ns steps, 20 seeds of width mismatch).
