@@ -173,9 +173,10 @@ Each set of options gives the same figures on every run. Against Sparse, KLU wit
   1.05 ms in all (step about 15 us after RUN, one sine period from 50 us) would have taken both the
   step and the first sine periods while the bridge was clamped. Fix: the step at 100 us, its window
   40 us (5 x tau1), the sine from 140 us starting at the step's level (no second settling), one
-  period measured from 140 us: 1.141 ms in all. In the real sequence START (64 us) is shorter than
-  this settling too, so CAL's first SAR step (from about 78 us) runs with the triangle 75-150 mV
-  off VH (common mode only; the cal figures are as before); noted for the designers, not changed.
+  period measured from 140 us: 1.141 ms in all. In the real sequence START barely covers this
+  settling: at tt CAL's first step releases int1 at 93 us (cal.dat), when the triangle's mean is
+  still about 10 mV off VH, settled by the step's decision at 117 us (common mode only; the cal
+  figures are as before). Noted for the designers; at slower corners the margin is not known.
 - **The step response at trtol 7 is mostly the numerical limit cycle**: the carrier-period average
   wanders by +-30 mV around its final value, so overshoot_pct over windows of 20 to 60 us from one
   run reads 0.9 to 7.0 %. The figure is printed as before; the trtol-1 rerun of the Revision 2
