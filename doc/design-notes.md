@@ -291,3 +291,11 @@ Each set of options gives the same figures on every run. Against Sparse, KLU wit
   0.2 ns largest step over 10.3 us (at least 51,500 time points) with six switching halves. Not
   changed here: its dead-time and EN-fall figures rest on that resolution, and Revision 2 replans
   the bench (dead time from a current, an excursion run at 1 ns steps, 20 seeds of width mismatch).
+- **Other solver settings do not buy the tone's budget back** (scratch copies of the tt tone deck cut
+  to 300 us, `rusage all`, five runs side by side on the shared machine; CPU of ngspice alone):
+  as kept, 496 s, 13363 accepted and 4095 rejected time points, 7.0 Newton iterations a point;
+  `itl4=30` (and with `itl3=8`) the same iterations to the count, 512 and 515 s; `reltol=2e-3` 446 s
+  (-10 %); a 200 ns largest step 583 s (+18 %: more rejected points); `abstol=1e-10` 480 s,
+  with `vntol=1e-5` 451 s, `abstol=1e-9 vntol=1e-5 chgtol=1e-13` 431 s (-13 %). None is taken: the
+  gains are small against the 25 % the budget needs, and each loosens a tolerance that the offset and
+  pop rows (tens of uV, nA of trim current) rest on. The run time stays open (ci_budget).
