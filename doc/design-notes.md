@@ -299,3 +299,29 @@ Each set of options gives the same figures on every run. Against Sparse, KLU wit
   with `vntol=1e-5` 451 s, `abstol=1e-9 vntol=1e-5 chgtol=1e-13` 431 s (-13 %). None is taken: the
   gains are small against the 25 % the budget needs, and each loosens a tolerance that the offset and
   pop rows (tens of uV, nA of trim current) rest on. The run time stays open (ci_budget).
+
+## Session 2: the gain with ota2s, at the corners
+
+`signoff sim signoff/achene.toml tone --corner C --samples 0` on the merged design (int1 on ota2s,
+tone from RUN, KLU with pivrel=1e-2), schematic, one run a corner:
+
+| corner | gain | pout_w | eff_pct | overshoot_pct | CPU (min) |
+|---|---|---|---|---|---|
+| tt | 3.990 | 0.497 | 90.0 | 6.7 | 37 |
+| ss_cold | 3.989 | 0.497 | 91.3 | 1.7 | 37 |
+| ss_hot | 3.984 | 0.495 | 86.9 | 6.7 | 34 |
+| ff_cold | 3.992 | 0.498 | 91.9 | 9.4 | 41 |
+
+- **Closed-loop gain (attempt 2 of the first cut's miss): met.** 3.984-3.992 against 3.88-4.12, from
+  3.755-3.793 with the folded cascode. What is left, 0.2-0.4 %, is mostly the loop's own transfer:
+  the double feedback makes the outer zero (rho/tau1, 20 kHz) a closed-loop pole, H(s) = 4 /
+  (1 + s tau1/rho + s^2 tau1 tau3/(G_PWM rho)), so at 1 kHz |H| = 4/sqrt(1 + (2 pi 1k x 8 us)^2) =
+  3.995 with 2.9 deg of lag, as the tone shows; the band edge is near 20 kHz by design (architecture,
+  "Loop").
+- The efficiency row is now measured at 0.495-0.498 W (the first cut's 0.45 W came from the gain
+  miss), so its pending row is gone.
+- overshoot_pct spreads 1.7-9.4 % over the corners, which the numerical idle limit cycle at trtol 7
+  dominates (note above); the trtol-1 rerun (pending: trtol1_rerun) is what should judge the loop.
+- psrr at tt with ota2s (`signoff sim`, 15 CPU-minutes): 60.95 dB (86 -> 90 uV at the output; the
+  first cut read 61.3 dB); cal at ss_cold: t_cal 311 us, offset 0.00002 mV, pop 0.00000002 mV, idle
+  current 0.70 mA, code 128.
