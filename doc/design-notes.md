@@ -325,3 +325,15 @@ tone from RUN, KLU with pivrel=1e-2), schematic, one run a corner:
 - psrr at tt with ota2s (`signoff sim`, 15 CPU-minutes): 60.95 dB (86 -> 90 uV at the output; the
   first cut read 61.3 dB); cal at ss_cold: t_cal 311 us, offset 0.00002 mV, pop 0.00000002 mV, idle
   current 0.70 mA, code 128.
+
+### KLU crawled through the cal deck at tt
+- **The clean-clone CI run of commit 3f1d0e5 timed out on cal at tt** (30 minutes, the default
+  limit; the other three corners took 9-10 minutes). With int1 on ota2s and `klu pivrel=1e-2`,
+  ngspice crawled through the first microseconds after the operating point: a copy of the deck cut
+  to 30 us had not finished after 6 CPU-minutes, where Sparse 1.3 took 51 s, KLU with pivrel 1e-3
+  43 s and with pivrel 1e-1 45 s (about 1100 accepted points each). No error, no message: the run
+  just did not advance. So each pivrel value of KLU fails one deck here (1e-3 stopped the first
+  cut's tone at its sine's peak, 1e-2 this one) and Sparse has failed none. Fix: cal runs on Sparse
+  (`.option sparse` in the deck, which ngspice takes over the configuration's `klu`; its log says
+  "Using SPARSE 1.3"); tone and psrr stay on KLU with pivrel=1e-2, which ran them through at all
+  four corners. The cost is about 2 CPU-minutes a corner. Not found: why KLU stalls there.
