@@ -8,13 +8,14 @@ differential integrators. At every power-up it trims its output offset by an 8-b
 searched by successive approximation from a correlated-double-sampling sign comparator, so that no
 DC heats the voice coil and unmute does not pop.
 
-This is the first cut: every block as hand-written transistor-level SPICE, the calibration logic
-(SystemVerilog) running inside the transistor simulation through ngspice's d_cosim. It calibrates
-(311 us, offset at most 1.14 mV over 20 mismatch seeds), plays the 1 kHz tone and holds 61 dB of
-PSRR at every corner, but its closed-loop gain is 3.78, not 4 +- 3 %: the first integrator's
-amplifier has too little gain for the load that the second integrator puts on it (design notes).
-Mending that, the drawn first integrator, the real-number model, the logic's own bench and flow
-come next; what is open stands in `signoff/pending`.
+Every block is hand-written transistor-level SPICE, and the calibration logic (SystemVerilog) runs
+inside the transistor simulation through ngspice's d_cosim. On the schematic it calibrates in
+311 us, plays the 1 kHz tone at 0.5 W with a closed-loop gain of 3.984-3.992 (4 +- 3 %), holds
+60.8-63.7 dB of PSRR and 87-92 % efficiency at every locked corner. The first integrator's amplifier
+is now a two-stage OTA (`ota2s`, 74-82 dB loaded), which mended the first cut's gain of 3.78. Not
+met or not built yet, all in `signoff/pending`: the dead time at ff_cold, the EN-falling current,
+one trim-DAC seed, the 20-seed offset rows (their `trim` bench), the drawn first integrator, the
+real-number model, the logic's own bench and flow, and CI's CPU budget.
 
 ## Block diagram
 
@@ -118,23 +119,27 @@ line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that 
 under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
-  typical (`signoff sim`, about an hour on two cores), and plots the calibration (`doc/cal_tt.png`:
-  EN, DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone
-  (`doc/tone_tt.png`).
+  typical (`signoff sim`, about 45 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
+  DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone (`doc/tone_tt.png`).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
-  scripts), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs what it uses
-  and runs exactly this.
+  scripts, run times), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs
+  what it uses, runs exactly this, and then prints each bench's run time and the open items.
 
-Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, calibration,
-unmute), `tone` (calibration, small step, 1 kHz at 0.5 W), `psrr` (command: 30-seed branch mismatch
-runs, a 3-sigma copy of the netlist, whole circuit with 20 kHz ripple), `int1`, `int2`, `trigen`
-(loop gains), `startup` (bias start-up), `trimdac`, `pwmcmp`, `hbridge`, `signcmp`, `lsup`. Every
-whole-circuit bench starts from the operating point with EN low and solves VCM there.
+Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
+calibration, unmute, with the real calctl), `tone` (from RUN: a bench module, `benches/run_hold.v`,
+holds calctl's RUN outputs at code 128; a 1 V output step, then one period of 1 kHz at 0.5 W),
+`psrr` (command: 30-seed branch mismatch runs, a 3-sigma copy of the netlist, the whole circuit from
+RUN with 20 kHz ripple at trtol 1), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain
+at the operating point and at +-1.5 V a side), `startup` (bias start-up), `trimdac`, `pwmcmp`,
+`hbridge`, `signcmp`, `lsup`. A whole-circuit deck chooses the logic of the top cell's d_cosim
+instance by including `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`. Every
+whole-circuit bench starts from the operating point with EN low and solves VCM there. Transient
+decks run on KLU (`klu pivrel=1e-2`), except `cal`, which runs on Sparse 1.3 (design notes).
 
 ## Repository
 
-`blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks and post scripts,
-`scripts/` measurements (Python), `tests/` own tests (`tests/cases/` inputs, `tests/faults/` planted
-faults), `signoff/` configuration, locked limits and the open items, `doc/` block ports
-(`blocks.md`), design notes, the review table (`review.md`), the CI run's table (`results.md`) and
-plots; `doc/design_review.rst` the second review's cases.
+`blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
+bench logic module, `scripts/` measurements, plots and run times (Python), `tests/` own tests
+(`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
+the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table
+(`design_review.rst`), the CI run's table (`results.md`) and plots.
