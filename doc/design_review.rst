@@ -102,7 +102,7 @@ First review (DR1-DR10)
      - CI would take too long.
      - low
      - DAC bits as binary cells with ``m`` and ``mult``; tone reaches RUN through a bench module;
-       ``klu bypass=1``.
+       KLU for the transient decks but ``cal``.
      - CI time and each bench's CPU-minutes in README.
      - See README's CPU table (CI run).
 
@@ -172,7 +172,9 @@ Review after the first cut (R2-1 to R2-5)
      - int1's OTA is a two-stage amplifier (``ota2s``), loaded gain >= 60 dB at +-1.5 V a side.
      - ``int1`` prints ota_gain_db and ota_gain_swing_db (project rows); ``tone`` prints the gain at
        every corner.
-     - See README's table (CI run).
+     - Met (CI run): loaded gain 74.7-82.5 dB at the operating point and 73.7-80.9 dB at +-1.5 V a
+       side over the four corners (ss_hot lowest); closed-loop gain 3.984-3.992, from 3.755-3.793
+       with the folded cascode.
    * - R2-2
      - The short ``trim`` bench would miss the bridge's share of the offset (the halves' width
        difference in CAL), and without seeds the pop row cannot fail.
@@ -184,10 +186,12 @@ Review after the first cut (R2-1 to R2-5)
    * - R2-3
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium
-     - ``klu bypass=1``; ``tone`` from RUN through a bench module, 1.05 ms; the 20 seeds on the short
-       ``trim`` bench; README's CPU table.
+     - KLU (``klu pivrel=1e-2``; ``bypass=1`` gives a false operating point, and ``cal`` runs on
+       Sparse, where KLU crawled); ``tone`` from RUN through a bench module (1.141 ms: the triangle's
+       servo settles about 90 us after EN); the 20 seeds move to the short ``trim`` bench.
      - README's CPU table from the clean-clone run.
-     - See README (CI run).
+     - Not met: CI is still over 200 CPU-minutes, the tone over 25 minutes a run (README's table;
+       pending: ci_budget).
    * - R2-4
      - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
        the DAC's supply sensitivity.

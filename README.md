@@ -82,11 +82,11 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | triangle mean minus VH at 50 % duty | <= 50 mV | 6.8 mV (ff_cold) | met |
 | bias current change for 100 mV of supply | <= 0.05 % | 0.041 % (ff_cold) | met |
 
-The calibration at tt with mismatch seed 1 (`doc/cal_tt_seed1.png`, from the CI run's cal.dat):
+The calibration at tt (`doc/cal_tt.png`, from the CI run's cal.dat):
 int1's ramps in the eight SAR steps, DONE at 317 us (311 us after EN), and the unmute transient of
 the carrier-period average of OUTP - OUTN.
 
-![cal at tt, seed 1](doc/cal_tt_seed1.png)
+![cal at tt](doc/cal_tt.png)
 
 The tone at tt (`doc/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
 output runs 5 % under 4 x the input (the gain miss above), and the bridge outputs in BD modulation.
