@@ -109,7 +109,8 @@ scratch decks where a note says so, and from the CI run that README.md names.
   to -1.7 V at edges): in the dead time the load current flows in the switches' body diodes. Not yet
   checked on a finer time step, nor against the devices' ratings and latch-up; open.
 - **Trim DAC step 1.55 LSB on one of 20 seeds** (limit 1.5 at 3 sigma; the others 1.02-1.5): the
-  splitter's output unit sets the zero-code spread and the MSB transition. Not done.
+  splitter's output unit sets the zero-code spread and the MSB transition. Not done. (Met in Session 3:
+  the bit cells' unit, not the splitter; see "Session 3: trim DAC".)
 
 ## Session 2: int1's two-stage OTA
 
@@ -337,3 +338,65 @@ tone from RUN, KLU with pivrel=1e-2), schematic, one run a corner:
   (`.option sparse` in the deck, which ngspice takes over the configuration's `klu`; its log says
   "Using SPARSE 1.3"); tone and psrr stay on KLU with pivrel=1e-2, which ran them through at all
   four corners. The cost is about 2 CPU-minutes a corner. Not found: why KLU stalls there.
+
+## Session 3: trim DAC
+
+The fix of the trim DAC's step over the mismatch seeds (pending row trim_step_mismatch, DR4). Only
+`trimdac` changed; its ports, DR10's binary cells with `m=N mult=N` and DR4's half-LSB cell stay. Runs:
+`signoff sim signoff/achene.toml trimdac --corner C --samples 0` at the four corners and `--corner tt
+--samples 20`, schematic; the unit-level figures are from scratch decks (not committed) built on
+signoff's own decks and .spiceinit.
+
+### Block
+- **The largest step over the seeds was the bit cells' unit mismatch, not the splitter.** On seed 15
+  (first cut, signoff sim trimdac at tt) the largest step is the 127->128 carry, 1.547 LSB. The bit
+  cells' own currents on that seed (scratch DC on that seed's deck) give 1.542 LSB: unit currents of
+  b7 +0.21 %, b6 -0.20 %, b5 -0.25 %, b4 -0.59 % about the mean unit, so 128 units of b7 stood 0.27
+  LSB high and the 127 below it 0.27 LSB low. The XN splitter's current-dependent division (0.945 of
+  its nominal at code 1, 0.977 at code 255 on that seed) adds 0.005 LSB to that step. Over the 20
+  seeds the carry from the cells alone had sigma 0.30 LSB. Cause: a single W=1 L=16 unit at 127 nA
+  runs at gm/Id 8.3 /V with the kit's Vth sigma of 8.2 mV/sqrt(16) = 2.05 mV: 1.59-1.71 % a unit
+  (scratch Monte Carlo, 3 x 600 separate units off one diode, tt), against the 1.04 % that sqrt(255)
+  x sigma <= 0.5/3 LSB allows. Fix: every unit (diode, bits, fixed cell, bias copy, half cell) is two
+  W=1 L=16 in series, an L = 32 device: 0.86-0.90 % in the same Monte Carlo, carry sigma 0.14 LSB
+  (1.43 LSB at 3 sigma). Near strong inversion a unit's sigma goes about as 1/(L sqrt(Iu)), so length
+  is the lever: a longer single device stops at the model's 20.2 um (W=1 L=20: 1.26 %, 200 units), and
+  current alone would need about three times the DAC's 46 uA (W=2 L=16 at twice Iu: 1.15 %, 200 units).
+- **Two W=0.5 L=16 in series (the first cut's gate area, 0.91-0.95 %) broke the int1 bench.** With
+  them the DAC's own rows were met (20 seeds 1.02-1.32 LSB), but in `signoff sim ... int1 --corner tt`
+  the swing run's operating point failed dynamic gmin, true gmin and source stepping, and the
+  transient op settled on a false state (outputs 2.39 V apart at 1.20 V common mode against 3 V at
+  2.5 V), so int1_ota_gain_swing was not measured, and the run took 205 CPU-seconds against 40. The
+  same deck with W=1 stacked units converges on the first gmin stepping. Cause not found beyond that:
+  the swing run holds its outputs through a 1 F servo, and W=0.5 puts the units in the kit's narrowest
+  bin (0.42-0.75 um). Fix: W = 1, the first cut's width, at twice its gate area (about 15,400 um2 of
+  DAC unit gate against 7,700). The int1 bench then gives the Session 2 figures to the printed digit
+  at all four corners (pm 85.9/102.1/83.7/86.6 deg, ota_gain_swing 79.5/79.4/73.7/80.9 dB at
+  tt/ss_cold/ss_hot/ff_cold), no stepping failures, 31-52 CPU-seconds a corner.
+- Headroom of the stacked unit (scratch DC on signoff's trimdac decks, code 255): the upper device's
+  Vds 0.39 V against Vdsat 0.14 V at ff_cold, 0.47/0.15 V ss_cold, 0.52/0.18 V tt, 0.70/0.23 V ss_hot;
+  the diode (IB) sits at 1.12 V at tt, 1.19 V at ss_cold. The old comment that XP/XN sit at 0.9-1.3 V
+  was wrong for the first cut too: XN is 0.60-0.85 V at tt (codes 255 to 1), 0.46 V at ff_cold.
+- The planted polarity fault's patch had the bias lines as context, which changed: it is regenerated
+  with the same two swapped lines and the same description; `git apply --check` takes it, and in a
+  copy of the worktree it makes trim_span read -0.991 to -1.000 uA at the four corners (missed at all
+  four), 7 CPU-seconds.
+
+### Figures (signoff sim trimdac, schematic)
+
+| corner | dac_step_max_lsb | dac_step_min_lsb | dac_fs_ua | dac_half_lsb | dac_idd_ua | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.0013 | 0.9844 | 0.9960 | 0.479 | 46.2 | 3.1 |
+| ss_cold | 1.0013 | 0.9843 | 0.9957 | 0.477 | 45.8 | 2.8 |
+| ss_hot | 1.0034 | 0.9884 | 0.9996 | 0.482 | 45.7 | 3.1 |
+| ff_cold | 1.0018 | 0.9774 | 0.9914 | 0.476 | 47.5 | 3.1 |
+
+First cut, for comparison: largest step 1.001-1.003, span 0.988 uA at ff_cold, 46.2 uA at tt.
+Over the 20 seeds at tt (one run of tt and 20 samples, 26 CPU-seconds, about 1.2 s a sample): largest
+step 1.021-1.312 LSB (seed 14; seed 15 now 1.067), row trim_step_mismatch met, so its pending row is
+gone. The carry alone over those seeds: mean 0.99, sigma 0.16 LSB (0.14 expected from the units),
+0.61-1.31 LSB. Still spread by mismatch but under no row: the span 0.960-1.040 uA (sigma 1.8 %; in a
+scratch split of the W=0.5 attempt's seeds the units gave 0.16 % of it, the XN splitter's division the
+rest), the smallest step 0.61 LSB, the zero code -10.9 to +7.3 LSB (the calibration
+takes it out). Not run: cal, tone, psrr (whole driver, as asked) and the trim bench (not built). Open
+as before: the unit current's temperature drift (trim_temperature).
