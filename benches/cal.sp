@@ -7,12 +7,12 @@ achene cal bench: enable, calibration, unmute, inputs at VCM (whole circuit, tra
 * The real calibration logic in the top cell's d_cosim instance.
 .include $ROOT/benches/logic_calctl.spice
 
-* Solver: Sparse 1.3, not the KLU that signoff/achene.toml sets for the other decks. With KLU
-* (pivrel=1e-2) this deck at tt, int1 on ota2s, crawled: 30 us took over 6 CPU-minutes, against 51 s
-* on Sparse and 43-45 s on KLU with pivrel 1e-3 or 1e-1, and the whole run passed the 30-minute
-* limit in CI; other pivrel values fail other decks (design notes, session 2). cal is the shortest
-* whole-driver bench, so Sparse costs it about 2 CPU-minutes a corner.
-.option sparse
+* Solver: KLU (signoff/achene.toml) with its pivot threshold at 1e-3 for this deck. At the 1e-2 that
+* the tone needs, KLU crawled through this deck at tt (30 us in over 6 CPU-minutes) and the run passed
+* CI's 30-minute limit; Sparse 1.3 took 12-14 CPU-minutes a corner. benches/cal.py runs the deck in
+* two passes (the operating point without device bypass, the transient with it): 60 us at tt took
+* 92 s so, against 224 s on Sparse without bypass (design notes, "Session 3: run time").
+.option pivrel=1e-3
 
 * No signal: both inputs at VCM through their 100 ohm.
 VSIGP inps icm 0

@@ -14,10 +14,12 @@ mismatch of both integrators' networks, on transistors.
    128 from EN on (calibration returns 128 here: only passives are mismatched), the inputs at VCM;
    100 mV peak of 20 kHz ripple on the 5 V source (VDD and PVDD) from 60 us; the 20 kHz parts of the
    VDD pin and of OUTP - OUTN over 2 whole ripple periods from 120 us (RUN's own settling, 4 mV at
-   50 us, is below 10 uV by then). This deck runs with ngspice's trtol at 1 (the value it takes by
+   50 us, is below 10 uV by then). It runs in two passes (benches/settled.py): the operating point
+   without device bypass, then the transient with bypass from it. This deck runs with ngspice's trtol at 1 (the value it takes by
    itself with an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is
    0.25 ns of pulse width, finer than the edges that trtol 7 resolves.
-Prints psrr_db, ripple_mv, out_uv, and a, b, c of each network in percent (3-sigma values used).
+Prints psrr_db, ripple_mv, out_uv, tri_cm_track_mv (DR1: the 20 kHz part of the triangle's carrier-period
+mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma values used).
 """
 import math
 import os
@@ -33,10 +35,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import netlist  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import settled  # noqa: E402
+
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
 RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 120e-6, 20e3, 2, 222e-6
+CARRIER = 4e-6
 
 
 class BenchError(Exception):
@@ -150,9 +156,9 @@ def whole_deck(header, cells_path, vvp):
         f".include {cells_path}", kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", top)))), board, logic,
         f".param ripple={RIPPLE} tripple={T_RIPPLE}",
         "VSIGP inps icm 0", "VSIGN inns icm 0",
-        ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)",
+        ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5n {T_END} 0 50n",
-        "wrdata psrr.dat v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5)", ".endc", ".end", ""])
+        "wrdata psrr.dat v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)", ".endc", ".end", ""])
 
 
 def psrr_figures(data):
@@ -163,10 +169,17 @@ def psrr_figures(data):
         raise measure.MeasureError(f"only {ripple * 1e3:.3g} mV of ripple reached the VDD pin")
     if out <= 0:
         raise measure.MeasureError("no output at the ripple frequency")
+    # DR1: the triangle's common mode against int2's output common mode, both carrier-period means,
+    # at the ripple frequency: the part of the supply ripple that the two do not share.
+    tri_minus_cm2 = data["v(xdut.tri)"] - (data["v(xdut.o2p)"] + data["v(xdut.o2n)"]) / 2
+    grid, mean = measure.moving_period_mean(t, tri_minus_cm2, CARRIER, 20e-9)
+    # (the period mean passes F_RIPPLE with sinc(F_RIPPLE x CARRIER) = 0.974: divided back out)
+    track = abs(measure.tone(grid, mean, F_RIPPLE, T_MEAS, PERIODS)) / np.sinc(F_RIPPLE * CARRIER)
     t_run = measure.first_edge(t, data["v(xdut.run5)"], float(os.environ.get("SIGNOFF_VDD", "5")) / 2)
     if t_run > T_RIPPLE - 40e-6:
         raise measure.MeasureError(f"RUN came at {t_run * 1e6:.0f} us, too late before the ripple")
-    return {"psrr_db": 20 * math.log10(ripple / out), "ripple_mv": ripple * 1e3, "out_uv": out * 1e6}
+    return {"psrr_db": 20 * math.log10(ripple / out), "ripple_mv": ripple * 1e3, "out_uv": out * 1e6,
+            "tri_cm_track_mv": track * 1e3}
 
 
 def main():
@@ -187,8 +200,14 @@ def main():
         worst[cell] = (a, b, c)
         scaled = netlist.scale_integrator(scaled, cell, pair, FB, OUTS, a, b, c)
     (folder / "psrr_cells.spice").write_text(scaled)
-    ngspice(whole_deck(header, "psrr_cells.spice", hold.name), folder, "psrr")
-    values = psrr_figures(measure.read_wrdata(folder / "psrr.dat"))
+    # Two passes (benches/settled.py): the operating point without device bypass, then the transient
+    # with bypass from it.
+    deck = whole_deck(header, "psrr_cells.spice", hold.name)
+    op = settled.operating_point(deck, folder, "psrr_op")
+    settled.transient(deck, folder, settled.nodesets(op), "psrr")
+    data = measure.read_wrdata(folder / "psrr.dat")
+    settled.check_start(op, data)
+    values = psrr_figures(data)
     for cell, (a, b, c) in worst.items():
         n = "1" if cell == "int1_net" else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2
         values[f"a{n}_pct"], values[f"b{n}_pct"], values[f"c{n}_pct"] = a * 100, b * 100, c * 100
@@ -199,6 +218,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
+    except (BenchError, settled.SettledError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
         print(f"Error: psrr: {error}")
         sys.exit(1)

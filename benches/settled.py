@@ -1,0 +1,190 @@
+"""Two-pass runs of a whole-driver deck (for command benches): the operating point without ngspice's
+device bypass, then the transient with bypass, started from that operating point.
+
+Why two passes: device bypass (skipping the evaluation of devices whose terminal voltages have not
+moved) takes about 0.7 of the CPU on the whole driver's transients, where the level shifters, kit
+buffers and bias stay quiet, but from scratch it converges the operating point with EN low on stale
+device currents, to a false state with both bridge halves on (design notes, "Solver"). From a
+nodeset of every node of the top cell at the operating point solved without bypass, the bypassed
+operating point converges in a few iterations to the same state (within 10 uV of every node on the
+tone deck at tt), and the transient runs from there.
+
+  expand(deck_text)        a bench deck (benches/*.sp) as a deck for this folder: its $ROOT includes
+                           expanded in place, its title replaced by signoff's header and the leaf
+                           cells' netlist, and the kit's standard cells that the top cell uses
+  operating_point(...)     pass 1: the deck's circuit, .save and analyses removed, `op` without
+                           bypass; returns every node voltage and source current that ngspice prints
+  nodesets(op)             .nodeset lines for the top cell's nodes (xdut.*; the bench's own nodes
+                           between ideal sources have no matrix element that KLU could take one on)
+  transient(...)           pass 2: the deck as written, with bypass and the nodesets
+  check_start(op, data)    the transient's first point against pass 1: a false state fails the bench
+
+Each pass fails on an ngspice error, "Timestep too small", an aborted analysis, or an operating
+point that ngspice had to find by a transient ("Transient op"), which can leave latches metastable.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# The transient's first point against the operating point without bypass: node voltages within
+# 1 mV, pin currents within 1 uA plus 1 %. The false state differs by volts and amperes.
+V_TOL, I_TOL, I_REL = 1e-3, 1e-6, 1e-2
+START_VOLTAGES = ("v(outp)", "v(outn)")
+START_CURRENTS = ("i(vivdd)", "i(vipvdd)")
+
+
+class SettledError(Exception):
+    pass
+
+
+def _include(match):
+    path = Path(match[1].replace("$ROOT", str(ROOT)))
+    if not path.is_file():
+        raise SettledError(f"the deck includes {match[1]}, which is not there")
+    return expand_includes(path.read_text())
+
+
+def expand_includes(text):
+    """Inline every `.include $ROOT/...` line, recursively, and point the rest of $ROOT (the logic
+    model's .vvp path) at the project."""
+    text = re.sub(r"(?im)^\.include\s+(\$ROOT/\S+)\s*$", _include, text)
+    return text.replace("$ROOT", str(ROOT))
+
+
+def kit_cells(text):
+    """The kit's SPICE of the standard cells that the text instantiates (a command bench's netlist
+    holds only the project's cells)."""
+    names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", text)))
+    if not names:
+        return ""
+    library_path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), KIT_LIBRARY)
+    if not library_path.is_file():
+        raise SettledError(f"the kit's standard-cell SPICE is not at {library_path}")
+    library = library_path.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", library)
+        if not match:
+            raise SettledError(f"the kit has no {name}")
+        found.append(match[0])
+    return "\n".join(found)
+
+
+def expand(deck_text, header, cells_path):
+    """The bench deck with signoff's header (models, corner, options, temperature) and the leaf
+    cells in place of its title line."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise SettledError("empty deck")
+    body = expand_includes("\n".join(lines[1:]))
+    if re.search(r"(?i)\bbypass\s*=", body):
+        raise SettledError("the deck sets bypass itself; the passes set it")
+    return "\n".join([lines[0], header, f".include {cells_path}", kit_cells(body), body])
+
+
+def _without_saves_and_control(text):
+    out, skipping = [], False
+    lines = text.splitlines()
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if re.match(r"(?i)\s*\.control\b", line):
+            while i < len(lines) and not re.match(r"(?i)\s*\.endc\b", lines[i]):
+                i += 1
+            i += 1
+            continue
+        if re.match(r"(?i)\s*\.(save|tran|end)\b", line):
+            skipping = line.lstrip().lower().startswith(".save")
+            i += 1
+            while skipping and i < len(lines) and lines[i].lstrip().startswith("+"):
+                i += 1
+            skipping = False
+            continue
+        out.append(line)
+        i += 1
+    return "\n".join(out)
+
+
+def run_ngspice(deck, folder, name, timeout=5400):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SettledError(f"ngspice {name}: no result in {timeout} s") from error
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|Transient op", line)]
+    if done.returncode or bad:
+        raise SettledError(f"ngspice {name}: exit {done.returncode}; {bad[:3]}")
+    return log
+
+
+def parse_print_all(text):
+    """name = value lines of ngspice's `print all` into {name: float}; a garbled line fails."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise SettledError(f"unreadable line in the operating point: {line[:80]!r}")
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError as error:
+            raise SettledError(f"not a number in the operating point: {line[:80]!r}") from error
+    if not values:
+        raise SettledError("the operating point printed no values")
+    return values
+
+
+def operating_point(deck, folder, name="op"):
+    text = _without_saves_and_control(deck)
+    control = "\n".join([".option bypass=0", ".control", "set numdgt=12", "op",
+                         f"print all > {name}_all.txt", ".endc", ".end", ""])
+    run_ngspice(text + "\n" + control, folder, name)
+    out = Path(folder) / f"{name}_all.txt"
+    if not out.is_file():
+        raise SettledError(f"ngspice {name} wrote no {out.name}")
+    return parse_print_all(out.read_text())
+
+
+def nodesets(op):
+    lines = [f".nodeset v({name})={value:.12g}" for name, value in sorted(op.items())
+             if name.startswith("xdut.") and "#" not in name]
+    if len(lines) < 100:
+        raise SettledError(f"only {len(lines)} nodes of the top cell in the operating point")
+    return "\n".join(lines) + "\n"
+
+
+def transient(deck, folder, nodeset_text, name="run"):
+    (Path(folder) / f"{name}_nodeset.inc").write_text(nodeset_text)
+    lines = deck.splitlines()
+    # After the title line; signoff's header sets no bypass.
+    lines.insert(1, f".option bypass=1\n.include {name}_nodeset.inc")
+    return run_ngspice("\n".join(lines), folder, name)
+
+
+def check_start(op, data):
+    """The transient's first point (its operating point) against pass 1: the outputs and the supply
+    pins' currents, which the record must hold, and every other node voltage that it holds."""
+    misses = []
+    extra = tuple(name for name in data if name.startswith("v(") and name not in START_VOLTAGES
+                  and name[2:-1] in op)
+    for name in START_VOLTAGES + START_CURRENTS + extra:
+        key = name[2:-1] if name.startswith("v(") else name[2:-1] + "#branch"
+        if key not in op:
+            raise SettledError(f"the operating point has no {key}")
+        if name not in data:
+            raise SettledError(f"the transient record has no {name}")
+        first = float(data[name][0])
+        tol = V_TOL if name.startswith("v(") else I_TOL + I_REL * abs(op[key])
+        if abs(first - op[key]) > tol:
+            misses.append(f"{name} {first:.6g} against {op[key]:.6g}")
+    if misses:
+        raise SettledError("the bypassed transient started from another state: " + "; ".join(misses))

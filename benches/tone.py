@@ -1,0 +1,42 @@
+"""tone bench (a signoff command bench): benches/tone.sp, the whole driver from RUN through a small
+input step into 1 kHz at 0.5 W, run in two passes (benches/settled.py): its operating point with EN
+low solved without device bypass, then its transient with bypass from that point, which takes about
+0.7 of the CPU of one bypass-free run (design notes, "Session 3: run time"). The deck stays a plain
+ngspice deck that runs by hand as well; benches/tone_post.py makes the figures from its record.
+
+Prints gain, eff_pct, pout_w and overshoot_pct (tone_post.py says how each is taken).
+"""
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import measure  # noqa: E402
+import settled  # noqa: E402
+import tone_post  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = os.environ["SIGNOFF_NETLIST"]
+    if not (settled.ROOT / "build/rtl/run_hold.vvp").is_file():
+        raise settled.SettledError("build/rtl/run_hold.vvp is not built (make rtl)")
+    times = tone_post.timing()
+    deck = settled.expand((HERE / "tone.sp").read_text(), header, cells)
+    op = settled.operating_point(deck, folder, "tone_op")
+    settled.transient(deck, folder, settled.nodesets(op), "tone")
+    data = measure.read_wrdata(folder / "tone.dat")
+    settled.check_start(op, data)
+    for name, value in tone_post.figures(data, times).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (settled.SettledError, measure.MeasureError, KeyError) as error:
+        print(f"Error: tone: {error}")
+        sys.exit(1)
