@@ -2,9 +2,24 @@
 * Chain: 2:1 mux (INA while SEL low, INB while SEL high; both halves carry the same mux so their
 * delays match) -> NAND with EN (EN low is a low request, ahead of the non-overlap stage: it never
 * forces a gate, DR7) -> break-before-make: each side's request NOR is held off until the other
-* power gate is sensed off -> tapered drivers -> power pfet and nfet (g5v0d10v5, L = 0.5 um).
-* Dead time = the NOR and driver delay after the other gate crosses its sensing threshold; the pfet
-* gate is sensed by a high-threshold inverter (trips near PVDD-1 V), the nfet gate by a NOR input.
+* power gate is sensed off -> a current-starved delay on the request's rising edge -> tapered
+* drivers -> power pfet and nfet (g5v0d10v5, L = 0.5 um).
+* Dead time = a current into a capacitor (Revision 2): the request's rising edge starts a mirror
+* current IREF discharging a gate-oxide capacitor from PVDD to a detector's threshold, about
+* C x PVDD/2 / IREF; IREF = (PVDD - VGS)/R comes from a res_high_po from PVDD that is always on while
+* PVDD is present (R2-5), so with EN low and the bias block off the low side still turns on and
+* both outputs sit at PGND. The gate oxide's capacitance has no corner of its own in the kit (MIM
+* moves +-11 % with the cap corner, in the same sense as R and the transistors), so the delay spreads
+* with R (+-14 %, 0.05 %/K) and the drivers only: 5.9-12.2 ns over the four corners and +-0.4 A of
+* load (signoff sim hbridge, schematic). A keeper behind each delay (gated by the detector's
+* output, through the same switch) holds the delay node once it has fired, so the held state does
+* not rest on IREF alone. Static PVDD current: IREF, 39 uA at tt, 27-53 uA over the corners (a
+* scratch operating point of one cell, schematic).
+* Multi-finger devices are per-finger instances with m (and the kit's mult for the mismatch area):
+* the kit's g5v0d10v5 model has a fixed 50-ohm body network per instance (rbodymod 1), so one
+* 5000-um instance carried the substrate current of all its fingers through one finger's body
+* resistance, lifted its body by 2.5 V in the dead time, doubled the outputs' excursion beyond the
+* rails and stalled the transient (design notes, Session 3).
 * Ports: PVDD PGND INA INB SEL EN OUT.
 .subckt hbridge PVDD PGND INA INB SEL EN OUT
 
@@ -41,39 +56,59 @@ XMl2p LR PON LY PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16
 XMsn PON PG PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsp PON PG PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- dead-time delays: two slow inverters (L = 3 um) after each request NOR, the first loaded by
-* 290 fF of MIM (+2 ns per 100 fF, measured); without them the request outran the other gate's slow fall
-* and the gates overlapped by ~0.4 ns ----
-XCdh HRB PGND sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
-XCdl LRB PGND sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
-XMhd1n HRB HR PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhd1p HRB HR PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhd2n HRD HRB PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhd2p HRD HRB PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMld1n LRB LR PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMld1p LRB LR PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMld2n LRD LRB PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMld2p LRD LRB PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- dead-time delays: a current-starved stage on each request's rising (turn-on) edge ----
+* Bias, always on while PVDD is present (R2-5: no bias block, so EN low still completes the
+* low-side turn-on): 80 k of res_high_po from PVDD into a long nfet diode, IREF = (PVDD - VGS)/R
+* (VGS about 1.9 V at 40 uA: W/L = 0.75 keeps gm/I near 2/V, so the mirrors' VT mismatch, 8.2 mV um
+* over sqrt(48 um2), moves IREF about 0.25 %); MBC decouples VBN.
+XRB1 PVDD RBM PGND sky130_fd_pr__res_high_po_1p41 l=175
+XRB2 RBM VBN PGND sky130_fd_pr__res_high_po_1p41 l=175
+XMbd VBN VBN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMbc PGND VBN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Starved stage (high side): HR low holds XH at PVDD through MHP; HR high opens MHP and lets the
+* mirror MHC (IREF) discharge XH and its gate capacitor MHK (about 130 fF, 6 x 7.6 um); HRD rises
+* when XH falls through the detector's threshold (about PVDD/2), and the keeper MHQ then holds YH
+* (and so XH) at PGND. HR falling recharges XH at once through MHP (the switch MHN opens the
+* keeper's path): turn-off is not delayed. MHK's length sets the dead time (+1 um: about +0.9 ns
+* at ff_cold, +1.4 ns at ss_hot).
+XMhp XH HR PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhn XH HR YH PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhc YH VBN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMhq YH HRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhk PGND XH PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=7.6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMhdn HRD XH PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhdp HRD XH PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Starved stage (low side), the same
+XMlp XL LR PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMln XL LR YL PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlc YL VBN PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlq YL LRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlk PGND XL PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=7.6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMldn LRD XL PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMldp LRD XL PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- high-side driver: three inverters, taper ~4 (HR high -> PG low -> pfet on) ----
 XMa1n HA HRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMa1p HA HRD PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMa2n HB HA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMa2p HB HA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=32 nf=2 ad=6.96 as=6.96 pd=48.9 ps=48.9
-* last stage: 64/128 um into the ~30 pF power-pfet gate: ~5 ns edges
-XMa3n PG HB PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=64 nf=2 ad=13.9 as=13.9 pd=96.4 ps=96.4
-XMa3p PG HB PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=128 nf=4 ad=23.2 as=23.2 pd=160.7 ps=160.7
+XMa2n HB HA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMa2p HB HA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=16 nf=1 m=2 mult=2 ad=3.48 as=3.48 pd=24.45 ps=24.45
+* last stage: 64/256 um into the ~30 pF power-pfet gate; the strong pull-up holds PG at PVDD
+* against the output's dV/dt through the pfet's Cgd (a dip toward PVDD - 1 V would also read as
+* 'high side on' at PON)
+XMa3n PG HB PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=32 nf=1 m=2 mult=2 ad=6.95 as=6.95 pd=48.2 ps=48.2
+XMa3p PG HB PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=32 nf=1 m=8 mult=8 ad=5.22 as=5.22 pd=36.33 ps=36.33
 
 * ---- low-side driver: two inverters (LR high -> NG high -> nfet on) ----
-XMb1n LA LRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMb1p LA LRD PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* last stage: 24/48 um into the ~10 pF power-nfet gate
-XMb2n NG LA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb2p NG LA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=2 ad=10.4 as=10.4 pd=72.9 ps=72.9
+XMb1n LA LRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMb1p LA LRD PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* last stage: 48/96 um into the ~10 pF power-nfet gate; the pull-down holds NG under the nfet's
+* threshold against a hard rising edge's dV/dt (24 um let NG reach 0.9 V: 40 mA through both switches)
+XMb2n NG LA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.44 ps=36.44
+XMb2p NG LA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 m=4 mult=4 ad=4.35 as=4.35 pd=30.38 ps=30.38
 
 * ---- power switches: Ron <= 0.6 ohm at ss, 125 C, 4.5 V with metal; kit figures per 100 um of
 * width at that corner: nfet 25.8 ohm, pfet 70.7 ohm -> nfet 5000 um (0.52 ohm), pfet 14000 um
 * (0.51 ohm), 50 um fingers ----
-XMpn OUT NG PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5000 nf=100 ad=732 as=732 pd=5076 ps=5076
-XMpp OUT PG PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=14000 nf=280 ad=2037 as=2037 pd=14078 ps=14078
+XMpn OUT NG PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=1 m=100 mult=100 ad=7.32 as=7.32 pd=50.76 ps=50.76
+XMpp OUT PG PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=50 nf=1 m=280 mult=280 ad=7.275 as=7.275 pd=50.28 ps=50.28
 .ends hbridge

@@ -79,10 +79,11 @@ First review (DR1-DR10)
      - EN low could shoot through the bridge; fails when EN falls mid-pulse at ff_cold.
      - high
      - EN (bren) enters each ``hbridge`` as a low request ahead of its non-overlap stage.
-     - ``hbridge`` bench: EN falling at several phases, peak PVDD current over the load current.
-     - No gate overlap; 1.34-1.47 x the load current against 1.1 (first-cut CI run), from the
-       drivers' gate charge; the row's restatement (R2, against a normal edge) is open (pending:
-       en_fall_current).
+     - ``hbridge`` bench: EN falling mid-pulse, 1 ns after an output edge and inside its dead time,
+       at 0.4 A: peak PVDD current over a normal edge's at the same load current (R2), with the
+       switches' own overlap current beside it.
+     - Met (``signoff sim hbridge``, schematic, four corners): 0.999-1.003 against 1.1; overlap
+       current at most 0.24 mA (first cut, over the load current: 1.34-1.47).
    * - DR8
      - The trim drifts with temperature and was kept across MUTE; fails calibrating cold and playing
        hot.
@@ -181,8 +182,10 @@ Review after the first cut (R2-1 to R2-5)
      - high
      - ``trim`` drives FBP/FBN from the two real ``hbridge`` halves; ``hbridge`` prints the halves'
        width difference over 20 seeds; ``cal`` keeps 5 seeds at tt.
-     - ``trim`` (20 seeds), ``hbridge`` seeds, ``cal`` seeds.
-     - Not built yet (pending: offset_mismatch, offset_untrimmed, cal_seeds, hbridge_width_seeds).
+     - ``trim`` (20 seeds), ``hbwidth`` (20 seeds), ``cal`` seeds.
+     - ``hbwidth`` met (``signoff sim``, schematic, 20 seeds at tt): 3 sigma 0.27 ns against 0.48 ns.
+       Not built yet: ``trim`` and the ``cal`` seeds (pending: offset_mismatch, offset_untrimmed,
+       cal_seeds).
    * - R2-3
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium
@@ -204,6 +207,9 @@ Review after the first cut (R2-1 to R2-5)
    * - R2-5
      - A dead time from the bias current leaves the EN-low outputs undriven.
      - high
-     - Open: the dead-time current from an always-on PVDD resistor or a keeper.
-     - Both outputs within 0.1 V of PGND at the EN-low operating point and after 10 ms at ss_hot.
-     - Not built (pending: dead_time_min, outputs_en_low).
+     - The dead-time current from an always-on PVDD resistor in each ``hbridge`` (a current into a
+       gate-oxide capacitor), with a keeper behind the delay gated by its own detector.
+     - Both outputs within 0.1 V of PGND at the EN-low operating point and after 10 ms (every
+       corner); dead time 5-15 ns at every corner.
+     - Met (``signoff sim hbridge``, schematic): outputs at most 11 nV from PGND; dead time
+       5.93-12.19 ns over the corners and +-0.4 A.

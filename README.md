@@ -13,9 +13,9 @@ inside the transistor simulation through ngspice's d_cosim. On the schematic it 
 311 us, plays the 1 kHz tone at 0.5 W with a closed-loop gain of 3.984-3.992 (4 +- 3 %), holds
 60.8-63.7 dB of PSRR and 87-92 % efficiency at every locked corner. The first integrator's amplifier
 is now a two-stage OTA (`ota2s`, 74-82 dB loaded), which mended the first cut's gain of 3.78. Not
-met or not built yet, all in `signoff/pending`: the dead time at ff_cold, the EN-falling current,
-one trim-DAC seed, the 20-seed offset rows (their `trim` bench), the drawn first integrator, the
-real-number model, the logic's own bench and flow, and CI's CPU budget.
+met or not built yet, all in `signoff/pending`: the power switches' gate voltage at ff_cold (5.5 V
+drivers on gates documented to 5.5 V), one trim-DAC seed, the 20-seed offset rows (their `trim`
+bench), the drawn first integrator, the real-number model, the logic's own bench and flow, and CI's CPU budget.
 
 ## Block diagram
 
@@ -71,9 +71,13 @@ Project rows (the review's answers and the blocks' own limits, same run):
 |---|---|---|---|
 | VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.043 mV (ss_hot) | met |
 | bridge switch on-resistance | <= 0.6 ohm | 0.54 ohm (ss_hot) | met |
-| dead time, shorter edge | >= 5 ns | 3.55 ns (ff_cold) | missed, pending |
-| dead time, longer edge | <= 15 ns | 14.8 ns (ss_hot) | met |
-| EN falling: peak PVDD current / load current (DR7) | <= 1.1 | 1.47 (ff_cold) | missed, pending |
+| dead time, shorter edge (session 3: `signoff sim hbridge`) | >= 5 ns | 5.93 ns (ff_cold; CI run: 3.55 ns) | met |
+| dead time, longer edge (session 3) | <= 15 ns | 12.19 ns (ss_hot; CI run: 14.8 ns) | met |
+| EN falling: peak PVDD current / a normal edge's at the same load current (DR7, session 3) | <= 1.1 | 1.003 (ff_cold; CI run, over the load current: 1.47) | met |
+| outputs with EN low, operating point and 10 ms (R2-5, session 3) | <= 0.1 V | 11 nV (ss_hot) | met |
+| power switches' drain side, \|VDS\| and VGD over 11 V (session 3) | <= 100 % | 61 % (ff_cold) | met |
+| power switches' gate oxide, VGS and the gate over a reverse-conducting drain (session 3) | <= 5.5 V | 5.62 V (ff_cold) | **missed**, pending |
+| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2, session 3) | <= 0.48 ns | 0.27 ns (tt) | met |
 | PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
 | trim DAC largest step / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.55 LSB | met / missed, pending |
 | trim DAC span, signed | 0.98-1.1 uA | 0.988 uA (ff_cold) | met |
@@ -91,8 +95,10 @@ the carrier-period average of OUTP - OUTN.
 The tone at tt (`doc/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
 output runs 5 % under 4 x the input (the gain miss above), and the bridge outputs in BD modulation.
 The edges overshoot the rails by up to 2 V at 0.35 A (OUTN to PVDD + 2 V, OUTP to -1.7 V) while the
-dead time lets the load current reach the switches' body diodes; that is not yet looked at on a finer
-time step (design notes).
+dead time lets the load current reach the switches' body diodes. The hbridge bench (0.4 A, 0.2 ns
+steps) showed the same 2 V with the power switches as single instances, whose one body network in
+the kit's model carries all the fingers' substrate current; with per-finger instances it shows
+0.8-1.2 V beyond the rails (design notes, Session 3).
 
 ![tone at tt](doc/tone_tt.png)
 
@@ -106,8 +112,8 @@ absent.
 Bench run times (one core each, from the CI run below, with eight runs sharing the machine's eight
 cores): `cal` (0.36 ms of the whole driver) about 9 minutes, `tone` (1.46 ms) about 48 minutes,
 `psrr` (30 branch-mismatch decks and 0.22 ms of the whole driver at trtol 1) about 14 minutes, the
-block benches from seconds (`trimdac`, `lsup`) to 5 minutes (`hbridge`). The whole CI (`.ci/run` on
-a clean clone) took 72 minutes (4349 s), over the plan's 25 minutes: the whole driver simulates at about 1.5 s
+block benches from seconds (`trimdac`, `lsup`) to 5 minutes (`hbridge`; since session 3 it takes
+8-13 s a corner, and `hbwidth` about 5 s a seed). The whole CI (`.ci/run` on a clean clone) took 72 minutes (4349 s), over the plan's 25 minutes: the whole driver simulates at about 1.5 s
 per carrier microsecond (about 600 MOSFETs with the logic's kit buffers and 14 level shifters), not
 the plan's 0.2 s.
 
@@ -131,8 +137,9 @@ holds calctl's RUN outputs at code 128; a 1 V output step, then one period of 1 
 `psrr` (command: 30-seed branch mismatch runs, a 3-sigma copy of the netlist, the whole circuit from
 RUN with 20 kHz ripple at trtol 1), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain
 at the operating point and at +-1.5 V a side), `startup` (bias start-up), `trimdac`, `pwmcmp`,
-`hbridge`, `signcmp`, `lsup`. A whole-circuit deck chooses the logic of the top cell's d_cosim
-instance by including `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`. Every
+`hbridge` (switch resistance, dead time, EN low and EN falling, excursion and device voltages),
+`hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`. A whole-circuit
+deck chooses the logic of the top cell's d_cosim instance by including `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`. Every
 whole-circuit bench starts from the operating point with EN low and solves VCM there. Transient
 decks run on KLU (`klu pivrel=1e-2`), except `cal`, which runs on Sparse 1.3 (design notes).
 

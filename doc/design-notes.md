@@ -337,3 +337,109 @@ tone from RUN, KLU with pivrel=1e-2), schematic, one run a corner:
   (`.option sparse` in the deck, which ngspice takes over the configuration's `klu`; its log says
   "Using SPARSE 1.3"); tone and psrr stay on KLU with pivrel=1e-2, which ran them through at all
   four corners. The cost is about 2 CPU-minutes a corner. Not found: why KLU stalls there.
+
+## Session 3: hbridge
+
+The half bridge after Revision 2: a current-starved dead time from an always-on PVDD resistor, EN
+still a low request ahead of the non-overlap stage, and a bench rebuilt as short transients from
+their own operating points (blocks/hbridge.spice, benches/hbridge.sp, benches/hbwidth.sp). Figures:
+`signoff sim signoff/achene.toml hbridge --corner C -j 1`, one run a corner, schematic; CPU is the
+whole `signoff sim` (user + system) on the shared machine.
+
+| corner | ron_ohm | dead_ns min / max | en_ipeak_ratio | en_low_v | exc above / below PVDD, PGND (V) | drain_use_pct | gate_max_v | shoot_through_a | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.374 | 8.52 / 9.59 | 1.000 | 2.6e-9 | 1.12 / 0.92 | 55.6 | 5.15 | 0.0022 | 13.3 |
+| ss_cold | 0.337 | 10.09 / 11.05 | 1.000 | 5.8e-10 | 1.19 / 1.02 | 51.8 | 4.63 | 1.2e-6 | 10.1 |
+| ss_hot | 0.542 | 10.90 / 12.19 | 0.999 | 1.1e-8 | 0.97 / 0.78 | 49.8 | 4.71 | 0.0020 | 9.3 |
+| ff_cold | 0.291 | 5.93 / 6.81 | 1.003 | 1.1e-8 | 1.20 / 1.01 | 60.9 | **5.62** | 0.0011 | 8.5 |
+
+Limits: Ron <= 0.6 ohm, dead time 5-15 ns, en_ipeak_ratio <= 1.1 (DR7), en_low_v <= 0.1 V (R2-5),
+drain side <= 100 % of 11 V, gate <= 5.5 V. Dead times are over both halves, rising and falling
+edges, at +0.4, 0 and -0.4 A of speaker current. The EN-falling ratio is within 0.3 % of 1 in every
+case (mid-pulse, 1 ns after the output's rising edge; in the middle of the dead time the high side
+never turns on and the ratio is 0.04-0.11). The power switches' own overlap current is 1 uA to
+2.2 mA (shoot_through_a), 0.2 uA to 0.24 mA in the EN runs.
+
+`signoff sim signoff/achene.toml hbwidth -j 1` (20 mismatch seeds at tt, schematic, 103 CPU-s in
+all): width difference of the two halves fed from one input, -0.256 to +0.175 ns, sigma 91 ps
+(rising edges 57 ps, falling 57 ps between the halves), 3 sigma about the mean 0.271 ns against
+0.48 ns. Largest step 0.05 ns: on seeds 1 and 4 the difference moves 1-2 ps against 0.025 ns.
+
+Whole driver, one scratch run only (a copy of tone.sp cut to 60 us at tt, not committed; `signoff
+sim`, 70 CPU-s; the same deck with the session-2 cell beside it): with EN low (0-6 us) both outputs
+sit within 5 uV of PGND, PVDD draws 77 uA (the two cells' reference legs; 0 before) and VDD 29 uA.
+From RUN the halves switch in phase (no input, BD idle) with the same 20 edges as the old cell
+(crossings within 0.07 us of each other; the deck's steps there reach 100 ns): duty 0.42 (6-20 us), held low while the triangle's servo overshoots (20-40 us), 0.21
+(40-60 us, still settling). Mean currents over 44-60 us: VDD 0.918 mA (0.915), PVDD 0.234 mA
+(0.156: the two 39 uA references), DVDD 0. At the first edges after EN the outputs go 0.90 V above
+PVDD and 0.48 V below PGND (old cell 0.37 / 0.27 V) with no load current; at the whole driver's
+steps (trtol 7, 100 ns) later edges are taken in one time point, so that deck does not resolve
+excursions: the block bench does (0.5-0.6 V at zero current, from the gates' Cgd onto the floating
+output in the dead time).
+
+### Dead time from a current into a capacitor (Revision 2; first cut 3.55-14.8 ns)
+- Design: each request NOR's rising edge opens a switch under a long-L nfet mirror of IREF =
+  (PVDD - VGS)/80 k (res_high_po from PVDD into a W/L = 6/8 diode, always on: 39 uA at tt, 27-53 uA
+  over the corners), which discharges an nfet gate-oxide capacitor from PVDD to an inverter's
+  threshold. Gate oxide rather than MIM: the kit moves MIM +-11.5 % with the cap corner, in the
+  same sense as res_high_po (+-14 %) and the transistors, and gives the 5 V oxide no corner; the
+  first try (L = 5.5 um) gave 5.5-9.9 ns over the corners (1.8 to 1; one half into 8 ohm to
+  PGND, scratch deck). Tuned by the
+  capacitor's length (6 um wide): 7.6 um.
+- **Gmin stepping failed on the EN-low operating point** of two halves with the speaker between
+  them (source stepping then found it): the delay node, once fired, was held low only by the 40 uA
+  mirror. Fix: a keeper under the switch, gated by the detector's output (MHQ, MLQ), the "keeper
+  through the same break-before-make sensing" of R2-5; dynamic or true gmin stepping now converges
+  (the EN-high operating point with 0.5 A in the load needed source stepping with the old cell
+  too). The keeper sharpens the detector's edge and took 0.7-1.2 ns off the dead time (5.04 ns at
+  ff_cold), so the capacitor went from 6.5 to 7.6 um.
+- **The low-side gate reached 0.9 V on a hard rising edge** (Cgd of the 5000 um nfet, output at 6
+  V/ns, a 24 um pull-down): 41 mA through both switches at tt. Fix: the low side's last stage 48/96
+  um (first 12/24), the high side's pull-up 256 um (and its predriver nfet 24 um), which also keeps
+  PG's dip on a hard falling edge away from PON's threshold: 10-17 mA, then 1-2 mA with the finger
+  fix below.
+- **The transient stalled at ss_cold in the dead time at 0.4 A** (time step down to 1e-19 s and
+  still accepted, no error: the run never ended; KLU pivrel 1e-2 and Sparse both, on different runs;
+  gear gave "Timestep too small"). The internal body node of the 5000 um nfet sat at 2.5 V: the kit's
+  g5v0d10v5 model has a fixed 50 ohm body network per instance (rbodymod 1, rbpb = rbdb = ... = 50),
+  so one instance with nf = 100 passes the impact-ionisation current of all its fingers through one
+  finger's body resistance. Fix: every multi-finger device is per-finger instances with m (one model
+  evaluation, each copy with its own body network) and the kit's mult, so the mismatch area stays
+  the whole device's. Ron is the same to 1e-5 ohm; the stall is gone at every corner on both
+  solvers; and the outputs' excursion at 0.4 A fell from 2.0 V to 0.8-1.2 V: the "1.45 V at 0.4 A"
+  of the body diodes (first cut, a scratch DC sweep) was this artefact. Not checked: whether the
+  same artefact is behind the KLU crawls of cal and tone above (the tone's stall was at a driver's
+  dbody node).
+
+### The bench (was 5 CPU-minutes a corner, now 8-13 s)
+- Six switching halves over 10.3 us at a 0.2 ns largest step became one pair of halves and ten
+  transients of 80-100 ns, each from its own operating point, at 0.2 ns: the speaker's current at an
+  edge is set by a bench source in series with it (VLB) and the operating point, so the EN-falling
+  edges and the normal edges they are compared with see the same load current (0.400-0.403 A).
+  At tt, against 0.1 ns, the dead times move 0.07 ns at most and the excursions 0.011 V; at 1 ns
+  the excursions stay within 0.01 V but the dead times move up to 1.3 ns (scratch copies of the
+  deck with the step changed).
+- **The first overlap figure counted reverse conduction**: ngspice's @m[id] is the channel current's
+  magnitude, so min(pfet, nfet) also caught both channels carrying the load current into or out of
+  OUT beyond a rail (0.19 A at tt). Fix: counted only while OUT lies between PGND and PVDD.
+- **Vectors made with `let` vanish with their plot** once the next `tran` runs, and `if $x eq 'str'`
+  compares vectors named by the string. Fix: the figures that outlive a run live in the const plot
+  (`let const.x = ...`), loops count with numbers.
+- A `meas ... at=` the last time point failed at ff_cold ("out of interval"): the output check
+  moved 1 ns inside the window.
+
+### Power-switch voltages (the first cut's bridge_overshoot)
+- Ratings: the kit's documentation (skywater-pdk, rules/device-details, nfet_g5v0d10v5 and
+  pfet_g5v0d10v5, "operating voltages where SPICE models are valid"): |VDS| 0-11 V, |VGS| 0-5.5 V,
+  |VBS| 0-5.5 V; the model files under $PDK_ROOT carry no limits for these devices.
+- Drain side met: |VDS| up to 6.70 V and VGD with the gate off up to 6.67 V at ff_cold (61 % of
+  11 V); the drain-body junctions' reverse bias is |VDS|; their forward bias is the excursion,
+  0.78-1.20 V at 0.4 A (latch-up from that injection is the layout's matter: guard rings, not
+  drawn yet).
+- **Gate side missed at ff_cold: 5.62 V against 5.5 V** (pending: switch_gate_voltage). The drivers
+  run from PVDD, 5.5 V at that corner, so |VGS| is 5.5 V by design; the last stage's input edge
+  couples 7 mV more onto the held gate (5.507 V; the stronger last stages of this session raised it
+  from 4 mV); and with 0.4 A flowing backwards through an on switch (the load current half of each
+  period) the gate sits I x Ron = 0.11 V above the drain end, which then acts as the source. Not
+  tried yet: a gate-drive clamp (a supply for the last stages that follows PVDD up to about 5.2 V),
+  which must cost no drop at 4.5 V, where Ron has 10 % left (0.542 ohm at ss_hot).
