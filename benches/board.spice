@@ -5,7 +5,8 @@
 * Supplies: one 5 V source with 50 mOhm of wiring to each rail and the board's decoupling beside
 * the pins (10 uF with 10 mOhm ESR on PVDD, 1 uF on VDD, 100 nF on DVDD), then a zero-volt sensor
 * at each pin, so that pin currents are measured. ripple (V peak) at 20 kHz rides on the 5 V
-* source from tripple on (psrr). Logic inputs through 50 ohm with 5 ns edges: CLK runs from 1 us,
+* source from tripple on (psrr). Logic inputs through 50 ohm with 5 ns edges: CLK runs from 1 us
+* (high for duty x tclk: DR5's runs at 45 and 55 %),
 * EN rises at ten, MUTE low. Inputs through 100 ohm per leg from sources whose common mode is VCM.
 * VCM has its off-chip 1 uF bypass. The load is the speaker, 8 ohm + 40 uH, bridge-tied.
 * The deck also includes one logic file (benches/logic_calctl.spice or logic_run_hold.spice): the
@@ -13,7 +14,7 @@
 
 .include $ROOT/blocks/achene.spice
 
-.param dvdd=1.8 tclk=4u ten=6u ripple=0 tripple=0
+.param dvdd=1.8 tclk=4u duty=0.5 ten=6u ripple=0 tripple=0
 
 VSUP sup 0 dc {vdd} sin({vdd} {ripple} 20k {tripple})
 RSPVDD sup pvddb 0.05
@@ -33,7 +34,7 @@ EICM icm 0 VCM 0 1
 RINP inps INP 100
 RINN inns INN 100
 
-VCLK clks 0 pulse(0 {dvdd} 1u 5n 5n {tclk/2-5n} {tclk})
+VCLK clks 0 pulse(0 {dvdd} 1u 5n 5n {duty*tclk-5n} {tclk})
 RCLK clks CLK 50
 VEN ens 0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
 REN ens EN 50

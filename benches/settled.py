@@ -82,6 +82,13 @@ def expand(deck_text, header, cells_path):
     body = expand_includes("\n".join(lines[1:]))
     if re.search(r"(?i)\bbypass\s*=", body):
         raise SettledError("the deck sets bypass itself; the passes set it")
+    # signoff's parameters (the corner's vdd, a row's `at` values such as duty) again after the
+    # deck's own defaults, which they override, as signoff does in the decks that it composes
+    params = "\n".join(line for line in header.splitlines() if re.match(r"(?i)\s*\.param\s", line))
+    end = re.search(r"(?im)^\.end\s*\Z", body)
+    if not end:
+        raise SettledError("the deck does not end with .end")
+    body = body[:end.start()] + params + "\n.end\n"
     return "\n".join([lines[0], header, f".include {cells_path}", kit_cells(body), body])
 
 

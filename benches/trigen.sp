@@ -25,7 +25,8 @@ RH2 vh 0 200k
 * CLK starts at VDD/2 (balanced operating point), low from 2 ns, first rise at 1 us: the triangle
 * starts at VH a quarter period before its first peak, so it starts centred
 VCK0 ck0 0 pwl(0 {vdd/2} 2n 0)
-VCK ck1 ck0 pulse(0 {vdd} 1u 5n 5n 1.995u 4u)
+.param duty=0.5
+VCK ck1 ck0 pulse(0 {vdd} 1u 5n 5n {duty*4u-5n} 4u)
 RCK ck1 clk 50
 Xt vdd 0 ibt clk vh tri trigen
 CLt tri 0 300f

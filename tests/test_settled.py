@@ -87,3 +87,18 @@ def test_missing_include_fails(tmp_path):
 def test_deck_that_sets_bypass_fails():
     with pytest.raises(settled.SettledError):
         settled.expand("title\n.option bypass=1\nR1 a 0 1\n", "* header", "cells.spice")
+
+
+def test_signoff_parameters_follow_the_deck_defaults(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    header = "* tt\n.option klu\n.param vdd=4.5\n.param duty=0.45\n"
+    deck = settled.expand("title\n.param duty=0.5\nR1 a 0 1\n.end\n", header, "cells.spice")
+    lines = deck.splitlines()
+    assert lines[-1] == ".end"
+    assert lines.index(".param duty=0.5") < len(lines) - 1 - lines[::-1].index(".param duty=0.45")
+    assert lines[-3:] == [".param vdd=4.5", ".param duty=0.45", ".end"]
+
+
+def test_deck_without_end_fails():
+    with pytest.raises(settled.SettledError):
+        settled.expand("title\nR1 a 0 1\n", "* header\n.param vdd=5\n", "cells.spice")
