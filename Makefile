@@ -3,11 +3,13 @@
 #                  bench module that holds its RUN outputs (build/rtl/run_hold.vvp)
 #   make demo      the cal and tone benches at typical, and the README's plot
 #   make test      own tests (pytest), then signoff run on every configuration in signoff/
+#   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
+#                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl demo test pytest signoff clean
+.PHONY: all rtl demo test pytest signoff trtol1 clean
 all: rtl
 
 rtl: build/rtl/calctl_cosim.vvp build/rtl/run_hold.vvp
@@ -23,6 +25,11 @@ demo: rtl
 	signoff sim signoff/achene.toml tone --corner tt --samples 0
 	$(PYTHON) scripts/plots.py cal build/signoff/achene.sim.cal/spec/cal/tt/cal.dat doc/cal_tt.png
 	$(PYTHON) scripts/plots.py tone build/signoff/achene.sim.tone/spec/tone/tt/tone.dat doc/tone_tt.png
+
+# signoff sim numbers samples from seed 1, so seeds 1 and 9 of the first cut's record come with 2-8
+trtol1: rtl
+	signoff sim signoff/achene.toml cal --corner tt --samples 9 -D xtrtol=1 --out build/signoff/trtol1-cal
+	signoff sim signoff/achene.toml tone --corner tt --samples 0 -D xtrtol=1 --out build/signoff/trtol1-tone
 
 pytest:
 	$(PYTHON) -m pytest -q tests

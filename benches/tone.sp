@@ -19,6 +19,12 @@ achene tone bench: from RUN, a small input step, then 1 kHz at 0.5 W (whole circ
 * Figures (benches/tone_post.py, from tone.dat): gain, eff_pct, pout_w, overshoot_pct.
 
 .include $ROOT/benches/board.spice
+* Tolerances for this bench's figures (volts, watts and a 1 V step at 1 %), looser than the
+* header's, which the offset and PSRR rows need: reltol 2e-3, abstol 1 nA, vntol 10 uV, chgtol
+* 1e-13 C. At tt with bypass they took 0.69 of the time points and 0.85 of the CPU for gain 3.9900
+* against 3.9902, efficiency 90.13 against 90.12 %, pout 0.4971 W both, overshoot 3.2 against
+* 3.5 % (two signoff sim runs side by side, schematic; design notes, "Session 3: run time").
+.option reltol=2e-3 abstol=1e-9 vntol=1e-5 chgtol=1e-13
 * The top cell's logic: calctl's RUN outputs held from EN on.
 .include $ROOT/benches/logic_run_hold.spice
 

@@ -506,3 +506,51 @@ output in the dead time).
   period) the gate sits I x Ron = 0.11 V above the drain end, which then acts as the source. Not
   tried yet: a gate-drive clamp (a supply for the last stages that follows PVDD up to about 5.2 V),
   which must cost no drop at 4.5 V, where Ron has 10 % left (0.542 ohm at ss_hot).
+
+## Session 3: run time
+
+Scratch decks cut from signoff's tt decks, and `signoff sim ... --corner tt --samples 0` runs, all
+schematic, on the machine shared with CI and helpers (8 to 13 ngspice runs on 8 cores; runs
+compared with each other ran side by side).
+
+- **Bypass after the operating point: the session 2 note was half wrong.** `option bypass=1` in a
+  .control section after `op` does reach the next `tran`; what defeats it is that `tran` solves its
+  own operating point again, from scratch, with bypass on: a scratch deck (`option bypass=0`, `op`,
+  `option bypass=1`, `tran` to 30 us) started its transient from the false state (OUTP = OUTN =
+  3.556 V, 2.05 A from PVDD, 0.67 A from VDD) after a correct `op`. Fix: two passes in one bench
+  (benches/settled.py, tests/test_settled.py): the operating point without bypass, `print all`, a
+  `.nodeset` of every node of the top cell (371 at tt), then the deck with bypass and those
+  nodesets. From them the bypassed operating point converged in 16 iterations, every node within
+  7.6 uV of the bypass-free one. The bench checks the transient's first point against pass 1
+  (outputs within 1 mV, supply pins within 1 uA + 1 %) and fails on a false start.
+- **KLU takes no nodeset on a node between ideal sources** ("KLU mode cannot create a new element"):
+  the bench's icm/stpp/stpn nodes. Fix: nodesets on the top cell's nodes only (xdut.*).
+- **cal, tone and psrr are command benches now** (benches/cal.py, tone.py, psrr.py), since a deck
+  bench runs one ngspice; the decks stay plain decks (cal.sp, tone.sp), and the command passes
+  signoff's parameters again after the deck's defaults, as signoff does in its own decks.
+- Measured, tone deck cut to 400 us at tt, the two side by side: 1361 s without bypass, 963 s with
+  it (0.71), the same 19,000 accepted time points and 180,000 iterations; the carrier-period means
+  of OUTP - OUTN agree within the trtol-7 wander (up to 66 mV at 2.7 V).
+- cal deck cut to 60 us at tt, three side by side: Sparse 224 s; Sparse with bypass 168 s; KLU at
+  pivrel 1e-3 with bypass 92 s, int1's output and VCM within 10 uV of the Sparse run. cal now runs
+  on KLU with its own `.option pivrel=1e-3` (the header's 1e-2 is the tone's).
+- Whole benches, signoff sim at tt with bypass: cal t_cal 311 us, offset 0.00019 mV (0.00038 before),
+  pop 3.0e-6 mV (2.4e-5), idle current 1.070 mA (1.088), code 128, VCM error 0.0013 mV (the same),
+  in 5.8 minutes against 12-14; psrr 60.84 dB (60.95 before; with the stacked trim-DAC units of this
+  session) in 12.4 minutes on the loaded machine; tone (first hbridge) gain 3.9899, pout 0.497 W,
+  efficiency 89.97 %, overshoot 7.4 % (3.990, 0.497, 90.0, 6.7 before) in about 27 minutes.
+- **The tone was still over 25 minutes a run.** With this session's hbridge (per-finger power
+  devices) and bypass it took 24.5 minutes at tt; with the tone's own looser tolerances (reltol
+  2e-3, abstol 1 nA, vntol 10 uV, chgtol 1e-13; its figures are volts, watts and a 1 V step) 20.8
+  minutes, with 0.69 of the time points: gain 3.9900 against 3.9902, efficiency 90.13 against
+  90.12 %, pout 0.4971 W both, overshoot 3.2 against 3.5 %. Taken for the tone only; cal and psrr
+  keep the header's tolerances, which their microvolt figures need.
+
+### DR5 found a servo that could not serve
+- **The triangle's mean sat 1.38 V above VH with CLK at 45 % duty (1.37 V below at 55 %)**, the new
+  row triangle_cm_duty (signoff sim trigen at tt, --at duty=0.45,0.55, schematic); a scratch run to
+  600 us showed it settled there, with the integral node VI 84 mV above VH. Cause: trigen's integral
+  path is a gm-C whose OTA (0.5 uA tail, 1:16 output mirrors) delivers about 31 nA at most, while in
+  steady state it must drive the whole DC correction, (D - 0.5) VDD / R = 0.5 uA at 45 % (0.55 uA at
+  5.5 V), through Rs into the summing node: Cs carries no DC. At 50 % duty nothing is asked of it,
+  so no earlier row saw it. Fix: see "Session 3: trigen at 45 and 55 % duty".
