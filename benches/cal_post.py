@@ -19,12 +19,21 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
 
 RFB, C1, ILSB = 200e3, 40e-12, 1e-6 / 256
 TAU1 = RFB * C1
 PERIOD = 4e-6
+
+
+def switching(t, v, level, start, stop):
+    """How many times v crosses level between start and stop."""
+    window = (t >= start) & (t <= stop)
+    above = v[window] > level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
 
 
 def figures(data, vdd, dvdd):
@@ -43,13 +52,21 @@ def figures(data, vdd, dvdd):
     if count < 6:
         raise measure.MeasureError(f"only {count} whole carrier periods after RUN: the record is too short")
     o1 = data["v(xdut.o1p)"] - data["v(xdut.o1n)"]
+    # A bridge that does not switch holds OUTP - OUTN at zero, which would read as no offset and no
+    # pop: each half must switch about twice a carrier period in CAL's SAR steps and in RUN's window.
+    t_rel = measure.first_edge(t, data["v(xdut.rst15)"], vdd / 2, rising=False, after=t_en)
+    for name in ("v(outp)", "v(outn)"):
+        for label, start, stop in (("CAL", t_rel, t_done), ("RUN", t0, t[-1])):
+            crossings = switching(t, data[name], vdd / 2, start, stop)
+            if crossings < 1.5 * (stop - start) / PERIOD:
+                raise measure.MeasureError(f"{name[2:-1].upper()} crossed VDD/2 {crossings} times in "
+                                           f"{(stop - start) * 1e6:.0f} us of {label}: the bridge does not switch")
     out["offset_mv"] = abs(measure.loop_mean(t, diff, o1, t0, PERIOD, count - 1, TAU1)) * 1e3
     out["offset_window_mv"] = abs(measure.period_mean(t, diff, t0, PERIOD, count)) * 1e3
     supply = data["i(vivdd)"] + data["i(vipvdd)"] + data["i(vidvdd)"]
     out["iq_ma"] = measure.period_mean(t, supply, t0, PERIOD, count) * 1e3
 
-    # int1's ramp in the first SAR step, averaged over its first and last whole periods.
-    t_rel = measure.first_edge(t, data["v(xdut.rst15)"], vdd / 2, rising=False, after=t_en)
+    # int1's ramp in the first SAR step (released at t_rel), averaged over its first and last whole periods.
     early = measure.period_mean(t, o1, t_rel, PERIOD, 1)
     late = measure.period_mean(t, o1, t_rel + 5 * PERIOD, PERIOD, 1)
     slope = (late - early) / (5 * PERIOD)

@@ -60,6 +60,22 @@ def test_cal_negative_ramp_gives_the_same_magnitude_less_the_half_lsb():
     assert out["offset_raw_mv"] == pytest.approx(8.0 - 0.390625, rel=1e-3)
 
 
+@pytest.mark.parametrize("half", ["v(outp)", "v(outn)"])
+@pytest.mark.parametrize("level", [0.0, 5.0])
+def test_cal_bridge_half_that_does_not_switch_fails(half, level):
+    data = cal_record()
+    data[half] = np.full_like(data["time"], level)
+    with pytest.raises(measure.MeasureError, match="does not switch"):
+        cal_post.figures(data, 5.0, 1.8)
+
+
+def test_cal_bridge_that_stops_in_run_fails():
+    data = cal_record()
+    data["v(outn)"] = np.where(data["time"] > 330e-6, 0.0, data["v(outn)"])
+    with pytest.raises(measure.MeasureError, match="RUN"):
+        cal_post.figures(data, 5.0, 1.8)
+
+
 def test_cal_missing_vector_or_no_done_fails():
     data = cal_record()
     del data["v(xdut.o1p)"]
