@@ -554,3 +554,20 @@ compared with each other ran side by side).
   steady state it must drive the whole DC correction, (D - 0.5) VDD / R = 0.5 uA at 45 % (0.55 uA at
   5.5 V), through Rs into the summing node: Cs carries no DC. At 50 % duty nothing is asked of it,
   so no earlier row saw it. Fix: see "Session 3: trigen at 45 and 55 % duty".
+- **cal passed DR5's duty runs on a bridge that did not switch.** signoff sim cal at tt with duty
+  0.45 and 0.55 (schematic) printed offset 0.0003 and 0.0009 mV, pop 3e-8 mV, code 128: with the
+  triangle 1.4 V off VH both halves sat at PGND (45 %) or PVDD (55 %) from EN to the end, so OUTP -
+  OUTN was zero by construction. Fix: cal_post.py fails a run in which either half crosses VDD/2
+  fewer than 1.5 times a carrier period in CAL's SAR steps or in RUN's window (tests/test_posts.py:
+  each half stuck low or high, and a half that stops in RUN).
+- **With this session's hbridge the nominal cal at tt lands one code lower**: code 127, offset 0.79
+  mV, window mean 0.98 mV, raw offset 0.48 mV, pop 0.94 mV (signoff sim cal at tt, 5 seeds, duty
+  0.5), against code 128, 0.0002 mV, 0.02 mV and 3e-6 mV with the first hbridge. The halves are
+  wired alike in CAL (both through INA, SEL low) and in RUN (both through INB), so a systematic
+  width difference of the cell is not expected; 0.48 mV of raw offset is 0.38 ns of width, under
+  what trtol 7 resolves at 50-100 ns steps (architecture, "Numerics"). Not found yet; the offset
+  row holds (2 mV), and `make trtol1` is the run that would tell.
+- cal on 5 fixed seeds at tt (project rows cal_offset_seeds, cal_pop_seeds): offset 0.16-0.75 mV,
+  pop 1.25-3.42 mV, raw offset 7.0-18.5 mV, codes 113-153 (same run).
+- psrr at ff_cold (signoff sim, schematic): 61.36 dB, triangle tracking 0.77 mV (tt: 60.84 dB,
+  1.43 mV).
