@@ -125,23 +125,32 @@ line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that 
 under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
-  typical (`signoff sim`, about 45 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
+  typical (`signoff sim`, about 6 and 21 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
   DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone (`doc/tone_tt.png`).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
   scripts, run times), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs
   what it uses, runs exactly this, and then prints each bench's run time and the open items.
+- `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
+  at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
 
 Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
-calibration, unmute, with the real calctl), `tone` (from RUN: a bench module, `benches/run_hold.v`,
-holds calctl's RUN outputs at code 128; a 1 V output step, then one period of 1 kHz at 0.5 W),
-`psrr` (command: 30-seed branch mismatch runs, a 3-sigma copy of the netlist, the whole circuit from
-RUN with 20 kHz ripple at trtol 1), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain
-at the operating point and at +-1.5 V a side), `startup` (bias start-up), `trimdac`, `pwmcmp`,
-`hbridge` (switch resistance, dead time, EN low and EN falling, excursion and device voltages),
-`hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`. A whole-circuit
-deck chooses the logic of the top cell's d_cosim instance by including `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`. Every
-whole-circuit bench starts from the operating point with EN low and solves VCM there. Transient
-decks run on KLU (`klu pivrel=1e-2`), except `cal`, which runs on Sparse 1.3 (design notes).
+calibration, unmute, with the real calctl; also on 5 fixed mismatch seeds and with CLK at 45 and 55 %
+duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RUN outputs at code
+128; a 1 V output step, then one period of 1 kHz at 0.5 W), `psrr` (30-seed branch mismatch runs, a
+3-sigma copy of the netlist, the whole circuit from RUN with 20 kHz ripple at trtol 1; also DR1's
+tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
+bridge halves, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
+operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
+`trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
+device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
+A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
+`benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point
+with EN low, where VCM is solved. `cal`, `tone` and `psrr` are command benches that run their decks
+in two passes (`benches/settled.py`): the operating point without ngspice's device bypass, then the
+transient with bypass from a nodeset of it, checked against it at its first point (bypass from
+scratch converges to a false state; design notes, Session 3). Transient decks run on KLU (`klu
+pivrel=1e-2`; `cal` at pivrel 1e-3); `tone` loosens its own tolerances (reltol 2e-3), which its
+volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do not.
 
 ## Repository
 
