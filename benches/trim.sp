@@ -30,15 +30,21 @@ achene trim bench: power-up offset trim of int1 with its trim DAC, signcmp and c
 *                  Rfb = 4 units of res_high_po_2p85 l=437.7 and C1 = 8 units of cap_mim_m3_1
 *                  49.85 x 49.85 um, the schematic's values evaluated with the kit's typical model:
 *                  C1 = 8 x sw_cap_mim_ca x (49.85 + dw)^2 = 8 x 2.00 fF/um2 x 50.0^2 um2 = 40.00 pF
-*                  (dw = 0.15 um); Rfb from the same kit's res_high_po at 27 C, parameter rfb below.
-*                  Mismatch moves either by about 0.02 %, which the figure ignores.
-*   offset_raw_mv  the same at code 128, from the first SAR step's ramp (CAL conditions, the half-LSB
-*                  cell on), plus Rfb x ILSB/2 to take the half-LSB cell back out (design ILSB)
+*                  (dw = 0.15 um); Rfb = 199.99 k, the four units' res_high_po at tt and 27 C with
+*                  2.5 V on the summing node (a scratch op on the kit's models). Both are the
+*                  parameters rfb and c1 below; the corners' res/cap shifts and mismatch (about
+*                  0.02 %) are not followed: the rows that read this bench are at tt.
+*   offset_raw_mv  the same at code 128, from the first SAR step's ramp and bridge mean (CAL
+*                  conditions, the half-LSB cell on), plus Rfb x ILSB/2 to take the half-LSB cell
+*                  back out (design ILSB: the real cell's share spreads by about 0.3 mV over seeds,
+*                  design notes, session 3)
 *   t_cal_us       EN rising to DONE rising;  trim_code  the final code (the level-shifted bits)
 *   offset_bridge_mv  |mean(OUTP-OUTN)| over the RUN window: the halves' width mismatch alone
 * The largest step is 100 ns (architecture, Revision 2, "Run time"); tmax may be set from signoff
-* (--at tmax=50n) for the check against 50 ns. rusage prints the run's CPU at the end of run.log.
+* (--at tmax=50n) for the check against 50 ns. rusage prints the run's time and time points at the
+* end of run.log.
 
+* The top cell for its logic boundary models (achene_lin, achene_lout) only: achene is not instantiated.
 .include $ROOT/blocks/achene.spice
 * The real calibration logic, as the top cell's d_cosim instance runs it (make rtl).
 .include $ROOT/benches/logic_calctl.spice
@@ -74,7 +80,7 @@ RMUTE mutes MUTE 50
 * periods before CAL's first release (93 us: EN at 6 us, 2 clocks of reset synchroniser, 2 of input
 * synchroniser, 16 of START). In START, which only lets the bias and CMFB settle with int1 in reset,
 * the real cmpp follows a triangle still settling (design notes, session 2); the bench holds the
-* square low there (both halves low, as with EN low), which spares about 15 % of the run's CPU.
+* square low there (both halves low, as with EN low), which spares about 14 % of the run's CPU.
 VSQ sqs 0 pulse(0 {vdd} {tsq} 5n 5n {tclk/2-5n} {tclk})
 RSQ sqs cmpp 50
 LSPK OUTP spk 40u

@@ -49,9 +49,9 @@ First review (DR1-DR10)
        double sampling).
      - ``cal`` (offset_mv); the 20-seed rows ``offset_mismatch`` and ``offset_untrimmed`` on the
        ``trim`` bench; ``signcmp`` bench.
-     - First-cut CI run: over 20 seeds of the whole driver, at most 1.14 mV after trim (0.4-18.8 mV
-       before); signcmp 0 wrong decisions. The locked rows now read the ``trim`` bench, which is not
-       built yet (pending: offset_mismatch, offset_untrimmed).
+     - ``signoff sim`` of ``trim`` at tt, 20 seeds (schematic): 0.006-0.573 mV after trim (limit
+       2 mV), 0.57-18.7 mV before; met. First-cut CI run (whole driver, 20 seeds): at most 1.14 mV
+       after trim; signcmp 0 wrong decisions.
    * - DR4
      - The SAR truncates; fails every calibration by up to one step.
      - high
@@ -182,7 +182,10 @@ Review after the first cut (R2-1 to R2-5)
      - ``trim`` drives FBP/FBN from the two real ``hbridge`` halves; ``hbridge`` prints the halves'
        width difference over 20 seeds; ``cal`` keeps 5 seeds at tt.
      - ``trim`` (20 seeds), ``hbridge`` seeds, ``cal`` seeds.
-     - Not built yet (pending: offset_mismatch, offset_untrimmed, cal_seeds, hbridge_width_seeds).
+     - ``trim`` built (``signoff sim`` at tt, 20 seeds, schematic): offset 0.006-0.573 mV with the
+       halves' width difference in it (mean OUTP - OUTN in CAL -0.33 to +0.33 mV; design notes,
+       session 3). ``hbridge`` and ``cal`` seeds not built (pending: cal_seeds,
+       hbridge_width_seeds).
    * - R2-3
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium

@@ -337,3 +337,112 @@ tone from RUN, KLU with pivrel=1e-2), schematic, one run a corner:
   (`.option sparse` in the deck, which ngspice takes over the configuration's `klu`; its log says
   "Using SPARSE 1.3"); tone and psrr stay on KLU with pivrel=1e-2, which ran them through at all
   four corners. The cost is about 2 CPU-minutes a corner. Not found: why KLU stalls there.
+
+## Session 3: trim bench
+
+The short bench of the 20 mismatch seeds (R2-2; benches/trim.sp, benches/trim_post.py, tests in
+tests/test_trim_post.py): int1 (ota2s, trimdac) loaded by int2's R3/R4 into summing nodes held at
+VH, signcmp into lsdn, bias, vcm, calctl through the top cell's d_cosim instance with its kit
+buffers and the 12 shifters these blocks take, and FBP/FBN from the two real hbridge halves, both
+muxes fed by one bench square (cmpp: 0/VDD, 50 %, 5 ns edges, 1 us after the CLK edges) into
+8 ohm + 40 uH. Board as benches/board.spice. From the operating point with EN low through START and
+CAL into RUN, then 5 carrier periods of RUN with int1 open loop at the final code (339 us in all).
+offset_mv is Rfb x int1's residual current there, as the loop would hold it: the window mean of
+OUTP - OUTN plus tau1 times int1's change per unit time (measure.loop_mean); offset_raw_mv the same
+in the first SAR step (code 128) plus Rfb x ILSB/2 for the half-LSB cell; tau1 = 200.0 k x 40.00 pF
+(the schematic's units with the kit's typical models: Rfb 199.99 k from a scratch op at 27 C, C1 from
+sw_cap_mim_ca and dw).
+
+Figures below are from the schematic (transistors): `signoff sim signoff/achene.toml trim --corner
+tt --samples 0`, then `--samples 20 -j 1` (one ngspice at a time), on a machine shared with CI and
+two other helpers (load 4 to 13 on 8 cores, so CPU times vary by 10-20 %).
+
+### Failures and fixes
+- **A figure from int1's ramp alone would have hidden the bridge's share** (found writing the post,
+  before the first run). In CAL int1 integrates I - W/Rfb, where W is the mean of OUTP - OUTN that
+  the halves' width mismatch leaves; the SAR nulls exactly that, so the ramp at the final code reads
+  near zero whatever W is, while RUN's loop holds Rfb x I, which is W plus the SAR's residual (R2-2).
+  Fix: offset_mv is the loop mean (window mean of OUTP - OUTN plus int1's ramp, as cal's offset),
+  taken in a RUN window (half-LSB cell off, input switches as in RUN, halves still in phase), and
+  offset_bridge_mv prints W there alone. The post's known answer is 0.1 mV; a swapped sign reads
+  0.9, a doubled tau1 0.3.
+- **The first deck took 311 CPU-s at tt** (one run, machine at load 12), twice the 2.5 minutes a
+  seed planned. Cause (rusage, run.log): 75 % of the CPU is device evaluation, 4.1 Newton iterations
+  a point, 22408 time points (17739 accepted) for 344 us. Of the accepted points the bridge edges
+  took 59 % (about 62 each: the non-overlap chain and the power gates over about 60 ns at 0.02-0.5 ns
+  steps), the CLK edges 20 % (21 each), the 100 ns steps between them 21 %. About 420 MOSFETs, a
+  fifth each in the 15 kit buffers (90), the 12 shifters (84) and the two halves (84). Fix, in part:
+  the square starts 4 periods before CAL's first release, not at BREN (in START int1 is in reset and
+  the real cmpp follows a triangle still settling; the post checks that the bridge switches in the 3
+  periods before the first step), and the RUN window is 5 periods: 269 CPU-s at tt (-14 %), figures
+  unchanged (offset_mv 8.2e-5, offset_raw_mv 0.0321, code 128, t_cal_us 311). Still not met: 5463
+  CPU-s for the 20 seeds (91 CPU-minutes, 4.6 a seed) against the 50 planned; pending ci_budget.
+  Not taken: bypass (false operating point, session 2), a largest step over 100 ns, trtol above 7,
+  fewer blocks than the brief's.
+- **The CLK and RST2 shifters and int2, trigen and pwmcmp are left out**; the bias outputs they
+  took end in 10 uA nfet diodes of their sizes, and int2's summing nodes sit on an ideal copy of VH
+  (in CAL int2 is a follower on CMREF = VH). What that leaves out: the CLK shifter's load on the
+  clock buffer (ps of calctl's clock), int2's summing-node ripple (tens of mV into 200 k, common
+  mode to int1's outputs).
+
+### Results over 20 seeds (signoff sim trim at tt, samples 1-20, schematic)
+offset_mismatch met: 0.006-0.573 mV (limit 2 mV; mean 0.225, sigma 0.147; worst seed 17).
+offset_untrimmed (stretch, reported): 0.57-18.67 mV (sigma 5.9 mV; seed 17). t_cal_us 311.0 on
+every seed. Columns: offset_mv, offset_raw_mv, trim_code; W in CAL (mean OUTP - OUTN over the 8 SAR
+steps, signed) and |W| in the RUN window (offset_bridge_mv); the trim step Rfb x ILSB from a straight
+line through the 8 SAR steps' loop means (scratch fit of the same trim.dat, not a bench figure);
+ngspice's CPU (user + system from /proc at its end; (a): the monitor started after seed 1, whose
+own timer read 219 s).
+
+| seed | offset mV | raw mV | code | W CAL mV | W RUN mV | step mV | CPU s |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.068 | 7.30 | 136 | +0.008 | 0.006 | 0.903 | about 220 (a) |
+| 2 | 0.154 | 1.52 | 126 | -0.064 | 0.040 | 0.631 | 298 |
+| 3 | 0.278 | 3.22 | 133 | -0.044 | 0.172 | 0.717 | 297 |
+| 4 | 0.230 | 9.89 | 116 | -0.178 | 0.001 | 0.840 | 278 |
+| 5 | 0.015 | 12.38 | 144 | -0.035 | 0.013 | 0.790 | 273 |
+| 6 | 0.402 | 17.82 | 105 | -0.326 | 0.047 | 0.763 | 284 |
+| 7 | 0.299 | 17.36 | 150 | +0.133 | 0.212 | 0.783 | 280 |
+| 8 | 0.206 | 3.08 | 124 | +0.030 | 0.051 | 0.717 | 258 |
+| 9 | 0.096 | 10.86 | 141 | -0.015 | 0.853 | 0.855 | 272 |
+| 10 | 0.065 | 15.30 | 151 | +0.051 | 0.152 | 0.683 | 345 |
+| 11 | 0.272 | 8.35 | 118 | -0.008 | 0.020 | 0.784 | 272 |
+| 12 | 0.310 | 2.02 | 131 | +0.330 | 0.038 | 0.788 | 256 |
+| 13 | 0.203 | 4.92 | 122 | -0.034 | 0.653 | 0.793 | 255 |
+| 14 | 0.429 | 7.90 | 138 | -0.040 | 0.174 | 0.758 | 223 |
+| 15 | 0.006 | 1.91 | 126 | -0.023 | 0.003 | 0.802 | 251 |
+| 16 | 0.315 | 7.50 | 119 | -0.021 | 0.038 | 0.824 | 260 |
+| 17 | 0.573 | 18.67 | 156 | -0.052 | 0.039 | 0.659 | 258 |
+| 18 | 0.146 | 0.57 | 127 | -0.014 | 0.225 | 0.737 | 264 |
+| 19 | 0.322 | 0.78 | 126 | -0.014 | 0.087 | 0.719 | 277 |
+| 20 | 0.116 | 9.95 | 115 | -0.053 | 0.038 | 0.752 | 269 |
+
+The whole `signoff sim` of the 20 seeds: 5412 s user + 51 s system (/usr/bin/time), 95 minutes of
+wall clock.
+
+Largest step, 100 ns against 50 ns (`signoff sim ... trim --corner tt --samples 2 --at tmax=50n
+-j 1`; the record's largest step was 50 ns): seed 1 offset_mv 0.06766 / 0.06764, offset_raw_mv
+7.29893 / 7.29894, code 136 / 136; seed 2 0.15380 / 0.15400, 1.52335 / 1.52306, 126 / 126; t_cal_us
+311.0 in all four runs. offset_bridge_mv moved more (seed 1 0.0062 / 0.0153, seed 2 0.0404 /
+0.0518), which offset_mv does not feel (note below). CPU at 50 ns: 331 s (seed 1) and 269 s
+(seed 2), 18 % more accepted points (18625 against 15770 on seed 2).
+
+### What the records show (scratch analysis of the 20 runs' trim.dat, not bench figures)
+- **The trim step spreads with mismatch**: Rfb x ILSB from the SAR steps is 0.631-0.903 mV over the
+  seeds (mean 0.765, sigma 0.066, 8.7 %), against 0.781 mV designed: the splitter's output unit
+  scales the whole DAC. The search does not care (it is closed on int1's ramp), but the span moves
+  with it: +-100 mV becomes about +-74 mV at 3 sigma low, against a raw offset of 18.7 mV at most
+  here. The trimdac bench's trim_span row is at nominal only; for the trimdac's owners.
+- **The rounding point moves with the half-LSB cell**: at the final code, Rfb x I in the RUN window
+  minus the same in CAL (the half cell off, plus whatever else RUN changes) is +0.09 to +0.58 mV
+  over the seeds (mean 0.34, against the design's 0.39). Seed 17, the worst: that difference was 0.10
+  mV against a 0.66 mV step, so the search rounds 0.10 mV from the step's lower code instead of half
+  a step: at code 157 int1's ramp (half cell on) rose by an output-referred 0.04 mV, the search
+  cleared the bit, and RUN holds 0.57 mV at 156, where 157 would have held about 0.09 mV. offset_raw_mv adds the design half LSB (0.39 mV), so it
+  errs by up to about 0.3 mV on these seeds.
+- **The halves' width difference**: W in CAL is -0.33 to +0.33 mV (sigma 0.12 mV, about 100 ps of
+  width at 5 V and 4 us), inside the 0.6 mV budgeted at 3 sigma. In RUN (the muxes on INB) two
+  seeds show much more: seed 9 0.85 mV and seed 13 0.65 mV. Seed 9's record: OUTN's rising edge is
+  within 7 ps of OUTP's in every period up to 322 us, then 1.05-1.11 ns behind it from 326 us on
+  (8 us after RUN), with no change of stimulus. offset_mv counts whatever int1 integrated, so it is
+  not moved by this; the W that CAL trims in would be.
