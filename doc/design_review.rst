@@ -182,10 +182,10 @@ Review after the first cut (R2-1 to R2-5)
      - ``trim`` drives FBP/FBN from the two real ``hbridge`` halves; ``hbridge`` prints the halves'
        width difference over 20 seeds; ``cal`` keeps 5 seeds at tt.
      - ``trim`` (20 seeds), ``hbridge`` seeds, ``cal`` seeds.
-     - ``trim`` built (``signoff sim`` at tt, 20 seeds, schematic): offset 0.006-0.573 mV with the
-       halves' width difference in it (mean OUTP - OUTN in CAL -0.33 to +0.33 mV; design notes,
-       session 3). ``hbridge`` and ``cal`` seeds not built (pending: cal_seeds,
-       hbridge_width_seeds).
+     - ``trim`` built (``signoff sim`` at tt, 20 seeds, schematic): offset 0.006-0.573 mV with
+       the halves in it. At trtol 7 their width difference is the transient's (up to 0.33 mV in
+       CAL); one seed at trtol 1 read 0.005 mV (design notes, session 3). ``hbridge`` and ``cal``
+       seeds not built (pending: cal_seeds, hbridge_width_seeds).
    * - R2-3
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium

@@ -384,6 +384,21 @@ two other helpers (load 4 to 13 on 8 cores, so CPU times vary by 10-20 %).
   (in CAL int2 is a follower on CMREF = VH). What that leaves out: the CLK shifter's load on the
   clock buffer (ps of calctl's clock), int2's summing-node ripple (tens of mV into 200 k, common
   mode to int1's outputs).
+- **The bridge's share at trtol 7 is the transient's, not the halves'.** Seed 9's RUN window at
+  trtol 7 showed W of 1.1-1.2 mV a period from 325 us on (-0.05 mV before): OUTN's rising edge 1.05-
+  1.11 ns behind OUTP's, where it had been within 7 ps, with no change of stimulus; W in CAL spreads
+  -0.33 to +0.33 mV over the seeds and moves from step to step in one seed. Cause: the halves' edges,
+  ps apart, fall on steps of 0.02-0.5 ns that the truncation error sets at trtol 7 (the XSPICE
+  devices' xtrtol, as in the whole-circuit benches), and the two outputs' crossings are computed up
+  to about 1 ns apart. The same seed rerun at trtol 1 (a scratch copy of its run.sp with xtrtol=1,
+  ngspice alone; 544 s user): W +0.005 to +0.006 mV in all 8 steps and in RUN, rising edges 47 ps
+  apart in every period; offset_mv 0.0894 (0.0958 at trtol 7), offset_raw_mv 10.855 (10.855), code
+  141 (141), t_cal 311.0 us. What is left: offset_mv takes whatever W the transient gave in CAL,
+  since the SAR trims it in (offset_mv is self-consistent: the loop mean counts what int1
+  integrated), so the 20 figures carry up to a few tenths of a mV of the transient's numerics,
+  against a 2 mV limit. Not fixed in the bench: trtol 1 doubles its CPU (about 180 CPU-minutes for
+  the 20 seeds). offset_bridge_mv is printed for what it is, not as the halves' mismatch; that
+  figure is the hbridge seeds bench's at fine steps (pending: hbridge_width_seeds).
 
 ### Results over 20 seeds (signoff sim trim at tt, samples 1-20, schematic)
 offset_mismatch met: 0.006-0.573 mV (limit 2 mV; mean 0.225, sigma 0.147; worst seed 17).
@@ -424,7 +439,7 @@ Largest step, 100 ns against 50 ns (`signoff sim ... trim --corner tt --samples 
 -j 1`; the record's largest step was 50 ns): seed 1 offset_mv 0.06766 / 0.06764, offset_raw_mv
 7.29893 / 7.29894, code 136 / 136; seed 2 0.15380 / 0.15400, 1.52335 / 1.52306, 126 / 126; t_cal_us
 311.0 in all four runs. offset_bridge_mv moved more (seed 1 0.0062 / 0.0153, seed 2 0.0404 /
-0.0518), which offset_mv does not feel (note below). CPU at 50 ns: 331 s (seed 1) and 269 s
+0.0518), the transient's numerics (failure above), which offset_mv does not feel. CPU at 50 ns: 331 s (seed 1) and 269 s
 (seed 2), 18 % more accepted points (18625 against 15770 on seed 2).
 
 ### What the records show (scratch analysis of the 20 runs' trim.dat, not bench figures)
@@ -435,14 +450,12 @@ Largest step, 100 ns against 50 ns (`signoff sim ... trim --corner tt --samples 
   here. The trimdac bench's trim_span row is at nominal only; for the trimdac's owners.
 - **The rounding point moves with the half-LSB cell**: at the final code, Rfb x I in the RUN window
   minus the same in CAL (the half cell off, plus whatever else RUN changes) is +0.09 to +0.58 mV
-  over the seeds (mean 0.34, against the design's 0.39). Seed 17, the worst: that difference was 0.10
-  mV against a 0.66 mV step, so the search rounds 0.10 mV from the step's lower code instead of half
+  over the seeds (mean 0.34, against the design's 0.39); both carry the transient's W (failure
+  above), so part of that spread is numerical (the two largest, seeds 6 and 4, have the largest W
+  in CAL). Seed 17, the worst (W about -0.05 mV in CAL and in RUN): that difference was 0.10 mV
+  against a 0.66 mV step, so the search rounds 0.10 mV above the step's lower code instead of half
   a step: at code 157 int1's ramp (half cell on) rose by an output-referred 0.04 mV, the search
-  cleared the bit, and RUN holds 0.57 mV at 156, where 157 would have held about 0.09 mV. offset_raw_mv adds the design half LSB (0.39 mV), so it
-  errs by up to about 0.3 mV on these seeds.
-- **The halves' width difference**: W in CAL is -0.33 to +0.33 mV (sigma 0.12 mV, about 100 ps of
-  width at 5 V and 4 us), inside the 0.6 mV budgeted at 3 sigma. In RUN (the muxes on INB) two
-  seeds show much more: seed 9 0.85 mV and seed 13 0.65 mV. Seed 9's record: OUTN's rising edge is
-  within 7 ps of OUTP's in every period up to 322 us, then 1.05-1.11 ns behind it from 326 us on
-  (8 us after RUN), with no change of stimulus. offset_mv counts whatever int1 integrated, so it is
-  not moved by this; the W that CAL trims in would be.
+  cleared the bit, and RUN holds 0.57 mV at 156, where 157 would have held about 0.09 mV.
+  offset_raw_mv adds the design half LSB (0.39 mV), so it errs by up to about 0.3 mV on these seeds.
+- **The halves' width difference** is not what W shows at trtol 7 (failure above): one seed at
+  trtol 1 read +0.005 mV in every step and in RUN, about 4 ps of width.
