@@ -439,8 +439,9 @@ Largest step, 100 ns against 50 ns (`signoff sim ... trim --corner tt --samples 
 -j 1`; the record's largest step was 50 ns): seed 1 offset_mv 0.06766 / 0.06764, offset_raw_mv
 7.29893 / 7.29894, code 136 / 136; seed 2 0.15380 / 0.15400, 1.52335 / 1.52306, 126 / 126; t_cal_us
 311.0 in all four runs. offset_bridge_mv moved more (seed 1 0.0062 / 0.0153, seed 2 0.0404 /
-0.0518), the transient's numerics (failure above), which offset_mv does not feel. CPU at 50 ns: 331 s (seed 1) and 269 s
-(seed 2), 18 % more accepted points (18625 against 15770 on seed 2).
+0.0518): the RUN window's W is the transient's (failure above), and offset_mv counts it together
+with int1's ramp, so it stays. CPU at 50 ns: 331 s (seed 1) and 269 s (seed 2), 18 % more accepted
+points (18625 against 15770 on seed 2).
 
 ### What the records show (scratch analysis of the 20 runs' trim.dat, not bench figures)
 - **The trim step spreads with mismatch**: Rfb x ILSB from the SAR steps is 0.631-0.903 mV over the
