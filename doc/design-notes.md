@@ -694,3 +694,8 @@ points (18625 against 15770 on seed 2).
   offset_raw_mv adds the design half LSB (0.39 mV), so it errs by up to about 0.3 mV on these seeds.
 - **The halves' width difference** is not what W shows at trtol 7 (failure above): one seed at
   trtol 1 read +0.005 mV in every step and in RUN, about 4 ps of width.
+- **KLU's pivot threshold is not what holds the trim bench back**: with `.option pivrel=1e-3` in
+  the deck (as cal has) it took 304 CPU-s at tt without mismatch against 269 on the header's 1e-2
+  (signoff sim trim at tt, schematic, a copy of the deck; offset 8.2e-5 mV, code 128 both). The two
+  passes with bypass (benches/settled.py) are the next lever for it; its deck is flat (no xdut
+  instance), so the nodeset filter would need another rule for the nodes between ideal sources.
