@@ -699,3 +699,11 @@ points (18625 against 15770 on seed 2).
   (signoff sim trim at tt, schematic, a copy of the deck; offset 8.2e-5 mV, code 128 both). The two
   passes with bypass (benches/settled.py) are the next lever for it; its deck is flat (no xdut
   instance), so the nodeset filter would need another rule for the nodes between ideal sources.
+- **PSRR at ss_cold fell to 57.5 dB** (133 uV of 20 kHz at the output; signoff sim psrr at ss_cold,
+  schematic, this session's hbridge and trim DAC, two passes with bypass), against 60.78 dB in the
+  CI run of commit ff20748 (first hbridge, Sparse-free KLU without bypass); ss_hot 62.50 dB (63.68),
+  tt 60.84 (60.95), ff_cold 61.36 (61.04). Triangle tracking (DR1) 2.80 mV at ss_cold, 1.40 ss_hot.
+  The row holds (50 dB). Not yet separated: the new dead time's current comes from PVDD through a
+  resistor, so supply ripple moves the dead time, whose effect on the output depends on the load
+  current's sign; the bypass passes could also move a 100 uV figure. A psrr run without bypass at
+  ss_cold would tell them apart.
