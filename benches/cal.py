@@ -15,30 +15,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "scripts"))
 import cal_post  # noqa: E402
-import measure  # noqa: E402
 import settled  # noqa: E402
 
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = os.environ["SIGNOFF_NETLIST"]
+if __name__ == "__main__":
     vdd = float(os.environ.get("SIGNOFF_VDD", "5"))
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
-    if not (settled.ROOT / "build/rtl/calctl_cosim.vvp").is_file():
-        raise settled.SettledError("build/rtl/calctl_cosim.vvp is not built (make rtl)")
-    deck = settled.expand((HERE / "cal.sp").read_text(), header, cells)
-    op = settled.operating_point(deck, folder, "cal_op")
-    settled.transient(deck, folder, settled.nodesets(op), "cal")
-    data = measure.read_wrdata(folder / "cal.dat")
-    settled.check_start(op, data)
-    for name, value in cal_post.figures(data, vdd, dvdd).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (settled.SettledError, measure.MeasureError, KeyError) as error:
-        print(f"Error: cal: {error}")
-        sys.exit(1)
+    sys.exit(settled.run_bench("cal.sp", "calctl_cosim.vvp", "cal.dat", lambda data: cal_post.figures(data, vdd, dvdd)))

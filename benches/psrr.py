@@ -121,19 +121,6 @@ def mismatch(header, net_text, folder):
     return sigmas
 
 
-def kit_cells(names):
-    """The kit's SPICE of the standard cells that the top cell uses (a command bench's netlist holds
-    only the project's cells)."""
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", library)
-        if not match:
-            raise BenchError(f"the kit has no {name}")
-        found.append(match[0])
-    return "\n".join(found)
-
-
 def whole_deck(header, cells_path, vvp):
     header = re.sub(r"\bxtrtol=\d+", "xtrtol=1", header)
     if "xtrtol=1" not in header:
@@ -153,7 +140,7 @@ def whole_deck(header, cells_path, vvp):
         raise BenchError("a $ROOT path is left in the deck, which ngspice run here would not expand")
     return "\n".join([
         "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
-        f".include {cells_path}", kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", top)))), board, logic,
+        f".include {cells_path}", settled.kit_cells(top), board, logic,
         f".param ripple={RIPPLE} tripple={T_RIPPLE}",
         "VSIGP inps icm 0", "VSIGN inns icm 0",
         ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)",

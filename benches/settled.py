@@ -18,6 +18,8 @@ tone deck at tt), and the transient runs from there.
                            between ideal sources have no matrix element that KLU could take one on)
   transient(...)           pass 2: the deck as written, with bypass and the nodesets
   check_start(op, data)    the transient's first point against pass 1: a false state fails the bench
+  run_bench(...)           the whole command bench for a plain deck: both passes, the check, and the
+                           figures of its post script printed as signoff reads them
 
 Each pass fails on an ngspice error, "Timestep too small", an aborted analysis, or an operating
 point that ngspice had to find by a transient ("Transient op"), which can leave latches metastable.
@@ -195,3 +197,29 @@ def check_start(op, data):
             misses.append(f"{name} {first:.6g} against {op[key]:.6g}")
     if misses:
         raise SettledError("the bypassed transient started from another state: " + "; ".join(misses))
+
+
+def run_bench(deck_name, vvp, record, figures):
+    """A command bench of one plain deck in benches/: signoff's header and netlist from the
+    environment, the logic model `vvp` built (make rtl), both passes, the start check, and
+    figures(data) printed as name = value. Returns the exit code; a failure prints an error line."""
+    import measure  # scripts/, put on the path by the bench script
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = os.environ["SIGNOFF_NETLIST"]
+        if not (ROOT / "build/rtl" / vvp).is_file():
+            raise SettledError(f"build/rtl/{vvp} is not built (make rtl)")
+        name = Path(deck_name).stem
+        deck = expand((ROOT / "benches" / deck_name).read_text(), header, cells)
+        op = operating_point(deck, folder, f"{name}_op")
+        transient(deck, folder, nodesets(op), name)
+        data = measure.read_wrdata(folder / record)
+        check_start(op, data)
+        values = figures(data)
+    except (SettledError, measure.MeasureError, KeyError) as error:
+        print(f"Error: {Path(deck_name).stem}: {error}")
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0

@@ -6,7 +6,6 @@ ngspice deck that runs by hand as well; benches/tone_post.py makes the figures f
 
 Prints gain, eff_pct, pout_w and overshoot_pct (tone_post.py says how each is taken).
 """
-import os
 import sys
 from pathlib import Path
 
@@ -17,26 +16,10 @@ import measure  # noqa: E402
 import settled  # noqa: E402
 import tone_post  # noqa: E402
 
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = os.environ["SIGNOFF_NETLIST"]
-    if not (settled.ROOT / "build/rtl/run_hold.vvp").is_file():
-        raise settled.SettledError("build/rtl/run_hold.vvp is not built (make rtl)")
-    times = tone_post.timing()
-    deck = settled.expand((HERE / "tone.sp").read_text(), header, cells)
-    op = settled.operating_point(deck, folder, "tone_op")
-    settled.transient(deck, folder, settled.nodesets(op), "tone")
-    data = measure.read_wrdata(folder / "tone.dat")
-    settled.check_start(op, data)
-    for name, value in tone_post.figures(data, times).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
     try:
-        main()
-    except (settled.SettledError, measure.MeasureError, KeyError) as error:
+        times = tone_post.timing()
+    except measure.MeasureError as error:
         print(f"Error: tone: {error}")
         sys.exit(1)
+    sys.exit(settled.run_bench("tone.sp", "run_hold.vvp", "tone.dat", lambda data: tone_post.figures(data, times)))

@@ -32,8 +32,9 @@ First review (DR1-DR10)
        VH).
      - ``psrr`` at every corner; project row "triangle CM minus int2 output CM <= 5 mV with 100 mV of
        20 kHz ripple".
-     - psrr: see README's table (CI run). The tracking row is not built (pending:
-       review_tracking).
+     - psrr: see README's table (CI run). Tracking row triangle_tracking (from ``psrr``'s
+       whole-driver run, session 3, ``signoff sim``, schematic): 1.43 mV at tt, 2.80 ss_cold, 1.40
+       ss_hot, 0.77 ff_cold, met.
    * - DR2
      - The PSRR budget did not add up; fails with 3-sigma branch mismatch.
      - high
@@ -67,7 +68,11 @@ First review (DR1-DR10)
      - In START, CAL and MUTED int2 is held in reset and the P-side ``pwmcmp`` drives both halves
        through each ``hbridge``'s selector.
      - ``cal`` at every corner; ``cal`` with CLK at 45 % and 55 % duty.
-     - cal: see README's table. The duty runs are not run (pending: review_duty).
+     - cal: see README's table. Duty runs built (session 3: rows cal_duty_offset, cal_duty_pop,
+       triangle_cm_duty): they found ``trigen``'s integral servo unable to carry a 5 % duty error
+       (the triangle 1.38 V off VH at 45 %, so the bridge never switched and cal's first figures
+       read a vacuous zero; cal_post now fails such a run). Pending until ``trigen``'s servo is
+       redesigned (design notes, session 3).
    * - DR6
      - Calibration could run before VDD and VCM are valid; fails with EN tied high at power-up.
      - high
@@ -192,12 +197,14 @@ Review after the first cut (R2-1 to R2-5)
    * - R2-3
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium
-     - KLU (``klu pivrel=1e-2``; ``bypass=1`` gives a false operating point, and ``cal`` runs on
-       Sparse, where KLU crawled); ``tone`` from RUN through a bench module (1.141 ms: the triangle's
-       servo settles about 90 us after EN); the 20 seeds move to the short ``trim`` bench.
+     - KLU (``klu pivrel=1e-2``; ``cal`` at pivrel 1e-3); ``tone`` from RUN through a bench module
+       (1.141 ms: the triangle's servo settles about 90 us after EN); the 20 seeds in the short
+       ``trim`` bench; session 3: ``cal``, ``tone`` and ``psrr`` in two passes, the operating
+       point without device bypass and the transient with bypass from a nodeset of it (bypass from
+       scratch gives a false state), and the tone's own looser tolerances.
      - README's CPU table from the clean-clone run.
-     - Not met: CI is still over 200 CPU-minutes, the tone over 25 minutes a run (README's table;
-       pending: ci_budget).
+     - Not met: CI is still over 200 CPU-minutes (README's table; pending: ci_budget); the tone now
+       takes 21-24 minutes a run, under 25.
    * - R2-4
      - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
        the DAC's supply sensitivity.
