@@ -707,3 +707,12 @@ points (18625 against 15770 on seed 2).
   resistor, so supply ripple moves the dead time, whose effect on the output depends on the load
   current's sign; the bypass passes could also move a 100 uV figure. A psrr run without bypass at
   ss_cold would tell them apart.
+- **The nominal cal's code 127 came from the triangle's slow start, not from the bridge.** The
+  redesigned trigen of branch `tri` (PI servo with an active-RC integral path, crossover 21 kHz,
+  reset while IB is absent; its own notes are on that branch), copied into a scratch worktree of
+  this session's design, gave at tt: code 128, offset 0.0073 mV, window mean 1.3e-5 mV, raw 0.0175
+  mV, pop 0.012 mV; with CLK at 45 % duty offset 0.0017 mV, pop 0.012 mV; at 55 % 0.0017 mV and
+  0.27 mV, code 128 both (signoff sim cal at tt, schematic). With the first trigen the same design
+  read code 127 and 0.79 mV: the first SAR decision came while the triangle's mean was still
+  settling (start_settling). Not merged in this session: tone and psrr, and cal at the other
+  corners, have not run with it.
