@@ -203,8 +203,8 @@ Review after the first cut (R2-1 to R2-5)
        point without device bypass and the transient with bypass from a nodeset of it (bypass from
        scratch gives a false state), and the tone's own looser tolerances.
      - README's CPU table from the clean-clone run.
-     - Not met: CI is still over 200 CPU-minutes (README's table; pending: ci_budget); the tone now
-       takes 21-24 minutes a run, under 25.
+     - Not met: CI is 306 CPU-minutes (CI run of commit 0341218, README's table; pending:
+       ci_budget); the tone takes 17-26 minutes a run (ff_cold 25.6, over 25), from 34-53.
    * - R2-4
      - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
        the DAC's supply sensitivity.

@@ -9,13 +9,14 @@ searched by successive approximation from a correlated-double-sampling sign comp
 DC heats the voice coil and unmute does not pop.
 
 Every block is hand-written transistor-level SPICE, and the calibration logic (SystemVerilog) runs
-inside the transistor simulation through ngspice's d_cosim. On the schematic it calibrates in
-311 us, plays the 1 kHz tone at 0.5 W with a closed-loop gain of 3.984-3.992 (4 +- 3 %), holds
-60.8-63.7 dB of PSRR and 87-92 % efficiency at every locked corner. The first integrator's amplifier
-is now a two-stage OTA (`ota2s`, 74-82 dB loaded), which mended the first cut's gain of 3.78. Not
-met or not built yet, all in `signoff/pending`: the power switches' gate voltage at ff_cold (5.5 V
-drivers on gates documented to 5.5 V), one trim-DAC seed, the 20-seed offset rows (their `trim`
-bench), the drawn first integrator, the real-number model, the logic's own bench and flow, and CI's CPU budget.
+inside the transistor simulation through ngspice's d_cosim. On the schematic (CI run of commit
+0341218) it calibrates in 311 us to within 0.8 mV (0.75 mV over 20 mismatch seeds), plays the 1 kHz
+tone at 0.5 W with a closed-loop gain of 3.984-3.993 (4 +- 3 %), and holds 57.5-62.5 dB of PSRR and
+87-92 % efficiency at every locked corner. Not met or not built yet, all in `signoff/pending`: the
+power switches' gate voltage at ff_cold (5.5 V drivers on gates documented to 5.5 V), the triangle
+servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the drawn first
+integrator, the real-number model, the logic's own bench and flow, pgood and the bandgap, and CI's
+CPU budget.
 
 ## Block diagram
 
@@ -39,26 +40,27 @@ clocks) -> MUTED or RUN.
 ## Results
 
 All figures below are from the schematic (transistors; no layout exists yet), made by one run of
-`.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 1090507, 2026-12-20, at the
+`.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 0341218, 2026-12-21, at the
 locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
--40 C) and over signoff's 20 fixed mismatch seeds at tt. Its own table is `doc/results.md`
-(signoff's spec/table.md of that run, copied as it was written). Rows not met, and every part not
-built yet, stand in `signoff/pending`, which CI prints.
+-40 C) and over signoff's fixed mismatch seeds at tt; it ended SIGNOFF OPEN (exit 0) in 2571 s.
+Its own table is `doc/results.md` (signoff's spec/table.md of that run, copied as it was written).
+Later commits of the session change documents and signoff/pending's project rows only. Rows not
+met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
-| row (specification) | limit | tt | worst over the corners | status |
+| row (specification) | limit | tt | worst over the corners or seeds | status |
 |---|---|---|---|---|
-| output offset after calibration | <= 2 mV | 0.0004 mV | 0.004 mV (ss_hot) | met |
-| offset over 20 mismatch seeds (tt) | <= 2 mV | | 1.14 mV (seed 1) | met |
-| offset before trim, 20 seeds (reported) | (<= 100 mV) | | 18.8 mV (seed 9) | reported |
+| output offset after calibration | <= 2 mV | 0.79 mV | 0.79 mV (tt) | met |
+| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 0.75 mV (seed 17) | met |
+| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 19.9 mV (seed 19) | reported |
 | calibration time from EN | <= 350 us | 311 us | 311 us | met |
-| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.0000001 mV | 5.0 mV (seed 1) | met |
-| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 61.3 dB | 61.2 dB (ss_cold) | met |
-| efficiency at 0.5 W, 1 kHz | >= 75 % | 89.9 % (at 0.447 W) | 86.7 % (ss_hot, 0.449 W) | met, but at 0.44-0.45 W while the gain is low (pending) |
-| idle supply current (tt) | <= 3 mA | 1.09 mA | | met |
-| closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.784 | 3.755 (ss_cold) | **missed**, pending: int1's OTA gain (design notes) |
-| loop overshoot after a 1 V output step | <= 20 % | 10.4 % | 14.1 % (ss_hot) | met |
-| int1 / int2 phase margin | >= 60 deg | 93.1 / 91.0 deg | 92.7 / 90.7 deg | met |
-| int1 / int2 CMFB phase margin | >= 60 deg | 71.3 / 68.6 deg | 69.2 / 66.5 deg (ff_cold) | met |
+| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.94 mV | 0.94 mV (tt) | met |
+| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 60.4 dB | 57.5 dB (ss_cold) | met |
+| efficiency at 0.5 W, 1 kHz (0.495-0.498 W) | >= 75 % | 90.1 % | 87.2 % (ss_hot) | met |
+| idle supply current (tt) | <= 3 mA | 1.12 mA | | met |
+| closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.990 | 3.984 (ss_hot) | met |
+| loop overshoot after a 1 V output step | <= 20 % | 3.2 % | 10.3 % (ss_cold) | met |
+| int1 / int2 phase margin | >= 60 deg | 85.9 / 91.0 deg | 83.7 (ss_hot) / 90.7 deg (ff_cold) | met |
+| int1 / int2 CMFB phase margin | >= 60 deg | 117.7 / 68.6 deg | 109.8 (ss_cold) / 66.5 deg (ff_cold) | met |
 | trigen phase margin | >= 60 deg | 80.5 deg | 80.1 deg (ss_hot) | met |
 | bias start-up | <= 20 us | 0.04 us | 0.17 us (ss_hot) | met |
 | THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
@@ -70,52 +72,63 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | project row | limit | worst | status |
 |---|---|---|---|
 | VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.043 mV (ss_hot) | met |
-| bridge switch on-resistance | <= 0.6 ohm | 0.54 ohm (ss_hot) | met |
-| dead time, shorter edge (session 3: `signoff sim hbridge`) | >= 5 ns | 5.93 ns (ff_cold; CI run: 3.55 ns) | met |
-| dead time, longer edge (session 3) | <= 15 ns | 12.19 ns (ss_hot; CI run: 14.8 ns) | met |
-| EN falling: peak PVDD current / a normal edge's at the same load current (DR7, session 3) | <= 1.1 | 1.003 (ff_cold; CI run, over the load current: 1.47) | met |
-| outputs with EN low, operating point and 10 ms (R2-5, session 3) | <= 0.1 V | 11 nV (ss_hot) | met |
-| power switches' drain side, \|VDS\| and VGD over 11 V (session 3) | <= 100 % | 61 % (ff_cold) | met |
-| power switches' gate oxide, VGS and the gate over a reverse-conducting drain (session 3) | <= 5.5 V | 5.62 V (ff_cold) | **missed**, pending |
-| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2, session 3) | <= 0.48 ns | 0.27 ns (tt) | met |
+| bridge switch on-resistance | <= 0.6 ohm | 0.542 ohm (ss_hot) | met |
+| dead time, shorter / longer edge (current-starved, R2-5) | 5-15 ns | 5.93 (ff_cold) / 12.19 ns (ss_hot) | met |
+| EN falling: peak PVDD current over a normal edge's at the same load current (DR7) | <= 1.1 | 1.003 (ff_cold) | met |
+| outputs with EN low, operating point and 10 ms (R2-5) | <= 0.1 V | 11 nV (ss_hot) | met |
+| power switches' drain side, VDS and VGD over 11 V | <= 100 % | 61 % (ff_cold) | met |
+| power switches' gate, VGS (documented to 5.5 V) | <= 5.5 V | 5.62 V (ff_cold) | **missed**, pending |
+| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2) | <= 0.48 ns | 0.27 ns | met |
 | PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
-| trim DAC largest step / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.55 LSB | met / missed, pending |
-| trim DAC span, signed | 0.98-1.1 uA | 0.988 uA (ff_cold) | met |
+| trim DAC largest step at the corners / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.31 LSB | met |
+| trim DAC span, signed | 0.98-1.1 uA | 0.991 uA (ff_cold) | met |
+| int1's OTA gain, loaded / at +-1.5 V a side (R2-1) | >= 60 dB | 74.7 / 73.7 dB (ss_hot) | met |
 | sign comparator wrong decisions (DR3) | 0 | 0 | met |
 | level shifters reach their rails | 1 | 1 | met |
 | triangle mean minus VH at 50 % duty | <= 50 mV | 6.8 mV (ff_cold) | met |
+| triangle mean minus VH at 45 and 55 % duty (DR5) | <= 50 mV | 1489 mV (ff_cold, 45 %) | **missed**, pending: trigen's servo |
+| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | no value: the bridge does not switch | **missed**, pending |
+| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 2.80 mV (ss_cold) | met |
+| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 0.75 / 3.42 mV | met |
 | bias current change for 100 mV of supply | <= 0.05 % | 0.041 % (ff_cold) | met |
 
-The calibration at tt (`doc/cal_tt.png`, from the CI run's cal.dat):
-int1's ramps in the eight SAR steps, DONE at 317 us (311 us after EN), and the unmute transient of
-the carrier-period average of OUTP - OUTN.
+The redesigned `trigen` servo that meets the duty rows (branch `tri`, session 3) is not merged: it
+has run in the whole driver only in `cal` at tt (design notes, Session 3).
+
+The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
+steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.
+The nominal run lands on code 127 (0.79 mV): its first decision comes while the triangle's mean
+still settles (pending: start_settling).
 
 ![cal at tt](doc/cal_tt.png)
 
-The tone at tt (`doc/tone_tt.png`, from the CI run's tone.dat): the 1 V step, then 1 kHz; the
-output runs 5 % under 4 x the input (the gain miss above), and the bridge outputs in BD modulation.
-The edges overshoot the rails by up to 2 V at 0.35 A (OUTN to PVDD + 2 V, OUTP to -1.7 V) while the
-dead time lets the load current reach the switches' body diodes. The hbridge bench (0.4 A, 0.2 ns
-steps) showed the same 2 V with the power switches as single instances, whose one body network in
-the kit's model carries all the fingers' substrate current; with per-finger instances it shows
-0.8-1.2 V beyond the rails (design notes, Session 3).
+The tone at tt (`doc/tone_tt.png`, from that CI run's tone.dat): the 1 V step, then 1 kHz at 0.5 W
+with the output at 3.99 x the input, and the bridge outputs in BD modulation. With the power
+switches drawn as per-finger instances the outputs go 0.8-1.2 V beyond the rails in the dead time
+at 0.4 A (hbridge bench; the first cut's 2 V came from single 5000-um instances, design notes).
 
 ![tone at tt](doc/tone_tt.png)
 
 The offset is the DC that the loop holds: the mean of OUTP - OUTN over whole carrier periods plus
 the charge int1's capacitors took in the window. At ngspice's trtol 7 the transient shows an idle
 limit cycle that is numerical (doc/design-notes.md); the plain window mean is printed beside it as
-offset_window_mv (up to 2.8 mV over the seeds). PSRR runs at trtol 1, where that limit cycle is
-absent.
+offset_window_mv. PSRR runs at trtol 1, where that limit cycle is absent.
 
+CPU of each bench in that run (`scripts/run_times.py`: the span of each run folder; one ngspice a
+run, eight runs on the machine's eight cores, so a span is about one core's time):
 
-Bench run times (one core each, from the CI run below, with eight runs sharing the machine's eight
-cores): `cal` (0.36 ms of the whole driver) about 9 minutes, `tone` (1.46 ms) about 48 minutes,
-`psrr` (30 branch-mismatch decks and 0.22 ms of the whole driver at trtol 1) about 14 minutes, the
-block benches from seconds (`trimdac`, `lsup`) to 5 minutes (`hbridge`; since session 3 it takes
-8-13 s a corner, and `hbwidth` about 5 s a seed). The whole CI (`.ci/run` on a clean clone) took 72 minutes (4349 s), over the plan's 25 minutes: the whole driver simulates at about 1.5 s
-per carrier microsecond (about 600 MOSFETs with the logic's kit buffers and 14 level shifters), not
-the plan's 0.2 s.
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| trim (20 seeds) | 20 | 105.8 | 7.1 |
+| tone (4 corners) | 4 | 87.0 | 25.6 (ff_cold; tt 21.3) |
+| cal (4 corners, 5 seeds, 2 duties) | 11 | 59.4 | 7.1 |
+| psrr (4 corners) | 4 | 42.1 | 12.0 |
+| int1, hbwidth, lsup, int2, startup, hbridge, trigen, trimdac, pwmcmp, signcmp | 84 | 12.2 | 1.0 |
+| total | 123 | 306.4 | |
+
+The whole CI took 2571 s (43 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
+machine allows, and the tone's slowest corner over the 25 minutes a run may take (pending:
+ci_budget, with the levers tried and left).
 
 ## Running it
 
