@@ -716,3 +716,12 @@ points (18625 against 15770 on seed 2).
   read code 127 and 0.79 mV: the first SAR decision came while the triangle's mean was still
   settling (start_settling). Not merged in this session: tone and psrr, and cal at the other
   corners, have not run with it.
+- **Review of the CI run's cal waveform at tt** (doc/cal_tt.png, commit 0341218, schematic): EN at
+  6 us, DONE at 317 us. int1's ramp in the first SAR step (93-117 us) is flat within a few mV: the
+  nominal raw offset, 0.48 mV, is under one LSB (0.78 mV at the output), so that decision rests on
+  the triangle's leftover settling and the numerics, and the search ends on code 127. The second
+  step ramps to -160 mV in 24 us, as a 64-LSB step should (50 mV of output offset over tau1 = 8 us);
+  the later steps halve in turn. After RUN the carrier-period mean of OUTP - OUTN swings up to
+  +-15 mV for about 20 us, which is the trtol-7 idle limit cycle of Revision 2's "Numerics" rather
+  than a loop transient; the 20 kHz-filtered pop reads 0.94 mV. Not a failure of a row; the open
+  item is start_settling.
