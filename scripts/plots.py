@@ -4,7 +4,9 @@
                                             bridge outputs over 20 us of the tone
     plots.py loop OUT_PNG CORNER=RUN_DIR ...  int1 bench: return ratio of the differential and CM loops and
                                             the OTA's loaded gain, one curve a corner (int1_loop.dat and
-                                            int1_cmloop.dat in each corner's run folder)"""
+                                            int1_cmloop.dat in each corner's run folder)
+    plots.py trigen OUT_PNG LABEL=RUN_DIR ...  trigen bench: carrier-period mean of TRI - VH after EN (the
+                                            bias-fed copy), one curve a run (trigen.dat in its folder)"""
 import sys
 from pathlib import Path
 
@@ -92,9 +94,34 @@ def loop(out_png, runs):
     return 0
 
 
+def trigen(out_png, runs, t_en=6e-6):
+    fig, axes = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
+    for run in runs:
+        label, folder = run.split("=", 1)
+        data = measure.read_wrdata(Path(folder) / "trigen.dat")
+        grid, avg = measure.moving_period_mean(data["time"], data["d2"], 4e-6, 20e-9)
+        keep = grid >= t_en + 4e-6
+        for ax in axes:
+            ax.plot((grid[keep] - t_en) * 1e6, avg[keep] * 1e3, lw=0.9, label=label)
+    axes[0].set_ylabel("TRI - VH, period mean (mV)")
+    axes[0].legend(fontsize=7)
+    axes[1].axhspan(-5, 5, color="k", alpha=0.08)
+    axes[1].set_ylim(-20, 20)
+    axes[1].set_ylabel("zoom (mV); grey: +-5 mV")
+    axes[1].set_xlabel("time after EN (us)")
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.suptitle("trigen from EN, fed by the bias cell: servo settling (trigen bench, schematic)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    return 0
+
+
 def main(argv):
     if len(argv) >= 4 and argv[1] == "loop":
         return loop(argv[2], argv[3:])
+    if len(argv) >= 4 and argv[1] == "trigen":
+        return trigen(argv[2], argv[3:])
     kinds = {"cal": cal, "tone": tone}
     if len(argv) < 4 or argv[1] not in kinds:
         print(__doc__)

@@ -35,7 +35,7 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `trimdac` | VDD VSS IB B0 B1 B2 B3 B4 B5 B6 B7 HALF IOP ION | 8-bit current-steering DAC, differential current into int1's summing nodes: I(IOP) - I(ION) = (code - 128)*ILSB - HALF*ILSB/2, ILSB = 1 uA/256 (+-0.5 uA into 200 k = +-100 mV at the output); HALF high during calibration decisions makes the search round |
 | `int1` | VDD VSS IB IBD INP INN VCM FBP FBN RUN BREN RST B0 B1 B2 B3 B4 B5 B6 B7 OP ON | outer integrator: input T-switches (series on while RUN; shunt of R1/R2's outer end to VCM while BREN and not RUN; both open while BREN is low), R1 = R2 = 50 k, Rfb1 = Rfb2 = 200 k, C1 = C2 = 40 pF, RST shorts C1 and C2, `ota2s` with CMREF = VCM, `trimdac` (IB = IBD, HALF = not RUN) into SA/SB |
 | `int2` | VDD VSS IB INP INN VH FBP FBN RST OP ON | inner integrator: R3 = R4 = 200 k from int1, Rfb3 = Rfb4 = 200 k from the bridge, C3 = C4 = 33 pF, RST shorts C3 and C4, `ota` with CMREF = VH |
-| `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH, slow DC servo to VH; TRI peaks at the clock edges, Vpp = 0.4*VDD |
+| `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH; DC servo to VH, proportional (T-network, 21 kHz crossover) plus integral (active-RC integrator and a transconductor into the summing node), so the mean holds VH within a few mV for clock duties of 45-55 %; while IB is absent the integrator, the servo's integral and the amplifier's second stage are held reset; TRI peaks at the clock edges, Vpp = 0.4*VDD; VH drives gates only |
 | `pwmcmp` | VDD VSS IB INP INN OUT | continuous comparator, OUT = VDD while INP > INN; delay <= 30 ns; inputs VH +- 1.2 V at 4.5 V |
 | `signcmp` | VDD VSS IB INP INN RUN TRK OUT | correlated double sampling comparator: tracks INP-INN while TRK is high, holds it as TRK falls, and then shows whether INP-INN has risen since (OUT = VDD) or fallen (OUT = 0); calctl strobes OUT into its register at the clock edge that ends the 6th integrate clock; biased off while RUN is high |
 | `hbridge` | PVDD PGND INA INB SEL EN OUT | half bridge: follows INA while SEL is low and INB while SEL is high; EN low is a low request ahead of the non-overlap stage; dead time 5-15 ns; Ron <= 0.6 ohm per switch at ss/125 C/4.5 V |

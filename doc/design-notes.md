@@ -506,3 +506,102 @@ output in the dead time).
   period) the gate sits I x Ron = 0.11 V above the drain end, which then acts as the source. Not
   tried yet: a gate-drive clamp (a supply for the last stages that follows PVDD up to about 5.2 V),
   which must cost no drop at 4.5 V, where Ron has 10 % left (0.542 ohm at ss_hot).
+
+## Session 3: trigen at 45 and 55 % duty
+
+The triangle's DC servo, rebuilt so that its mean holds VH with CLK at 45 and 55 % duty (DR5;
+rows triangle_cm_duty and triangle_cm). Only `trigen` and its bench changed; the cell's ports are
+the same. Figures: `signoff sim signoff/achene.toml trigen --corner C --samples 0 -j 1 --at
+duty=0.45,0.5,0.55` at the four corners, schematic; comparisons with the first cut and the
+mismatch, gm and shape figures are from scratch decks (not committed) built on signoff's decks,
+.spiceinit and corner headers. Not run: cal, tone, psrr (whole driver).
+
+### The failure, checked
+- **The first cut's integral path was a starved gm-C, not an integrator** (the lead's reading,
+  confirmed). Scratch run of the first cut at 45 %, tt, 500 us: the mean settles 1.372 V above VH
+  (3.872 V), F 0.915 V above VH, so the OTA's pair is fully steered (its tail node at 1.95 V), VI
+  2.584 V; the clock's mean current is 0.503 uA, of which 0.457 uA flows through the 3 M
+  proportional path and 42 nA through Rs (84 mV across 2 M; the 1:16 copies give 31 nA nominal,
+  42 nA with the output's larger drain voltage). Cause: Cs carries no DC, so the whole correction
+  passes the OTA's output into Rs, and the OTA's DC gain into Rs is gm x Rs ~ 0.9 anyway: it is
+  neither an integrator nor able to carry 0.5 uA. Fix: below.
+
+### Block
+- **Integral path: an active-RC integrator and a separate transconductor.** Ri (4 M) from F into
+  the virtual ground N of amplifier A (VH on its + gate), Ci (7.2 pF) from N to VI: the state sits
+  on Ci, VI drives only a gate. Gm2, a degenerated nfet pair (VI against VH, two 0.75 uA tails,
+  Rd2 1.15 M, cascoded pfet mirror), turns VH - VI into the current at S: 1.28 uS at tt (1.08
+  ss_hot, 1.50 ff_cold), steering +-1.05 uA (ss_hot) to +-1.28 uA (ff_cold) against the 0.41-0.61
+  uA its corner needs. A: nfet pair on 1 uA, gain 560-680, VI from VH - 1.1 V up (scratch DC at the
+  four corners). Supply +3.4 to +3.7 uA.
+- **A gm-C integral path, tried first, had 56 mV of offset sigma.** A degenerated OTA (1.33 uS,
+  linear to 0.6 V) with 1:16 cascoded output copies into Cs met every row at every corner and
+  duty (2.3-7.5 mV), but over 20 mismatch seeds at tt (scratch op, CLK at VDD/2) TRI - VH had sigma
+  55.6 mV, 9 seeds beyond 50 mV (the first cut: 23.4 mV). Cause: the integral must stay linear over
+  about 0.6 V at F to learn a 45 % clock at the loop's rate, and with a transconductor that range
+  is bought with degeneration, so a copy mismatch of a few % (W = 1 um outputs at 68 nA) is that
+  fraction of 0.4 V at F, x1.5 at TRI. Fix: the active-RC integrator above, whose V-to-I is a
+  resistor with no bias current: sigma 4.5 mV, mean 2.1 mV over the same 20 seeds.
+- **Unequal drain voltages made systematic offsets** in both transconductors: the gm-C's copies
+  (one output at VI ~VH, the other at 0.9 V) were 4 % apart, 27 mV at F; Gm2's plain pfet mirror
+  (output at VH, diode at VDD - 1.1 V) and short pair gave 15-20 % more current at S, so VI sat
+  0.1 V below VH and every start from VI = VH began 0.15 uA off: a 141 mV dip 27 us after EN and
+  103 us to settle at ss_hot, 50 %. Fix: cascoded mirrors (gates on PB, the diode's gate taken
+  above its cascode) and a long pair (W/L 32/8): Gm2 gives 2-3 nA at VI = VH.
+- **The servo's crossover doubled, 10.6 to 21 kHz** (Ra 0.4 M, Rb 1 M, Cf 2 x 3.1 pF: pole 96
+  kHz; zero about wc/3): with the first PI at 10.6 kHz a 45 % clock took 140 us at tt to settle
+  (its slow poles sit near wc/2 at best), past CAL's first step at 93 us. Costs: the servo's ripple
+  through Rb bends the ramps 6 mV pp off a straight line at tt (1 mV in the first cut; scratch copy
+  of the bench, falling ramp at 121 us), and its reactive current steepens them 1.6 %, which C
+  (5.08 pF) takes back. The servo's phase margin is 58.5-58.9 deg at the four corners.
+- **The start from EN dragged the triangle.** With IB absent, the amplifier's X floats and M5 pulled
+  TRI and S down (TRI 0.47 V at the operating point), so at EN the mean started 2 V below VH.
+  Fix: RST (a long pfet stack against an nfet on IB's gate, about 1 uA) shorts C and Ci and holds X
+  low while IB is absent; VH drives only gates (the gm-C version's VI-VH switch is gone). At 50 %
+  the mean still rises 0.23 V in the first 10 us after EN at tt: F lags the clock's mean, which
+  starts only 5 us before EN in the bench (as on the board).
+
+### Bench
+- The transient runs 60 periods (241 us) and reads the final 10; tri_settle_us (from the clock's
+  first edge, the cell biased from the operating point) and, in a second copy fed by the real bias
+  cell with EN at 6 us, tri_en_settle_us and tri_en_cm_mv: the last period mean more than 5 mV from
+  the final window's, from running integrals on a 20 ns grid. A mean still moving after 180 us is
+  not printed. tri_cm_mv is a magnitude now (tri_cm_signed_mv keeps the sign); tri_idd_ua is the
+  cell's VDD pin; the servo's loop gain (servo_fc_khz, servo_pm_deg) comes from a copy with a
+  series voltage injection at TS. The record trigen.dat feeds `scripts/plots.py trigen`
+  (doc/trigen_settle.png).
+- **The loop-gain copies stalled the transient** (401 us had not finished after 15 CPU-minutes):
+  copy 1's 1 kH between S and SG rings with S's few pF near 5 kHz while the loop is open, and an
+  L/C break at TS carried the servo's DC current. Fix: `alter` takes copy 1's L and C out before the
+  transient; the servo's break is a series voltage source.
+- **pm_deg read 440 deg at ff_cold**: with the integral, the amplifier loop's phase at 100 Hz is
+  -179 deg, where cph's unwrapping starts on either side of the cut. Fix: the margin is the
+  principal phase of -T at the crossover (both loops).
+- `let const.x = ...` fails unless x already exists in the const plot; the first full run of the
+  new deck was void at all corners for it.
+
+### Figures (signoff sim trigen, schematic, 10 uA ideal IB in copy 1)
+
+| corner | duty | pm_deg | tri_cm_mv | tri_vpp_v | tri_settle_us | tri_en_settle_us | tri_en_cm_mv | tri_idd_ua | servo fc (kHz) / pm (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.45 | 87.9 | 4.02 | 2.015 | 72 | 67 | 4.02 | 77.3 | 20.8 / 58.7 |
+| tt | 0.50 | 87.9 | 2.96 | 2.036 | 20 | 59 | 2.96 | 76.8 | |
+| tt | 0.55 | 87.9 | 2.02 | 2.015 | 68 | 71 | 2.01 | 76.3 | |
+| ss_cold | 0.45 | 95.7 | 2.70 | 1.502 | 84 | 83 | 3.08 | 73.7 | 17.6 / 58.5 |
+| ss_cold | 0.50 | 95.7 | 1.88 | 1.517 | 20 | 71 | 2.16 | 73.3 | |
+| ss_cold | 0.55 | 95.7 | 1.13 | 1.502 | 80 | 87 | 1.31 | 72.8 | |
+| ss_hot | 0.45 | 85.9 | 4.00 | 1.384 | 96 | 91 | 3.87 | 75.9 | 15.9 / 58.9 |
+| ss_hot | 0.50 | 85.9 | 2.85 | 1.398 | 24 | 75 | 2.76 | 75.6 | |
+| ss_hot | 0.55 | 85.9 | 1.87 | 1.384 | 92 | 87 | 1.80 | 75.2 | |
+| ff_cold | 0.45 | 89.1 | 4.34 | 2.943 | 56 | 55 | 4.46 | 81.0 | 27.4 / 58.6 |
+| ff_cold | 0.50 | 89.1 | 3.28 | 2.974 | 36 | 47 | 3.37 | 80.3 | |
+| ff_cold | 0.55 | 89.1 | 2.31 | 2.944 | 52 | 55 | 2.36 | 79.7 | |
+
+CPU: 62-86 s for the three runs of a corner (about 21-29 s a run). The first cut in the same bench
+(scratch copy of the deck with the first-cut cell, 50 %): tri_en_settle_us 143 / 171 / 187 / 91,
+tri_vpp_v 2.041 / 1.527 / 1.409 / 2.949, tri_idd_ua 73.2 / 69.6 / 72.2 / 76.6 (tt / ss_cold / ss_hot
+/ ff_cold), and at 45 % its mean settles 1.50 V off VH; the tone record's 94 us after EN at tt
+(Session 2) is a different start (the whole driver's operating point), so the comparison is the
+bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us, before CAL's
+first step at 93 us (cal at tt); the whole driver was not rerun. Vpp moved -0.8 to +0.8 % from the
+first cut; the rows' limits did not move.
