@@ -33,8 +33,9 @@ First review (DR1-DR10)
      - ``psrr`` at every corner; project row "triangle CM minus int2 output CM <= 5 mV with 100 mV of
        20 kHz ripple".
      - psrr: see README's table (CI run). Tracking row triangle_tracking (from ``psrr``'s
-       whole-driver run, session 3, ``signoff sim``, schematic): 1.43 mV at tt, 2.80 ss_cold, 1.40
-       ss_hot, 0.77 ff_cold, met.
+       whole-driver run, ``signoff sim``, schematic): with session 4's ``trigen`` (PI servo,
+       crossover 16-27 kHz) 3.52 mV at tt, 4.06 ss_cold, 4.03 ss_hot, 2.64 ff_cold, met (session 3's
+       servo: 1.43 / 2.80 / 1.40 / 0.77 mV); PSRR 59.6-61.2 dB in the same runs.
    * - DR2
      - The PSRR budget did not add up; fails with 3-sigma branch mismatch.
      - high
@@ -71,8 +72,11 @@ First review (DR1-DR10)
      - cal: see README's table. Duty runs built (session 3: rows cal_duty_offset, cal_duty_pop,
        triangle_cm_duty): they found ``trigen``'s integral servo unable to carry a 5 % duty error
        (the triangle 1.38 V off VH at 45 %, so the bridge never switched and cal's first figures
-       read a vacuous zero; cal_post now fails such a run). Pending until ``trigen``'s servo is
-       redesigned (design notes, session 3).
+       read a vacuous zero; cal_post now fails such a run). ``trigen``'s servo redesigned as a PI
+       loop (session 4 merge): the triangle's mean within 4.3 mV of VH at 45, 50 and 55 % duty at the
+       four corners (``signoff sim trigen``, schematic); ``cal`` at 45 and 55 % duty at all four
+       corners (``signoff sim cal``, schematic, 8 runs): offset at most 0.45 mV (ff_cold, 45 %), pop
+       at most 1.21 mV, met.
    * - DR6
      - Calibration could run before VDD and VCM are valid; fails with EN tied high at power-up.
      - high

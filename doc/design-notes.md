@@ -768,7 +768,7 @@ mismatch, gm and shape figures are from scratch decks (not committed) built on s
   above its cascode) and a long pair (W/L 32/8): Gm2 gives 2-3 nA at VI = VH.
 - **The servo's crossover doubled, 10.6 to 21 kHz** (Ra 0.4 M, Rb 1 M, Cf 2 x 3.1 pF: pole 96
   kHz; zero about wc/3): with the first PI at 10.6 kHz a 45 % clock took 140 us at tt to settle
-  (its slow poles sit near wc/2 at best), past CAL's first step at 93 us. Costs: the servo's ripple
+  (its slow poles sit near wc/2 at best), past CAL's first step at 93 us of the record (87 us after EN). Costs: the servo's ripple
   through Rb bends the ramps 6 mV pp off a straight line at tt (1 mV in the first cut; scratch copy
   of the bench, falling ramp at 121 us), and its reactive current steepens them 1.6 %, which C
   (5.08 pF) takes back. The servo's phase margin is 58.5-58.9 deg at the four corners.
@@ -820,6 +820,55 @@ CPU: 62-86 s for the three runs of a corner (about 21-29 s a run). The first cut
 tri_vpp_v 2.041 / 1.527 / 1.409 / 2.949, tri_idd_ua 73.2 / 69.6 / 72.2 / 76.6 (tt / ss_cold / ss_hot
 / ff_cold), and at 45 % its mean settles 1.50 V off VH; the tone record's 94 us after EN at tt
 (Session 2) is a different start (the whole driver's operating point), so the comparison is the
-bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us, before CAL's
-first step at 93 us (cal at tt); the whole driver was not rerun. Vpp moved -0.8 to +0.8 % from the
+bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us after EN (ss_hot,
+45 %), which is 97 us in a record with EN at 6 us: 4 us after CAL's first release at 93 us of the
+record, 87 us after EN (cal at tt). (This paragraph first compared 91 us after EN with 93 us of the
+record; corrected in Session 4, see "Session 4: trigen in the whole driver".) The whole driver was
+not rerun here. Vpp moved -0.8 to +0.8 % from the
 first cut; the rows' limits did not move.
+
+## Session 4: trigen in the whole driver
+
+Branch `tri` (trigen's PI servo, Session 3: "trigen at 45 and 55 % duty") merged into main (merge
+commit 93aa265). Runs on the merged design, schematic, `signoff sim signoff/achene.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` (--out build/signoff/m-tone, m-cal, m-psrr, m-trigen), on the
+8-core machine shared with three other workers. With --corner the duty rows' runs are made at all
+four corners (12 cal runs), not only where the rows ask for them.
+
+| corner | tone gain | pout W | eff % | overshoot % | cal offset mV | pop mV | code | psrr dB | tracking mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.9900 | 0.4971 | 90.13 | 12.1 | 0.0073 | 0.012 | 128 | 60.70 | 3.52 |
+| ss_cold | 3.9884 | 0.4965 | 91.30 | 12.6 | 0.78 | 1.32 | 129 | 59.57 | 4.06 |
+| ss_hot | 3.9838 | 0.4955 | 87.21 | 7.8 | 0.0032 | 0.0000015 | 128 | 60.63 | 4.03 |
+| ff_cold | 3.9924 | 0.4976 | 91.78 | 14.0 | 0.023 | 0.073 | 128 | 61.22 | 2.64 |
+
+cal at 45 / 55 % duty (rows cal_duty_offset, cal_duty_pop): offset 0.0017 / 0.0017 mV (tt), 0.14 /
+0.15 (ss_cold), 0.0094 / 0.0069 (ss_hot), 0.45 / 0.014 (ff_cold); pop at most 1.21 mV (ff_cold,
+45 %); codes 128 except ff_cold 45 % (129). trigen bench (m-trigen): triangle_cm_duty 1.13-4.34 mV,
+triangle_cm 1.88-3.28 mV, PM 85.9-95.7 deg. All rows met; pending rows triangle_cm_duty,
+cal_duty_offset, cal_duty_pop and start_settling removed.
+
+- **Overshoot rose from 3.2-10.3 % to 7.8-14.0 %** (limit 20 %). Not a servo effect that the
+  record shows: the carrier-period means of OUTP - OUTN after the 1 V step wobble by up to +-0.1 V
+  from period to period in the CI record of commit 0341218 (old servo, tt) as in this one (periods
+  from 100 us plus 0-3 us: 1.049, 0.878, 1.099 in the old record; 1.100, 0.912 in the new), the
+  output edges moving by up to 80 ns from one period to the next as the ripple-fed loop settles.
+  The row takes the largest period mean, so it reads one sample of that wobble: the figure is the
+  loop's period-to-period pattern plus trtol-7 numerics rather than a step response's single
+  overshoot. (Scratch reading of tone.dat, /work/scratch/s4/step2.py, not committed.)
+- **ss_cold and ff_cold at 45 % ended one code high** (129: 0.78 and 0.45 mV). Reading int1's ramp
+  step by step (scratch script on cal.dat): the bridge mean W, zero within 0.03 mV in the other
+  steps, reads +0.90 mV in ss_cold's last SAR step and +0.88 mV in ff_cold's sixth, a period-level
+  edge misplacement of the trtol-7 transient (Session 3: "The bridge's share at trtol 7 is the
+  transient's"), and the SAR trims it in. Not a circuit fault found; both are inside the 2 mV row;
+  `make trtol1` is the run that would show it (pending trtol1_rerun).
+- **start_settling closed.** The servo is within 5 mV of its final mean 47-91 us after EN (trigen
+  bench, the worst ss_hot at 45 %), which is up to 4 us after CAL's first release (87 us after EN).
+  The triangle's mean is common to both halves' comparators, so in CAL (both halves driven in phase)
+  it moves both pulse widths alike and leaves W, which the SAR nulls, untouched; the first step
+  decides the MSB against a +-50 mV threshold. In the runs above every nominal cal at 50 % duty
+  landed on code 128 or, at ss_cold, one code off for the reason above. Session 3's trigen note
+  compared 91 us after EN with 93 us of the record; corrected there.
+- **Tracking (DR1) took less margin**: 2.64-4.06 mV against 5 mV (Session 3's servo 0.77-2.80 mV).
+  The faster servo (crossover 16-27 kHz) answers the 20 kHz ripple on VH with its own phase lag;
+  PSRR rose to 59.6-61.2 dB (57.5-62.5 before).
