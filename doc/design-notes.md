@@ -872,3 +872,22 @@ cal_duty_offset, cal_duty_pop and start_settling removed.
 - **Tracking (DR1) took less margin**: 2.64-4.06 mV against 5 mV (Session 3's servo 0.77-2.80 mV).
   The faster servo (crossover 16-27 kHz) answers the 20 kHz ripple on VH with its own phase lag;
   PSRR rose to 59.6-61.2 dB (57.5-62.5 before).
+
+### switch_gate_voltage: attempts (still missed, 5.62 V at ff_cold against 5.5 V)
+- **What has to move.** At ff_cold (PVDD 5.5 V) the held gate sits 7 mV beyond the rail (the last
+  driver stage's input edge through its Miller capacitance) and the reverse-conducting switch adds
+  I x Ron = 0.11 V at 0.4 A. Even with no Ron the 7 mV alone breaks 5.5 V, so the drive level
+  itself must sit at least about 0.13 V inside PVDD at 5.5 V, while at 4.5 V (ss_hot, Ron 0.542
+  against 0.6 ohm: 10 % left) it may lose at most about 0.15 V (Ron rises roughly as
+  (4.5 - VT) / (4.5 - VT - drop), VT about 1 V).
+- **Attempt 1, a native source follower as the low-side driver's rail** (scratch operating points,
+  nfet_05v0_nvt, W 1000 um, L 0.9 um, drain and gate on PVDD, /work/scratch/s4/nvt, not committed).
+  With the body on PGND (the native device has no well of its own to isolate) the drop is 0.58-0.75 V
+  at 0.1 mA and 0.90-0.96 V at 10 mA over tt, ff -40 C, ss 125 C, ss -40 C, ff 125 C: at 4.5 V the
+  gate would reach 3.9 V or less, Ron about 20 % up, over the 0.6 ohm row. With the body on the
+  source (not drawable for this device) the drop would have been 0.02-0.21 V at 0.1 mA, the right
+  size; recorded only as the reason the idea looked possible. Not taken.
+- **What is left**: a clamped rail for the last stages, min(PVDD, about 5.3 V), set against a
+  reference: the bandgap of the next step (bgr) is the first on-chip reference that can set it.
+  The rail must carry the power gates' charge (about 10 pF and 30 pF at 5 V a side, each edge) from
+  a pass device fast enough not to stretch the dead time. Attempts 2 and 3 wait for bgr.
