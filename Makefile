@@ -26,10 +26,12 @@ demo: rtl
 	$(PYTHON) scripts/plots.py cal build/signoff/achene.sim.cal/spec/cal/tt/cal.dat doc/cal_tt.png
 	$(PYTHON) scripts/plots.py tone build/signoff/achene.sim.tone/spec/tone/tt/tone.dat doc/tone_tt.png
 
-# signoff sim numbers samples from seed 1, so seeds 1 and 9 of the first cut's record come with 2-8
+# signoff sim numbers samples from seed 1, so seeds 1 and 9 of the first cut's record come with 2-8.
+# J ngspice runs at a time (one thread each); cal at 50 % duty only (the duty rows are not its subject).
+J ?= 1
 trtol1: rtl
-	signoff sim signoff/achene.toml cal --corner tt --samples 9 -D xtrtol=1 --out build/signoff/trtol1-cal
-	signoff sim signoff/achene.toml tone --corner tt --samples 0 -D xtrtol=1 --out build/signoff/trtol1-tone
+	signoff sim signoff/achene.toml cal --corner tt --samples 9 --at duty=0.5 -D xtrtol=1 -j $(J) --out build/signoff/trtol1-cal
+	signoff sim signoff/achene.toml tone --corner tt --samples 0 -D xtrtol=1 -j $(J) --out build/signoff/trtol1-tone
 
 pytest:
 	$(PYTHON) -m pytest -q tests
