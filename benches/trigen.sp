@@ -33,6 +33,11 @@ CLl tril 0 300f
 Lbrk sl sgl 1k
 Cbrk sgl inj 1
 Vinj inj 0 dc 0 ac 1
+* The operating point starts copy 1's loop at VH. Its Newton steps fail at some corners, and ngspice
+* then takes a transient operating point, in which the 1 F holds SG near its start and the copy
+* ends with TRI at VDD (ss/125 C, ss/-40 C with low poly: no crossover, pm_deg void; the cell itself
+* settles at VH there, its DC solved alone and in the transient copies). Design notes, Session 4.
+.nodeset v(sl)={vdd/2} v(sgl)={vdd/2} v(tril)={vdd/2}
 
 * ---- loop-gain copy 2: core with a series voltage injection from TRI (the amplifier's output, some
 * ohms) to the servo's sense input TS (Ra, 0.4 M): T = -v(TRI)/v(TS) with an error of the order of
@@ -72,7 +77,7 @@ XB vdd 0 en 0 0 ibe 0 0 0 0 bias
 Xe vdd 0 ibe clke vhe trie trigen
 CLe trie 0 300f
 
-.save v(sl) v(sgl) v(tris) v(tss) v(tri) v(vh) v(trie) v(vhe) i(VIT)
+.save v(sl) v(sgl) v(tris) v(tss) v(vhs) v(tri) v(vh) v(trie) v(vhe) i(VIT)
 + v(tril) v(vhl) v(xl.vi) v(xl.x) v(xl.rst)
 
 .control
@@ -84,8 +89,16 @@ let vpp = 0
 let cms = 0
 let ecm = 0
 let idd = 0
+let opok = 0
+let dtl = 0
+let dts = 0
 op
 print v(tril) v(vhl) v(xl.vi) v(xl.x) v(xl.rst)
+* both loop-gain copies must sit at their working point (TRI within 0.1 V of VH), or no margin is
+* printed and the rows fail
+let const.dtl = v(tril) - v(vhl)
+let const.dts = v(tris) - v(vhs)
+let const.opok = (abs(dtl) lt 0.1) and (abs(dts) lt 0.1)
 ac dec 20 100 1g
 * integrating amplifier's loop. Its margin is the principal phase of -T at the crossover: with the
 * servo's integral the phase below 1 kHz sits near -180 deg, and a phase unwrapped from 100 Hz read
@@ -96,7 +109,11 @@ let tphm = 180/pi*ph(-tl)
 meas ac fc when tmag=0 fall=1
 meas ac pm find tphm at=fc
 meas ac a_dc find tmag at=1k
-echo "pm_deg = $&pm"
+if opok
+  echo "pm_deg = $&pm"
+else
+  echo "trigen bench error: a loop-gain copy's operating point is off VH (TRI - VH $&dtl and $&dts V)"
+end
 * servo's loop: T = -TRI/TS; below its crossover the integral takes its phase to -180 deg, so the
 * margin is read as the principal phase of -T at the crossover
 let tsv = -v(tris)/v(tss)
@@ -105,8 +122,10 @@ let sphm = 180/pi*ph(-tsv)
 meas ac sfc when smag=0 fall=1
 meas ac spm find sphm at=sfc
 let sfck = sfc/1000
-echo "servo_fc_khz = $&sfck"
-echo "servo_pm_deg = $&spm"
+if opok
+  echo "servo_fc_khz = $&sfck"
+  echo "servo_pm_deg = $&spm"
+end
 
 * The transient leaves copy 1's break out: with S and SG joined by 1 kH, S's few pF ring with it
 * near 5 kHz and the run stalled (both loop-gain copies present, 401 us did not finish in 15 min).
