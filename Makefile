@@ -5,11 +5,14 @@
 #   make test      own tests (pytest), then signoff run on every configuration in signoff/
 #   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
 #                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
+#   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
+#                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
+#                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl demo test pytest signoff trtol1 clean
+.PHONY: all rtl demo test pytest signoff trtol1 crossings clean
 all: rtl
 
 rtl: build/rtl/calctl_cosim.vvp build/rtl/run_hold.vvp
@@ -31,12 +34,30 @@ trtol1: rtl
 	signoff sim signoff/achene.toml cal --corner tt --samples 9 -D xtrtol=1 --out build/signoff/trtol1-cal
 	signoff sim signoff/achene.toml tone --corner tt --samples 0 -D xtrtol=1 --out build/signoff/trtol1-tone
 
+# The crossings (signoff/crossings.toml: slow and cold at 5.5 V, fast and hot at 4.5 V, passives
+# against transistors). Each case's log ends with signoff sim's exit status (1 when a row is missed);
+# the run goes on through every case, and scripts/crossings.py gathers signoff's row lines.
+XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
+XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup
+crossings:
+	mkdir -p build/signoff
+	@for case in $(XING_CASES); do \
+	  echo "== crossing $$case"; \
+	  signoff sim signoff/crossings.toml $(XING_BENCHES) --corner xing_$$case --samples 0 -j 2 \
+	    --out build/signoff/xing-$$case > build/signoff/xing-$$case.log 2>&1; \
+	  echo "signoff sim exit status: $$?" >> build/signoff/xing-$$case.log; \
+	  signoff sim signoff/crossings.toml hbwidth --corner xing_$$case --samples 2 -j 2 \
+	    --out build/signoff/xing-$$case-hbwidth > build/signoff/xing-$$case-hbwidth.log 2>&1; \
+	  echo "signoff sim exit status: $$?" >> build/signoff/xing-$$case-hbwidth.log; \
+	done
+	$(PYTHON) scripts/crossings.py signoff/crossings.toml build/signoff doc/crossings.md $(XING_CASES)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 

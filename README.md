@@ -141,10 +141,15 @@ under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`req
   typical (`signoff sim`, about 6 and 21 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
   DONE, int1's ramps and the carrier-period average of OUTP - OUTN) and the tone (`doc/tone_tt.png`).
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
-  scripts, run times), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs
-  what it uses, runs exactly this, and then prints each bench's run time and the open items.
+  scripts, run times), then `signoff run` on each configuration in `signoff/` but the crossings'.
+  `.ci/run` installs what it uses, runs exactly this, and then prints each bench's run time and the
+  open items.
 - `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
   at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
+- `make crossings` (outside CI): every block bench once at the five crossings of
+  `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
+  ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
+  `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 15 minutes on 2 cores.
 
 Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
 calibration, unmute, with the real calctl; also on 5 fixed mismatch seeds and with CLK at 45 and 55 %
