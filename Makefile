@@ -41,6 +41,7 @@ XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
 XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup
 crossings:
 	mkdir -p build/signoff
+	$(PYTHON) scripts/crossings.py stamp build/signoff/xing-stamp.txt
 	@for case in $(XING_CASES); do \
 	  echo "== crossing $$case"; \
 	  signoff sim signoff/crossings.toml $(XING_BENCHES) --corner xing_$$case --samples 0 -j 2 \
@@ -50,7 +51,8 @@ crossings:
 	    --out build/signoff/xing-$$case-hbwidth > build/signoff/xing-$$case-hbwidth.log 2>&1; \
 	  echo "signoff sim exit status: $$?" >> build/signoff/xing-$$case-hbwidth.log; \
 	done
-	$(PYTHON) scripts/crossings.py signoff/crossings.toml build/signoff doc/crossings.md $(XING_CASES)
+	$(PYTHON) scripts/crossings.py table signoff/crossings.toml build/signoff build/signoff/xing-stamp.txt \
+	  doc/crossings.md $(XING_CASES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,8 @@
 """The crossings table (doc/crossings.md) from the logs of `make crossings`.
 
-Usage (from the project's root): crossings.py CONFIG LOG_DIR OUT CASE [CASE ...]
+Usage (from the project's root):
+  crossings.py stamp STAMP                          before the runs: date and commit into STAMP
+  crossings.py table CONFIG LOG_DIR STAMP OUT CASE [CASE ...]
 
 CONFIG is signoff/crossings.toml: the project's configuration (followed through its includes) plus
 one [[corner]] per crossing, named xing_CASE. For each CASE, LOG_DIR holds what `signoff sim` printed
@@ -10,7 +12,8 @@ each ended by the line "signoff sim exit status: N" that the make target appends
 signoff judges; this script only gathers. For every row of the configuration that a block bench's
 figure feeds, it takes signoff's own line for that row in each case ("row NAME, met on the
 schematic: VALUE UNIT (LIMIT) at WHERE", or "row NAME, not measured: WHY") and writes one table: a
-row a line, a case a column. A row of a block bench with no line in a case is a failure of the run
+row a line, a case a column. A row with its own settings (`at`: duty, or vdd and temp for a project
+row kept at a crossing) ran at the case's corner with those settings, which its cell shows. A row of a block bench with no line in a case is a failure of the run
 (written as such), except a mismatch row when its bench ran without seeds. A missing log, a log
 without its exit status or a row line that can't be read stops the script (exit 1).
 """
@@ -121,11 +124,18 @@ def cell(row, entry, case):
     verdict, value, unit, _limit, where = entry
     if verdict == "not measured":
         return f"**not measured**: {value.split('; see ')[0]}", "failed"
-    extra = ""
-    if ";" in where:
-        extra = " (" + where.split(";", 1)[1].strip() + ")"
-    elif "sigma" in where:
-        extra = " (" + where.split(",", 1)[1].strip() + ")"
+    notes = []
+    head, _, spread = where.partition(";")
+    head, _, statistic = head.partition(",")
+    settings = head.split()[1:]
+    if not head.split() or head.split()[0] != f"xing_{case}":
+        raise CrossingsError(f"row {row['name']}: its line is for {head!r}, not for xing_{case}")
+    if settings:
+        notes.append("at " + " ".join(settings))
+    for more in (statistic, spread):
+        if more.strip():
+            notes.append(more.strip())
+    extra = f" ({'; '.join(notes)})" if notes else ""
     text = f"{value}{' ' + unit if unit else ''}{extra}"
     return (text, "met") if verdict == "met" else (f"**{text} missed**", "missed")
 
@@ -178,7 +188,9 @@ def build(root, config, log_dir, cases, made, pending=None):
         "verdicts are signoff's own lines, gathered by scripts/crossings.py. hbwidth ran on 2 mismatch",
         "seeds (signoff sim takes no fewer), so its 3 sigma is a check that the halves switch and",
         "match, not a statistic; the other mismatch rows were not run. Whole-driver benches (cal, tone,",
-        "psrr, trim) are not part of this run. Causes and fixes: design notes, \"Session 4: crossings\".",
+        "psrr, trim) are not part of this run. A cell with \"at ...\" is a row with settings of its own",
+        "(DR5's duty, or a project row kept at one crossing), run at that case's corner with them.",
+        "Causes and fixes: design notes, \"Session 4: crossings\".",
         "",
         "| case | corner |",
         "|---|---|",
@@ -224,13 +236,19 @@ def made_by(root):
 
 
 def main(argv):
-    if len(argv) < 5:
-        print(__doc__)
-        return 2
-    config, log_dir, out, cases = argv[1], argv[2], argv[3], argv[4:]
     root = Path.cwd()
     try:
-        text, misses = build(root, config, log_dir, cases, made_by(root), pending_rows(root / "signoff" / "pending"))
+        if len(argv) == 3 and argv[1] == "stamp":
+            Path(argv[2]).write_text(made_by(root) + "\n")
+            return 0
+        if len(argv) < 7 or argv[1] != "table":
+            print(__doc__)
+            return 2
+        config, log_dir, stamp, out, cases = argv[2], argv[3], Path(argv[4]), argv[5], argv[6:]
+        if not stamp.is_file() or not stamp.read_text().strip():
+            raise CrossingsError(f"{stamp}: no date and commit of the runs")
+        text, misses = build(root, config, log_dir, cases, stamp.read_text().strip(),
+                             pending_rows(root / "signoff" / "pending"))
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,18 @@ statistic = "3sigma"
 name = "levels"
 figure = "lsup.levels_ok"
 min = 1
+[[spec]]
+name = "hot_levels"
+figure = "lsup.levels_ok"
+min = 1
+corners = ["tt"]
+at = {vdd = 4.5, temp = 125}
+[[spec]]
+name = "duty_cm"
+figure = "trigen.tri_cm_mv"
+max = 50
+unit = "mV"
+at = {duty = [0.45, 0.55]}
 """
 
 CROSSINGS = """
@@ -74,6 +86,8 @@ COLD = """int1 xing_cold: pm_deg=71.2
 row gain_pm, met on the schematic: 71.2 deg (at least 60) at xing_cold
 row span, missed on the schematic: 0.95 uA (at least 0.98, at most 1.1) at xing_cold
 row levels, met on the schematic: 1 (at least 1) at xing_cold
+row hot_levels, met on the schematic: 1 (at least 1) at xing_cold temp=125 vdd=4.5
+row duty_cm, met on the schematic: 4.02 mV (at most 50) at xing_cold duty=0.45; 2 values from 2.01 to 4.02
 Not a sign-off.
 signoff sim exit status: 1
 """
@@ -120,7 +134,10 @@ def test_known_table(tmp_path):
                                        "**0.95 uA missed**", "1.02 uA"]
     # the mismatch row of a bench run without seeds is not run, not a failure; the seeded one is read
     assert table_row(text, "span_seeds")[3].startswith("not run")
-    assert table_row(text, "widths")[3] == "0.24 ns (2 values from -0.2 to 0.24)"
+    assert table_row(text, "widths")[3] == "0.24 ns (3sigma of 2 samples; 2 values from -0.2 to 0.24)"
+    # a row with settings of its own shows them: it ran at the case's corner with them
+    assert table_row(text, "hot_levels")[3] == "1 (at temp=125 vdd=4.5)"
+    assert table_row(text, "duty_cm")[3] == "4.02 mV (at duty=0.45; 2 values from 2.01 to 4.02)"
     # a row of a block bench with no line in a log is a failure of that run
     assert table_row(text, "levels")[3:] == ["1", "**no line for this row in the hot log**"]
     # whole-driver rows are not in the table
@@ -128,7 +145,8 @@ def test_known_table(tmp_path):
     assert "| cold | ss, VDD 5.5 V, -40 C, res/cap high, DVDD 1.62 V |" in text
     assert "| hot | ff, VDD 4.5 V, 125 C, res/cap low |" in text
     assert [(row["name"], case, status) for row, case, status, _ in misses] == [
-        ("gain_pm", "hot", "failed"), ("span", "cold", "missed"), ("levels", "hot", "failed")]
+        ("gain_pm", "hot", "failed"), ("span", "cold", "missed"), ("levels", "hot", "failed"),
+        ("hot_levels", "hot", "failed"), ("duty_cm", "hot", "failed")]
     assert "- span at cold: 0.95 uA missed (missed); listed in signoff/pending (achene:spec:span)" in text
     assert "- gain_pm at hot:" in text and "not in signoff/pending" in text
     assert "- cold: block benches 1, hbwidth 0" in text
@@ -148,6 +166,26 @@ def test_garbled_row_line_fails(tmp_path):
     root = project(tmp_path, cold=COLD.replace("met on the schematic: 71.2 deg", "met on the schematic 71.2 deg"))
     with pytest.raises(crossings.CrossingsError, match="can't be read"):
         crossings.build(root, "signoff/crossings.toml", "logs", ["cold", "hot"], "made")
+
+
+def test_a_line_of_another_case_fails(tmp_path):
+    root = project(tmp_path, cold=COLD.replace("(at least 60) at xing_cold", "(at least 60) at xing_hot"))
+    with pytest.raises(crossings.CrossingsError, match="not for xing_cold"):
+        crossings.build(root, "signoff/crossings.toml", "logs", ["cold", "hot"], "made")
+
+
+def test_table_needs_the_stamp_of_the_runs(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    (root / "signoff" / "pending").write_text("# open items\nachene:spec:span  reason\n")
+    monkeypatch.chdir(root)
+    args = ["crossings.py", "table", "signoff/crossings.toml", "logs", "stamp.txt", "out.md", "cold", "hot"]
+    assert crossings.main(args) == 1
+    assert not (root / "out.md").exists()
+    (root / "stamp.txt").write_text("2026-01-02, commit abc1234\n")
+    assert crossings.main(args) == 0
+    text = (root / "out.md").read_text()
+    assert "(2026-01-02, commit abc1234)" in text
+    assert "listed in signoff/pending (achene:spec:span)" in text
 
 
 def test_value_that_is_not_a_number_fails(tmp_path):

@@ -149,7 +149,7 @@ under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`req
 - `make crossings` (outside CI): every block bench once at the five crossings of
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
-  `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 15 minutes on 2 cores.
+  `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 20 minutes on 2 cores.
 
 Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
 calibration, unmute, with the real calctl; also on 5 fixed mismatch seeds and with CLK at 45 and 55 %
