@@ -101,9 +101,10 @@ First review (DR1-DR10)
      - The up-shifter was never checked at DVDD 1.62 V with VDD 5.5 V at ss, -40 C.
      - medium
      - ``lsup`` sized with the pull-down at least 3 x the pull-up at that crossing.
-     - ``lsup`` bench at the four corners; the crossing in the crossings run.
-     - Levels met at the four corners (first-cut CI run); the crossings run is not run (pending:
-       review_crossings).
+     - ``lsup`` bench at the four corners; the crossing in the crossings run, and a project row
+       (level_shifters_dr9: ss_cold at VDD 5.5 V).
+     - Levels met at the four corners (first-cut CI run) and at every crossing of ``make
+       crossings`` (doc/crossings.md, schematic); level_shifters_dr9 met (signoff sim lsup).
    * - DR10
      - CI would take too long.
      - low

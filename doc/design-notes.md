@@ -823,3 +823,101 @@ tri_vpp_v 2.041 / 1.527 / 1.409 / 2.949, tri_idd_ua 73.2 / 69.6 / 72.2 / 76.6 (t
 bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us, before CAL's
 first step at 93 us (cal at tt); the whole driver was not rerun. Vpp moved -0.8 to +0.8 % from the
 first cut; the rows' limits did not move.
+
+## Session 4: crossings
+
+The specification's crossings, outside CI: `make crossings` runs every block bench once (hbwidth on
+2 mismatch seeds, the least that signoff sim takes; the other mismatch rows not at all) at five
+corners of signoff/crossings.toml that the ranges allow and no locked corner pairs: ss at -40 C
+and VDD 5.5 V (DVDD 1.62 V, DR9's case), ff at 125 C and 4.5 V (DVDD 1.62 V, passives low), ff_cold
+with the passives high, ss_cold and ss_hot with the passives low. That file includes
+signoff/achene.toml and adds only corners; `make test` leaves it out, so CI runs no crossing
+corner, and gains only the three project rows below (level_shifters_dr9, bias_supply_cold_5v5,
+bias_supply_hot_4v5: one lsup and two startup runs). doc/crossings.md is the table of the last run
+(commit 5fb190d, schematic; 13.9 minutes on 2 cores, 27 CPU-minutes; a run of commit 7ce95ea with
+the same figures took 19.9 minutes on a busier machine). The first run, on the blocks of commit
+93aa265 (the same `signoff sim` commands), missed bias_supply at four crossings, could not measure trigen at one, and missed
+switch_gate_voltage at the two with VDD 5.5 V; every other row was met at every crossing.
+Whole-driver benches (cal, tone, psrr, trim) were not run at the crossings, nor with the bias cell
+changed below. Scratch figures below come from DC decks on signoff's corner headers (not committed,
+not bench figures).
+
+### bias: supply sensitivity at four crossings
+- **Failure**: bias_supply (startup.ib_dsupply_pct, limit 0.05 %) read 0.063 % (ss_cold_hv),
+  0.132 % (ff_hot_lv), 0.070 % (ff_cold_rchigh) and 0.853 % (ss_hot_rclow) in the first run; the
+  locked corners read 0.003-0.041 % (ff_cold the worst).
+- **Cause, hot at 4.5 V**: the crossings with low poly run the core at 9-10 uA a branch (outputs
+  17-19 uA). MPB, the W/L 1/4 diode that sets VPC, then has |Vgs| 2.6-2.9 V, so VPC is 1.6-1.9 V,
+  and MNC2B, gated from VPC, pulled X2 to 0.05 V (ss_hot_rclow) and 0.12 V (ff_hot_lv) above A2
+  against MNC2's Vdsat of 0.49 and 0.28 V: MNC2 sat in triode and MN2 lost its cascode (scratch DC
+  0.93 % and 0.11 %).
+- **Cause, cold at 5.5 V**: the L = 1 um pfet cascodes MPC1 (core, branch 1) and MCO1-7 (outputs)
+  held 3.9-4.1 V, and the models' impact-ionisation current of those drains, which adds to the
+  drain current, rose with VDD: MCO1 2.85 to 4.12 nA and MPC1 1.6 to 2.3 nA from 5.5 to 5.6 V at
+  ss_cold_hv (0.02 % each of its current), MCO1 4.9 to 6.9 nA and MPC1 2.5 to 3.5 nA at
+  ff_cold_rchigh (scratch DC op).
+- **Fix (blocks/bias.spice)**: MNC2B's gate on its drain VP (a level shift: X2 = VP - Vgs, MNC2
+  0.8-2.3 V over all nine cases); a second pfet cascode under MPC1 (MPD1) and under each output's
+  MCO (MCV1-7), gates on A1 (MN1's drain, 0.3-0.8 V), so MPC1 and MCO hold 2.7 V at 5.5 V, -40 C (0.7 V at
+  ss_hot_rclow) and MPD1 and MCV 1.1-1.4 V. Tried first: the second cascodes' gates on VN, which left
+  MCO 0.04 V above Vdsat at ss_hot_rclow (scratch DC 0.052 %); A1 gives it 0.3 V more. Cascoding
+  the line generators MP3 and MN4 as well made the cold 5.5 V cases worse (scratch DC 0.062 and
+  0.099 % against 0.051 and 0.068 %: their L = 1 cascodes then held the 4 V), so they stay as they
+  were. Cost: 8 devices; the output stays within 0.1 % from 0 to 2.7 V at every case (scratch DC
+  sweep), above the loads' 0.7-1.6 V.
+- **Figures, startup bench at the four corners** (`signoff sim signoff/achene.toml startup trigen
+  --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, schematic), before / after:
+
+| corner | ib_dsupply_pct | t_start_us | ib_ua | t_hold_us | idd_ua |
+|---|---|---|---|---|---|
+| tt | 0.0067 / 0.0040 | 0.042 / 0.110 | 10.024 / 10.017 | 1.084 / 1.085 | 92.97 / 92.92 |
+| ss_cold | 0.0032 / 0.0046 | 0.119 / 0.115 | 6.367 / 6.363 | 1.320 / 1.322 | 60.13 / 60.09 |
+| ss_hot | 0.0037 / 0.0007 | 0.173 / 0.134 | 11.355 / 11.348 | 1.975 / 1.974 | 104.29 / 104.22 |
+| ff_cold | 0.0408 / 0.0060 | 0.071 / 0.086 | 9.196 / 9.183 | 0.593 / 0.594 | 87.25 / 87.14 |
+
+- **Figures at the crossings** (first run / `make crossings`): ib_dsupply_pct 0.063 / 0.0048
+  (ss_cold_hv), 0.132 / 0.0158 (ff_hot_lv), 0.070 / 0.0116 (ff_cold_rchigh), 0.0064 / 0.0072
+  (ss_cold_rclow), 0.853 / 0.0224 (ss_hot_rclow); t_start_us 0.090-0.194 / 0.094-0.106. The
+  outputs' current spans 5.8 uA (ff_cold_rchigh) to 19.0 uA (ss_hot_rclow) at the crossings,
+  against 6.4-11.4 uA at the four corners; every block that takes it met its rows there.
+- **Kept as rows** (signoff/achene.toml): bias_supply_cold_5v5 (ss_cold at VDD 5.5 V, 0.0048 %) and
+  bias_supply_hot_4v5 (ff_cold at 4.5 V, 125 C, 0.0158 %), `signoff sim signoff/achene.toml lsup
+  startup --samples 0`. The two passive crossings cannot be rows: a row's `at` sets parameters, not
+  the corner's res and cap models, and a corner added to achene.toml would run every row there. They
+  stay in `make crossings`.
+- The trigen bench's EN copy, fed by the bias cell, gave the same figures within 0.003 mV and 4 us
+  (tri_en_settle_us 47 to 43 us at ff_cold); the whole driver was not rerun with the new cell.
+
+### trigen bench: no phase margin at ss_cold_rclow
+- **Failure**: pm_deg found no crossover at ss_cold_rclow, so the run was void (trigen_phase_margin,
+  triangle_cm, triangle_cm_duty not measured). After the bias change the same happened at ss_hot,
+  a locked corner.
+- **Cause, in the bench**: the deck's operating point fails its Newton steps (gmin and source
+  stepping) at every corner, and ngspice then takes a transient operating point. In it the 1 F of
+  loop-gain copy 1's break holds SG near where it starts, so at these two cases the copy ended with
+  TRI at VDD (4.496 V) and X at 0: its loop read -29 dB at 1 kHz. The cell was fine: its DC solved
+  alone at ss_cold_rclow (scratch, source stepping) puts TRI 1.8 mV from VH, and the bench's own
+  transient copies settled there (tri_cm_mv 1.88, tri_en_cm_mv 1.87).
+- **Fix (benches/trigen.sp)**: a .nodeset of copy 1's S, SG and TRI at VDD/2, with which source
+  stepping completes (ss_cold_rclow: pm_deg 86.0); and no margins printed unless both loop-gain
+  copies sit within 0.1 V of VH at the operating point (a "trigen bench error" line instead, so the
+  rows fail). With plain ngspice settings (no hsa compatibility mode) the nodeset does not rescue
+  the operating point at ss_cold_rclow, and the check then withholds the margins (scratch).
+- **Figures, trigen at the four corners** (same command, after both fixes): pm_deg 87.861, 95.653,
+  85.855, 89.138 (before 85.854 at ss_hot, the rest equal); tri_cm_mv, tri_vpp_v, servo_fc_khz and
+  servo_pm_deg equal to three digits. At the crossings: pm_deg 77.7-100.4, triangle_cm 1.9-3.3 mV,
+  triangle_cm_duty at most 4.5 mV (doc/crossings.md). ss_cold_rclow is a passive crossing: not a
+  row, it stays in `make crossings`.
+
+### Listed, not mended
+- switch_gate_voltage 5.62 V at ss_cold_hv and ff_cold_rchigh: the gate drivers run from PVDD at
+  5.5 V, the cause of the row already pending at ff_cold (Session 3); its pending row carries these
+  figures.
+
+### Seen at the crossings, not rows
+- DR9's case (ss_cold_hv): lsup reaches its rails, delay 1.14 ns, and holds Y low with DVDD absent;
+  kept as the project row level_shifters_dr9 (ss_cold at VDD 5.5 V).
+- The triangle is 2.62 V pp at ss_cold_rclow (VH +- 1.31 V); pwmcmp's delay row is read at VH +-
+  1.2 V (ff_cold already has 2.97 V pp).
+- trigen's mean settles 99 us after EN at ff_cold_rchigh with CLK at 45 and 55 % duty, after CAL's
+  first step at 93 us (cal at tt): the start_settling item.
