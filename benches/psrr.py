@@ -191,7 +191,7 @@ def main():
     # with bypass from it.
     deck = whole_deck(header, "psrr_cells.spice", hold.name)
     op = settled.operating_point(deck, folder, "psrr_op")
-    settled.transient(deck, folder, settled.nodesets(op), "psrr")
+    settled.transient(deck, folder, settled.nodesets(op, deck), "psrr")
     data = measure.read_wrdata(folder / "psrr.dat")
     settled.check_start(op, data)
     values = psrr_figures(data)

@@ -14,8 +14,11 @@ tone deck at tt), and the transient runs from there.
                            cells' netlist, and the kit's standard cells that the top cell uses
   operating_point(...)     pass 1: the deck's circuit, .save and analyses removed, `op` without
                            bypass; returns every node voltage and source current that ngspice prints
-  nodesets(op)             .nodeset lines for the top cell's nodes (xdut.*; the bench's own nodes
-                           between ideal sources have no matrix element that KLU could take one on)
+  nodesets(op, deck)       .nodeset lines for every node that a device touches: the nodes inside
+                           instances (xdut.*, or a flat deck's xint1.*, xhbp.*...) and the deck's
+                           own top-level nodes on a resistor, capacitor, inductor, diode, transistor
+                           or instance; not a node only between ideal sources (icm), which has no
+                           diagonal matrix element that KLU could put a nodeset on
   transient(...)           pass 2: the deck as written, with bypass and the nodesets
   check_start(op, data)    the transient's first point against pass 1: a false state fails the bench
   run_bench(...)           the whole command bench for a plain deck: both passes, the check, and the
@@ -26,6 +29,7 @@ point that ngspice had to find by a transient ("Transient op"), which can leave 
 """
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -36,6 +40,12 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 V_TOL, I_TOL, I_REL = 1e-3, 1e-6, 1e-2
 START_VOLTAGES = ("v(outp)", "v(outn)")
 START_CURRENTS = ("i(vivdd)", "i(vipvdd)")
+
+
+# Log lines that void a run. A d_cosim instance whose co-simulator did not load (a wrong .vvp path)
+# only warns of "mismatched XSPICE/co-simulator" port counts and runs on without its logic.
+BAD_LOG = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|Transient op"
+                     r"|mismatched XSPICE/co-simulator")
 
 
 class SettledError(Exception):
@@ -94,8 +104,15 @@ def expand(deck_text, header, cells_path):
     return "\n".join([lines[0], header, f".include {cells_path}", kit_cells(body), body])
 
 
+# Cards that pass 1 drops: output and analyses (it runs its own `op`) and the end, each with its
+# continuation lines; .control blocks go whole.
+_DROPPED = re.compile(r"(?i)\s*\.(save|tran|op|ac|dc|noise|tf|meas|measure|print|plot|four|probe|end)\b")
+
+
 def _without_saves_and_control(text):
-    out, skipping = [], False
+    """The deck without its .save, analyses, output cards and .end, each with its '+' continuation
+    lines, and without its .control blocks: the circuit alone, for pass 1."""
+    out = []
     lines = text.splitlines()
     i = 0
     while i < len(lines):
@@ -103,32 +120,39 @@ def _without_saves_and_control(text):
         if re.match(r"(?i)\s*\.control\b", line):
             while i < len(lines) and not re.match(r"(?i)\s*\.endc\b", lines[i]):
                 i += 1
+            if i == len(lines):
+                raise SettledError(".control without .endc")
+            i += 1
+        elif _DROPPED.match(line):
+            i += 1
+        else:
+            out.append(line)
             i += 1
             continue
-        if re.match(r"(?i)\s*\.(save|tran|end)\b", line):
-            skipping = line.lstrip().lower().startswith(".save")
+        # a dropped card's (or block's) continuation lines go with it
+        while i < len(lines) and lines[i].lstrip().startswith("+"):
             i += 1
-            while skipping and i < len(lines) and lines[i].lstrip().startswith("+"):
-                i += 1
-            skipping = False
-            continue
-        out.append(line)
-        i += 1
     return "\n".join(out)
 
 
 def run_ngspice(deck, folder, name, timeout=5400):
+    """ngspice -b on the deck, written as folder/name.sp; its output, with the run's CPU time
+    (user and system of ngspice, from the children's rusage) as a last line, to folder/name.log.
+    Fails on an error, a time step too small, an aborted analysis, a transient operating point or a
+    co-simulator that did not load (BAD_LOG)."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SettledError(f"ngspice {name}: no result in {timeout} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted|Transient op", line)]
+    cpu = (after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime)
+    (Path(folder) / f"{name}.log").write_text(log + f"\nngspice CPU: user {cpu[0]:.1f} s, system {cpu[1]:.1f} s\n")
+    bad = [line.strip() for line in log.splitlines() if BAD_LOG.search(line)]
     if done.returncode or bad:
         raise SettledError(f"ngspice {name}: exit {done.returncode}; {bad[:3]}")
     return log
@@ -163,11 +187,58 @@ def operating_point(deck, folder, name="op"):
     return parse_print_all(out.read_text())
 
 
-def nodesets(op):
+# Top-level elements whose nodes carry a diagonal matrix element: how many of their first tokens
+# after the name are nodes (an instance's are all but its subcircuit and parameters).
+_NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "m": 4, "q": 3, "j": 3, "x": None}
+
+
+def device_nodes(deck):
+    """The deck's top-level nodes (lower case) that a resistor, capacitor, inductor, diode,
+    transistor or subcircuit instance touches; subcircuit bodies and .control blocks are skipped.
+    Nodes only on ideal sources (V, E, H, B) and XSPICE devices are not among them."""
+    lines, skip = [], None
+    for raw in deck.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        low = line.lower()
+        if skip:
+            if re.match(skip, low):
+                skip = None
+            continue
+        if re.match(r"\.subckt\b", low):
+            skip = r"\.ends\b"
+        elif re.match(r"\.control\b", low):
+            skip = r"\.endc\b"
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = set()
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line.split(";")[0]).lower().split()
+        kind = words[0][0]
+        if kind not in _NODE_COUNTS:
+            continue
+        if kind == "x":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        else:
+            nodes = words[1:1 + _NODE_COUNTS[kind]]
+        found.update(node for node in nodes if node not in ("0", "gnd"))
+    return found
+
+
+def nodesets(op, deck):
+    """.nodeset lines for every node of the operating point that a device touches: every node inside
+    an instance (a name with a dot: xdut.*, or a flat deck's xint1.*...) and each of the deck's own
+    top-level nodes in device_nodes(deck). A node only between ideal sources (a bench's icm) has no
+    diagonal element, and KLU can't create one for a nodeset."""
+    top = device_nodes(deck)
     lines = [f".nodeset v({name})={value:.12g}" for name, value in sorted(op.items())
-             if name.startswith("xdut.") and "#" not in name]
-    if len(lines) < 100:
-        raise SettledError(f"only {len(lines)} nodes of the top cell in the operating point")
+             if "#" not in name and ("." in name or name in top)]
+    inside = sum(1 for name in op if "." in name and "#" not in name)
+    if inside < 100:
+        raise SettledError(f"only {inside} nodes inside instances in the operating point")
     return "\n".join(lines) + "\n"
 
 
@@ -213,7 +284,7 @@ def run_bench(deck_name, vvp, record, figures):
         name = Path(deck_name).stem
         deck = expand((ROOT / "benches" / deck_name).read_text(), header, cells)
         op = operating_point(deck, folder, f"{name}_op")
-        transient(deck, folder, nodesets(op), name)
+        transient(deck, folder, nodesets(op, deck), name)
         data = measure.read_wrdata(folder / record)
         check_start(op, data)
         values = figures(data)

@@ -27,16 +27,47 @@ def test_print_all_garbled_or_empty_fails(text):
         settled.parse_print_all(text)
 
 
-def test_nodesets_take_only_top_cell_nodes():
-    lines = settled.nodesets(settled.parse_print_all(GOOD_OP)).splitlines()
-    assert len(lines) == 120
+# A whole-driver deck's top level: the top cell, the board's ideal sources and its passives.
+WHOLE_DECK = "\n".join([
+    "title", ".subckt achene VDD OUTP", "R1 VDD inner 1", "VX inner 0 1", ".ends achene",
+    "VSUP sup 0 dc 5", "RSPVDD sup pvddb 0.05", "EICM icm 0 VCM 0 1", "VSIGP inps icm 0",
+    "RINP inps INP 100", "XDUT VDD OUTP", "+ achene", "CVCM VCM 0 1u",
+    ".control", "R9 ctl 0 1", ".endc", ".end"])
+
+
+def test_device_nodes_of_a_deck():
+    assert settled.device_nodes(WHOLE_DECK) == {"sup", "pvddb", "inps", "inp", "vdd", "outp", "vcm"}
+
+
+def test_device_nodes_of_a_flat_deck():
+    deck = "\n".join(["title", "* XC a b c", "XINT1 VDD 0 o1p o1n int1 m=1", "XR3 o1p s2a 0",
+                       "+ sky130_fd_pr__res_high_po_2p85 l = 437.7", "ES2A s2a 0 VH 0 1",
+                       "XLIB ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4",
+                       "MN d g s b nmos", "AIN [end] [d_en] achene_lin", ".end"])
+    assert settled.device_nodes(deck) == {"vdd", "o1p", "o1n", "s2a", "ib2", "d", "g", "s", "b"}
+
+
+def test_nodesets_take_instance_nodes_and_device_nodes():
+    lines = settled.nodesets(settled.parse_print_all(GOOD_OP), WHOLE_DECK).splitlines()
+    assert len(lines) == 121
     assert ".nodeset v(xdut.n7)=0.07" in lines
-    assert not any("#" in line or "icm" in line or "outp" in line for line in lines)
+    assert ".nodeset v(outp)=2.7653850835e-09" in lines
+    # icm sits between ideal sources only; branches and device-internal nodes carry a '#'
+    assert not any("#" in line or "icm" in line or "outn" in line for line in lines)
+
+
+def test_nodesets_of_a_flat_deck():
+    op = settled.parse_print_all("\n".join([f"xint1.n{i} = 1" for i in range(100)]
+                                            + ["o1p = 2.5", "s2a = 2.5", "icm = 2.5", "vh = 2.5"]))
+    deck = "title\nXR3 o1p s2a 0 sky130_fd_pr__res_high_po_2p85 l=437.7\nES2A s2a 0 VH 0 1\n.end\n"
+    lines = settled.nodesets(op, deck).splitlines()
+    assert len(lines) == 102
+    assert ".nodeset v(o1p)=2.5" in lines and ".nodeset v(s2a)=2.5" in lines
 
 
 def test_nodesets_of_a_truncated_operating_point_fail():
     with pytest.raises(settled.SettledError):
-        settled.nodesets(settled.parse_print_all("xdut.a = 1\nxdut.b = 2\n"))
+        settled.nodesets(settled.parse_print_all("xdut.a = 1\nxdut.b = 2\noutp = 1\n"), WHOLE_DECK)
 
 
 def test_saves_analyses_and_control_go_continuations_too():
@@ -44,6 +75,21 @@ def test_saves_analyses_and_control_go_continuations_too():
                       "R2 b 0 1", ".tran 1n 1u", ".control", "run", "wrdata f v(a)", ".endc", ".end"])
     out = settled._without_saves_and_control(deck).splitlines()
     assert out == ["title", ".subckt x a", "R1 a 0 1", ".ends x", "R2 b 0 1"]
+
+
+def test_every_dropped_card_takes_its_continuations():
+    deck = "\n".join(["title", "R1 a 0 1", "+ m=2", ".tran 5n 339u", "+ 0 100n", "R2 b 0 1",
+                      ".meas tran x avg v(a)", "+ from=1u to=2u", ".options reltol=1e-3", "+ abstol=1e-9",
+                      ".print tran v(a)", "+ v(b)", ".control", "run", ".endc", "+ stray", ".ends x",
+                      ".end", "+ after"])
+    out = settled._without_saves_and_control(deck).splitlines()
+    assert out == ["title", "R1 a 0 1", "+ m=2", "R2 b 0 1", ".options reltol=1e-3", "+ abstol=1e-9",
+                   ".ends x"]
+
+
+def test_unclosed_control_fails():
+    with pytest.raises(settled.SettledError):
+        settled._without_saves_and_control("title\nR1 a 0 1\n.control\nrun\n")
 
 
 def record(outp=2.77e-9, ivdd=2.6e-5, ipvdd=1.25e-8):
@@ -102,3 +148,17 @@ def test_signoff_parameters_follow_the_deck_defaults(monkeypatch):
 def test_deck_without_end_fails():
     with pytest.raises(settled.SettledError):
         settled.expand("title\nR1 a 0 1\n", "* header\n.param vdd=5\n", "cells.spice")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a b nosuch", "Fatal error", "doAnalyses: TRAN:  Timestep too small",
+    "tran simulation(s) aborted", "Transient op finished successfully",
+    "Instance: acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 6/0."])
+def test_bad_log_lines(line):
+    assert settled.BAD_LOG.search(line)
+
+
+@pytest.mark.parametrize("line", ["Note: Dynamic gmin stepping completed", "Using KLU as Direct Linear Solver",
+                                  "Warning: redefinition of .subckt trimdac, ignored"])
+def test_ordinary_log_lines(line):
+    assert not settled.BAD_LOG.search(line)
