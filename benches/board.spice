@@ -1,6 +1,9 @@
 * board.spice: the application board around achene for the whole-circuit benches (bench fixture,
-* not part of the IP). Included by benches/cal.sp, tone.sp and the psrr decks, which add the input
-* signal sources VSIGP (icm -> inps) and VSIGN (icm -> inns) and the analysis.
+* not part of the IP). Included by benches/cal.sp, tone.sp, the psrr decks and trim.sp, which add the
+* input signal sources VSIGP (icm -> inps) and VSIGN (icm -> inns) and the analysis. The whole-
+* driver decks instantiate the top cell on the board's nets themselves,
+*   XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene
+* and trim.sp wires its few blocks to the same nets without it.
 *
 * Supplies: one 5 V source with 50 mOhm of wiring to each rail and the board's decoupling beside
 * the pins (10 uF with 10 mOhm ESR on PVDD, 1 uF on VDD, 100 nF on DVDD), then a zero-volt sensor
@@ -44,4 +47,3 @@ RMUTE mutes MUTE 50
 LSPK OUTP spk 40u
 RSPK spk OUTN 8
 
-XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene

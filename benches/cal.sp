@@ -4,6 +4,8 @@ achene cal bench: enable, calibration, unmute, inputs at VCM (whole circuit, tra
 * Figures (benches/cal_post.py, from cal.dat): offset_mv, offset_raw_mv, t_cal_us, pop_mv, iq_ma.
 
 .include $ROOT/benches/board.spice
+* The top cell on the board's nets.
+XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene
 * The real calibration logic in the top cell's d_cosim instance.
 .include $ROOT/benches/logic_calctl.spice
 
@@ -29,5 +31,7 @@ tran 5n 360u 0 50n
 wrdata cal.dat v(OUTP) v(OUTN) v(EN) v(DONE) v(CLK) v(xdut.o1p) v(xdut.o1n) v(xdut.rst15)
 + v(xdut.run5) i(VIVDD) i(VIPVDD) i(VIDVDD) v(VCM) v(xdut.t05) v(xdut.t15) v(xdut.t25) v(xdut.t35)
 + v(xdut.t45) v(xdut.t55) v(xdut.t65) v(xdut.t75)
+* where the run's time went (time points, iterations, load and solve times) into cal.log
+rusage all
 .endc
 .end

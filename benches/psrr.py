@@ -17,7 +17,12 @@ mismatch of both integrators' networks, on transistors.
    50 us, is below 10 uV by then). It runs in two passes (benches/settled.py): the operating point
    without device bypass, then the transient with bypass from it. This deck runs with ngspice's trtol at 1 (the value it takes by
    itself with an XSPICE device), not the 7 of the other benches: a 300 uV output at 20 kHz is
-   0.25 ns of pulse width, finer than the edges that trtol 7 resolves.
+   0.25 ns of pulse width, finer than the edges that trtol 7 resolves. It keeps the header's KLU
+   pivot threshold (1e-2): at cal's 1e-3 the same deck at tt read 54.5 dB against 62.6 dB and took
+   more CPU (design notes, "Session 4: run time").
+Every ngspice run (the 30 branch decks and both passes) goes through settled.run_ngspice, which fails
+on an error, a time step too small, an aborted analysis, a transient operating point or a
+co-simulator that did not load.
 Prints psrr_db, ripple_mv, out_uv, tri_cm_track_mv (DR1: the 20 kHz part of the triangle's carrier-period
 mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma values used).
 """
@@ -43,22 +48,12 @@ NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives 
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
 RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 120e-6, 20e3, 2, 222e-6
 CARRIER = 4e-6
+# The top cell on the board's nets (benches/board.spice instantiates none)
+DUT = "XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene"
 
 
 class BenchError(Exception):
     pass
-
-
-def ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|aborted", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice {name}: exit {done.returncode}; {bad[:2]}")
-    return log
 
 
 def branch_deck(header, net_text, seed):
@@ -104,7 +99,7 @@ def mismatch(header, net_text, folder):
     samples = []
     for seed in SEEDS:
         deck, tags = branch_deck(header, net_text, seed)
-        log = ngspice(deck, folder, f"branches_{seed}")
+        log = settled.run_ngspice(deck, folder, f"branches_{seed}")
         found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
         missing = [tag for tag in tags if tag.lower() not in found]
         if missing:
@@ -141,11 +136,11 @@ def whole_deck(header, cells_path, vvp):
     return "\n".join([
         "* psrr: whole driver with 3-sigma branch mismatch and 20 kHz supply ripple", header,
         f".include {cells_path}", settled.kit_cells(top), board, logic,
-        f".param ripple={RIPPLE} tripple={T_RIPPLE}",
+        f".param ripple={RIPPLE} tripple={T_RIPPLE}", DUT,
         "VSIGP inps icm 0", "VSIGN inns icm 0",
         ".save v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5n {T_END} 0 50n",
-        "wrdata psrr.dat v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)", ".endc", ".end", ""])
+        "wrdata psrr.dat v(OUTP) v(OUTN) v(VDD) v(EN) v(DONE) v(xdut.run5) i(VIVDD) i(VIPVDD) v(xdut.tri) v(xdut.o2p) v(xdut.o2n)", "rusage all", ".endc", ".end", ""])
 
 
 def psrr_figures(data):

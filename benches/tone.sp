@@ -19,6 +19,8 @@ achene tone bench: from RUN, a small input step, then 1 kHz at 0.5 W (whole circ
 * Figures (benches/tone_post.py, from tone.dat): gain, eff_pct, pout_w, overshoot_pct.
 
 .include $ROOT/benches/board.spice
+* The top cell on the board's nets.
+XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene
 * Tolerances for this bench's figures (volts, watts and a 1 V step at 1 %), looser than the
 * header's, which the offset and PSRR rows need: reltol 2e-3, abstol 1 nA, vntol 10 uV, chgtol
 * 1e-13 C. At tt with bypass they took 0.69 of the time points and 0.85 of the CPU for gain 3.9900
@@ -49,5 +51,7 @@ set wr_vecnames
 run
 wrdata tone.dat v(OUTP) v(OUTN) v(INP) v(INN) v(EN) v(DONE) v(CLK) v(xdut.run5) v(PVDD) v(VDD)
 + v(DVDD) i(VIVDD) i(VIPVDD) i(VIDVDD) i(LSPK)
+* where the run's time went (time points, iterations, load and solve times) into tone.log
+rusage all
 .endc
 .end

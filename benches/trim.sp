@@ -18,10 +18,10 @@ achene trim bench: power-up offset trim of int1 with its trim DAC, signcmp and c
 *   The unused bias outputs (int2's OTA, trigen, the two pwmcmp) end in 10 uA nfet diodes as in those
 *   blocks.
 * Left out, since nothing here takes them: int2, trigen, pwmcmp, the CLK and RST2 shifters (their kit
-* buffer RST2 too). The board around it is benches/board.spice's, repeated here: one 5 V source with
-* 50 mOhm to each rail and the board's decoupling, DVDD through 1 ohm, pin current sensors; CLK, EN and
-* MUTE through 50 ohm with 5 ns edges (CLK from 1 us, EN rises at 6 us, MUTE low); inputs at VCM
-* through 100 ohm per leg; VCM bypassed by 1 uF.
+* buffer RST2 too). The board is benches/board.spice (which instantiates no top cell): one 5 V
+* source with 50 mOhm to each rail and the board's decoupling, DVDD through 1 ohm, pin current
+* sensors; CLK, EN and MUTE through 50 ohm with 5 ns edges (CLK from 1 us, 50 % duty, EN rises at
+* 6 us, MUTE low); inputs at VCM through 100 ohm per leg; VCM bypassed by 1 uF; the speaker.
 *
 * Figures (benches/trim_post.py, from trim.dat):
 *   offset_mv      the DC that the loop would hold at the final code: Rfb x the residual current that
@@ -41,41 +41,26 @@ achene trim bench: power-up offset trim of int1 with its trim DAC, signcmp and c
 *   t_cal_us       EN rising to DONE rising;  trim_code  the final code (the level-shifted bits)
 *   offset_bridge_mv  |mean(OUTP-OUTN)| over the RUN window: the halves' width mismatch alone
 * The largest step is 100 ns (architecture, Revision 2, "Run time"); tmax may be set from signoff
-* (--at tmax=50n) for the check against 50 ns. rusage prints the run's time and time points at the
-* end of run.log.
+* (--at tmax=50n) for the check against 50 ns. benches/trim.py runs this deck in two passes
+* (benches/settled.py): the operating point without device bypass, then the transient with bypass
+* from a nodeset of it. rusage prints the run's time and time points at the end of trim.log.
 
-* The top cell for its logic boundary models (achene_lin, achene_lout) only: achene is not instantiated.
-.include $ROOT/blocks/achene.spice
+* The board, with the top cell's file for its logic boundary models (achene_lin, achene_lout) only:
+* achene is not instantiated.
+.include $ROOT/benches/board.spice
 * The real calibration logic, as the top cell's d_cosim instance runs it (make rtl).
 .include $ROOT/benches/logic_calctl.spice
 
-.param dvdd=1.8 tclk=4u ten=6u tsq=78u tmax=100n
+* Solver: KLU at pivrel 1e-3, as cal (benches/cal.sp); the header's 1e-2 is the tone's.
+.option pivrel=1e-3
+
+.param tsq=78u tmax=100n
 * Rfb and C1 at tt (see the header); ilsb is the trim DAC's design LSB, 1 uA / 256.
 .param rfb=200.0k c1=40.00p ilsb=3.90625n
 
-* ---- board (as benches/board.spice) ----
-VSUP sup 0 dc {vdd}
-RSPVDD sup pvddb 0.05
-CBPVDD pvddb cbp 10u
-RBPVDD cbp 0 0.01
-VIPVDD pvddb PVDD 0
-RSVDD sup vddb 0.05
-CBVDD vddb 0 1u
-VIVDD vddb VDD 0
-VDVDD dvdds 0 {dvdd}
-RSDVDD dvdds dvddb 1
-CBDVDD dvddb 0 100n
-VIDVDD dvddb DVDD 0
-CVCM VCM 0 1u
-EICM icm 0 VCM 0 1
-RINP icm INP 100
-RINN icm INN 100
-VCLK clks 0 pulse(0 {dvdd} 1u 5n 5n {tclk/2-5n} {tclk})
-RCLK clks CLK 50
-VEN ens 0 pwl(0 0 {ten} 0 {ten+5n} {dvdd})
-REN ens EN 50
-VMUTE mutes 0 0
-RMUTE mutes MUTE 50
+* No signal: both inputs at VCM through the board's 100 ohm.
+VSIGP inps icm 0
+VSIGN inns icm 0
 * the P-side comparator's output (cmpp), as the bench square: 1 us after the CLK edges, from 4
 * periods before CAL's first release (93 us: EN at 6 us, 2 clocks of reset synchroniser, 2 of input
 * synchroniser, 16 of START). In START, which only lets the bias and CMFB settle with int1 in reset,
@@ -83,8 +68,6 @@ RMUTE mutes MUTE 50
 * square low there (both halves low, as with EN low), which spares about 14 % of the run's CPU.
 VSQ sqs 0 pulse(0 {vdd} {tsq} 5n 5n {tclk/2-5n} {tclk})
 RSQ sqs cmpp 50
-LSPK OUTP spk 40u
-RSPK spk OUTN 8
 
 * ---- logic: input buffers, calctl, output buffers (1.8 V), as in the top cell ----
 XBCLK CLK 0 0 DVDD DVDD clkd sky130_fd_sc_hd__buf_2
@@ -189,8 +172,9 @@ RWPVDD PVDD pvddi 0.01
 RWPGND 0 pgndi 0.01
 CWPVDD pvddi pgndi 2p
 
+* i(VIVDD) and i(VIPVDD) for the start check of the two passes (benches/settled.py)
 .save v(OUTP) v(OUTN) v(EN) v(DONE) v(o1p) v(o1n) v(rst15) v(run5) v(t05) v(t15) v(t25) v(t35)
-+ v(t45) v(t55) v(t65) v(t75)
++ v(t45) v(t55) v(t65) v(t75) i(VIVDD) i(VIPVDD)
 
 * DONE and RUN at about 317 us; the RUN window is 1 us + 5 whole periods after RUN
 .tran 5n 339u 0 {tmax}
@@ -200,7 +184,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat v(OUTP) v(OUTN) v(EN) v(DONE) v(o1p) v(o1n) v(rst15) v(run5) v(t05) v(t15) v(t25)
-+ v(t35) v(t45) v(t55) v(t65) v(t75)
++ v(t35) v(t45) v(t55) v(t65) v(t75) i(VIVDD) i(VIPVDD)
 rusage all
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Post script of the trim bench: reads trim.dat in $SIGNOFF_DIR and prints the figures.
+"""Figures of the trim bench (benches/trim.py calls figures()); run by hand, it reads trim.dat in
+$SIGNOFF_DIR and prints them.
 
 int1 integrates d(o1)/dt = [I - (OUTP - OUTN)/Rfb] / C1 with its inputs at VCM, where I is all of its
 summing-node current but the feedback's: trim DAC, the OTA's offset through the network, leakage. In

@@ -152,18 +152,20 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 128; a 1 V output step, then one period of 1 kHz at 0.5 W), `psrr` (30-seed branch mismatch runs, a
 3-sigma copy of the netlist, the whole circuit from RUN with 20 kHz ripple at trtol 1; also DR1's
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
-bridge halves, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
+bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
 operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
 `trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point
-with EN low, where VCM is solved. `cal`, `tone` and `psrr` are command benches that run their decks
-in two passes (`benches/settled.py`): the operating point without ngspice's device bypass, then the
-transient with bypass from a nodeset of it, checked against it at its first point (bypass from
-scratch converges to a false state; design notes, Session 3). Transient decks run on KLU (`klu
-pivrel=1e-2`; `cal` at pivrel 1e-3); `tone` loosens its own tolerances (reltol 2e-3), which its
-volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do not.
+with EN low, where VCM is solved. `cal`, `tone`, `psrr` and `trim` are command benches that run
+their decks in two passes (`benches/settled.py`): the operating point without ngspice's device
+bypass, then the transient with bypass from a nodeset of it, checked against it at its first point
+(bypass from scratch converges to a false state; design notes, Session 3). Transient decks run on
+KLU (`klu pivrel=1e-2`; `cal` and `trim` at pivrel 1e-3); `tone` loosens its own tolerances (reltol
+2e-3), which its volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do
+not. The whole-driver decks and `trim` share the board (`benches/board.spice`); the whole-driver
+decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
