@@ -51,8 +51,9 @@ achene trim bench: power-up offset trim of int1 with its trim DAC, signcmp and c
 * The real calibration logic, as the top cell's d_cosim instance runs it (make rtl).
 .include $ROOT/benches/logic_calctl.spice
 
-* Solver: KLU at pivrel 1e-3, as cal (benches/cal.sp); the header's 1e-2 is the tone's.
-.option pivrel=1e-3
+* Solver: KLU at the header's pivrel 1e-2. Cal's 1e-3 held this bench's figures but took 1.10 of
+* the CPU here (two runs side by side at tt, 3.8 % more Newton iterations; design notes, "Session 4:
+* run time").
 
 .param tsq=78u tmax=100n
 * Rfb and C1 at tt (see the header); ilsb is the trim DAC's design LSB, 1 uA / 256.

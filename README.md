@@ -162,7 +162,7 @@ with EN low, where VCM is solved. `cal`, `tone`, `psrr` and `trim` are command b
 their decks in two passes (`benches/settled.py`): the operating point without ngspice's device
 bypass, then the transient with bypass from a nodeset of it, checked against it at its first point
 (bypass from scratch converges to a false state; design notes, Session 3). Transient decks run on
-KLU (`klu pivrel=1e-2`; `cal` and `trim` at pivrel 1e-3); `tone` loosens its own tolerances (reltol
+KLU (`klu pivrel=1e-2`; `cal` at pivrel 1e-3); `tone` loosens its own tolerances (reltol
 2e-3), which its volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do
 not. The whole-driver decks and `trim` share the board (`benches/board.spice`); the whole-driver
 decks instantiate the top cell on it, `trim` its few blocks.
