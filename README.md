@@ -128,7 +128,10 @@ run, eight runs on the machine's eight cores, so a span is about one core's time
 
 The whole CI took 2571 s (43 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
 machine allows, and the tone's slowest corner over the 25 minutes a run may take (pending:
-ci_budget, with the levers tried and left).
+ci_budget, with the levers tried and left). Since that run `trim` runs in two passes like the
+whole-driver benches, at 0.71 of its CPU (its seed 1 side by side with the one-pass deck, `signoff
+sim` and a rerun of its deck, schematic; design notes, Session 4): about 75 of its 106 minutes, an
+estimate until a CI run measures it.
 
 ## Running it
 

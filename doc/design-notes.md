@@ -823,3 +823,167 @@ tri_vpp_v 2.041 / 1.527 / 1.409 / 2.949, tri_idd_ua 73.2 / 69.6 / 72.2 / 76.6 (t
 bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us, before CAL's
 first step at 93 us (cal at tt); the whole driver was not rerun. Vpp moved -0.8 to +0.8 % from the
 first cut; the rows' limits did not move.
+
+## Session 4: run time
+
+Runs: `signoff sim signoff/achene.toml BENCH --corner tt ... -j 1 --out build/signoff/cpu-*` and scratch
+reruns of the decks those runs wrote (ngspice alone, one thread, signoff's .spiceinit through
+SPICE_USERINIT_DIR, OMP_NUM_THREADS=1), all schematic, at tt, on the machine shared with other
+workers (load 3 to 10 on 8 cores). CPU is ngspice's user + system time (the two-pass benches now end
+every log with it, from the child's rusage); time points and Newton iterations are rusage's.
+
+- **CPU time is a noisy measure here; Newton iterations are not.** Two reruns of one tone deck cut
+  to 280 us, identical to the iteration (98,789 iterations, 7,488 time points: an `itl4=5` copy, see
+  below), took 386 and 236 CPU-s; seed 1 of the trim bench, the same deck, 221 CPU-s in one run and
+  269 in another. Every CPU ratio below is from runs side by side unless it says otherwise, and the
+  iteration counts, which repeat exactly, are given beside it.
+
+### trim in two passes
+- **trim is a command bench now** (benches/trim.py on settled.run_bench, as cal): its operating point
+  with EN low without device bypass, then the transient with bypass from a nodeset of it, checked at
+  its first point (outputs, VDD and PVDD pin currents and every recorded node; trim.sp now records
+  i(VIVDD) and i(VIPVDD) for it). Its `cell` list is the blocks it instantiates.
+- **The nodeset filter** took the top cell's nodes (xdut.*), which a flat deck has none of. Rule now
+  (settled.nodesets, settled.device_nodes): every node inside an instance, and each of the deck's own
+  top-level nodes that a resistor, capacitor, inductor, diode, transistor or instance touches; not a
+  node that only ideal sources touch (the bench's icm between EICM and VSIGP/VSIGN), on which KLU
+  cannot make the nodeset's matrix element. On trim at tt: 332 nodesets, 244 inside instances. The
+  whole-driver decks get their board nodes too (tone 416 against 392).
+- **trim.sp includes benches/board.spice.** Its board lines were board.spice's at 50 % duty and no
+  ripple (VSUP's sine term is zero, VCLK's high time duty x tclk - 5 ns = tclk/2 - 5 ns); its inputs now
+  go through the same 0 V VSIGP/VSIGN sources as cal's. What trim needed that board.spice did not
+  give: a board without the top cell. board.spice instantiated XDUT (achene), which trim, without
+  int2, trigen and pwmcmp, cannot take. Fix: the XDUT line moved into cal.sp, tone.sp and psrr's deck.
+- **The Session 3 table is not this commit's trim.** Seeds 1-3 in two passes read codes 129, 125,
+  128 and raw offsets 0.46, 1.66, 0.29 mV, against 136, 126, 133 and 7.30, 1.52, 3.22 mV in "Session 3:
+  trim bench". That table was made on the trim branch before the stacked trim-DAC units and the
+  per-finger hbridge were merged (at code 128 the DAC's unit mismatch is part of the raw offset), so
+  the comparison below is with this commit's one-pass deck bench, rerun on the same seeds (its
+  composed run.sp with signoff's sample header lines: MC_MM_SWITCH=1, seed N).
+- **A rerun without the logic's model ran on without calctl.** The first scratch reruns of the seed
+  decks lacked the link to calctl_cosim.vvp that signoff makes in a run folder; ngspice printed
+  "mismatched XSPICE/co-simulator input counts: 6/0", ran the whole transient with no logic, and
+  exited 0 (8,500 time points instead of 13,400). Fix: settled.run_ngspice fails a run on that line
+  (settled.BAD_LOG, tests/test_settled.py); the reruns were redone with the link.
+- **KLU's pivot threshold 1e-3 does not pay on trim.** Side by side at tt (two passes): pivrel 1e-3
+  162 CPU-s and 87,311 iterations, the header's 1e-2 147 CPU-s and 84,117; on seed 1 both 269 CPU-s
+  (91,825 and 92,447 iterations). trim stays on the header's 1e-2.
+
+Figures (offset_mv, offset_raw_mv in mV; t_cal_us 311.00 in every run):
+
+| run | CPU | iterations | offset | raw | code | bridge |
+|---|---|---|---|---|---|---|
+| tt, one pass (deck bench, commit 93aa265; cpu-trim-base) | 251 s (one run) | 80,411 | 0.00008 | 0.0185 | 128 | 0.00000 |
+| tt, two passes, pivrel 1e-3 (cpu-trim-2p) | 137 s (one run; 162 beside 1e-2) | 87,311 | 0.0049 | 0.0203 | 128 | 0.0003 |
+| tt, two passes, pivrel 1e-2 (scratch rerun) | 147 s (beside 1e-3) | 84,117 | 0.0037 | 0.0167 | 128 | 0.0001 |
+| seed 1, one pass / two passes | 377 / 269 s (side by side) | 90,616 / 92,447 | 0.344 / 0.564 | 0.465 / 0.464 | 128 / 129 | 0.587 / 0.057 |
+| seed 2, one pass / two passes | 244 / 194 s (not side by side) | 83,925 / 82,958 | 0.263 / 0.259 | 1.662 / 1.659 | 125 / 125 | 0.074 / 0.042 |
+| seed 3, one pass / two passes | 273 / 211 s (not side by side) | 95,138 / 93,447 | 0.243 / 0.245 | 0.292 / 0.292 | 128 / 128 | 0.003 / 0.006 |
+
+(two passes: the committed bench, `signoff sim ... trim --corner tt --samples 3 -j 3 --out
+build/signoff/cpu-trim-final-s3`, 644 CPU-s for the three; one pass: scratch reruns, three at once.)
+The two passes take 0.71 of the CPU (seed 1 side by side) with the same iterations to 2 %: bypass
+halves the device evaluation (load time 85-90 s against 190 s at tt), as on the tone in Session 3.
+The figures hold: offset_mv moved 0.005 mV at tt, 0.02 mV on seeds 2 and 3, and 0.22 mV on seed 1,
+whose raw offset (0.46 mV) sits at the search's rounding point (the half-LSB cell's 0.39 mV): there
+the last bit turned from 128 to 129, a quarter LSB either side, against the 2 mV limit (worst of the
+CI run's 20 seeds 0.75 mV). offset_bridge_mv is the trtol-7 transient's (Session 3) and moved most.
+For the 20 seeds of CI, 0.71 of the CI run's 106 CPU-minutes is about 75.
+
+- **The tone's reltol (2e-3) on trim: 0.7 of the CPU, and a seed two codes off.** At tt (scratch
+  rerun beside the committed deck): 178 against 249 CPU-s, 58,550 against 84,117 iterations, offset
+  0.0128 mV, code 128. On seeds 1-3 (`signoff sim ... trim --samples 3 -j 3` in a copy of this commit
+  with `.option reltol=2e-3` in trim.sp): 62,711-68,454 iterations against 82,958-93,447, seeds 1
+  and 3 as before (0.585 and 0.262 mV, codes 129 and 128), but seed 2 ended on code 127 with 1.017 mV
+  against code 125 with 0.259 mV: the search's decisions rest on int1's ramp of a few mV over 24 us,
+  and a 2 LSB error takes 0.76 mV of the 2 mV row's 1.25 mV margin (CI's worst seed 0.75 mV). Not
+  taken.
+
+### psrr on settled.run_ngspice
+- psrr's own runner is gone: its 30 branch decks and both passes go through settled.run_ngspice,
+  which also fails on "Transient op" and a co-simulator that did not load. Its deck instantiates the
+  top cell itself (above) and prints rusage.
+- **pivrel 1e-3 does not keep its figure.** The psrr transient at tt (scratch reruns of the deck of
+  `signoff sim psrr --corner tt`, build/signoff/cpu-psrr-base, side by side): pivrel 1e-2 with the old
+  nodesets (xdut.* only) 60.70 dB (92.2 uV at the output), 789 CPU-s, 205,264 iterations; pivrel
+  1e-3 54.48 dB (188.7 uV), 859 CPU-s, 216,430 iterations. The bench as committed (pivrel 1e-2, new
+  nodesets) read 62.61 dB (74.1 uV), triangle tracking 3.62 mV (3.52 mV with the old nodesets), in
+  606 CPU-s (not side by side). psrr keeps 1e-2.
+- What these runs show of psrr itself: three runs that differ only in solver details (the nodesets
+  on 24 board nodes, the pivot threshold) read 74, 92 and 189 uV at 20 kHz, 54.5-62.6 dB against the
+  50 dB row. The figure carries a numerical spread of that size at trtol 1 and 50 ns steps; the row
+  holds by 4.5 dB in the worst of them. Not fixed here (no solver setting was found that removes it).
+
+### settled's dropped cards
+- Pass 1 dropped the '+' continuation lines only after a .save, so a continued .tran (or .meas,
+  .print) left its tail appended to the line before it. Now every dropped card (.save, analyses,
+  .meas/.print/.plot/.four/.probe, .end) takes its continuation lines, .control blocks go whole, and a
+  .control without .endc fails (tests/test_settled.py: test_every_dropped_card_takes_its_continuations,
+  test_unclosed_control_fails).
+
+### tone and cal: where the time goes
+Baselines (this commit's benches, `signoff sim ... --corner tt --samples 0`, build/signoff/cpu-tone-base
+and cpu-cal-base): the tone 1,177 CPU-s, 28,664 accepted and 3,883 rejected time points, 463,117
+Newton iterations (16 an accepted point), device evaluation 72 % of the analysis, KLU factor 17 %;
+cal 262 CPU-s, 13,292 and 2,155 points, 96,271 iterations (7.2 a point). For comparison trim 6.4 and
+psrr 5.5 iterations a point. Figures: tone gain 3.9898, pout 0.4971 W, efficiency 90.13 %, overshoot
+15.9 %; cal offset 0.0042 mV, code 128, t_cal 311.0 us, pop 0.45 mV, idle current 1.137 mA (at 45 and
+55 % duty 0.00001 and 0.0003 mV, pops 0.001 and 1e-7 mV).
+
+- **The tone's overshoot reads 12-16 % at this commit, against 3.2 % in the CI run of 0341218.** The
+  same tone from a copy of commit 93aa265 (HEAD of this session's start: old nodesets, the top cell in
+  board.spice) read 12.1 % (gain 3.9900, pout 0.4971 W, efficiency 90.13 %); this session's deck 15.9 %.
+  The carrier-period mean of OUTP - OUTN wanders +-100 mV around its 1 V final value from 8 us after
+  the step (the trtol-7 idle limit cycle, architecture "Numerics"), so the figure is the transient's
+  and moves with any change of numerics; the CI run predates the merge of branch tri (trigen's new
+  servo). It holds the 20 % row by 4 points. Any lever that moves the tone's numerics moves this figure at
+  random within that band; `make trtol1` is still the run that judges the loop (pending
+  trtol1_rerun).
+- **itl4 does nothing here: ngspice raises the transient iteration limit to 100.** (NIiter: "some
+  convergence issues that get resolved by increasing max iter".) A tone copy with `itl4=5` ran to
+  the same iteration count as without. So a time point whose Newton fails costs 100 or more
+  iterations before the step is cut by 8. The tone's record shows step ratios of exactly 1/4 and 1/8
+  (a failed attempt after the step doubled) 657 times and 1/32 and 1/64 (two failures) 225 times:
+  about 880 failed attempts, at least 88,000 iterations (19 % of the run); of the 657 single
+  failures 592 are in the sine part, and 656 lie within 300 ns of an output crossing (536 within
+  100 ns).
+- **A bridge edge with load current costs hundreds of iterations.** One hbridge half alone (scratch
+  deck: 250 kHz square at 80 %, 40 uH + 8 ohm to 2.5 V, 0.19 A, the tone's tolerances, 100 ns
+  ceiling): 6.7 iterations a point over 40 us; by runs ending every 0.25 us, the falling edge (high
+  side off, the current into the low side's body diode) took 461 iterations in 30 points, the rising
+  edge 199 in 26, and the steps between edges about 3 a point. On that deck no option moved it much:
+  trtol 3 +16 %, 1 +95 %; tmax 50 n +11 %, 200 n -4 %; gmin 1e-10 -9 %; rshunt 1e9 -9 %; Sparse -3 %;
+  Sparse with bypass -14 %; pivrel 1e-3 +1 %; xmu 0.45 -8 %; maxord 1 +197 % (iterations).
+- **Not the logic.** The tone deck to 100 us with calctl's d_cosim, its bridges and buffers replaced
+  by PWL sources at RUN's levels: 24,179 iterations against 24,148.
+- **Not bypass.** To 280 us without bypass: 96,109 iterations against 98,789 with it (bypass makes an
+  iteration cheaper, not fewer).
+
+Levers measured on the tone deck cut to 300 us (7,223 accepted points to there; CPU in seconds,
+runs side by side where marked with the same letter):
+
+| setting | iterations | accepted | rejected | CPU |
+|---|---|---|---|---|
+| as committed (100 ns ceiling) | 107,779 | 7,223 | 885 | 215 (a) |
+| 50 ns ceiling | 100,127 | 9,717 | 756 | 272 |
+| 30 ns ceiling | 95,399 | 13,073 | 571 | 214 |
+| 20 ns ceiling | 94,585 | 17,369 | 426 | 221 (a) |
+| 10 ns ceiling | 124,994 | 32,064 | 429 | 336 (a) |
+| KLU pivrel 1e-3 | 107,926 | 7,209 | 883 | 299 |
+| method=gear | 132,818 | 9,675 | 3,271 | 339 |
+| gmin 1e-10 | 108,277 | 7,246 | 874 | 236 |
+| rshunt 1e9 | 114,960 | 7,433 | 979 | 244 |
+
+A lower ceiling trades Newton failures for time points: 12 % fewer iterations at 20 ns cost 2.4 times
+the points and 3 % more CPU side by side. None is taken.
+
+cal (the whole deck, three side by side): 50 ns ceiling (as committed) 248 CPU-s, 96,271
+iterations, 13,292 points; 100 ns 255 CPU-s, 100,691, 10,444, offset 0.0008 mV, pop 0.002 mV, code
+128; 25 ns 295 CPU-s, 110,925, 20,733, offset 0.0040 mV, pop 0.36 mV, code 128. Half its points sit
+at the 50 ns ceiling and a third within 60 ns of a CLK edge (24 points an edge: the pulse's
+breakpoints cut the step to a tenth), but neither ceiling buys CPU. With reltol 2e-3 (the tone's)
+it took 87,717 iterations (0.91; offset 0.0057 mV, pop 1e-6 mV, idle current 1.148 mA, code 128): not
+taken for 9 %, since cal's offsets rest on nA of trim current and the SAR's last decision.
+
+What is left for tone and cal is not numerics: the tone's 4 corners of 1.14 ms (the sine period it
+measures is 1 ms of it), cal's 11 runs (4 corners, 5 seeds, 2 duties).
