@@ -876,6 +876,7 @@ Figures (offset_mv, offset_raw_mv in mV; t_cal_us 311.00 in every run):
 | tt, one pass (deck bench, commit 93aa265; cpu-trim-base) | 251 s (one run) | 80,411 | 0.00008 | 0.0185 | 128 | 0.00000 |
 | tt, two passes, pivrel 1e-3 (cpu-trim-2p) | 137 s (one run; 162 beside 1e-2) | 87,311 | 0.0049 | 0.0203 | 128 | 0.0003 |
 | tt, two passes, pivrel 1e-2 (scratch rerun) | 147 s (beside 1e-3) | 84,117 | 0.0037 | 0.0167 | 128 | 0.0001 |
+| tt, the committed bench (two passes, pivrel 1e-2; cpu-trim-final-tt) | 196 s (one run) | 84,261 | 0.0054 | 0.0172 | 128 | 0.0001 |
 | seed 1, one pass / two passes | 377 / 269 s (side by side) | 90,616 / 92,447 | 0.344 / 0.564 | 0.465 / 0.464 | 128 / 129 | 0.587 / 0.057 |
 | seed 2, one pass / two passes | 244 / 194 s (not side by side) | 83,925 / 82,958 | 0.263 / 0.259 | 1.662 / 1.659 | 125 / 125 | 0.074 / 0.042 |
 | seed 3, one pass / two passes | 273 / 211 s (not side by side) | 95,138 / 93,447 | 0.243 / 0.245 | 0.292 / 0.292 | 128 / 128 | 0.003 / 0.006 |
