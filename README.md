@@ -128,7 +128,10 @@ run, eight runs on the machine's eight cores, so a span is about one core's time
 
 The whole CI took 2571 s (43 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
 machine allows, and the tone's slowest corner over the 25 minutes a run may take (pending:
-ci_budget, with the levers tried and left).
+ci_budget, with the levers tried and left). Since that run `trim` runs in two passes like the
+whole-driver benches, at 0.71 of its CPU (its seed 1 side by side with the one-pass deck, `signoff
+sim` and a rerun of its deck, schematic; design notes, Session 4): about 75 of its 106 minutes, an
+estimate until a CI run measures it.
 
 ## Running it
 
@@ -157,18 +160,20 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 128; a 1 V output step, then one period of 1 kHz at 0.5 W), `psrr` (30-seed branch mismatch runs, a
 3-sigma copy of the netlist, the whole circuit from RUN with 20 kHz ripple at trtol 1; also DR1's
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
-bridge halves, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
+bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
 operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
 `trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point
-with EN low, where VCM is solved. `cal`, `tone` and `psrr` are command benches that run their decks
-in two passes (`benches/settled.py`): the operating point without ngspice's device bypass, then the
-transient with bypass from a nodeset of it, checked against it at its first point (bypass from
-scratch converges to a false state; design notes, Session 3). Transient decks run on KLU (`klu
-pivrel=1e-2`; `cal` at pivrel 1e-3); `tone` loosens its own tolerances (reltol 2e-3), which its
-volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do not.
+with EN low, where VCM is solved. `cal`, `tone`, `psrr` and `trim` are command benches that run
+their decks in two passes (`benches/settled.py`): the operating point without ngspice's device
+bypass, then the transient with bypass from a nodeset of it, checked against it at its first point
+(bypass from scratch converges to a false state; design notes, Session 3). Transient decks run on
+KLU (`klu pivrel=1e-2`; `cal` at pivrel 1e-3); `tone` loosens its own tolerances (reltol
+2e-3), which its volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do
+not. The whole-driver decks and `trim` share the board (`benches/board.spice`); the whole-driver
+decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
