@@ -3,14 +3,29 @@
 #                  bench module that holds its RUN outputs (build/rtl/run_hold.vvp)
 #   make demo      the cal and tone benches at typical, and the README's plot
 #   make test      own tests (pytest), then signoff run on every configuration in signoff/
+#   make layout    int1 drawn from the kit's Magic generators (layout/int1.tcl): build/layout/int1.gds
+#   make layout-png  doc/int1_layout.png from that GDS (scripts/layout_png.py, KLayout's Python module)
 #   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
 #                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl demo test pytest signoff trtol1 clean
-all: rtl
+.PHONY: all rtl layout layout-png demo test pytest signoff trtol1 clean
+all: rtl layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/int1.gds
+build/layout/int1.gds: layout/int1.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 || { tail -20 build/layout/int1.log; exit 1; }
+	@grep -q "INT1 bbox" build/layout/int1.log || { echo "layout: Magic did not finish int1"; tail -20 build/layout/int1.log; exit 1; }
+	@grep "INT1 bbox" build/layout/int1.log
+
+# $(PYTHON_EXE) is the Python with KLayout's module on this machine
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout-png: build/layout/int1.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png --width 900
 
 rtl: build/rtl/calctl_cosim.vvp build/rtl/run_hold.vvp
 build/rtl/calctl_cosim.vvp: $(RTL)
@@ -34,7 +49,7 @@ trtol1: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
