@@ -32,6 +32,14 @@ def render(gds, png, cell=None, width=900, lyp=None):
         view.load_layer_props(lyp)
     else:
         view.add_missing_layers()
+    # marker layers (areaid, 81/*) drawn as outlines would cover the devices: hide them
+    props = view.begin_layers()
+    while not props.at_end():
+        node = props.current()
+        if node.source_layer == 81:
+            node.visible = False
+            view.set_layer_properties(props, node)
+        props.next()
     view.max_hier()
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     height = max(1, round(width * box.height() / box.width()))
