@@ -14,9 +14,9 @@ inside the transistor simulation through ngspice's d_cosim. On the schematic (CI
 tone at 0.5 W with a closed-loop gain of 3.984-3.993 (4 +- 3 %), and holds 57.5-62.5 dB of PSRR and
 87-92 % efficiency at every locked corner. Not met or not built yet, all in `signoff/pending`: the
 power switches' gate voltage at ff_cold (5.5 V drivers on gates documented to 5.5 V), the triangle
-servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the drawn first
-integrator, the real-number model, the logic's own bench and flow, pgood and the bandgap, and CI's
-CPU budget.
+servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the whole-driver rows on
+the drawn first integrator (drawn, DRC and LVS clean, timed in one cal), the real-number model, the
+logic's own bench and flow, pgood and the bandgap, and CI's CPU budget.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ clocks) -> MUTED or RUN.
 
 ## Results
 
-All figures below are from the schematic (transistors; no layout exists yet), made by one run of
+All figures below are from the schematic (transistors; int1's layout came later), made by one run of
 `.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 0341218, 2026-12-21, at the
 locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
 -40 C) and over signoff's fixed mismatch seeds at tt; it ended SIGNOFF OPEN (exit 0) in 2571 s.
@@ -130,12 +130,31 @@ The whole CI took 2571 s (43 minutes) on eight cores. It is over the 200 CPU-min
 machine allows, and the tone's slowest corner over the 25 minutes a run may take (pending:
 ci_budget, with the levers tried and left).
 
+## Layout of int1
+
+The first integrator with its OTA and trim DAC is drawn by one Magic Tcl script from the kit's device
+generators (`layout/int1.tcl`, `make layout`): the DAC's 478 unit cells in an array of mirrored,
+interleaved rows between dummies, R1/R2/Rfb1/Rfb2 as 16 interleaved common-centroid units with
+dummies, C1/C2 as a 4 x 4 common-centroid array of MIM units, the OTA's input pair and mirrors split
+in A B B A, guard rings (design notes, Session 4). `signoff/int1.toml` judges it: DRC 0 in the kit's
+KLayout deck and in Magic's full rules, LVS match, 772 x 752 um (581,290 um2), 25.7 pF of extracted
+wiring capacitance, and one row on the extracted cell alone (output CM ripple, `benches/int1_cell.sp`:
+56.4 mV at tt against 100 mV). One `cal` at tt with the extracted int1 in the whole driver met cal's
+rows (offset 0.002 mV, code 128) and took 19.5 CPU-minutes against the schematic's 5.5: the other
+benches still simulate int1's schematic (pending: int1_layout).
+
+![int1 layout](doc/int1_layout.png)
+
+`doc/int1_layout.png`: made by `make layout-png` (`scripts/layout_png.py`, KLayout's Python module,
+from build/layout/int1.gds of `make layout`); marker layers hidden.
+
 ## Running it
 
 Tools the project needs: `signoff` (the sign-off command installed on this machine; only its last
 line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (`ivlng`), the SKY130 kit
-under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
+under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, scipy and matplotlib
+(`requirements.txt`); the layout's PNG and its tests use a Python with KLayout's module (`$PYTHON_EXE`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
   typical (`signoff sim`, about 6 and 21 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
@@ -143,6 +162,8 @@ under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`req
 - `make test`: the tests. The project's own tests (pytest: measurements, netlist scaling, post
   scripts, run times), then `signoff run` on each configuration in `signoff/`. `.ci/run` installs
   what it uses, runs exactly this, and then prints each bench's run time and the open items.
+- `make layout`: int1's GDS from `layout/int1.tcl` (about 9 s of Magic), which `make test` builds
+  before `signoff run signoff/int1.toml`; `make layout-png` redraws `doc/int1_layout.png`.
 - `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
   at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
 
@@ -167,7 +188,7 @@ volt- and watt-sized figures allow and the microvolt rows of `cal` and `psrr` do
 
 ## Repository
 
-`blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
+`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
 bench logic module, `scripts/` measurements, plots and run times (Python), `tests/` own tests
 (`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
 the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table

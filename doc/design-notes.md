@@ -823,3 +823,114 @@ tri_vpp_v 2.041 / 1.527 / 1.409 / 2.949, tri_idd_ua 73.2 / 69.6 / 72.2 / 76.6 (t
 bench's. From EN every corner and duty is within 5 mV of its final mean by 91 us, before CAL's
 first step at 93 us (cal at tt); the whole driver was not rerun. Vpp moved -0.8 to +0.8 % from the
 first cut; the rows' limits did not move.
+
+## Session 4: int1 layout
+
+int1 (int1.spice with ota2s.spice and trimdac.spice) drawn flat by one Magic Tcl script,
+`layout/int1.tcl` (`make layout`, about 9 s of Magic: build/layout/int1.gds), from the kit's device
+generators (`magic::gencell_makecell sky130::...`). Devices keep the schematic's sizes; where a
+schematic device has m or nf, the layout has the same total width as fingers or separate units.
+
+### Floorplan and wiring
+- **Trim DAC unit array** (bottom left): 478 units of two W=1 L=16 devices in series (one nf=2
+  generator cell: drain strip, mid strip, VSS strip; the mid strips of a bit are joined as in the
+  schematic, where each bit is one upper and one lower device of m units) plus the half cell (nf=4:
+  four devices in series), 8 units a row between two dummies (gate, drain, mid and source on VSS),
+  a dummy row above and below: 62 rows. Each group's rows stand in mirrored pairs about the array's
+  middle, interleaved (bit 7 and the fixed mid-code cell 8 pairs each, bit 6 4, the IBD diode 5 with
+  7 units in one row, bit 5 2, bit 4 and the bias sink 1 each), bits 0-3 and the half cell in the two
+  middle rows: each group's centroid is the array's centre. Gates are on a metal1 rail under each
+  row, joined left of the array to IBD. A p-tap stripe in every channel (latch-up) and a p-tap ring.
+- **Device rows** above it: the DAC's switches, splitters and bias devices, the OTA (input pair
+  XM2/XM3 and the output sources XM8/XM9 each as two halves in A B B A; the loads XM4/XM5 and the
+  CMFB pair XM11/XM12 likewise; every MOSFET with the generator's own guard ring), the OTA's poly
+  resistors and MIM capacitors, and int1_net's logic and switches (NMOS and PMOS rows apart, one
+  n-well over each PMOS row).
+- **Resistor array**: R1, R2, Rfb1, Rfb2 as their 16 units of 437.7 um x 2.85 um, interleaved in a
+  sequence whose second half mirrors the first (F1 R1 F2 R2 F1 R1 F2 R2 | R2 F2 R1 F1 R2 F2 R1 F1),
+  two dummies (both ends on VSS) each side, p-tap ring.
+- **Capacitor array**: C1 and C2 as 8 MIM units of 49.85 um each in a 4 x 4 common centroid
+  (A B B A / B A A B / B A A B / A B B A); no dummy units. Each unit reaches the channel beside it
+  that carries its own nets (C1 channels 0, 2, 4; C2 channels 1, 3), top plate on metal4, bottom
+  plate on metal3.
+- **Wiring** is a fixed scheme, not a router: each terminal drops a metal2 stub to a metal3 track of
+  its net in the channel above its row (sources, drains, capacitor plates) or below it (gates, guard
+  rings, resistor ends), and tracks run right to one vertical metal2 spine per net; the capacitor
+  array's four nets cross the resistor array on metal4. Ports are labelled on their spines' tops.
+
+### Failures met, with cause and fix
+- **Generator trap, snaked poly resistor.** `res_high_po_0p35` with `snake 1` draws the end contacts
+  with no li or metal1 on them (and in another scale); the 3015 um and 2000 um CM-sense resistors
+  are drawn instead as 30 x 100.5 um and 20 x 100 um straight segments (`nx`) joined in series by
+  metal1. LVS merges series resistors, so they match the schematic's single devices.
+- **Generator trap, MIM size.** The MIM generator's check clamps w and l to 30 um; the schematic's
+  49.85 um (C1/C2 units) and 48 um (Miller) capacitors are drawn through `gencell_makecell`, which
+  draws without that check. Both DRC decks pass them.
+- **Generator trap, fingers.** A generator MOSFET with nf > 1 leaves its fingers' gate contacts and
+  its source and drain strips unconnected; the script joins the lower gate bars in metal1 and gives
+  each strip a stub. The same property makes the DAC unit: nf=2 is two devices in series.
+- **First DRC: 31 rules failed** (`signoff run signoff/int1.toml --only drc,lvs`). Causes and fixes:
+  the script's own p-tap rings had contact lines meeting at the corners (licon.2, li.3, li.5):
+  contact lines now stop 1.2 um short of the corners, with li 0.1 um past their ends; the DAC row
+  that holds the half cell is longer than the others and ran through the ring (nsdm/psdm overlap,
+  diff/tap.3, poly.7 and more, all at one place): the ring now follows the rows' real right edge;
+  the dummy units' gate tie left a 0.11 um notch in metal1 under the strip's via (m1.2, 141 in
+  KLayout, 423 in Magic): the tie now reaches the via; the resistor array's ring touched the
+  resistor heads (poly.9, 128): moved 0.6 um off; a metal3 track 1 um under an OTA capacitor's plate
+  (capm.11 wants 1.34 um to unrelated metal3, capm.2b_a 1.2 um): the capacitor row keeps 1.6 um
+  below its plate; 1596 n-diffusions of the unit array lay farther than 15 um from a p-tap (LU.2, in
+  Magic only): a p-tap stripe in each channel of the array, joined to the ring.
+- **First LVS: ports VSS, FBN and OP shorted.** The resistor array's upper tracks (metal3) lay at the
+  height of the device rows' top channel and crossed its tracks where both run past the spines. The
+  resistor array now stands with its tracks above the rows' top channel, and the capacitor array's
+  metal4 lines above those. Then LVS matched.
+- **Extraction: Magic's perimeter capacitance of the MIM units.** Magic adds about 214 fF between the
+  plates of a 49.85 um MIM unit (a lone unit extracted in a scratch cell) beside the kit's device, so
+  the extraction carries 1967 fF of wiring across C1 (ON-SA) and 1918 fF across C2 (OP-SB): the
+  simulated integrating capacitance is 4.9 % above the schematic's 40 pF (tau1 about 8.4 us, not 8),
+  and the two sides differ by 0.12 % of C. Not corrected in the sizes.
+- **The int1 bench cannot run on the extraction.** It instantiates int1's two halves (int1_net,
+  ota2s_core, ota2s_cms) to break the loops inside; the extraction is one flat int1 ("unknown subckt
+  int1_net"). signoff/int1.toml's row reads a new bench, `benches/int1_cell.sp`: the whole cell as one
+  instance, the int1 bench's ripple run. With int1's layout key in achene.toml the int1 bench's four
+  rows (int1_phase_margin and int1_cmfb_phase_margin, locked; int1_ota_gain, int1_ota_gain_swing) get
+  no value at all (`signoff sim signoff/achene.toml int1 --corner tt --out build/signoff/lay-int1`):
+  the loop breaks need a bench that cuts the extracted netlist's nets (as psrr scales a copy of it by
+  net names), or the schematic halves beside the extraction; not done.
+
+### Figures (extracted layout unless said otherwise)
+- Size: 772.35 x 752.45 um (Magic's bounding box); `int1.area_um2` = 581,290 um2
+  (`signoff run signoff/int1.toml --only drc,lvs`, layout of commit a83d7a3). The DAC's unit array
+  with its ring is 374 x 366 um (a quarter of it); the device rows above it use little of their
+  width, and the spines, the resistor array and the capacitor array fill the rest.
+- DRC: 0 errors in the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) and 0 in
+  Magic's drc(full); antennas and density not run (signoff's notes). LVS: match (Magic's flat
+  extraction against the three schematic files; the dummies, shorted, are dropped). Same run.
+- Extracted netlist (`signoff extract signoff/int1.toml int1`, build/extracted/int1.spice): 1592
+  devices (the three schematic files hold 130 device lines, several with m or nf) and 25,748 fF of wiring
+  capacitance (`int1.wiring_fF`, pex check). The largest shares: IBD to VSS 6,718 fF (the unit
+  array's gate rails and poly), C1's and C2's parallel 1,967 and 1,918 fF (above), the DAC's bit 7
+  and mid-code drains about 675 fF each to VSS, VDD to VSS 632 fF.
+- `int1_cell` at tt (`signoff sim signoff/int1.toml int1_cell --corner tt`): output CM ripple
+  56.4 mV extracted, 53.7 mV on the schematic (`--schematic`); cell VDD current with IB and IBD
+  274.1 uA both.
+- The planted layout fault (tests/faults/int1_swapped_units.patch: R1b's and R2b's upper ends
+  exchanged) fails LVS: `signoff run signoff/int1.toml --only faults` passed its faults check
+  (the patched copy's LVS failed), 201 s.
+
+### The whole driver on the extracted int1: one cal at tt
+`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/lay-cal`, with `layout = "build/layout/int1.gds"` in achene.toml's [[cell]] int1 (the
+other 12 cells schematic; `--at duty=0.5` makes it one run, the nominal duty, instead of the three that
+the duty rows would add): t_cal_us 311, offset_mv 0.0020, offset_raw_mv 0.068, pop_mv 0.00010,
+trim_code 128, iq_ma 1.1228, vcm_err_mv 0.0013; all of cal's rows met. CPU (`/usr/bin/time`, one
+ngspice at a time on a machine busy with other runs): 19.5 CPU-minutes for the command, of which
+Magic's extraction about 1.7, the operating-point pass 0.5 and the transient 17.7 (14,265 time
+points). The schematic's cal at tt takes about 5.5 CPU-minutes (README's table): the extracted int1
+makes the whole-driver transient about 3.2 times slower. The cause is the device count: every DAC
+unit and finger is its own MOSFET in Magic's netlist (1592 devices in int1 against about 500 MOSFETs
+in the whole schematic driver). With int1's layout in every whole-driver bench, CI's 306
+CPU-minutes would grow by roughly 2 to 3 times on cal, tone, psrr and trim. A lever not tried: the
+project's own extraction (`extracted = "path"`, which signoff accepts if it matches the schematic and
+keeps at least half of Magic's capacitance) with each bit's parallel units merged back into one
+device of m units, as the schematic has them.
