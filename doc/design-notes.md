@@ -917,6 +917,14 @@ schematic device has m or nf, the layout has the same total width as fingers or 
 - The planted layout fault (tests/faults/int1_swapped_units.patch: R1b's and R2b's upper ends
   exchanged) fails LVS: `signoff run signoff/int1.toml --only faults` passed its faults check
   (the patched copy's LVS failed), 201 s.
+- The whole configuration, `signoff run signoff/int1.toml -j 1` (layout of commit a83d7a3, worktree
+  of commit 8bd20f2): SIGNOFF PASS (lock, drc, lvs, pex, spec, faults). Its row on the extracted
+  cell: output CM ripple 56.4 mV at tt, 34.5 mV at ss_cold, 65.4 mV at ff_cold (limit 100); CM
+  offset 1.09 / 7.44 / -0.09 mV; cell current 274.1 / 267.3 / 278.7 uA. CPU 24.7 minutes by
+  `/usr/bin/time` (user and system of the command and the children it waited for); 25 minutes of
+  wall time on a busy machine: DRC 17 minutes (3.6 in the first run, on a quieter machine), the
+  three int1_cell runs on the extraction 7.4 (tt), 12.2 (ss_cold) and 13.4 minutes (ff_cold) of wall
+  time, two at once despite `-j 1`.
 
 ### The whole driver on the extracted int1: one cal at tt
 `signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
