@@ -259,7 +259,6 @@ for {set i 0} {$i < $total} {incr i} {
     incr done($best)
 }
 # one row of the diode group holds 7 units (79 = 9 x 8 + 7)
-set half [lindex $seq end]
 set lo $seq
 set hi [lreverse $seq]
 set i [lsearch $lo d]
@@ -594,7 +593,6 @@ cd $OUT
 writeall force
 save int1
 gds write int1.gds
-puts "INT1 size [expr {[lindex [box values] 0]}]"
 select top cell
 set b [box values]
 puts [format "INT1 bbox %.2f x %.2f um" [expr {([lindex $b 2]-[lindex $b 0])/200.0}] [expr {([lindex $b 3]-[lindex $b 1])/200.0}]]

@@ -1,4 +1,4 @@
-"""The layout's own helpers: the planted layout fault still applies to the script, and the PNG renderer.
+"""Tests of the layout's own files: the planted layout fault still applies to the script, and the PNG renderer.
 
 The renderer needs KLayout's Python module, which the machine's $PYTHON_EXE has (the project's venv
 does not): it runs there as a subprocess, and the tests fail if no such Python exists."""
