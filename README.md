@@ -140,8 +140,10 @@ in A B B A, guard rings (design notes, Session 4). `signoff/int1.toml` judges it
 KLayout deck and in Magic's full rules, LVS match, 772 x 752 um (581,290 um2), 25.7 pF of extracted
 wiring capacitance, and one row on the extracted cell alone (output CM ripple, `benches/int1_cell.sp`:
 56.4 mV at tt against 100 mV). One `cal` at tt with the extracted int1 in the whole driver met cal's
-rows (offset 0.002 mV, code 128) and took 19.5 CPU-minutes against the schematic's 5.5: the other
-benches still simulate int1's schematic (pending: int1_layout).
+rows (offset 0.002 mV, code 128) and took 19.5 CPU-minutes against the schematic's 5.5.
+`signoff/achene.toml` now names int1's layout, so every whole-driver bench simulates the extraction;
+no whole run has been made with it, and the int1 bench, which breaks loops inside int1's schematic
+halves, gets no value on it (pending: int1_layout, the int1 rows, ci_budget).
 
 ![int1 layout](doc/int1_layout.png)
 

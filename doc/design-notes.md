@@ -942,3 +942,6 @@ CPU-minutes would grow by roughly 2 to 3 times on cal, tone, psrr and trim. A le
 project's own extraction (`extracted = "path"`, which signoff accepts if it matches the schematic and
 keeps at least half of Magic's capacitance) with each bit's parallel units merged back into one
 device of m units, as the schematic has them.
+- The last commit of the session adds int1's layout key to achene.toml on its own, as the records
+  above stand: from it on every whole-driver bench simulates the extraction (at about 3 times the
+  transient CPU, untested as a whole), and the int1 bench's four rows have no value (pending).
