@@ -5,14 +5,17 @@
 #   make test      own tests (pytest), then signoff run on every configuration in signoff/
 #   make layout    int1 drawn from the kit's Magic generators (layout/int1.tcl): build/layout/int1.gds
 #   make layout-png  doc/int1_layout.png from that GDS (scripts/layout_png.py, KLayout's Python module)
+#   make extracted the netlist that the benches simulate for int1: Magic's flat extraction of that GDS
+#                  (build/magic/int1.spice) with parallel identical devices merged into one instance
+#                  with m (scripts/merge_extracted.py): build/merged/int1.spice
 #   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
 #                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout layout-png demo test pytest signoff trtol1 clean
-all: rtl layout
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 clean
+all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/int1.gds
@@ -21,6 +24,14 @@ build/layout/int1.gds: layout/int1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 || { tail -20 build/layout/int1.log; exit 1; }
 	@grep -q "INT1 bbox" build/layout/int1.log || { echo "layout: Magic did not finish int1"; tail -20 build/layout/int1.log; exit 1; }
 	@grep "INT1 bbox" build/layout/int1.log
+
+# Magic's netlist comes from `signoff extract` with the project's netlist switched off (int1_netlist
+# empty); signoff/int1.toml and signoff/achene.toml then name the merged one (their int1_netlist)
+INT1_SCHEMATIC := blocks/int1.spice blocks/ota2s.spice blocks/trimdac.spice
+extracted: build/merged/int1.spice
+build/merged/int1.spice: build/layout/int1.gds scripts/merge_extracted.py $(INT1_SCHEMATIC)
+	signoff extract signoff/int1.toml int1 -D int1_netlist= -j 1 --to build/magic --out build/signoff/int1.magic
+	$(PYTHON) scripts/merge_extracted.py build/magic/int1.spice $@ --cell int1
 
 # $(PYTHON_EXE) is the Python with KLayout's module on this machine
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -49,7 +60,7 @@ trtol1: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extracted
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
