@@ -1,8 +1,8 @@
 int1 cell bench: the whole cell int1 (drawn: its extraction), output common-mode ripple from the bridge square
-* The cell as one instance, so that it runs on int1's extracted netlist as well as on its schematic (the int1
-* bench breaks the loops inside int1's halves, which only the schematic has). Setup as in the int1 bench's
-* ripple run: RUN and BREN high, RST low, trim code 128, IB and IBD 10 uA; inputs at VDD/2 through a slow
-* servo that holds OUTP-OUTN near 0 V (an integrator moving INP-INN by at most +-10 mV, tanh-limited; a
+* The cell as one instance, closed loops, so that it runs on int1's extracted netlist as well as on its
+* schematic (the int1 bench cuts a copy of the netlist for its loop gains). Setup as the first cut's int1
+* bench had it for its ripple run: RUN and BREN high, RST low, trim code 128, IB and IBD 10 uA; inputs at
+* VDD/2 through a slow servo that holds OUTP-OUTN near 0 V (an integrator moving INP-INN by at most +-10 mV, tanh-limited; a
 * bench fixture); each output loaded like int2's input: R3 (four of int2's 50 k poly units in series) to
 * VH = VDD/2, and 1 pF; VCM from VDD/2 through 100 k with 1 uF.
 * Run: a 0/VDD 250 kHz square with 10 ns edges on FBP and FBN together, 32 us; the output CM is read over the
