@@ -139,11 +139,24 @@ dummies, C1/C2 as a 4 x 4 common-centroid array of MIM units, the OTA's input pa
 in A B B A, guard rings (design notes, Session 4). `signoff/int1.toml` judges it: DRC 0 in the kit's
 KLayout deck and in Magic's full rules, LVS match, 772 x 752 um (581,290 um2), 25.7 pF of extracted
 wiring capacitance, and one row on the extracted cell alone (output CM ripple, `benches/int1_cell.sp`:
-56.4 mV at tt against 100 mV). One `cal` at tt with the extracted int1 in the whole driver met cal's
-rows (offset 0.002 mV, code 128) and took 19.5 CPU-minutes against the schematic's 5.5.
-`signoff/achene.toml` now names int1's layout, so every whole-driver bench simulates the extraction;
-no whole run has been made with it, and the int1 bench, which breaks loops inside int1's schematic
-halves, gets no value on it (pending: int1_layout, the int1 rows, ci_budget).
+56.4 mV at tt against 100 mV).
+
+The benches simulate int1's extraction with its parallel identical devices merged: `make extracted`
+takes Magic's flat netlist (1592 devices: every DAC unit and finger its own) and writes it with each
+set of parallel identical devices as one instance with m and mult = m (`scripts/merge_extracted.py`:
+214 devices, every wiring capacitance kept), which both configurations name (`extracted`) and LVS
+matches against the schematic. It gives the unmerged netlist's figures (int1_cell's at three
+corners, the int1 bench's at tt) and, by its instances, the schematic's mismatch statistics (one
+draw per DAC bit, DR10; no mismatch run made on it). One `cal` at tt with it in the whole driver
+(`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1`) met cal's rows
+(offset 0.014 mV, code 128) in 8.2 CPU-minutes, of which the transient 5.9 and Magic's extraction 2;
+on Magic's unmerged netlist it took 19.5, and on the schematic (`--schematic`, same tree) 6.7.
+int1_cell takes 15-30 s a corner instead of 7-13 minutes. The int1 bench cuts a copy of the
+extracted netlist at the OTA's input gates and the CMFB sense gate (`benches/int1.py`): on the
+extraction int1's phase margin is 68.3-83.2 deg over the corners (schematic 83.7-102.1), CMFB
+103.7-115.4 deg, the loaded gain at least 74.7 dB and 73.8 dB at +-1.5 V a side (ss_hot), all rows
+met (design notes, Session 4). No whole run of `signoff/achene.toml` has been made with the
+extraction yet (pending: int1_layout).
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -166,6 +179,9 @@ under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, sc
   what it uses, runs exactly this, and then prints each bench's run time and the open items.
 - `make layout`: int1's GDS from `layout/int1.tcl` (about 9 s of Magic), which `make test` builds
   before `signoff run signoff/int1.toml`; `make layout-png` redraws `doc/int1_layout.png`.
+- `make extracted`: the netlist that the benches simulate for int1, build/merged/int1.spice (Magic's
+  flat extraction through `signoff extract`, about 1.7 CPU-minutes, then `scripts/merge_extracted.py`);
+  `make test` builds it before the signoff runs.
 - `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
   at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
 
@@ -175,8 +191,8 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 128; a 1 V output step, then one period of 1 kHz at 0.5 W), `psrr` (30-seed branch mismatch runs, a
 3-sigma copy of the netlist, the whole circuit from RUN with 20 kHz ripple at trtol 1; also DR1's
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
-bridge halves, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
-operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
+bridge halves, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 on its extraction, cut at its
+OTA's gates by `benches/int1.py`, also its loaded gain at the operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
 `trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including

@@ -945,3 +945,133 @@ device of m units, as the schematic has them.
 - The last commit of the session adds int1's layout key to achene.toml on its own, as the records
   above stand: from it on every whole-driver bench simulates the extraction (at about 3 times the
   transient CPU, untested as a whole), and the int1 bench's four rows have no value (pending).
+
+### The merged extraction: int1 as cheap to simulate as its schematic
+Magic's flat netlist of int1 holds 1592 devices because every DAC unit, finger and resistor unit is
+drawn as its own device; the schematic writes them as instances with m. `scripts/merge_extracted.py`
+(`make extracted`: `signoff extract signoff/int1.toml int1 -D int1_netlist= --to build/magic`, then the
+merge into build/merged/int1.spice) writes each set of parallel identical devices (same model, w, l
+and nf, same gate and bulk, same pair of source/drain nets either way round; MIM units with the same
+plate order; resistors with the same ends and body) as one instance with m and mult = m, their ad,
+as, pd and ps as the units' mean, and adds wiring capacitors between the same two nets. Both
+configurations name it (`extracted = "$int1_netlist"`), and signoff's lvs matches it against the
+schematic beside Magic's own netlist.
+- Result on the layout of commit a83d7a3: 1592 devices as 214 (the DAC's bits as one upper and one
+  lower instance each with m = mult = 2^k, the IB diode m = 79, the splitters' dumps m = 31, the OTA's
+  input pair 8 fingers of w = 20 each side, the 282 shorted dummy units one device); 1388 wiring
+  capacitors kept as they were (Magic writes no two between the same nets), 25,748.5 fF in all.
+  `signoff run signoff/int1.toml --only lvs,pex -j 1`: lvs pass (130 devices and 22 ports match),
+  pex 2.575e4 fF of wiring, 2 minutes.
+- **Failure met: `signoff extract` wrote the project's netlist.** With `extracted` set, `signoff
+  extract` writes the netlist that `extracted` names (normalised, "extracted by the project") to
+  build/extracted/int1.spice, not Magic's: the merge would have read its own output. Fix: the path
+  is the var int1_netlist; the Makefile empties it (-D int1_netlist=), which gives Magic's netlist,
+  and writes it to build/magic (--to) apart from signoff's folder.
+- Same circuit: the int1 bench (below) on Magic's unmerged netlist and on the merged one gave the
+  same figures to all printed digits at tt (PM 69.1353 deg at 9.84929 MHz, CMFB PM 111.422 deg, gain
+  81.2602 dB, swing gain 79.5617 dB, cell current 271.192 uA), in 35.7 s and 3.1 s of CPU (scratch runs
+  of benches/int1.py on build/magic/int1.spice and on signoff's copy of build/merged/int1.spice, with
+  signoff's tt header); int1_cell gave the unmerged netlist's figures at its three corners (below); the
+  operating point of the whole driver in cal at tt matched the unmerged run's within 0.1 nA in the
+  supply currents (cal_op_all.txt of build/signoff/lay-cal and lay-cal2).
+- Mismatch (DR10: one draw per bit is the intended statistics): the merged DAC has exactly the
+  schematic's instances, each bit's upper and lower device with m = mult = 2^k, the mid-code cell and
+  the IB diode likewise, so a mismatch sample draws once per instance with sigma / sqrt(w l mult), as
+  the schematic does. Magic's unmerged netlist drew once per unit device (two for each of the 478
+  unit cells): the same
+  spread of each bit's sum to first order, but not DR10's statistics, and each seed lands elsewhere.
+  The OTA's fingers merge to the schematic's area as well (8 x 20 um x 1 um, mult 8, against W = 160
+  nf = 8); the MIM units of C1 and C2 become one instance of m = mult = 8 each, where the schematic
+  draws 8 units: the same spread of C1's sum. No mismatch run was made on the merged netlist.
+
+### cal at tt on the merged extraction
+`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/lay-cal2` (the set-up of commit 2118c4e; `/usr/bin/time`): 8.2
+CPU-minutes for the command (490 s user and system at 99 % of a core, on a machine busy with other
+runs), of which Magic's extraction and the two LVS matches about 2.0, the operating-point pass 0.3,
+the transient 5.9 (14,437 time points). Beside it:
+
+| run | netlist of int1 | CPU-minutes, command / transient | time points | offset_mv | offset_raw_mv | pop_mv | trim_code | iq_ma |
+|---|---|---|---|---|---|---|---|---|
+| build/signoff/lay-cal | Magic's, 1592 devices | 19.5 / 17.7 | 14,265 | 0.0020 | 0.068 | 0.00010 | 128 | 1.1228 |
+| build/signoff/lay-cal2 | merged, 214 devices | 8.2 / 5.9 | 14,437 | 0.0141 | 0.054 | 0.00082 | 128 | 1.1368 |
+| build/signoff/lay-cal-sch (`--schematic`) | schematic | 6.7 / about 6.4 | 13,208 | 0.0073 | 0.0175 | 0.0125 | 128 | 1.1495 |
+
+All three: t_cal_us 311, vcm_err_mv 0.0013, every cal row met. The schematic run is of the same tree
+(`signoff sim ... --schematic --out build/signoff/lay-cal-sch`, 6.7 CPU-minutes with no extraction;
+README's 5.5 is the CI run of commit 0341218 on another load). The merged extraction's transient
+costs what the schematic's does; the command's extra 2 minutes are Magic's extraction, which every
+`signoff sim` and `signoff run` of achene.toml repeats once. The offsets and pops differ by microvolts
+between the three; iq_ma differs by up to 27 uA (2.4 %) although the operating points agree within
+0.1 nA: it is the mean over whole carrier periods of a transient at trtol 7 whose idle limit cycle is
+numerical (README), not traced further.
+
+### The int1 bench on the drawn cell
+The int1 bench now runs on the netlist that signoff gives for int1: `benches/int1.py` (a command
+bench) takes int1 from $SIGNOFF_NETLIST, flattens it if it is the schematic (`scripts/loopcut.py`,
+with the extraction's net names: x1/n as x1_n), moves the gates of the OTA's input pair off sa/sb
+onto new nets ga/gb and the CMFB sense device's gate off xota_sns onto gs, and runs benches/int1.sp
+on that copy (int1_brk, its six extra ports the cut nets and the moved gates). The rows keep their
+meaning: the same breaks (1 MH, 1 F, the lost gate capacitance copied onto the return node), the
+OTA's gain v(out)/v(gate) at 10 Hz with int2's R3/R4 as load, at the outputs' CMREF and at +-1.5 V a
+side. The ripple run left this bench: int1_cell holds it (signoff/int1.toml, three corners), and
+the OTA's own supply current is no longer apart (cell_iq_ua, the whole cell with IB and IBD).
+Failures met on the way:
+- **The op's vectors were gone in the checks.** The checks that read the operating point were
+  vectors of the op plot, which the next `ac` replaced ("vector ok_ac is not available"), so every
+  figure was refused. Fix: each check is kept as a variable (`set ok_ac = $&ok_dc`).
+- **The first cut's servo failed the operating point.** Its integrator (1 uS into 1 F, moving INP-INN
+  through a tanh limit) saturated the tanh at Newton's first guesses; gmin and source stepping
+  failed and a transient op ended with the servo's 1 F unsettled (outputs at 2.22 V, CM check failed),
+  on the merged extraction with Sparse and on the schematic's swing run (2.39 V instead of 3 V), while
+  other orderings converged. Fix: a linear servo that acts at DC: FBP/FBN at VH -+ 0.5 x (OUTP - OUTN
+  - VTGT) through 100 k, AC ground through 1 F (its share of T about 2 % at 1 Hz, falling as 1/f).
+  With 1 MH in place of the 100 k (no share of T at all) the CM loop's AC solution came out as noise
+  above 30 kHz with Sparse on the schematic.
+- **KLU put a false resonance into T.** With the first cut's servo and signoff's KLU (pivrel 1e-2)
+  the schematic gave PM 86.0 deg and CMFB PM 113.4 deg, |T| at 100 MHz -3 dB against -19 dB, against
+  Sparse's 85.9 and 117.7 deg (which the old bench on the schematic also gives). With the linear
+  servo both solvers agree to 5 digits on the schematic and on the extraction; the deck sets Sparse.
+- Check on the schematic: the new bench on the flattened schematic gives the old bench's figures
+  (PM 85.91 deg, CMFB PM 117.69 deg, gain 81.24 dB, swing gain 79.54 against 79.53 dB at tt), so the
+  flattening and the cut are the old breaks.
+
+Figures (`signoff sim signoff/achene.toml int1 --samples 0 -j 1 --out build/signoff/lay-int1c`,
+merged extraction; `--schematic --out build/signoff/lay-int1c-sch` for the schematic), tt / ss_cold /
+ss_hot / ff_cold:
+
+| figure | extracted | schematic |
+|---|---|---|
+| pm_deg (>= 60) | 69.1 / 83.2 / 69.0 / 68.3 | 85.9 / 102.1 / 83.7 / 86.6 |
+| ugf_mhz | 9.85 / 12.15 / 6.91 / 13.35 | 11.96 / 15.07 / 8.18 / 16.65 |
+| cmfb_pm_deg (>= 60) | 111.4 / 103.7 / 115.4 / 107.6 | 117.7 / 109.8 / 122.1 / 113.3 |
+| cmfb_ugf_mhz | 6.71 / 9.94 / 5.15 / 8.62 | 9.99 / 14.80 / 7.45 / 13.26 |
+| ota_gain_db (>= 60) | 81.26 / 79.95 / 74.70 / 82.52 | 81.24 / 79.92 / 74.67 / 82.48 |
+| ota_gain_swing_db (>= 60) | 79.56 / 79.43 / 73.77 / 80.93 | 79.54 / 79.40 / 73.74 / 80.89 |
+| cell_iq_ua | 271.2 / 263.6 / 269.6 / 275.3 | 271.2 / 264.3 / 270.1 / 274.6 |
+
+All four rows are met on the extraction; 118 s of CPU for the four corners, of which Magic's
+extraction about 100 s (each corner's ngspice run a few seconds).
+- **The drawn OTA loses 15-19 deg of phase margin** (the worst 68.3 deg at ff_cold against 86.6 on
+  the schematic). Scratch runs of the tt deck with groups of wiring capacitors taken out (merged
+  extraction): none at all 86.5 deg (the devices alone, near the schematic's 85.9); without those on
+  the first stage's outputs x and y 76.5 deg (without only the 149 fF from x to y: 72.3 deg); without those on sa and sb
+  (2.8 pF each, 1.97 pF of it the MIM units' perimeter across C1) 75.8 deg; without those on OP and ON
+  73.6 deg; the four cross-couplings x-ON, y-OP, y-zp, x-zn (60-65 fF each) 70.2 deg. The margin is
+  spread over the wiring, not one net; the row holds with 8 deg to spare. Not changed here.
+
+### int1_cell and int1.toml's run time
+On the merged netlist int1_cell's 32 us transient takes 15 s (tt), 30 s (ss_cold) and 29 s (ff_cold)
+of ngspice (`signoff sim signoff/int1.toml int1_cell -j 1 --out build/signoff/lay-cell3`: run.sp to
+run.log; 163 s of CPU for the command with Magic's extraction), against 7.4-13.4 minutes on Magic's
+netlist, with the same figures: CM ripple 56.356 / 34.464 / 65.359 mV, CM offset 1.09 / 7.439 /
+-0.089 mV, cell current 274.07 / 267.32 / 278.67 uA. The row and its bench are unchanged; no
+shorter transient was needed. The planted fault is still caught by lvs on Magic's extraction of the
+patched layout (`signoff run signoff/int1.toml --only faults -j 1`: pass, 238 s, "res_high_po: 12 in
+the layout, 10 in the schematic").
+- The whole configuration on the merged extraction, `signoff run signoff/int1.toml -j 1` (the files of
+  commit bf47934): SIGNOFF PASS (lock, pex, lvs: Magic's netlist and the merged one, drc, spec,
+  faults); CM ripple 56.356 / 34.464 / 65.359 mV at tt / ss_cold / ff_cold (limit 100). 11.1
+  CPU-minutes by `/usr/bin/time` (659 s user, 8 s system; 11.2 minutes of wall time on a busy
+  machine), against 24.7 with Magic's unmerged netlist. signoff printed pex 144 s, lvs 152 s, drc 533 s,
+  spec 560 s and faults 108 s, which add up to more than the run's wall time.
