@@ -14,9 +14,9 @@ inside the transistor simulation through ngspice's d_cosim. On the schematic (CI
 tone at 0.5 W with a closed-loop gain of 3.984-3.993 (4 +- 3 %), and holds 57.5-62.5 dB of PSRR and
 87-92 % efficiency at every locked corner. Not met or not built yet, all in `signoff/pending`: the
 power switches' gate voltage at ff_cold (5.5 V drivers on gates documented to 5.5 V), the triangle
-servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the drawn first
-integrator, the real-number model, the logic's own bench and flow, pgood and the bandgap, and CI's
-CPU budget.
+servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the whole-driver rows on
+the drawn first integrator (drawn, DRC and LVS clean, timed in one cal), the real-number model, the
+logic's own bench and flow, pgood and the bandgap, and CI's CPU budget.
 
 ## Block diagram
 
@@ -39,7 +39,7 @@ clocks) -> MUTED or RUN.
 
 ## Results
 
-All figures below are from the schematic (transistors; no layout exists yet), made by one run of
+All figures below are from the schematic (transistors; int1's layout came later), made by one run of
 `.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 0341218, 2026-12-21, at the
 locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
 -40 C) and over signoff's fixed mismatch seeds at tt; it ended SIGNOFF OPEN (exit 0) in 2571 s.
@@ -133,12 +133,46 @@ whole-driver benches, at 0.71 of its CPU (its seed 1 side by side with the one-p
 sim` and a rerun of its deck, schematic; design notes, Session 4): about 75 of its 106 minutes, an
 estimate until a CI run measures it.
 
+## Layout of int1
+
+The first integrator with its OTA and trim DAC is drawn by one Magic Tcl script from the kit's device
+generators (`layout/int1.tcl`, `make layout`): the DAC's 478 unit cells in an array of mirrored,
+interleaved rows between dummies, R1/R2/Rfb1/Rfb2 as 16 interleaved common-centroid units with
+dummies, C1/C2 as a 4 x 4 common-centroid array of MIM units, the OTA's input pair and mirrors split
+in A B B A, guard rings (design notes, Session 4). `signoff/int1.toml` judges it: DRC 0 in the kit's
+KLayout deck and in Magic's full rules, LVS match, 772 x 752 um (581,290 um2), 25.7 pF of extracted
+wiring capacitance, and one row on the extracted cell alone (output CM ripple, `benches/int1_cell.sp`:
+56.4 mV at tt against 100 mV).
+
+The benches simulate int1's extraction with its parallel identical devices merged: `make extracted`
+takes Magic's flat netlist (1592 devices: every DAC unit and finger its own) and writes it with each
+set of parallel identical devices as one instance with m and mult = m (`scripts/merge_extracted.py`:
+214 devices, every wiring capacitance kept), which both configurations name (`extracted`) and LVS
+matches against the schematic. It gives the unmerged netlist's figures (int1_cell's at three
+corners, the int1 bench's at tt) and, by its instances, the schematic's mismatch statistics (one
+draw per DAC bit, DR10; no mismatch run made on it). One `cal` at tt with it in the whole driver
+(`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1`) met cal's rows
+(offset 0.014 mV, code 128) in 8.2 CPU-minutes, of which the transient 5.9 and Magic's extraction 2;
+on Magic's unmerged netlist it took 19.5, and on the schematic (`--schematic`, same tree) 6.7.
+int1_cell takes 15-30 s a corner instead of 7-13 minutes. The int1 bench cuts a copy of the
+extracted netlist at the OTA's input gates and the CMFB sense gate (`benches/int1.py`): on the
+extraction int1's phase margin is 68.3-83.2 deg over the corners (schematic 83.7-102.1), CMFB
+103.7-115.4 deg, the loaded gain at least 74.7 dB and 73.8 dB at +-1.5 V a side (ss_hot), all rows
+met (design notes, Session 4). No whole run of `signoff/achene.toml` has been made with the
+extraction yet (pending: int1_layout).
+
+![int1 layout](doc/int1_layout.png)
+
+`doc/int1_layout.png`: made by `make layout-png` (`scripts/layout_png.py`, KLayout's Python module,
+from build/layout/int1.gds of `make layout`); marker layers hidden.
+
 ## Running it
 
 Tools the project needs: `signoff` (the sign-off command installed on this machine; only its last
 line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (`ivlng`), the SKY130 kit
-under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`requirements.txt`).
+under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, scipy and matplotlib
+(`requirements.txt`); the layout's PNG and its tests use a Python with KLayout's module (`$PYTHON_EXE`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
   typical (`signoff sim`, about 6 and 21 CPU-minutes), and plots the calibration (`doc/cal_tt.png`: EN,
@@ -147,6 +181,11 @@ under `$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy and matplotlib (`req
   scripts, run times), then `signoff run` on each configuration in `signoff/` but the crossings'.
   `.ci/run` installs what it uses, runs exactly this, and then prints each bench's run time and the
   open items.
+- `make layout`: int1's GDS from `layout/int1.tcl` (about 9 s of Magic), which `make test` builds
+  before `signoff run signoff/int1.toml`; `make layout-png` redraws `doc/int1_layout.png`.
+- `make extracted`: the netlist that the benches simulate for int1, build/merged/int1.spice (Magic's
+  flat extraction through `signoff extract`, about 1.7 CPU-minutes, then `scripts/merge_extracted.py`);
+  `make test` builds it before the signoff runs.
 - `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
   at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
 - `make crossings` (outside CI): every block bench once at the five crossings of
@@ -160,8 +199,8 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 128; a 1 V output step, then one period of 1 kHz at 0.5 W), `psrr` (30-seed branch mismatch runs, a
 3-sigma copy of the netlist, the whole circuit from RUN with 20 kHz ripple at trtol 1; also DR1's
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
-bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 also its loaded gain at the
-operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
+bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 on its extraction, cut at its
+OTA's gates by `benches/int1.py`, also its loaded gain at the operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
 `trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
@@ -177,7 +216,7 @@ decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
-`blocks/` circuits, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
+`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
 bench logic module, `scripts/` measurements, plots and run times (Python), `tests/` own tests
 (`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
 the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table

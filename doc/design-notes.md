@@ -1152,3 +1152,255 @@ taken for 9 %, since cal's offsets rest on nA of trim current and the SAR's last
 
 What is left for tone and cal is not numerics: the tone's 4 corners of 1.14 ms (the sine period it
 measures is 1 ms of it), cal's 11 runs (4 corners, 5 seeds, 2 duties).
+
+## Session 4: int1 layout
+
+int1 (int1.spice with ota2s.spice and trimdac.spice) drawn flat by one Magic Tcl script,
+`layout/int1.tcl` (`make layout`, about 9 s of Magic: build/layout/int1.gds), from the kit's device
+generators (`magic::gencell_makecell sky130::...`). Devices keep the schematic's sizes; where a
+schematic device has m or nf, the layout has the same total width as fingers or separate units.
+
+### Floorplan and wiring
+- **Trim DAC unit array** (bottom left): 478 units of two W=1 L=16 devices in series (one nf=2
+  generator cell: drain strip, mid strip, VSS strip; the mid strips of a bit are joined as in the
+  schematic, where each bit is one upper and one lower device of m units) plus the half cell (nf=4:
+  four devices in series), 8 units a row between two dummies (gate, drain, mid and source on VSS),
+  a dummy row above and below: 62 rows. Each group's rows stand in mirrored pairs about the array's
+  middle, interleaved (bit 7 and the fixed mid-code cell 8 pairs each, bit 6 4, the IBD diode 5 with
+  7 units in one row, bit 5 2, bit 4 and the bias sink 1 each), bits 0-3 and the half cell in the two
+  middle rows: each group's centroid is the array's centre. Gates are on a metal1 rail under each
+  row, joined left of the array to IBD. A p-tap stripe in every channel (latch-up) and a p-tap ring.
+- **Device rows** above it: the DAC's switches, splitters and bias devices, the OTA (input pair
+  XM2/XM3 and the output sources XM8/XM9 each as two halves in A B B A; the loads XM4/XM5 and the
+  CMFB pair XM11/XM12 likewise; every MOSFET with the generator's own guard ring), the OTA's poly
+  resistors and MIM capacitors, and int1_net's logic and switches (NMOS and PMOS rows apart, one
+  n-well over each PMOS row).
+- **Resistor array**: R1, R2, Rfb1, Rfb2 as their 16 units of 437.7 um x 2.85 um, interleaved in a
+  sequence whose second half mirrors the first (F1 R1 F2 R2 F1 R1 F2 R2 | R2 F2 R1 F1 R2 F2 R1 F1),
+  two dummies (both ends on VSS) each side, p-tap ring.
+- **Capacitor array**: C1 and C2 as 8 MIM units of 49.85 um each in a 4 x 4 common centroid
+  (A B B A / B A A B / B A A B / A B B A); no dummy units. Each unit reaches the channel beside it
+  that carries its own nets (C1 channels 0, 2, 4; C2 channels 1, 3), top plate on metal4, bottom
+  plate on metal3.
+- **Wiring** is a fixed scheme, not a router: each terminal drops a metal2 stub to a metal3 track of
+  its net in the channel above its row (sources, drains, capacitor plates) or below it (gates, guard
+  rings, resistor ends), and tracks run right to one vertical metal2 spine per net; the capacitor
+  array's four nets cross the resistor array on metal4. Ports are labelled on their spines' tops.
+
+### Failures met, with cause and fix
+- **Generator trap, snaked poly resistor.** `res_high_po_0p35` with `snake 1` draws the end contacts
+  with no li or metal1 on them (and in another scale); the 3015 um and 2000 um CM-sense resistors
+  are drawn instead as 30 x 100.5 um and 20 x 100 um straight segments (`nx`) joined in series by
+  metal1. LVS merges series resistors, so they match the schematic's single devices.
+- **Generator trap, MIM size.** The MIM generator's check clamps w and l to 30 um; the schematic's
+  49.85 um (C1/C2 units) and 48 um (Miller) capacitors are drawn through `gencell_makecell`, which
+  draws without that check. Both DRC decks pass them.
+- **Generator trap, fingers.** A generator MOSFET with nf > 1 leaves its fingers' gate contacts and
+  its source and drain strips unconnected; the script joins the lower gate bars in metal1 and gives
+  each strip a stub. The same property makes the DAC unit: nf=2 is two devices in series.
+- **First DRC: 31 rules failed** (`signoff run signoff/int1.toml --only drc,lvs`). Causes and fixes:
+  the script's own p-tap rings had contact lines meeting at the corners (licon.2, li.3, li.5):
+  contact lines now stop 1.2 um short of the corners, with li 0.1 um past their ends; the DAC row
+  that holds the half cell is longer than the others and ran through the ring (nsdm/psdm overlap,
+  diff/tap.3, poly.7 and more, all at one place): the ring now follows the rows' real right edge;
+  the dummy units' gate tie left a 0.11 um notch in metal1 under the strip's via (m1.2, 141 in
+  KLayout, 423 in Magic): the tie now reaches the via; the resistor array's ring touched the
+  resistor heads (poly.9, 128): moved 0.6 um off; a metal3 track 1 um under an OTA capacitor's plate
+  (capm.11 wants 1.34 um to unrelated metal3, capm.2b_a 1.2 um): the capacitor row keeps 1.6 um
+  below its plate; 1596 n-diffusions of the unit array lay farther than 15 um from a p-tap (LU.2, in
+  Magic only): a p-tap stripe in each channel of the array, joined to the ring.
+- **First LVS: ports VSS, FBN and OP shorted.** The resistor array's upper tracks (metal3) lay at the
+  height of the device rows' top channel and crossed its tracks where both run past the spines. The
+  resistor array now stands with its tracks above the rows' top channel, and the capacitor array's
+  metal4 lines above those. Then LVS matched.
+- **Extraction: Magic's perimeter capacitance of the MIM units.** Magic adds about 214 fF between the
+  plates of a 49.85 um MIM unit (a lone unit extracted in a scratch cell) beside the kit's device, so
+  the extraction carries 1967 fF of wiring across C1 (ON-SA) and 1918 fF across C2 (OP-SB): the
+  simulated integrating capacitance is 4.9 % above the schematic's 40 pF (tau1 about 8.4 us, not 8),
+  and the two sides differ by 0.12 % of C. Not corrected in the sizes.
+- **The int1 bench cannot run on the extraction.** It instantiates int1's two halves (int1_net,
+  ota2s_core, ota2s_cms) to break the loops inside; the extraction is one flat int1 ("unknown subckt
+  int1_net"). signoff/int1.toml's row reads a new bench, `benches/int1_cell.sp`: the whole cell as one
+  instance, the int1 bench's ripple run. With int1's layout key in achene.toml the int1 bench's four
+  rows (int1_phase_margin and int1_cmfb_phase_margin, locked; int1_ota_gain, int1_ota_gain_swing) get
+  no value at all (`signoff sim signoff/achene.toml int1 --corner tt --out build/signoff/lay-int1`):
+  the loop breaks need a bench that cuts the extracted netlist's nets (as psrr scales a copy of it by
+  net names), or the schematic halves beside the extraction; not done.
+
+### Figures (extracted layout unless said otherwise)
+- Size: 772.35 x 752.45 um (Magic's bounding box); `int1.area_um2` = 581,290 um2
+  (`signoff run signoff/int1.toml --only drc,lvs`, layout of commit a83d7a3). The DAC's unit array
+  with its ring is 374 x 366 um (a quarter of it); the device rows above it use little of their
+  width, and the spines, the resistor array and the capacitor array fill the rest.
+- DRC: 0 errors in the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) and 0 in
+  Magic's drc(full); antennas and density not run (signoff's notes). LVS: match (Magic's flat
+  extraction against the three schematic files; the dummies, shorted, are dropped). Same run.
+- Extracted netlist (`signoff extract signoff/int1.toml int1`, build/extracted/int1.spice): 1592
+  devices (the three schematic files hold 130 device lines, several with m or nf) and 25,748 fF of wiring
+  capacitance (`int1.wiring_fF`, pex check). The largest shares: IBD to VSS 6,718 fF (the unit
+  array's gate rails and poly), C1's and C2's parallel 1,967 and 1,918 fF (above), the DAC's bit 7
+  and mid-code drains about 675 fF each to VSS, VDD to VSS 632 fF.
+- `int1_cell` at tt (`signoff sim signoff/int1.toml int1_cell --corner tt`): output CM ripple
+  56.4 mV extracted, 53.7 mV on the schematic (`--schematic`); cell VDD current with IB and IBD
+  274.1 uA both.
+- The planted layout fault (tests/faults/int1_swapped_units.patch: R1b's and R2b's upper ends
+  exchanged) fails LVS: `signoff run signoff/int1.toml --only faults` passed its faults check
+  (the patched copy's LVS failed), 201 s.
+- The whole configuration, `signoff run signoff/int1.toml -j 1` (layout of commit a83d7a3, worktree
+  of commit 8bd20f2): SIGNOFF PASS (lock, drc, lvs, pex, spec, faults). Its row on the extracted
+  cell: output CM ripple 56.4 mV at tt, 34.5 mV at ss_cold, 65.4 mV at ff_cold (limit 100); CM
+  offset 1.09 / 7.44 / -0.09 mV; cell current 274.1 / 267.3 / 278.7 uA. CPU 24.7 minutes by
+  `/usr/bin/time` (user and system of the command and the children it waited for); 25 minutes of
+  wall time on a busy machine: DRC 17 minutes (3.6 in the first run, on a quieter machine), the
+  three int1_cell runs on the extraction 7.4 (tt), 12.2 (ss_cold) and 13.4 minutes (ff_cold) of wall
+  time, two at once despite `-j 1`.
+
+### The whole driver on the extracted int1: one cal at tt
+`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/lay-cal`, with `layout = "build/layout/int1.gds"` in achene.toml's [[cell]] int1 (the
+other 12 cells schematic; `--at duty=0.5` makes it one run, the nominal duty, instead of the three that
+the duty rows would add): t_cal_us 311, offset_mv 0.0020, offset_raw_mv 0.068, pop_mv 0.00010,
+trim_code 128, iq_ma 1.1228, vcm_err_mv 0.0013; all of cal's rows met. CPU (`/usr/bin/time`, one
+ngspice at a time on a machine busy with other runs): 19.5 CPU-minutes for the command, of which
+Magic's extraction about 1.7, the operating-point pass 0.5 and the transient 17.7 (14,265 time
+points). The schematic's cal at tt takes about 5.5 CPU-minutes (README's table): the extracted int1
+makes the whole-driver transient about 3.2 times slower. The cause is the device count: every DAC
+unit and finger is its own MOSFET in Magic's netlist (1592 devices in int1 against about 500 MOSFETs
+in the whole schematic driver). With int1's layout in every whole-driver bench, CI's 306
+CPU-minutes would grow by roughly 2 to 3 times on cal, tone, psrr and trim. A lever not tried: the
+project's own extraction (`extracted = "path"`, which signoff accepts if it matches the schematic and
+keeps at least half of Magic's capacitance) with each bit's parallel units merged back into one
+device of m units, as the schematic has them.
+- The last commit of the session adds int1's layout key to achene.toml on its own, as the records
+  above stand: from it on every whole-driver bench simulates the extraction (at about 3 times the
+  transient CPU, untested as a whole), and the int1 bench's four rows have no value (pending).
+
+### The merged extraction: int1 as cheap to simulate as its schematic
+Magic's flat netlist of int1 holds 1592 devices because every DAC unit, finger and resistor unit is
+drawn as its own device; the schematic writes them as instances with m. `scripts/merge_extracted.py`
+(`make extracted`: `signoff extract signoff/int1.toml int1 -D int1_netlist= --to build/magic`, then the
+merge into build/merged/int1.spice) writes each set of parallel identical devices (same model, w, l
+and nf, same gate and bulk, same pair of source/drain nets either way round; MIM units with the same
+plate order; resistors with the same ends and body) as one instance with m and mult = m, their ad,
+as, pd and ps as the units' mean, and adds wiring capacitors between the same two nets. Both
+configurations name it (`extracted = "$int1_netlist"`), and signoff's lvs matches it against the
+schematic beside Magic's own netlist.
+- Result on the layout of commit a83d7a3: 1592 devices as 214 (the DAC's bits as one upper and one
+  lower instance each with m = mult = 2^k, the IB diode m = 79, the splitters' dumps m = 31, the OTA's
+  input pair 8 fingers of w = 20 each side, the 282 shorted dummy units one device); 1388 wiring
+  capacitors kept as they were (Magic writes no two between the same nets), 25,748.5 fF in all.
+  `signoff run signoff/int1.toml --only lvs,pex -j 1`: lvs pass (130 devices and 22 ports match),
+  pex 2.575e4 fF of wiring, 2 minutes.
+- **Failure met: `signoff extract` wrote the project's netlist.** With `extracted` set, `signoff
+  extract` writes the netlist that `extracted` names (normalised, "extracted by the project") to
+  build/extracted/int1.spice, not Magic's: the merge would have read its own output. Fix: the path
+  is the var int1_netlist; the Makefile empties it (-D int1_netlist=), which gives Magic's netlist,
+  and writes it to build/magic (--to) apart from signoff's folder.
+- Same circuit: the int1 bench (below) on Magic's unmerged netlist and on the merged one gave the
+  same figures to all printed digits at tt (PM 69.1353 deg at 9.84929 MHz, CMFB PM 111.422 deg, gain
+  81.2602 dB, swing gain 79.5617 dB, cell current 271.192 uA), in 35.7 s and 3.1 s of CPU (scratch runs
+  of benches/int1.py on build/magic/int1.spice and on signoff's copy of build/merged/int1.spice, with
+  signoff's tt header); int1_cell gave the unmerged netlist's figures at its three corners (below); the
+  operating point of the whole driver in cal at tt matched the unmerged run's within 0.1 nA in the
+  supply currents (cal_op_all.txt of build/signoff/lay-cal and lay-cal2).
+- Mismatch (DR10: one draw per bit is the intended statistics): the merged DAC has exactly the
+  schematic's instances, each bit's upper and lower device with m = mult = 2^k, the mid-code cell and
+  the IB diode likewise, so a mismatch sample draws once per instance with sigma / sqrt(w l mult), as
+  the schematic does. Magic's unmerged netlist drew once per unit device (two for each of the 478
+  unit cells): the same
+  spread of each bit's sum to first order, but not DR10's statistics, and each seed lands elsewhere.
+  The OTA's fingers merge to the schematic's area as well (8 x 20 um x 1 um, mult 8, against W = 160
+  nf = 8); the MIM units of C1 and C2 become one instance of m = mult = 8 each, where the schematic
+  draws 8 units: the same spread of C1's sum. No mismatch run was made on the merged netlist.
+
+### cal at tt on the merged extraction
+`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/lay-cal2` (the set-up of commit 2118c4e; `/usr/bin/time`): 8.2
+CPU-minutes for the command (490 s user and system at 99 % of a core, on a machine busy with other
+runs), of which Magic's extraction and the two LVS matches about 2.0, the operating-point pass 0.3,
+the transient 5.9 (14,437 time points). Beside it:
+
+| run | netlist of int1 | CPU-minutes, command / transient | time points | offset_mv | offset_raw_mv | pop_mv | trim_code | iq_ma |
+|---|---|---|---|---|---|---|---|---|
+| build/signoff/lay-cal | Magic's, 1592 devices | 19.5 / 17.7 | 14,265 | 0.0020 | 0.068 | 0.00010 | 128 | 1.1228 |
+| build/signoff/lay-cal2 | merged, 214 devices | 8.2 / 5.9 | 14,437 | 0.0141 | 0.054 | 0.00082 | 128 | 1.1368 |
+| build/signoff/lay-cal-sch (`--schematic`) | schematic | 6.7 / about 6.4 | 13,208 | 0.0073 | 0.0175 | 0.0125 | 128 | 1.1495 |
+
+All three: t_cal_us 311, vcm_err_mv 0.0013, every cal row met. The schematic run is of the same tree
+(`signoff sim ... --schematic --out build/signoff/lay-cal-sch`, 6.7 CPU-minutes with no extraction;
+README's 5.5 is the CI run of commit 0341218 on another load). The merged extraction's transient
+costs what the schematic's does; the command's extra 2 minutes are Magic's extraction, which every
+`signoff sim` and `signoff run` of achene.toml repeats once. The offsets and pops differ by microvolts
+between the three; iq_ma differs by up to 27 uA (2.4 %) although the operating points agree within
+0.1 nA: it is the mean over whole carrier periods of a transient at trtol 7 whose idle limit cycle is
+numerical (README), not traced further.
+
+### The int1 bench on the drawn cell
+The int1 bench now runs on the netlist that signoff gives for int1: `benches/int1.py` (a command
+bench) takes int1 from $SIGNOFF_NETLIST, flattens it if it is the schematic (`scripts/loopcut.py`,
+with the extraction's net names: x1/n as x1_n), moves the gates of the OTA's input pair off sa/sb
+onto new nets ga/gb and the CMFB sense device's gate off xota_sns onto gs, and runs benches/int1.sp
+on that copy (int1_brk, its six extra ports the cut nets and the moved gates). The rows keep their
+meaning: the same breaks (1 MH, 1 F, the lost gate capacitance copied onto the return node), the
+OTA's gain v(out)/v(gate) at 10 Hz with int2's R3/R4 as load, at the outputs' CMREF and at +-1.5 V a
+side. The ripple run left this bench: int1_cell holds it (signoff/int1.toml, three corners), and
+the OTA's own supply current is no longer apart (cell_iq_ua, the whole cell with IB and IBD).
+Failures met on the way:
+- **The op's vectors were gone in the checks.** The checks that read the operating point were
+  vectors of the op plot, which the next `ac` replaced ("vector ok_ac is not available"), so every
+  figure was refused. Fix: each check is kept as a variable (`set ok_ac = $&ok_dc`).
+- **The first cut's servo failed the operating point.** Its integrator (1 uS into 1 F, moving INP-INN
+  through a tanh limit) saturated the tanh at Newton's first guesses; gmin and source stepping
+  failed and a transient op ended with the servo's 1 F unsettled (outputs at 2.22 V, CM check failed),
+  on the merged extraction with Sparse and on the schematic's swing run (2.39 V instead of 3 V), while
+  other orderings converged. Fix: a linear servo that acts at DC: FBP/FBN at VH -+ 0.5 x (OUTP - OUTN
+  - VTGT) through 100 k, AC ground through 1 F (its share of T about 2 % at 1 Hz, falling as 1/f).
+  With 1 MH in place of the 100 k (no share of T at all) the CM loop's AC solution came out as noise
+  above 30 kHz with Sparse on the schematic.
+- **KLU put a false resonance into T.** With the first cut's servo and signoff's KLU (pivrel 1e-2)
+  the schematic gave PM 86.0 deg and CMFB PM 113.4 deg, |T| at 100 MHz -3 dB against -19 dB, against
+  Sparse's 85.9 and 117.7 deg (which the old bench on the schematic also gives). With the linear
+  servo both solvers agree to 5 digits on the schematic and on the extraction; the deck sets Sparse.
+- Check on the schematic: the new bench on the flattened schematic gives the old bench's figures
+  (PM 85.91 deg, CMFB PM 117.69 deg, gain 81.24 dB, swing gain 79.54 against 79.53 dB at tt), so the
+  flattening and the cut are the old breaks.
+
+Figures (`signoff sim signoff/achene.toml int1 --samples 0 -j 1 --out build/signoff/lay-int1c`,
+merged extraction; `--schematic --out build/signoff/lay-int1c-sch` for the schematic), tt / ss_cold /
+ss_hot / ff_cold:
+
+| figure | extracted | schematic |
+|---|---|---|
+| pm_deg (>= 60) | 69.1 / 83.2 / 69.0 / 68.3 | 85.9 / 102.1 / 83.7 / 86.6 |
+| ugf_mhz | 9.85 / 12.15 / 6.91 / 13.35 | 11.96 / 15.07 / 8.18 / 16.65 |
+| cmfb_pm_deg (>= 60) | 111.4 / 103.7 / 115.4 / 107.6 | 117.7 / 109.8 / 122.1 / 113.3 |
+| cmfb_ugf_mhz | 6.71 / 9.94 / 5.15 / 8.62 | 9.99 / 14.80 / 7.45 / 13.26 |
+| ota_gain_db (>= 60) | 81.26 / 79.95 / 74.70 / 82.52 | 81.24 / 79.92 / 74.67 / 82.48 |
+| ota_gain_swing_db (>= 60) | 79.56 / 79.43 / 73.77 / 80.93 | 79.54 / 79.40 / 73.74 / 80.89 |
+| cell_iq_ua | 271.2 / 263.6 / 269.6 / 275.3 | 271.2 / 264.3 / 270.1 / 274.6 |
+
+All four rows are met on the extraction; 118 s of CPU for the four corners, of which Magic's
+extraction about 100 s (each corner's ngspice run a few seconds).
+- **The drawn OTA loses 15-19 deg of phase margin** (the worst 68.3 deg at ff_cold against 86.6 on
+  the schematic). Scratch runs of the tt deck with groups of wiring capacitors taken out (merged
+  extraction): none at all 86.5 deg (the devices alone, near the schematic's 85.9); without those on
+  the first stage's outputs x and y 76.5 deg (without only the 149 fF from x to y: 72.3 deg); without those on sa and sb
+  (2.8 pF each, 1.97 pF of it the MIM units' perimeter across C1) 75.8 deg; without those on OP and ON
+  73.6 deg; the four cross-couplings x-ON, y-OP, y-zp, x-zn (60-65 fF each) 70.2 deg. The margin is
+  spread over the wiring, not one net; the row holds with 8 deg to spare. Not changed here.
+
+### int1_cell and int1.toml's run time
+On the merged netlist int1_cell's 32 us transient takes 15 s (tt), 30 s (ss_cold) and 29 s (ff_cold)
+of ngspice (`signoff sim signoff/int1.toml int1_cell -j 1 --out build/signoff/lay-cell3`: run.sp to
+run.log; 163 s of CPU for the command with Magic's extraction), against 7.4-13.4 minutes on Magic's
+netlist, with the same figures: CM ripple 56.356 / 34.464 / 65.359 mV, CM offset 1.09 / 7.439 /
+-0.089 mV, cell current 274.07 / 267.32 / 278.67 uA. The row and its bench are unchanged; no
+shorter transient was needed. The planted fault is still caught by lvs on Magic's extraction of the
+patched layout (`signoff run signoff/int1.toml --only faults -j 1`: pass, 238 s, "res_high_po: 12 in
+the layout, 10 in the schematic").
+- The whole configuration on the merged extraction, `signoff run signoff/int1.toml -j 1` (the files of
+  commit bf47934): SIGNOFF PASS (lock, pex, lvs: Magic's netlist and the merged one, drc, spec,
+  faults); CM ripple 56.356 / 34.464 / 65.359 mV at tt / ss_cold / ff_cold (limit 100). 11.1
+  CPU-minutes by `/usr/bin/time` (659 s user, 8 s system; 11.2 minutes of wall time on a busy
+  machine), against 24.7 with Magic's unmerged netlist. signoff printed pex 144 s, lvs 152 s, drc 533 s,
+  spec 560 s and faults 108 s, which add up to more than the run's wall time.
