@@ -3,11 +3,14 @@ achene tone bench: from RUN, a small input step, then 1 kHz at 0.5 W (whole circ
 * calibration (that is the cal bench's). The timing below is the one place that tone_post.py reads.
 *   tstep  the 250 mV differential input step (1 V at the output, a fifth of the bridge's range:
 *          small signal for the loop, and large against the ns-level edge timing of the transient),
-*          94 us after RUN. RUN's settling is the triangle's DC servo, which starts with EN as in
-*          the real sequence (there START and CAL give it 0.3 ms): at tt its mean overshoots VH by
-*          1.3 V 20 us after EN, holding both halves low until about 40 us, is 150 mV off at 70 us
-*          and within 5 mV of VH from 94 us on, when the bridge idles at its common mode (a scratch
-*          run of this deck with the step at 100 us, inputs at VCM before it).
+*          34 us after RUN. RUN's settling is the triangle's DC servo, which starts with EN as in
+*          the real sequence (there START and CAL give it 0.3 ms): with trigen's PI servo both
+*          halves switch from 2 us after EN, and the carrier-period mean of OUTP - OUTN sits within
+*          +-30 mV of zero from EN on at tt and ss_hot (the idle limit cycle;
+*          signoff sim tone records of the merged servo with the step at 100 us, schematic). The
+*          triangle's mean still moves by a few mV for up to 90 us, common to both halves, which the
+*          differential step does not see. (With session 3's servo the step sat at 94 us after RUN:
+*          the mean overshot VH by 1.3 V 20 us after EN and held both halves low until 40 us.)
 *   tsine  40 us later, the input goes on as a 1 kHz sine of 0.7071 V peak differential (2.83 V
 *          peak out, 0.5 W into 8 ohm). The step's window [tstep, tsine] is 5 x tau1 (int1's 8 us,
 *          the loop's slowest mode; it crosses over near 60 kHz), and its last fifth, two carrier
@@ -30,7 +33,7 @@ XDUT VDD 0 PVDD 0 DVDD INP INN OUTP OUTN VCM CLK EN MUTE DONE achene
 * The top cell's logic: calctl's RUN outputs held from EN on.
 .include $ROOT/benches/logic_run_hold.spice
 
-.param tstep=100u tsine=140u tmeas=140u tstop=1.141m vstep=250m vpk=0.7071
+.param tstep=40u tsine=80u tmeas=80u tstop=1.081m vstep=250m vpk=0.7071
 * The sine's start phase (degrees), where vpk*sin(phase) = vstep: ngspice's SIN holds
 * VO + VA*sin(phase) before its delay, so each sine source carries the step's level from time 0 and
 * a PWL takes it away until tstep. Each leg carries half the differential signal.
