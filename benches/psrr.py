@@ -45,6 +45,9 @@ import settled  # noqa: E402
 
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
+# Where a cell is simulated from its extraction, its network is no subcircuit of its own: the
+# branches are found by the same net names in the flat cell (int1's merged extraction keeps sa, sb).
+FLAT = {"int1_net": "int1", "int2_net": "int2"}
 FB, OUTS = ("FBP", "FBN"), ("OP", "ON")
 RIPPLE, T_RIPPLE, T_MEAS, F_RIPPLE, PERIODS, T_END = 0.1, 60e-6, 120e-6, 20e3, 2, 222e-6
 CARRIER = 4e-6
@@ -56,10 +59,24 @@ class BenchError(Exception):
     pass
 
 
-def branch_deck(header, net_text, seed):
+def resolve_networks(net_text):
+    """{subcircuit: summing pair} for each network in this netlist: its own subcircuit (schematic)
+    or the flat cell (extraction); a netlist with neither fails the bench."""
+    found = {}
+    for name, pair in NETWORKS.items():
+        try:
+            netlist.find_subckt(net_text, name)
+            found[name] = pair
+        except netlist.NetlistError:
+            netlist.find_subckt(net_text, FLAT[name])
+            found[FLAT[name]] = pair
+    return found
+
+
+def branch_deck(header, net_text, seed, networks):
     """One mismatch sample of every branch: each chain from 1 V to ground, each capacitor branch at 1 MHz."""
     lines, probes = [], []
-    for cell, pair in NETWORKS.items():
+    for cell, pair in networks.items():
         sub, _, _ = netlist.find_subckt(net_text, cell)
         for side in pair:
             found = netlist.branches(sub, side, FB, OUTS)
@@ -95,10 +112,10 @@ def branch_deck(header, net_text, seed):
                       *lines, ".control", *control, ".endc", ".end", ""]), [tag for tag, _, _ in probes]
 
 
-def mismatch(header, net_text, folder):
+def mismatch(header, net_text, folder, networks):
     samples = []
     for seed in SEEDS:
-        deck, tags = branch_deck(header, net_text, seed)
+        deck, tags = branch_deck(header, net_text, seed, networks)
         log = settled.run_ngspice(deck, folder, f"branches_{seed}")
         found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
         missing = [tag for tag in tags if tag.lower() not in found]
@@ -106,7 +123,7 @@ def mismatch(header, net_text, folder):
             raise BenchError(f"seed {seed}: no value for {missing[:3]}")
         samples.append(found)
     sigmas = {}
-    for cell, (sa, sb) in NETWORKS.items():
+    for cell, (sa, sb) in networks.items():
         for key, letter in (("r", "a"), ("rfb", "b"), ("c", "c")):
             x = np.array([(s[f"{cell}_{sb}_{key}"] - s[f"{cell}_{sa}_{key}"]) / (s[f"{cell}_{sb}_{key}"] + s[f"{cell}_{sa}_{key}"])
                           for s in samples])
@@ -174,10 +191,11 @@ def main():
     if done.returncode or not hold.is_file():
         raise BenchError(f"iverilog could not build run_hold: {done.stderr.strip()}")
 
-    sigmas = mismatch(header, net_text, folder)
+    networks = resolve_networks(net_text)
+    sigmas = mismatch(header, net_text, folder, networks)
     worst = {}
     scaled = net_text
-    for cell, pair in NETWORKS.items():
+    for cell, pair in networks.items():
         a, b, c = 3 * sigmas[(cell, "a")], -3 * sigmas[(cell, "b")], 3 * sigmas[(cell, "c")]
         worst[cell] = (a, b, c)
         scaled = netlist.scale_integrator(scaled, cell, pair, FB, OUTS, a, b, c)
@@ -191,7 +209,7 @@ def main():
     settled.check_start(op, data)
     values = psrr_figures(data)
     for cell, (a, b, c) in worst.items():
-        n = "1" if cell == "int1_net" else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2
+        n = "1" if cell in ("int1_net", "int1") else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2
         values[f"a{n}_pct"], values[f"b{n}_pct"], values[f"c{n}_pct"] = a * 100, b * 100, c * 100
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
