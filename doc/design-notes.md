@@ -1404,3 +1404,51 @@ the layout, 10 in the schematic").
   CPU-minutes by `/usr/bin/time` (659 s user, 8 s system; 11.2 minutes of wall time on a busy
   machine), against 24.7 with Magic's unmerged netlist. signoff printed pex 144 s, lvs 152 s, drc 533 s,
   spec 560 s and faults 108 s, which add up to more than the run's wall time.
+
+## Session 4: the merged design at tt, trtol 1
+
+Runs on main after the merges (trigen, crossings' bias cell, run time, int1's layout), schematic
+unless a line says extracted, `signoff sim signoff/achene.toml BENCH --corner tt --samples 0 -j 1`.
+
+- **psrr could not run on int1's extraction**: benches/psrr.py found int1's network (R, Rfb, C of
+  each summing node) in the subcircuit int1_net, which a flat extraction does not have. Fix:
+  psrr.resolve_networks takes each network from its own subcircuit where the netlist has one and
+  from the flat cell otherwise (the merged extraction keeps the net names sa, sb); tests in
+  tests/test_psrr_networks.py. On the extraction at tt (build/signoff/x-psrr): psrr 63.86 dB
+  (schematic 60.70 the same day), tracking 3.73 mV (3.52), 3-sigma a1 0.053 %, b1 -0.063 %, c1
+  0.0078 % (schematic 0.056, -0.060, 0.0059: the drawn units' kit mismatch, with the extraction's
+  unit count per branch).
+- trim on the extraction at tt (build/signoff/x-trim): offset 0.0169 mV, raw 0.032 mV, code 128,
+  t_cal 311 us.
+- **The tone's step moved from 94 to 34 us after RUN** (1.081 ms in all instead of 1.141, 5 % of the
+  tone's CPU): with trigen's PI servo both halves switch from 2 us after EN and the carrier-period
+  mean of OUTP - OUTN stays within +-30 mV of zero from EN (tone records of the four corners with
+  the step at 100 us). At tt (build/signoff/m-tone2, schematic, started before the layout's merge):
+  gain 3.9899 (3.9900 with the step at 100 us), pout 0.4971 W (0.4971), efficiency 90.13 %
+  (90.13), overshoot 8.4 % (12.1: the period-to-period wobble of Session 4's trigen note).
+- **trtol 1 beside trtol 7** (architecture, "Numerics"). `make trtol1 J=2` ran cal at tt nominal and
+  on seeds 1-3 (build/signoff/trtol1-cal) and was then stopped by hand (killing make took its
+  signoff sim with it), so seeds 4-9 did not run. Seed 9 was run alone from a copy of seed 3's run
+  header with `.option seed=9`, once at trtol 1 and once at 7, by benches/cal.py with signoff's
+  environment variables (build/signoff/trtol1-seed9, trtol7-seed9; scratch, not a signoff run).
+
+| run (cal, tt, schematic) | trtol | offset mV | raw mV | pop mV | code |
+|---|---|---|---|---|---|
+| nominal | 1 | 0.0165 | 0.018 | 0.0059 | 128 |
+| nominal (m-cal, Session 4 merge of trigen) | 7 | 0.0073 | 0.018 | 0.012 | 128 |
+| seed 1 | 1 | 0.247 | 3.01 | 2.36 | 124 |
+| seed 2 | 1 | 0.495 | 8.92 | 1.14 | 141 |
+| seed 3 | 1 | 0.188 | 3.77 | 3.27 | 123 |
+| seed 9 | 1 | 0.104 | 11.05 | 2.20 | 142 |
+| seed 9 | 7 | 0.110 | 11.22 | 1.76 | 142 |
+
+  Seeds 1-3 at trtol 7 are in the CI run that README names (cal_offset_seeds). At seed 9 the two
+  trtol settings agree within 0.006 mV of offset and on the code; the first cut's 1.7 mV difference
+  between the offset estimate and the window mean is not seen here.
+
+  The tone at tt and trtol 1 (build/signoff/trtol1-tone, schematic, step at 100 us as the deck was
+  when it started, after the crossings' bias merge): gain 3.9901, pout 0.4971 W, efficiency 90.03 %,
+  overshoot 6.0 %; at trtol 7 (m-tone, before that merge) 3.9900, 0.4971 W, 90.13 %, 12.1 %. The
+  rows' figures agree within 0.003 % of gain and 0.1 point of efficiency; the overshoot halves,
+  which supports reading the trtol-7 figure as the loop's period-to-period wobble plus the
+  simulator's edge placement. It took about 47 minutes of wall time on the shared machine.
