@@ -203,13 +203,15 @@ Review after the first cut (R2-1 to R2-5)
      - The CPU budget did not close: CI would pass 120 minutes on a 2-core machine.
      - medium
      - KLU (``klu pivrel=1e-2``; ``cal`` at pivrel 1e-3); ``tone`` from RUN through a bench module
-       (1.141 ms: the triangle's servo settles about 90 us after EN); the 20 seeds in the short
+       (1.081 ms since session 4's trigen lets the bridge idle from EN); the 20 seeds in the short
        ``trim`` bench; session 3: ``cal``, ``tone`` and ``psrr`` in two passes, the operating
        point without device bypass and the transient with bypass from a nodeset of it (bypass from
-       scratch gives a false state), and the tone's own looser tolerances.
+       scratch gives a false state), and the tone's own looser tolerances; session 4: ``trim`` in
+       two passes, int1's extraction merged (parallel identical devices as one with m).
      - README's CPU table from the clean-clone run.
-     - Not met: CI is 306 CPU-minutes (CI run of commit 0341218, README's table; pending:
-       ci_budget); the tone takes 17-26 minutes a run (ff_cold 25.6, over 25), from 34-53.
+     - Not met: CI is about 323 CPU-minutes (CI run of commit f2fd191, README's table; pending:
+       ci_budget); the longest run is the tone at ff_cold, 24.4 minutes (25.6 in the run of
+       0341218).
    * - R2-4
      - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
        the DAC's supply sensitivity.

@@ -9,14 +9,15 @@ searched by successive approximation from a correlated-double-sampling sign comp
 DC heats the voice coil and unmute does not pop.
 
 Every block is hand-written transistor-level SPICE, and the calibration logic (SystemVerilog) runs
-inside the transistor simulation through ngspice's d_cosim. On the schematic (CI run of commit
-0341218) it calibrates in 311 us to within 0.8 mV (0.75 mV over 20 mismatch seeds), plays the 1 kHz
-tone at 0.5 W with a closed-loop gain of 3.984-3.993 (4 +- 3 %), and holds 57.5-62.5 dB of PSRR and
-87-92 % efficiency at every locked corner. Not met or not built yet, all in `signoff/pending`: the
-power switches' gate voltage at ff_cold (5.5 V drivers on gates documented to 5.5 V), the triangle
-servo with CLK at 45 and 55 % duty (redesigned on a branch, not merged), the whole-driver rows on
-the drawn first integrator (drawn, DRC and LVS clean, timed in one cal), the real-number model, the
-logic's own bench and flow, pgood and the bandgap, and CI's CPU budget.
+inside the transistor simulation through ngspice's d_cosim. The first integrator with its trim DAC
+is drawn (Magic Tcl from the kit's generators; DRC 0, LVS match) and the benches simulate its
+extraction. In the CI run of commit f2fd191 (int1 extracted, every other block its schematic) it
+calibrates in 311 us to within 0.71 mV (1.14 mV over 20 mismatch seeds), plays the 1 kHz tone at
+0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 59.6-64.7 dB of PSRR and
+87-92 % efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met
+or not built yet, all in `signoff/pending`: the power switches' gate voltage at ff_cold (5.5 V
+drivers on gates documented to 5.5 V), the real-number model, the logic's own bench and flow, pgood
+and the bandgap, and CI's CPU budget.
 
 ## Block diagram
 
@@ -39,30 +40,32 @@ clocks) -> MUTED or RUN.
 
 ## Results
 
-All figures below are from the schematic (transistors; int1's layout came later), made by one run of
-`.ci/run` (`signoff run signoff/achene.toml`) on a clean clone of commit 0341218, 2026-12-21, at the
-locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V,
--40 C) and over signoff's fixed mismatch seeds at tt; it ended SIGNOFF OPEN (exit 0) in 2571 s.
-Its own table is `doc/results.md` (signoff's spec/table.md of that run, copied as it was written).
-Later commits of the session change documents and signoff/pending's project rows only. Rows not
+All figures below are from transistors: int1 (with its OTA and trim DAC) from its merged extraction
+(`make extracted`), every other block from its schematic. They were made by one run of `.ci/run`
+(`signoff run signoff/achene.toml`, then `signoff/int1.toml`) on a clean clone of commit f2fd191,
+2026-12-21, at the locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and
+ff_cold (5.5 V, -40 C) and over signoff's fixed mismatch seeds at tt; achene ended SIGNOFF OPEN and
+int1 SIGNOFF PASS, exit 0, in 2948 s. Its own table is `doc/results.md` (signoff's spec/table.md of
+that run, copied as it was written; signoff writes "on the schematic" for every row whose run had a
+schematic cell in it). Later commits of the session change documents and signoff/pending only. Rows not
 met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
 | row (specification) | limit | tt | worst over the corners or seeds | status |
 |---|---|---|---|---|
-| output offset after calibration | <= 2 mV | 0.79 mV | 0.79 mV (tt) | met |
-| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 0.75 mV (seed 17) | met |
-| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 19.9 mV (seed 19) | reported |
+| output offset after calibration | <= 2 mV | 0.079 mV | 0.71 mV (ss_cold) | met |
+| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 1.14 mV (seed 10) | met |
+| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 12.5 mV (seed 16) | reported |
 | calibration time from EN | <= 350 us | 311 us | 311 us | met |
-| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.94 mV | 0.94 mV (tt) | met |
-| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 60.4 dB | 57.5 dB (ss_cold) | met |
+| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.20 mV | 1.06 mV (ss_cold) | met |
+| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 63.9 dB | 59.6 dB (ss_cold) | met |
 | efficiency at 0.5 W, 1 kHz (0.495-0.498 W) | >= 75 % | 90.1 % | 87.2 % (ss_hot) | met |
-| idle supply current (tt) | <= 3 mA | 1.12 mA | | met |
-| closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.990 | 3.984 (ss_hot) | met |
-| loop overshoot after a 1 V output step | <= 20 % | 3.2 % | 10.3 % (ss_cold) | met |
-| int1 / int2 phase margin | >= 60 deg | 85.9 / 91.0 deg | 83.7 (ss_hot) / 90.7 deg (ff_cold) | met |
-| int1 / int2 CMFB phase margin | >= 60 deg | 117.7 / 68.6 deg | 109.8 (ss_cold) / 66.5 deg (ff_cold) | met |
-| trigen phase margin | >= 60 deg | 80.5 deg | 80.1 deg (ss_hot) | met |
-| bias start-up | <= 20 us | 0.04 us | 0.17 us (ss_hot) | met |
+| idle supply current (tt) | <= 3 mA | 1.14 mA | | met |
+| closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.990 | 3.983 (ss_hot) | met |
+| loop overshoot after a 1 V output step | <= 20 % | 4.4 % | 14.6 % (ff_cold) | met |
+| int1 (extracted) / int2 phase margin | >= 60 deg | | 68.3 (ff_cold) / 90.7 deg (ff_cold) | met |
+| int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 103.7 (ss_cold) / 66.5 deg (ff_cold) | met |
+| trigen phase margin | >= 60 deg | | 85.9 deg (ss_hot) | met |
+| bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
 | THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
 | model agreement on PSRR | <= 3 dB | | | open: model is step 3 |
 | logic bench, flow violations and slack | 0 / 0 / >= 0 ns | | | open: step 3 |
@@ -82,23 +85,22 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
 | trim DAC largest step at the corners / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.31 LSB | met |
 | trim DAC span, signed | 0.98-1.1 uA | 0.991 uA (ff_cold) | met |
-| int1's OTA gain, loaded / at +-1.5 V a side (R2-1) | >= 60 dB | 74.7 / 73.7 dB (ss_hot) | met |
+| int1's OTA gain (extracted), loaded / at +-1.5 V a side (R2-1) | >= 60 dB | 74.7 / 73.8 dB (ss_hot) | met |
 | sign comparator wrong decisions (DR3) | 0 | 0 | met |
-| level shifters reach their rails | 1 | 1 | met |
-| triangle mean minus VH at 50 % duty | <= 50 mV | 6.8 mV (ff_cold) | met |
-| triangle mean minus VH at 45 and 55 % duty (DR5) | <= 50 mV | 1489 mV (ff_cold, 45 %) | **missed**, pending: trigen's servo |
-| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | no value: the bridge does not switch | **missed**, pending |
-| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 2.80 mV (ss_cold) | met |
-| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 0.75 / 3.42 mV | met |
-| bias current change for 100 mV of supply | <= 0.05 % | 0.041 % (ff_cold) | met |
-
-The redesigned `trigen` servo that meets the duty rows (branch `tri`, session 3) is not merged: it
-has run in the whole driver only in `cal` at tt (design notes, Session 3).
+| level shifters reach their rails, also at DVDD 1.62 V with VDD 5.5 V, ss, -40 C (DR9) | 1 | 1 | met |
+| triangle mean minus VH at 50 % duty | <= 50 mV | 3.3 mV (ff_cold) | met |
+| triangle mean minus VH at 45 and 55 % duty (DR5) | <= 50 mV | 4.3 mV (ff_cold, 45 %) | met |
+| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | 0.80 / 0.72 mV | met |
+| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 4.08 mV (ss_hot) | met |
+| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 1.29 / 3.31 mV | met |
+| bias current change for 100 mV of supply, at the corners and two crossings | <= 0.05 % | 0.016 % (ff, 125 C, 4.5 V) | met |
+| int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.4 mV (ff_cold) | met |
 
 The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
 steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.
-The nominal run lands on code 127 (0.79 mV): its first decision comes while the triangle's mean
-still settles (pending: start_settling).
+The nominal run lands on code 128 (0.079 mV). Runs that end one code off (ss_cold: 129, 0.71 mV)
+show a bridge mean of about 0.9 mV in one SAR step where the others read zero, the trtol-7
+transient's edge placement, which the SAR trims in (design notes, Session 4).
 
 ![cal at tt](doc/cal_tt.png)
 
@@ -115,23 +117,27 @@ limit cycle that is numerical (doc/design-notes.md); the plain window mean is pr
 offset_window_mv. PSRR runs at trtol 1, where that limit cycle is absent.
 
 CPU of each bench in that run (`scripts/run_times.py`: the span of each run folder; one ngspice a
-run, eight runs on the machine's eight cores, so a span is about one core's time):
+run, eight runs on the machine's eight cores, so a span is about one core's time). int1 is simulated
+from its merged extraction in every bench that takes it (cal, tone, psrr, trim, int1):
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim (20 seeds) | 20 | 105.8 | 7.1 |
-| tone (4 corners) | 4 | 87.0 | 25.6 (ff_cold; tt 21.3) |
-| cal (4 corners, 5 seeds, 2 duties) | 11 | 59.4 | 7.1 |
-| psrr (4 corners) | 4 | 42.1 | 12.0 |
-| int1, hbwidth, lsup, int2, startup, hbridge, trigen, trimdac, pwmcmp, signcmp | 84 | 12.2 | 1.0 |
-| total | 123 | 306.4 | |
+| tone (4 corners) | 4 | 90.9 | 24.4 |
+| trim (20 seeds, two passes since session 4) | 20 | 85.1 | 5.1 |
+| cal (4 corners, 5 seeds, 2 duties) | 11 | 69.5 | 8.5 |
+| psrr (4 corners) | 4 | 50.3 | 13.2 |
+| trigen, lsup, hbwidth, startup, int2, hbridge, trimdac, pwmcmp, signcmp, int1 | 87 | 14.3 | 0.9 |
+| total of signoff/achene.toml's runs | 126 | 310.0 | |
 
-The whole CI took 2571 s (43 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
-machine allows, and the tone's slowest corner over the 25 minutes a run may take (pending:
-ci_budget, with the levers tried and left). Since that run `trim` runs in two passes like the
-whole-driver benches, at 0.71 of its CPU (its seed 1 side by side with the one-pass deck, `signoff
-sim` and a rerun of its deck, schematic; design notes, Session 4): about 75 of its 106 minutes, an
-estimate until a CI run measures it.
+Outside the run folders: `make layout` and `make extracted` took 2.6 minutes of the CI's wall time
+(Magic, one core), signoff's own extraction and LVS of int1 inside the achene run about 2 more, and
+`signoff run signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three corners, the layout fault)
+about 4 minutes of wall time, its checks' own times adding to 8.4 minutes: about 323 CPU-minutes in
+all. The whole CI took 2948 s (49 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
+machine allows (pending: ci_budget, with the levers tried and left). Against the CI run of commit
+0341218: trim 85 against 106 minutes (two passes), tone 91 against 87 (its step 60 us earlier, the
+longest run 24.4 against 25.6 minutes), cal 70 against 59 and psrr 50 against 42 (int1's extraction
+and this session's other changes; not separated).
 
 ## Layout of int1
 
@@ -158,8 +164,7 @@ int1_cell takes 15-30 s a corner instead of 7-13 minutes. The int1 bench cuts a 
 extracted netlist at the OTA's input gates and the CMFB sense gate (`benches/int1.py`): on the
 extraction int1's phase margin is 68.3-83.2 deg over the corners (schematic 83.7-102.1), CMFB
 103.7-115.4 deg, the loaded gain at least 74.7 dB and 73.8 dB at +-1.5 V a side (ss_hot), all rows
-met (design notes, Session 4). No whole run of `signoff/achene.toml` has been made with the
-extraction yet (pending: int1_layout).
+met (design notes, Session 4). The CI run above ran cal, trim, psrr and tone on the extraction.
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -186,8 +191,11 @@ under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, sc
 - `make extracted`: the netlist that the benches simulate for int1, build/merged/int1.spice (Magic's
   flat extraction through `signoff extract`, about 1.7 CPU-minutes, then `scripts/merge_extracted.py`);
   `make test` builds it before the signoff runs.
-- `make trtol1` (outside CI): `cal` on mismatch seeds 1 to 9 and `tone` at tt with XSPICE's trtol
-  at 1 instead of 7 (architecture, "Numerics"); not run yet (about 150 CPU-minutes).
+- `make trtol1` (outside CI; `J=2` runs two at a time): `cal` on mismatch seeds 1 to 9 and `tone` at
+  tt with XSPICE's trtol at 1 instead of 7 (architecture, "Numerics"). Run in part in session 4
+  (nominal and seeds 1-3, tone; seed 9 from a copy of a run's header), on the schematic; figures in
+  the design notes ("Session 4: the merged design at tt, trtol 1"). At seed 9 trtol 1 and 7 agree
+  within 0.006 mV of offset and on the code, and the tone's gain within 0.003 %.
 - `make crossings` (outside CI): every block bench once at the five crossings of
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table

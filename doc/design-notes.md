@@ -1452,3 +1452,23 @@ unless a line says extracted, `signoff sim signoff/achene.toml BENCH --corner tt
   rows' figures agree within 0.003 % of gain and 0.1 point of efficiency; the overshoot halves,
   which supports reading the trtol-7 figure as the loop's period-to-period wobble plus the
   simulator's edge placement. It took about 47 minutes of wall time on the shared machine.
+
+## Session 4: the clean-clone CI run of commit f2fd191
+
+`.ci/run` on a clean clone (empty HOME), int1 from its merged extraction, every other block from
+its schematic: achene SIGNOFF OPEN (every failure on signoff/pending), int1 SIGNOFF PASS, exit 0,
+2948 s on eight cores; README's results and CPU tables and doc/results.md come from it.
+
+- **The seeds' offsets rose on the extraction**: trim's 20 seeds 0.034-1.14 mV (seed 10; 0.09-0.75
+  on the schematic in the run of 0341218), cal's 5 seeds 0.17-1.29 mV (seed 5; 0.16-0.75). The
+  extraction draws the kit's mismatch on its own instances (the merged units per bit and per
+  resistor), so the seeds are other draws: raw offsets 0.82-12.5 mV against 0.57-19.9. Seed 5 ends
+  on code 144 with 1.29 mV, about 1.6 LSB, more than DR4's half LSB plus the step error; not traced
+  in this session (the SAR's step-by-step reading of Session 4's trigen note is the first look to
+  take). Both rows hold (2 mV).
+- The trtol-1 seeds of `make trtol1` ran on the schematic, so CI's seeds 1-3 (extraction, trtol 7:
+  offset 0.17 / 0.25 / 0.36 mV, raw 0.22 / 7.01 / 4.93 mV, codes 129 / 117 / 134) are not the same
+  draws as theirs (raw 3.01 / 8.92 / 3.77 mV); seed 9's pair (schematic, trtol 1 and 7) is the
+  like-for-like comparison.
+- Tone overshoot 3.2-14.6 % (ff_cold), PSRR 59.6-64.7 dB, tracking 2.72-4.08 mV, cal at 45 / 55 %
+  duty 0.80 / 0.041 mV (45 % on code 127).

@@ -1,33 +1,33 @@
-<!-- Written by signoff run (build/signoff/achene/spec/table.md) in the CI run (.ci/run) of commit 0341218 on a clean clone, 2026-12-21; copied unchanged. Schematic (transistors), no layout. -->
+<!-- Written by signoff run (build/signoff/achene/spec/table.md) in the CI run (.ci/run) of commit f2fd191 on a clean clone, 2026-12-21; copied unchanged. int1 simulated from its merged extraction (layout/int1.tcl, make extracted); every other block from its schematic (transistors). -->
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output offset after calibration, \|mean(OUTP - OUTN)\| over whole carrier periods, inputs at VCM, transistors | at most 2 | 0.7929 | mV | tt | 0.0023298 | 0.7929 | met on the schematic |
-| output offset after calibration over 20 fixed mismatch seeds at typical, transistors: the short bench of the first integrator, trim DAC and sign comparator with the logic that runs them | at most 2 | 0.75054 | mV | tt sample 17 | 0.088444 | 0.75054 | met on the schematic |
-| output offset before trim, reported over 20 mismatch seeds; the trim spans +-100 mV | at most 100 | 19.86 | mV | tt sample 19 | 0.14384 | 19.86 | met on the schematic (stretch) |
+| output offset after calibration, \|mean(OUTP - OUTN)\| over whole carrier periods, inputs at VCM, transistors | at most 2 | 0.71124 | mV | ss_cold | 0.0061782 | 0.71124 | met on the schematic |
+| output offset after calibration over 20 fixed mismatch seeds at typical, transistors: the short bench of the first integrator, trim DAC and sign comparator with the logic that runs them | at most 2 | 1.1403 | mV | tt sample 10 | 0.033578 | 1.1403 | met on the schematic |
+| output offset before trim, reported over 20 mismatch seeds; the trim spans +-100 mV | at most 100 | 12.45 | mV | tt sample 16 | 0.81765 | 12.45 | met on the schematic (stretch) |
 | from EN rising to DONE rising, transistors | at most 350 | 311 | us | ss_cold | 311 | 311 | met on the schematic |
-| peak of OUTP - OUTN through a 20 kHz fourth-order low-pass across unmute, transistors | at most 20 | 0.94188 | mV | tt | 2.8812e-05 | 0.94188 | met on the schematic |
-| 100 mV of 20 kHz ripple on the 5 V rail, 3-sigma branch mismatch from short benches, inputs at VCM, transistors | at least 50 | 57.511 | dB | ss_cold | 57.511 | 62.502 | met on the schematic |
-| 0.5 W of 1 kHz into 8 ohm + 40 uH, load power over all supply power in one period, transistors | at least 75 | 87.207 | % | ss_hot | 87.207 | 91.78 | met on the schematic |
-| all supply current, unmuted, inputs at VCM, averaged from a transient, transistors | at most 3 | 1.1222 | mA | tt | 1.1222 | 1.1222 | met on the schematic |
+| peak of OUTP - OUTN through a 20 kHz fourth-order low-pass across unmute, transistors | at most 20 | 1.0609 | mV | ss_cold | 0.00012936 | 1.0609 | met on the schematic |
+| 100 mV of 20 kHz ripple on the 5 V rail, 3-sigma branch mismatch from short benches, inputs at VCM, transistors | at least 50 | 59.643 | dB | ss_cold | 59.643 | 64.674 | met on the schematic |
+| 0.5 W of 1 kHz into 8 ohm + 40 uH, load power over all supply power in one period, transistors | at least 75 | 87.202 | % | ss_hot | 87.202 | 91.793 | met on the schematic |
+| all supply current, unmuted, inputs at VCM, averaged from a transient, transistors | at most 3 | 1.1365 | mA | tt | 1.1365 | 1.1365 | met on the schematic |
 | THD+N at 1 kHz and 0.5 W in a 20 kHz band, real-number model fitted from block benches at the same corner | at most 0.1 |  | % |  |  |  | not measured |
 | THD+N at 1 kHz and 0.5 W, model | at most 0.03 |  | % |  |  |  | not measured (stretch) |
 | PSRR at 20 kHz with 3-sigma branch mismatch, model | at least 60 |  | dB |  |  |  | not measured (stretch) |
 | \|model PSRR - transistor PSRR\| at the same corner and mismatch | at most 3 |  | dB |  |  |  | not measured |
-| closed-loop gain at 1 kHz, whole driver after calibration, transistors | at least 3.88, at most 4.12 | 3.99 | V/V | tt | 3.99 | 3.99 | met on the schematic |
-| closed-loop gain at 1 kHz, whole driver after calibration, transistors | at least 3.88, at most 4.12 | 3.9838 | V/V | ss_hot | 3.9838 | 3.9927 | met on the schematic |
-| modulator loop stability: overshoot of the carrier-period average of OUTP - OUTN after a small input step | at most 20 | 10.256 | % | ss_cold | 3.2477 | 10.256 | met on the schematic |
-| first integrator's amplifier in its own network, differential loop | at least 60 | 83.743 | deg | ss_hot | 83.743 | 102.11 | met on the schematic |
-| first integrator's amplifier, common-mode feedback loop | at least 60 | 109.79 | deg | ss_cold | 109.79 | 122.11 | met on the schematic |
+| closed-loop gain at 1 kHz, whole driver after calibration, transistors | at least 3.88, at most 4.12 | 3.9896 | V/V | tt | 3.9896 | 3.9896 | met on the schematic |
+| closed-loop gain at 1 kHz, whole driver after calibration, transistors | at least 3.88, at most 4.12 | 3.9831 | V/V | ss_hot | 3.9831 | 3.9926 | met on the schematic |
+| modulator loop stability: overshoot of the carrier-period average of OUTP - OUTN after a small input step | at most 20 | 14.62 | % | ff_cold | 3.2066 | 14.62 | met on the schematic |
+| first integrator's amplifier in its own network, differential loop | at least 60 | 68.253 | deg | ff_cold | 68.253 | 83.182 | met |
+| first integrator's amplifier, common-mode feedback loop | at least 60 | 103.72 | deg | ss_cold | 103.72 | 115.44 | met |
 | second integrator's amplifier in its own network, differential loop | at least 60 | 90.666 | deg | ff_cold | 90.666 | 91.306 | met on the schematic |
 | second integrator's amplifier, common-mode feedback loop | at least 60 | 66.501 | deg | ff_cold | 66.501 | 70.813 | met on the schematic |
-| triangle generator's integrating amplifier in its own network | at least 60 | 80.107 | deg | ss_hot | 80.107 | 88.256 | met on the schematic |
-| self-biased reference within 5% of its final current after EN or a supply ramp, worst case, from a transient | at most 20 | 0.17344 | us | ss_hot | 0.042298 | 0.17344 | met on the schematic |
+| triangle generator's integrating amplifier in its own network | at least 60 | 85.855 | deg | ss_hot | 85.855 | 95.653 | met on the schematic |
+| self-biased reference within 5% of its final current after EN or a supply ramp, worst case, from a transient | at most 20 | 0.1339 | us | ss_hot | 0.086417 | 0.1339 | met on the schematic |
 | failed checks of the self-checking calibration-logic bench and its reset test | at most 0 |  |  |  |  |  | not measured |
 | routing, DRC and antenna violations of the calibration logic after the stock OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| second review, case 4: VCM's error from VDD/2 at the operating point with EN low, solved by the bench, not preset | at most 10 | 0.043421 | mV | ss_hot | 0.0004574 | 0.043421 | met on the schematic |
+| second review, case 4: VCM's error from VDD/2 at the operating point with EN low, solved by the bench, not preset | at most 10 | 0.043358 | mV | ss_hot | 0.0004215 | 0.043358 | met on the schematic |
 | on-resistance of one bridge switch (the worse of high and low side) | at most 0.6 | 0.54234 | ohm | ss_hot | 0.29051 | 0.54234 | met on the schematic |
 | non-overlap of the power gates, shorter of the two output edges | at least 5 | 5.9326 | ns | ff_cold | 5.9326 | 10.898 | met on the schematic |
 | non-overlap of the power gates, longer of the two output edges | at most 15 | 12.187 | ns | ss_hot | 6.8149 | 12.187 | met on the schematic |
@@ -42,13 +42,16 @@
 | DR4: largest step of the trim DAC over 20 fixed mismatch seeds | at most 1.5 | 1.3117 | LSB | tt sample 14 | 1.0211 | 1.3117 | met on the schematic |
 | DR3: wrong decisions of the sign comparator on +-1 mV changes after +-30 mV held offsets, with CM ripple | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | lsup and lsdn reach their rails at the corner's VDD and DVDD | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| triangle mean minus VH at 50 % clock duty | at most 50 | 6.76 | mV | ff_cold | 4.778 | 6.76 | met on the schematic |
-| DR1: the 20 kHz part of the triangle's carrier-period mean minus int2's output common mode, with 100 mV of 20 kHz ripple on the supply (psrr's whole-driver run, 3-sigma branch mismatch) | at most 5 | 2.8043 | mV | ss_cold | 0.77287 | 2.8043 | met on the schematic |
-| R2-2: output offset after the whole driver's calibration on 5 fixed mismatch seeds at tt (the locked row offset_mismatch reads the short trim bench's 20 seeds) | at most 2 | 0.7506 | mV | tt sample 5 | 0.15955 | 0.7506 | met on the schematic |
-| R2-2: unmute pop (20 kHz fourth-order low-pass of OUTP - OUTN) on 5 fixed mismatch seeds at tt | at most 20 | 3.4232 | mV | tt sample 1 | 1.2483 | 3.4232 | met on the schematic |
-| DR5: output offset after calibration with CLK at 45 % and at 55 % duty | at most 2 |  | mV |  |  |  | not measured |
-| DR5: unmute pop (20 kHz fourth-order low-pass of OUTP - OUTN) with CLK at 45 % and at 55 % duty | at most 20 |  | mV |  |  |  | not measured |
-| DR5: triangle mean minus VH with CLK at 45 % and at 55 % duty (the servo's integral path takes the clock's mean current) | at most 50 | 1489.1 | mV | ff_cold duty=0.45 | -1504.9 | 1489.1 | missed on the schematic |
-| bias output current change for 100 mV of supply | at most 0.05 | 0.040844 | % | ff_cold | 0.0032357 | 0.040844 | met on the schematic |
-| R2-1: int1's two-stage OTA, differential gain at 10 Hz in int1's network loaded by int2's R3/R4, outputs at CMREF; the closed-loop gain errs by 5/A1 | at least 60 | 74.671 | dB | ss_hot | 74.671 | 82.479 | met on the schematic |
-| R2-1: the same gain with the outputs held at +-1.5 V a side (3 V differential) by a slow bench servo's DC current into the summing nodes | at least 60 | 73.724 | dB | ss_hot | 73.724 | 80.891 | met on the schematic |
+| DR9: lsup and lsdn reach their rails at DVDD 1.62 V with VDD 5.5 V, ss, -40 C (the latch pfets at their strongest against the pull-downs at their weakest) | at least 1 | 1 |  | ss_cold vdd=5.5 | 1 | 1 | met on the schematic |
+| triangle mean minus VH at 50 % clock duty | at most 50 | 3.277 | mV | ff_cold | 1.882 | 3.277 | met on the schematic |
+| DR1: the 20 kHz part of the triangle's carrier-period mean minus int2's output common mode, with 100 mV of 20 kHz ripple on the supply (psrr's whole-driver run, 3-sigma branch mismatch) | at most 5 | 4.0817 | mV | ss_hot | 2.7234 | 4.0817 | met on the schematic |
+| R2-2: output offset after the whole driver's calibration on 5 fixed mismatch seeds at tt (the locked row offset_mismatch reads the short trim bench's 20 seeds) | at most 2 | 1.2889 | mV | tt sample 5 | 0.16781 | 1.2889 | met on the schematic |
+| R2-2: unmute pop (20 kHz fourth-order low-pass of OUTP - OUTN) on 5 fixed mismatch seeds at tt | at most 20 | 3.3144 | mV | tt sample 4 | 1.0798 | 3.3144 | met on the schematic |
+| DR5: output offset after calibration with CLK at 45 % and at 55 % duty | at most 2 | 0.80023 | mV | tt duty=0.45 | 0.040995 | 0.80023 | met on the schematic |
+| DR5: unmute pop (20 kHz fourth-order low-pass of OUTP - OUTN) with CLK at 45 % and at 55 % duty | at most 20 | 0.71535 | mV | tt duty=0.45 | 0.27806 | 0.71535 | met on the schematic |
+| DR5: triangle mean minus VH with CLK at 45 % and at 55 % duty (the servo's integral path takes the clock's mean current) | at most 50 | 4.343 | mV | ff_cold duty=0.45 | 1.129 | 4.343 | met on the schematic |
+| bias output current change for 100 mV of supply | at most 0.05 | 0.0059675 | % | ff_cold | 0.00070498 | 0.0059675 | met on the schematic |
+| bias output current change for 100 mV of supply at ss, -40 C, VDD 5.5 V | at most 0.05 | 0.0047805 | % | ss_cold vdd=5.5 | 0.0047805 | 0.0047805 | met on the schematic |
+| bias output current change for 100 mV of supply at ff, 125 C, VDD 4.5 V | at most 0.05 | 0.015837 | % | ff_cold temp=125 vdd=4.5 | 0.015837 | 0.015837 | met on the schematic |
+| R2-1: int1's two-stage OTA, differential gain at 10 Hz in int1's network loaded by int2's R3/R4, outputs at CMREF; the closed-loop gain errs by 5/A1 | at least 60 | 74.7 | dB | ss_hot | 74.7 | 82.515 | met |
+| R2-1: the same gain with the outputs held at +-1.5 V a side (3 V differential) by a slow bench servo's DC current into the summing nodes | at least 60 | 73.765 | dB | ss_hot | 73.765 | 80.929 | met |
