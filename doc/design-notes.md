@@ -1463,9 +1463,15 @@ its schematic: achene SIGNOFF OPEN (every failure on signoff/pending), int1 SIGN
   on the schematic in the run of 0341218), cal's 5 seeds 0.17-1.29 mV (seed 5; 0.16-0.75). The
   extraction draws the kit's mismatch on its own instances (the merged units per bit and per
   resistor), so the seeds are other draws: raw offsets 0.82-12.5 mV against 0.57-19.9. Seed 5 ends
-  on code 144 with 1.29 mV, about 1.6 LSB, more than DR4's half LSB plus the step error; not traced
-  in this session (the SAR's step-by-step reading of Session 4's trigen note is the first look to
-  take). Both rows hold (2 mV).
+  on code 144 with 1.29 mV, about 1.6 LSB, more than DR4's half LSB plus the step error. Read step
+  by step (scratch script on the CI run's cal.dat, as in Session 4's trigen note): the bridge mean W
+  in the eight SAR steps reads -0.64, +0.57, -0.09, -0.86, +0.04, +0.90, +1.03 mV from the second
+  step on, changing sign from step to step with the same two halves and the same drive, so it is
+  the trtol-7 transient's edge placement, not the halves' mismatch, and the SAR integrates it with
+  each step's residual (0.78 mV a code). At 45 % duty on the same run W reads zero after the first
+  step. Both rows hold (2 mV), but the numerics take up to about 1.3 mV of that margin on this
+  seed; `cal` at trtol 1 would double its CPU (Session 3, trim bench), which the budget does not
+  have. Open (design notes only; no row misses).
 - The trtol-1 seeds of `make trtol1` ran on the schematic, so CI's seeds 1-3 (extraction, trtol 7:
   offset 0.17 / 0.25 / 0.36 mV, raw 0.22 / 7.01 / 4.93 mV, codes 129 / 117 / 134) are not the same
   draws as theirs (raw 3.01 / 8.92 / 3.77 mV); seed 9's pair (schematic, trtol 1 and 7) is the
