@@ -19,6 +19,8 @@ instance nor a capacitor, or a project subcircuit instance with parameters fails
 import re
 from dataclasses import dataclass, field
 
+from netlist import join_lines  # scripts/netlist.py: "+" continuations joined
+
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 
 
@@ -34,21 +36,11 @@ class Element:
     params: list = field(default_factory=list)   # words as written (key=value)
 
 
-def _lines(text):
-    out = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:].strip()
-        else:
-            out.append(raw.rstrip())
-    return out
-
-
 def subckts(text):
     """{name (lower case): (ports, body lines)} of every subcircuit in the text (the last of a name wins,
     as in ngspice)."""
     found, name, ports, body = {}, None, None, []
-    for line in _lines(text):
+    for line in join_lines(text):
         words = line.split()
         if not words:
             continue
