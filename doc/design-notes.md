@@ -1478,3 +1478,17 @@ its schematic: achene SIGNOFF OPEN (every failure on signoff/pending), int1 SIGN
   like-for-like comparison.
 - Tone overshoot 3.2-14.6 % (ff_cold), PSRR 59.6-64.7 dB, tracking 2.72-4.08 mV, cal at 45 / 55 %
   duty 0.80 / 0.041 mV (45 % on code 127).
+
+### A reviewer's reading of the CI run's records (commit f2fd191, tt, int1 extracted)
+- cal (doc/cal_tt.png): EN at 6 us, START to 93 us with int1 in reset (its output within a few mV,
+  with the reset edges' 20 mV kicks), then the eight SAR ramps halving from 150 mV, DONE at 317 us
+  (311 us after EN), code 128. After RUN the carrier-period mean of OUTP - OUTN swings to +15 and
+  -22 mV for about 15 us and settles: the trtol-7 idle limit cycle of the architecture's
+  "Numerics"; through the 20 kHz filter the pop reads 0.20 mV. No failure.
+- tone (doc/tone_tt.png): at 700-720 us, with about 0.35 A in the load, the high output sits
+  0.15 V under PVDD where its switch sources current and 0.1 V over PVDD where the current flows
+  back through the on switch, the low output 0.1-0.15 V off PGND likewise (I x Ron, 0.3-0.4 ohm at
+  tt); the edges carry the dead-time excursions beyond the rails (up to about 1 V, the hbridge
+  bench's 0.78-1.20 V at 0.4 A) on the output whose current flows into the body diode. The reverse
+  conduction is what puts the held gates 0.11 V beyond 5.5 V at ff_cold (switch_gate_voltage). The
+  carrier-period mean follows 4 x the input within the period-to-period wobble. No new failure.
