@@ -47,7 +47,7 @@ All figures below are from transistors: int1 (with its OTA and trim DAC) from it
 ff_cold (5.5 V, -40 C) and over signoff's fixed mismatch seeds at tt; achene ended SIGNOFF OPEN and
 int1 SIGNOFF PASS, exit 0, in 2948 s. Its own table is `doc/results.md` (signoff's spec/table.md of
 that run, copied as it was written; signoff writes "on the schematic" for every row whose run had a
-schematic cell in it). Later commits of the session change documents and signoff/pending only. Rows not
+schematic cell in it). Later commits of the session change documents and signoff/pending, and one script (`scripts/loopcut.py` takes `netlist.join_lines` in place of its own copy; pytest passes, no figure moves). Rows not
 met, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
 | row (specification) | limit | tt | worst over the corners or seeds | status |
