@@ -9,11 +9,13 @@
 *    lines at VDD, every other core node and the start-up node at 0.
 * A: VDD ramps 0 -> vdd in 10 us from t = 0.
 * C: VDD ramps 0 -> vdd in 1 ms from t = 0 (a slow supply, where a start-up can stall).
-* A start time is taken from the stimulus (the ramp's end; t = 0 for D) to the last time VBG is
-* outside +-1 % of vbg_v (0 when it is already inside by then). startup_us is the worst of the
-* three. A case whose VBG is outside the band at the end of the run, or an operating point that
-* the transient does not reach (within 0.1 %, VBG and supply current), prints no figure and a
-* line that says why.
+* Each instance has its own operating point (A's and C's sources are at vdd for DC), and its start
+* time runs from the stimulus (the ramp's end; t = 0 for D) to the last time its VBG is outside
+* +-1 % of its own operating point (0 when it is already inside by then; under mismatch the three
+* differ). startup_us is the worst of the three. vbg_peak_v is VBG's highest value in cases D and
+* A (the start-up's overshoot, which the loads' gates see). A case whose VBG is outside its band at
+* the end of the run, or an operating point that the transient does not reach (D within 0.1 %,
+* VBG and supply current), prints no figure and a line that says why.
 
 * the ramps (the control section repeats their ends: 10e-6 and 1e-3)
 .param tramp_a = 10u
@@ -69,6 +71,7 @@ let ta = vecmax(outa*time) - 10e-6
 let tc = vecmax(outc*time) - 1e-3
 let endd = v(vbgd)[npts - 1]
 let idd_end = -i(VDDD)[npts - 1]
+let vbg_peak_v = max(vecmax(v(vbgd)), vecmax(v(vbga)))
 wrdata bgr_start.dat v(vbgd) v(vbga) v(vdda)
 let ok = 1
 if abs(dc1.nt - 166) gt 0.5
@@ -111,7 +114,7 @@ if ok gt 0.5
   let vbg_tmin = dc1.vbg_tmin
   let vbg_tmax = dc1.vbg_tmax
   let vbg_supply_pct = dc2.vbg_supply_pct
-  print vbg_v ivdd_ua vbg_temp_pct vbg_tmin vbg_tmax vbg_supply_pct startup_us startup_zero_us startup_ramp_us startup_slow_us ivdd_end_ua
+  print vbg_v ivdd_ua vbg_temp_pct vbg_tmin vbg_tmax vbg_supply_pct startup_us startup_zero_us startup_ramp_us startup_slow_us ivdd_end_ua vbg_peak_v
 end
 .endc
 .end

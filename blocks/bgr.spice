@@ -11,47 +11,57 @@
 * Amplifier: pfet input pair (VA, VB at 0.45-0.85 V over temperature), nfet mirror load; its
 * output V1 drives MN2S, which sinks the mirror's master current (MPD, MPDC): VB above VA lowers
 * V1 and raises VG, so the loop is negative (VA's own rise is the smaller, positive path). The
-* amplifier's tail is a copy of I, so the whole core is self-biased. Loop gain 27.5-38 dB (lowest
-* at ff, 125 C), one pole at V1 (CC), 220-370 kHz crossover, 86-87 deg of phase margin (scratch
-* loop-break runs at the four corners and at ff/tt 125 C, schematic).
+* amplifier's tail is a copy of I, so the whole core is self-biased. Loop gain 31-40 dB (lowest
+* at ff, 125 C), one pole at V1 (CC), 240-370 kHz crossover, 72-76 deg of phase margin (scratch
+* loop-break runs at the four corners and at ff, 125 C, schematic).
+* Matching: the amplifier's offset reaches VBG times 1 + R2/R1 = 10.7, so its devices are large
+* (input pair 512 um2 each, load 64 um2). Over 30 scratch mismatch seeds at tt VBG has a sigma of
+* 15 mV (1.25 %); with half-size devices it was 30 mV (design notes). The temperature drift
+* hardly moves with the seed: 0.39-0.46 % over signoff's 5 seeds at tt, where VBG spans 1.216-1.247 V
+* (signoff sim bgr --samples 5).
 * Cascodes: MP1-MP4 are cascoded by MPC1-MPC4 on VC, which MPDC (W/L = 1/3, in the master branch)
-* sets a diode drop below VG, so every mirror drain sits 1.9-2 V below VDD (MPD's 1.4 V Vsg plus
-* 0.45-0.6 V) whatever its load, and the cascodes keep 0.6-2.4 V. Without them VBG moved 0.15-0.26 % from 4.5 to 5.5 V (MP3's drain at VBG, 0.5-0.7 V above
-* MP1's, and MN2S's drain on VG); with them 0.004-0.013 % (design notes, Session 5).
+* sets a diode drop below VG, so every mirror drain sits 2.0-2.1 V below VDD (MPD's 1.4 V Vsg plus
+* 0.6-0.7 V) whatever its load, and the cascodes keep at least 0.45 V (the tail's, ss, -40 C).
+* Without them VBG moved 0.15-0.26 % from 4.5 to 5.5 V (MP3's drain at VBG, 0.5-0.7 V above MP1's,
+* and MN2S's drain on VG); with them 0.002-0.006 % (design notes, Session 5).
 * Start-up: with no current VBG = 0, MS3 is off and the weak pull-up MS2A-D lifts VS; MS1, a
 * follower from VDD, lifts the amplifier's output V1, so MN2S pulls VC and VG down: the mirror
 * conducts, the tail gets current and the amplifier, overdriven the right way, brings V1 back to
 * its operating point. At VBG = 1.2 V MS3 sinks many times MS2's current, VS falls to 10 mV and
-* MS1 is off (its gate 1.15 V below its source). VBG overshoots to about 2 V for under 1 us on the
-* way (zero-state start). MS1 first pulled VC down instead: it let go when VBG passed MS3's
-* threshold (0.85 V), before V1 had charged CC, and the core crept for 25 us (design notes).
+* MS1 is off (its gate 1.13 V below its source). Start: 1.4-4.0 us from the zero-current state,
+* 0-2 us after a 10 us ramp ends (signoff sim bgr at the four corners). On the way VBG overshoots,
+* to 1.76-3.04 V for about 1 us (highest at ff_cold, zero state): the amplifier's output current
+* grows with the core's, so V1 passes its operating point before VB reaches VA. MS1 first pulled
+* VC down instead: it let go when VBG passed MS3's threshold (0.85 V), before V1 had charged CC,
+* and the core crept for 25 us (design notes).
 * MS2's pull-up (about 1 uA) is the only current outside the branches.
 * Supply current: 5 branches of about 3.1 uA (A, B, output, tail, master) + MS2: 16.3 uA at tt,
-* 11.7-17.5 uA at the corners.
+* 11.7-17.5 uA at the corners (signoff sim bgr).
 * Later loads (pgood's UVLO, the trim DAC's VBG/R) take a buffer or another copy of the output
 * branch (MP3, MPC3, R2, Q3): VBG itself is a 170 k source.
 .subckt bgr VDD VSS VBG
-* ---- pfet mirror: one unit W/L = 4/4 for every branch (3.1 uA, Vdsat about 0.36 V); L = 4 um for
-* matching and output resistance; bodies on VDD ----
+* ---- pfet mirror: one unit W/L = 8/8 (two fingers) for every branch (3.1 uA, Vdsat 0.36 V); 64 um2
+* for matching (MP3 against MP1 moves VBG by 0.53 V x their current error) and L = 8 um for output
+* resistance; bodies on VDD. Cascodes W/L = 8/1 (Vdsat 0.16 V) ----
 * MPD: the master, diode-connected, carries MN2S's current; same unit as the branches, so its
 * current equals theirs and MN2S runs at its designed density at every temperature (a 1/4-size
 * master, W = 1 um, put about 5 mV more droop into VBG at ff, 125 C through its narrow-width shift)
-XMPD  VG  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MPDC: the cascode gate line, diode below MPD; W/L = 1/3 (Vdsat 0.71 V against the cascodes'
-* 0.2 V), so MP1-MP4 keep a VSD of 1.9 V, five times their 0.36 V Vdsat
-XMPDC VC  VC  VG  VDD sky130_fd_pr__pfet_g5v0d10v5 L=3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD  VG  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+* MPDC: the cascode gate line, diode below MPD; W/L = 2/6 (Vdsat 0.70 V against the cascodes'
+* 0.16 V), so MP1-MP4 keep a VSD of 2.0 V, five times their 0.36 V Vdsat
+XMPDC VC  VC  VG  VDD sky130_fd_pr__pfet_g5v0d10v5 L=6 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * branch A: Q1
-XMP1  P1  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC1 VA  VC  P1  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1  P1  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XMPC1 VA  VC  P1  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * branch B: R1 + Q2
-XMP2  P2  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC2 VB  VC  P2  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2  P2  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XMPC2 VB  VC  P2  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * output branch: R2 + Q3
-XMP3  P3  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC3 VBG VC  P3  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3  P3  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XMPC3 VBG VC  P3  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * amplifier tail
-XMP4  P4  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC4 VT  VC  P4  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4  P4  VG  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XMPC4 VT  VC  P4  VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * ---- PNPs (collector and base on VSS): W3p40L3p40, the kit's better-matched size; Q2 is eight
 * separate units (3 x 3 around Q1 when drawn), ratio 8 for VT ln 8 = 54 mV ----
 XQ1  VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -93,17 +103,18 @@ XR2T R2S E3  VSS sky130_fd_pr__res_high_po_1p41 l=37.5
 XR2U R2S E3  VSS sky130_fd_pr__res_high_po_1p41 l=37.5
 XR2V R2S E3  VSS sky130_fd_pr__res_high_po_1p41 l=37.5
 * ---- amplifier ----
-* MI1/MI2: pfet input pair, 1.55 uA each, W/L = 16/8 (two fingers) near weak inversion for gm and
-* matching; bodies on the tail VT (own well), so the pair keeps its Vgs at the inputs' 0.45 V
-XMI1  D1  VA  VT  VT  sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=2 ad=3.48 as=3.48 pd=24.44 ps=24.44
-XMI2  V1  VB  VT  VT  sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=2 ad=3.48 as=3.48 pd=24.44 ps=24.44
-* MNL1/MNL2: nfet mirror load, W/L = 2/8 (Vdsat about 0.29 V): long for output resistance, and
-* strongly inverted so their mismatch weighs little against the pair's
-XMNL1 D1  D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNL2 V1  D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MI1/MI2: pfet input pair, 1.53 uA each, W/L = 32/16 (four fingers, Vdsat 0.19 V) near weak
+* inversion for gm, 512 um2 for matching (1.5 mV sigma of Vth for the pair); bodies on the tail
+* VT (own well), so the pair keeps its Vgs at the inputs' 0.45 V
+XMI1  D1  VA  VT  VT  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
+XMI2  V1  VB  VT  VT  sky130_fd_pr__pfet_g5v0d10v5 L=16 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
+* MNL1/MNL2: nfet mirror load, W/L = 4/16 (Vdsat 0.29 V): long for output resistance, and
+* strongly inverted (gm half the pair's) so their mismatch weighs half as much
+XMNL1 D1  D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNL2 V1  D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MN2S: two fingers of MNL's unit, so at the master's 3.1 uA it runs at MNL's current density and
 * V1 rests at D1: no systematic offset at any temperature
-XMN2S VC  V1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=2 ad=0.87 as=0.87 pd=6.44 ps=6.44
+XMN2S VC  V1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * CC: the loop's dominant pole at V1, 2 pF (32 x 32 um MIM)
 XCC   V1  VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * ---- start-up ----

@@ -6,7 +6,10 @@
                                             the OTA's loaded gain, one curve a corner (int1_loop.dat and
                                             int1_cmloop.dat in each corner's run folder)
     plots.py trigen OUT_PNG LABEL=RUN_DIR ...  trigen bench: carrier-period mean of TRI - VH after EN (the
-                                            bias-fed copy), one curve a run (trigen.dat in its folder)"""
+                                            bias-fed copy), one curve a run (trigen.dat in its folder)
+    plots.py bgr OUT_PNG CORNER=RUN_DIR ...     bgr bench: VBG's distance from its 27 C value over -40..125 C
+                                            and VBG's start from the zero-current state and from the 10 us
+                                            ramp, one curve a corner (bgr_temp.dat, bgr_start.dat)"""
 import sys
 from pathlib import Path
 
@@ -117,11 +120,77 @@ def trigen(out_png, runs, t_en=6e-6):
     return 0
 
 
+def read_sweep(path, scale, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) whose scale is `scale`, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such data file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if header[:1] != [scale] or any(name not in header for name in names):
+        raise measure.MeasureError(f"{path}: header {header} lacks {scale} or one of {names}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or len(rows) < 3 or rows.shape[1] != len(header) or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path}: too few rows, ragged rows or non-finite values")
+    return {name: rows[:, header.index(name)] for name in [scale] + names}
+
+
+def bgr_temp_pct(temp, vbg):
+    """VBG's distance from its 27 C value in % of it, at each temperature (27 C must be a point)."""
+    at27 = np.flatnonzero(np.abs(temp - 27.0) < 1e-6)
+    if len(at27) != 1:
+        raise measure.MeasureError("the temperature sweep has no single 27 C point")
+    v27 = vbg[at27[0]]
+    if not v27 > 0:
+        raise measure.MeasureError(f"VBG at 27 C is {v27} V")
+    return 100 * (vbg - v27) / v27
+
+
+def bgr(out_png, runs, t_show=20e-6):
+    """Returns {corner: worst |distance| from the 27 C value in %}, the figure the bench prints."""
+    worst = {}
+    fig, axes = plt.subplots(2, 1, figsize=(8, 6.5))
+    for run in runs:
+        corner, folder = run.split("=", 1)
+        sweep = read_sweep(Path(folder) / "bgr_temp.dat", "temp-sweep", ["v(vbgd)"])
+        pct = bgr_temp_pct(sweep["temp-sweep"], sweep["v(vbgd)"])
+        worst[corner] = float(np.max(np.abs(pct)))
+        axes[0].plot(sweep["temp-sweep"], pct, lw=0.9, label=f"{corner} (worst {worst[corner]:.2f} %)")
+        start = measure.read_wrdata(Path(folder) / "bgr_start.dat")
+        keep = start["time"] <= t_show
+        line, = axes[1].plot(start["time"][keep] * 1e6, start["v(vbgd)"][keep], lw=0.9,
+                             label=f"{corner}: zero state")
+        axes[1].plot(start["time"][keep] * 1e6, start["v(vbga)"][keep], lw=0.9, ls="--",
+                     color=line.get_color(), label=f"{corner}: 10 us ramp")
+    axes[0].axhspan(-1, 1, color="k", alpha=0.06)
+    axes[0].set_ylim(-1.2, 0.4)
+    axes[0].set_xlabel("temperature (C)")
+    axes[0].set_ylabel("VBG - VBG(27 C) (%)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_xlabel("time (us)")
+    axes[1].set_ylabel("VBG (V)")
+    axes[1].legend(fontsize=7, ncol=2)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.suptitle("bgr: VBG over temperature at each corner's supply, and its start (bgr bench, schematic)",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    return worst
+
+
 def main(argv):
     if len(argv) >= 4 and argv[1] == "loop":
         return loop(argv[2], argv[3:])
     if len(argv) >= 4 and argv[1] == "trigen":
         return trigen(argv[2], argv[3:])
+    if len(argv) >= 4 and argv[1] == "bgr":
+        for corner, pct in bgr(argv[2], argv[3:]).items():
+            print(f"{corner}: worst {pct:.4f} %")
+        return 0
     kinds = {"cal": cal, "tone": tone}
     if len(argv) < 4 or argv[1] not in kinds:
         print(__doc__)

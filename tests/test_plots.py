@@ -31,3 +31,41 @@ def test_trigen_plot_needs_its_record(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(measure.MeasureError):
         plots.trigen(str(tmp_path / "x.png"), [f"tt={tmp_path / 'empty'}"])
+
+
+def write_bgr_records(folder, temp, vbg, t, vd, va):
+    folder.mkdir()
+    rows = "\n".join(f"{a:.9e} {b:.9e}" for a, b in zip(temp, vbg))
+    (folder / "bgr_temp.dat").write_text(" temp-sweep v(vbgd)\n" + rows + "\n")
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, vd, va, 5 * t / 10e-6))
+    (folder / "bgr_start.dat").write_text(" time v(vbgd) v(vbga) v(vdda)\n" + rows + "\n")
+
+
+def test_bgr_worst_is_the_distance_from_27c(tmp_path):
+    # a bow 5 mV below the 27 C point at -40 C on 1.25 V: 0.4 %; at 125 C 3 mV: 0.24 %
+    temp = np.arange(-40.0, 126.0, 1.0)
+    bow = np.where(temp < 27, -5e-3 * ((27 - temp) / 67) ** 2, -3e-3 * ((temp - 27) / 98) ** 2)
+    t = np.arange(0, 40e-6, 50e-9)
+    vd = 1.25 * (1 - np.exp(-t / 1e-6))
+    write_bgr_records(tmp_path / "run", temp, 1.25 + bow, t, vd, vd)
+    out = tmp_path / "bgr.png"
+    worst = plots.bgr(str(out), [f"tt={tmp_path / 'run'}"])
+    assert worst["tt"] == pytest.approx(0.4, rel=1e-6)
+    assert out.stat().st_size > 1000
+    pct = plots.bgr_temp_pct(temp, 1.25 + bow)
+    assert pct[0] == pytest.approx(-0.4, rel=1e-6)
+    assert pct[-1] == pytest.approx(-0.24, rel=1e-6)
+
+
+def test_bgr_needs_a_27c_point_and_its_records(tmp_path):
+    temp = np.arange(-40.0, 126.0, 2.0)  # -40, -38, ... never 27
+    with pytest.raises(measure.MeasureError):
+        plots.bgr_temp_pct(temp, np.full(len(temp), 1.25))
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(measure.MeasureError):
+        plots.bgr(str(tmp_path / "x.png"), [f"tt={tmp_path / 'empty'}"])
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / "bgr_temp.dat").write_text(" temp-sweep v(vbgd)\n-40 1.2\n27 x\n125 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        plots.bgr(str(tmp_path / "y.png"), [f"tt={garbled}"])
