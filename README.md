@@ -16,8 +16,9 @@ calibrates in 311 us to within 0.71 mV (1.14 mV over 20 mismatch seeds), plays t
 0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 59.6-64.7 dB of PSRR and
 87-92 % efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met
 or not built yet, all in `signoff/pending`: the power switches' gate voltage at ff_cold (5.5 V
-drivers on gates documented to 5.5 V), the real-number model, the logic's own bench and flow, pgood
-and the bandgap, and CI's CPU budget.
+drivers on gates documented to 5.5 V), the real-number model, the logic's own bench and flow, pgood,
+and CI's CPU budget. The bandgap reference `bgr` is built and meets its four rows at the locked
+corners in its own bench (signoff sim on the schematic, after that CI run; doc/blocks.md); it is not wired into the driver yet.
 
 ## Block diagram
 
@@ -33,7 +34,8 @@ and the bandgap, and CI's CPU budget.
 ```
 
 Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
-`int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`; the top cell
+`int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`, `bgr` (not
+yet instantiated); the top cell
 `achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.

@@ -43,6 +43,43 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `vcm` | VDD VSS VCM VH | VCM = VDD/2 through 2 x 200 k to the bypassed pin; VH = VDD/2 from a separate, unbypassed divider |
 | `lsup` | DVDD VDD VSS A Y | 1.8 V to 5 V level shifter; Y low while DVDD is absent |
 | `lsdn` | VDD DVDD VSS A Y | 5 V to 1.8 V level shifter |
+| `bgr` | VDD VSS VBG | bandgap reference with the kit's substrate PNP, VBG about 1.23 V, always on while VDD is present (no enable, no IB), own start-up; VBG is a 170 k source for gate loads only; 16.3 uA at tt |
 
 Bias outputs: IB1 int1's OTA, IB2 int2's OTA, IB3 trigen, IB4 pwmcmp (P), IB5 pwmcmp (N), IB6 signcmp,
 IB7 trimdac.
+
+## bgr: bandgap reference
+
+`blocks/bgr.spice`, judged by `benches/bgr.sp` (rows bgr_startup, bgr_temperature, bgr_supply and
+bgr_current in `signoff/achene.toml`). Not yet wired into the top cell. Three PTAT branches from one
+cascoded pfet mirror: Q1 at VA, R1 + eight PNPs at VB, held equal by a pfet-input amplifier whose
+tail is a copy of the branch current; VBG = VEB3 + (R2/R1) VT ln 8 with R2/R1 = 9.67 in identical
+res_high_po units, so neither the poly's drift nor its corner moves VBG. Its start-up lifts the
+amplifier's output until VBG passes an nfet threshold. Later loads (pgood's UVLO, the trim DAC's
+VBG over a res_high_po) need a buffer or another copy of the output branch: VBG itself is R2.
+
+Figures from `signoff sim signoff/achene.toml bgr --corner C --samples 0 -j 1 --out
+build/signoff/bgr-C` at each locked corner, schematic (commit 2ef739c's block and bench):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| VBG at the corner (V) | 1.2357 | 1.2319 | 1.2335 | 1.2299 |
+| worst distance from the 27 C value, -40..125 C (%, limit 1.0) | 0.394 | 0.389 | 0.389 | 0.405 |
+| change from VDD 4.5 to 5.5 V (%, limit 0.2) | 0.0026 | 0.0016 | 0.0058 | 0.0017 |
+| supply current (uA, limit 50) | 16.29 | 11.72 | 17.54 | 15.95 |
+| start-up, worst case (us, limit 50) | 2.50 | 3.18 | 4.01 | 1.44 |
+| start from the zero-current state / after a 10 us ramp / after a 1 ms ramp (us) | 2.50 / 0.48 / 0 | 3.18 / 1.43 / 0 | 4.01 / 2.03 / 0 | 1.44 / 0 / 0 |
+| VBG's highest value during the start (V, reported) | 2.40 | 2.14 | 1.76 | 3.04 |
+
+ss_cold and ss_hot share the temperature sweep (same process, passives and supply), so their
+temperature figure is one run's. Over signoff's five mismatch seeds at tt (`--samples 5`, same
+commit) VBG spans 1.216-1.247 V and its temperature figure 0.39-0.46 %; 30 scratch seeds at tt gave
+a sigma of 15 mV (1.25 %). The temperature curve is the PNP model's curvature (xti = 5): VBG peaks
+near 50 C and falls 0.2-0.4 % towards either end. Not run: extraction (not drawn), crossings, noise,
+PSRR above DC, a load other than 1 pF.
+
+![bgr over temperature and its start](bgr.png)
+
+`doc/bgr.png`: `python3 scripts/plots.py bgr doc/bgr.png tt=build/signoff/bgr-tt/spec/bgr/tt
+ss_cold=... ss_hot=... ff_cold=...` (each corner's run folder of the runs above; the bench writes
+bgr_temp.dat and bgr_start.dat there).

@@ -1492,3 +1492,71 @@ its schematic: achene SIGNOFF OPEN (every failure on signoff/pending), int1 SIGN
   bench's 0.78-1.20 V at 0.4 A) on the output whose current flows into the body diode. The reverse
   conduction is what puts the held gates 0.11 V beyond 5.5 V at ff_cold (switch_gate_voltage). The
   carrier-period mean follows 4 x the input within the period-to-period wobble. No new failure.
+
+## Session 5: bgr
+
+The bandgap reference `blocks/bgr.spice` and its bench `benches/bgr.sp` (doc/blocks.md, "bgr").
+Figures are from the schematic: "scratch" marks decks run by hand on the kit's combined models with
+the corner's process, passives, supply and temperature set by hand (not signoff's runs); every other
+figure is from `signoff sim signoff/achene.toml bgr --corner C --samples 0 -j 1 --out
+build/signoff/bgr-C`.
+
+### Failures met, with cause and fix
+- **Eight PNPs as one instance with `mult=8` were one PNP.** The kit's
+  sky130_fd_pr__pnp_05v5_W3p40L3p40 takes `mult` only into its mismatch sigma; its device line has
+  no area factor. With equal emitters VB sat I R1 above VA, so the amplifier could only cut the
+  current, and the start-up device held the core at 1.35 uA and VBG at 0.92 V, falling 1.2 mV/C
+  (scratch, tt). Fix: Q2 is eight separate instances (3 x 3 around Q1 when drawn).
+- **Supply change 0.09-0.26 % from 4.5 to 5.5 V without cascodes** (scratch; ss, 125 C over the 0.2
+  % limit). The loop holds VA = VB and so MP1's and MP2's currents, but MP3's drain sits at VBG,
+  0.5-0.7 V above MP1's, and MN2S's drain was VG: their currents follow VDD through the 5 V devices'
+  output conductance (the amplifier's input moved only 60 uV, so MP3's current against MP1's moved
+  about 0.36 % per V, inferred from VBG's 3.2 mV at ss, 125 C). Fix: MPC1-MPC4 on VC, one diode
+  (MPDC, in the master branch) below VG: 0.005-0.05 % in scratch runs, 0.0016-0.0058 % at the four
+  corners in the final cut.
+- **A quarter-size master (W = 1 um) put about 5 mV of droop into VBG at ff, 125 C** (temperature
+  figure 0.58 % at tt and 0.87 % at ff_cold, against 0.42 % with a full-size master; scratch). It
+  was to save 2.3 uA: with MN2S sized to the same current density the nominal offset is zero, but
+  the narrow pfet's threshold shifts with temperature, so its current against the branches' does
+  too, and that became an input offset. Fix: the master is the branches' unit and MN2S two units of
+  the load's.
+- **R2/R1 from unit counts.** Tuned as single resistors the best ratio of lengths was 729/75, but
+  each resistor has two heads whose temperature coefficient is not the body's, so the ratio of
+  identical units is what holds: 19.5 units against 2 gave 0.45 %, 19 gave 0.54 %, 19 + 1/3 (three
+  in parallel) 0.36-0.38 % (scratch, four corners); 0.39-0.41 % in signoff's runs.
+- **Start-up took 25-27 us.** The first start-up pulled VC (the cascode line) down while VS was
+  high, and MS3, gated by VBG, let VS fall as soon as VBG passed about 0.85 V. By then the core ran
+  at a fraction of its current with MN2S still off (V1 at 0.1-0.8 V), and V1 had to be charged by
+  the starved amplifier's tens of nA into CC: VBG crept at 0.86-0.93 V for 25 us, the start-up
+  kicked again, and only then did the loop take over (scratch, tt). Fix: MS1 is a follower from VDD
+  onto V1, so the kick lifts the amplifier's output and MN2S pulls the mirror on: 2.5 us at tt,
+  1.4-4.0 us at the corners.
+- **The bench's .ic named the port, `xbd.vbg`**, which ngspice reports as a non-existent node, and
+  signoff voids a run on any ngspice error. Fix: the deck's own net `vbgd`.
+- **Under mismatch every seed failed to start.** The bench compared the ramp cases' VBG with case
+  D's operating point, but each of the three instances draws its own mismatch (about 2 % sigma at
+  the time), so the 1 % band missed them (`--samples 5`, every seed). Fix: A's and C's sources carry
+  vdd as their DC value, so the operating point gives each instance its own VBG, and each is
+  measured against it.
+- **VBG's spread, sigma 30 mV (2.5 %) over 30 scratch seeds at tt**, first sizes (input pair 16/8,
+  load 2/8, mirror 4/4 um). The amplifier's offset reaches VBG times 1 + R2/R1 = 10.7 and MP3
+  against MP1 times 0.53 V per unit of current error. Fix: pair 32/16, load 4/16, mirror 8/8 um:
+  sigma 15 mV (1.25 %, scratch), 1.216-1.247 V over signoff's 5 seeds at tt; loop phase margin from
+  86-87 to 72-76 deg (scratch loop-break runs). The temperature figure stays 0.39-0.46 % over those
+  seeds.
+
+### Checked
+- The bench with the start-up device removed (scratch, tt) printed no figure and said that cases D,
+  A and C did not start and that the operating point is not where the transient settles.
+- The operating point and the zero-state transient's end agree within 0.1 % in VBG and supply
+  current at every corner (the bench's own check).
+
+### Open (no row misses)
+- **VBG overshoots during the start**: 1.76-3.04 V for about 1 us (vbg_peak_v; ff_cold from the zero
+  state the highest, 1.6-1.85 V after the 10 us ramp). The amplifier's output current grows with the
+  core's, so V1 passes its operating point before VB reaches VA. Tried in scratch decks: a weaker
+  kick (MS1 L = 20 um) 1.65-2.65 V; sensing the amplifier's load diode D1 instead of VBG, no change;
+  both, 1.70-2.82 V. Not adopted. The regulators that take VBG see it at power-up only.
+- **VBG's absolute spread** (sigma about 1.25 %) is for pgood's UVLO to budget or trim; the trim
+  DAC's step depends only on VBG's drift (R2-4).
+- The block is not drawn, not wired into the top cell and not run at the crossings.
