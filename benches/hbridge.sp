@@ -47,6 +47,8 @@ hbridge bench: switch resistance, dead time, EN low, EN falling at several phase
 * stay within 0.01 V but the dead times move up to 1.3 ns.
 
 VP pv 0 {vdd}
+* VREF: the gate-drive rails' reference (the bandgap's 1.2 V), here an ideal source
+VREF vref 0 1.2
 VPA pv pva 0
 VPB pv pvb 0
 VEN ens 0 pwl(0 {vdd} 1 {vdd})
@@ -55,8 +57,8 @@ VIA ia 0 pwl(0 {vdd} 1 {vdd})
 RIA ia ina 50
 VIB ib 0 pwl(0 0 1 0)
 RIB ib inb 50
-XA pva 0 ina 0 0 en oa hbridge
-XB pvb 0 inb 0 0 en ob hbridge
+XA pva 0 ina 0 0 en vref oa hbridge
+XB pvb 0 inb 0 0 en vref ob hbridge
 RL oa ml 8
 LL ml mb 40u
 VLB mb ob pwl(0 0 1 0)

@@ -9,12 +9,14 @@ hbwidth bench: the two bridge halves' output pulse-width difference under mismat
 * 2 us half period adds nothing but time). Largest step 0.05 ns: crossing times agree within 2 ps
 * with 0.025 ns (design notes, "Session 3: hbridge").
 VP pv 0 {vdd}
+* VREF: the gate-drive rails' reference (the bandgap's 1.2 V), here an ideal source
+VREF vref 0 1.2
 VEN ens 0 {vdd}
 REN ens en 50
 VIN is 0 pwl(0 0 10n 0 11n {vdd} 111n {vdd} 112n 0)
 RIN is in 50
-XA pv 0 in 0 0 en oa hbridge
-XB pv 0 in 0 0 en ob hbridge
+XA pv 0 in 0 0 en vref oa hbridge
+XB pv 0 in 0 0 en vref ob hbridge
 RL oa ml 8
 LL ml ob 40u
 .save v(pv) v(oa) v(ob) v(in)

@@ -20,8 +20,15 @@
 * 5000-um instance carried the substrate current of all its fingers through one finger's body
 * resistance, lifted its body by 2.5 V in the dead time, doubled the outputs' excursion beyond the
 * rails and stalled the transient (design notes, Session 3).
-* Ports: PVDD PGND INA INB SEL EN OUT.
-.subckt hbridge PVDD PGND INA INB SEL EN OUT
+* Gate-drive rails (blocks/gdrail.spice): the two last driver stages run from clamped supplies,
+* VGH = min(PVDD, Vc) for the low side's and VGL = max(PGND, PVDD - Vc) for the high side's, with
+* Vc = VREF x 17/4 (5.10 V at VREF 1.2 V): at 4.5-5.0 V the rails sit at PVDD and PGND (no DC drop,
+* Ron unchanged); near 5.5 V the power gates see Vc, under the documented 5.5 V VGS.
+* Ports: PVDD PGND INA INB SEL EN VREF OUT.
+.subckt hbridge PVDD PGND INA INB SEL EN VREF OUT
+
+* ---- gate-drive rails, biased from VBN (always on from PVDD, R2-5) ----
+XGR PVDD PGND VREF VBN VGH VGL gdrail
 
 * ---- mux: SEL inverter and two transmission gates ----
 XMs1n SELB SEL PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,19 +99,20 @@ XMa1n HA HRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.
 XMa1p HA HRD PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMa2n HB HA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMa2p HB HA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=16 nf=1 m=2 mult=2 ad=3.48 as=3.48 pd=24.45 ps=24.45
-* last stage: 64/256 um into the ~30 pF power-pfet gate; the strong pull-up holds PG at PVDD
-* against the output's dV/dt through the pfet's Cgd (a dip toward PVDD - 1 V would also read as
-* 'high side on' at PON)
-XMa3n PG HB PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=32 nf=1 m=2 mult=2 ad=6.95 as=6.95 pd=48.2 ps=48.2
+* last stage: 64/256 um into the ~30 pF power-pfet gate, its pull-down from VGL (PVDD - Vc near
+* 5.5 V); the strong pull-up holds PG at PVDD against the output's dV/dt through the pfet's Cgd (a
+* dip toward PVDD - 1 V would also read as 'high side on' at PON)
+XMa3n PG HB VGL PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=32 nf=1 m=2 mult=2 ad=6.95 as=6.95 pd=48.2 ps=48.2
 XMa3p PG HB PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=32 nf=1 m=8 mult=8 ad=5.22 as=5.22 pd=36.33 ps=36.33
 
 * ---- low-side driver: two inverters (LR high -> NG high -> nfet on) ----
 XMb1n LA LRD PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMb1p LA LRD PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* last stage: 48/96 um into the ~10 pF power-nfet gate; the pull-down holds NG under the nfet's
-* threshold against a hard rising edge's dV/dt (24 um let NG reach 0.9 V: 40 mA through both switches)
+* last stage: 48/96 um into the ~10 pF power-nfet gate, its pull-up from VGH (Vc near 5.5 V); the
+* pull-down holds NG under the nfet's threshold against a hard rising edge's dV/dt (24 um let NG
+* reach 0.9 V: 40 mA through both switches)
 XMb2n NG LA PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 nf=1 m=2 mult=2 ad=5.22 as=5.22 pd=36.44 ps=36.44
-XMb2p NG LA PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 m=4 mult=4 ad=4.35 as=4.35 pd=30.38 ps=30.38
+XMb2p NG LA VGH PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 nf=1 m=4 mult=4 ad=4.35 as=4.35 pd=30.38 ps=30.38
 
 * ---- power switches: Ron <= 0.6 ohm at ss, 125 C, 4.5 V with metal; kit figures per 100 um of
 * width at that corner: nfet 25.8 ohm, pfet 70.7 ohm -> nfet 5000 um (0.52 ohm), pfet 14000 um
