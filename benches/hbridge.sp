@@ -11,7 +11,8 @@ hbridge bench: switch resistance, dead time, EN low, EN falling at several phase
 *      en_low_10ms_v, the larger |V| of the two outputs, and en_low_v the worse of the two (R2-5:
 *      both held at PGND with the bias block off; the dead-time current is the cell's own).
 *   2. EN high, A high, B low, VLB = 0 (about 0.5-0.65 A): ron_hs_ohm = (PVDD - OUTA)/I,
-*      ron_ls_ohm = OUTB/I, ron_ohm the worse.
+*      ron_ls_ohm = OUTB/I, ron_ohm the worse. vgh_v, vgl_v: half A's gate-drive rails there (VREF
+*      1.2 V: Vc = 5.10 V; at 4.5-5.0 V they sit at PVDD and PGND).
 *   3. Normal edges, k = 1..6: from A high (INA falls at 20 ns; k odd) and from A low (INA rises at
 *      20 ns; k even), at a speaker current of +0.4 A (out of A into B; k = 1, 2), 0 (3, 4) and
 *      -0.4 A (5, 6): six runs of 100 ns.
@@ -30,6 +31,8 @@ hbridge bench: switch resistance, dead time, EN low, EN falling at several phase
 *      oxide (5.5 V): |VGS|, and the gate against the drain end where the drain acts as the source
 *      (reverse conduction with the gate on; vgd_n_on: NG - OUT, vgd_p_on: OUT - PG): gate_max_v.
 *      The junctions' forward bias is the excursion.
+*      vgh_over_v, vgl_under_v: the gate-drive rails beyond their operating point in these runs (VGH
+*      above it, VGL below it; either half): the direction that adds to the gates' voltage.
 *      shoot_through_a: the largest current that flows from PVDD through both power channels at once,
 *      either half: min(pfet channel current, nfet channel current) while OUT lies between PGND and
 *      PVDD (only then does each channel conduct from its rail's side; ngspice's @m[id] is the
@@ -64,7 +67,7 @@ LL ml mb 40u
 VLB mb ob pwl(0 0 1 0)
 
 .save v(pv) v(pva) v(pvb) v(oa) v(ob) v(en) v(ina) i(VPA) i(VPB) i(VLB)
-+ v(xa.pg) v(xa.ng) v(xb.pg) v(xb.ng)
++ v(xa.pg) v(xa.ng) v(xb.pg) v(xb.ng) v(xa.vgh) v(xa.vgl) v(xb.vgh) v(xb.vgl)
 + @m.xa.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xa.xmpn.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xb.xmpp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xb.xmpn.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -101,6 +104,12 @@ let sten = 0
 let vlb = 0
 let ten = 0
 let pref = 0
+let vgh0a = 0
+let vgl0a = 0
+let vgh0b = 0
+let vgl0b = 0
+let ghov = -10
+let glun = -10
 
 * ======== 1. EN low, VLB = 0 ========
 alter @ven[pwl] = [ 0 0 1 0 ]
@@ -138,6 +147,13 @@ echo "ron_ohm = $&ron"
 echo "ron_hs_ohm = $&rhs"
 echo "ron_ls_ohm = $&rls"
 echo "iload_ron_a = $&il"
+* the gate-drive rails' operating point (half A), and both halves' for the edge runs below
+echo "vgh_v = $&v(xa.vgh)"
+echo "vgl_v = $&v(xa.vgl)"
+let const.vgh0a = v(xa.vgh)
+let const.vgl0a = v(xa.vgl)
+let const.vgh0b = v(xb.vgh)
+let const.vgl0b = v(xb.vgl)
 let const.rsum = 8 + rhs + rls
 destroy
 
@@ -262,6 +278,20 @@ foreach k 1 2 3 4 5 6
   meas tran m6 max q2
   let const.vgop = (vgop + m5 + abs(vgop - m5))/2
   let const.vgop = (vgop + m6 + abs(vgop - m6))/2
+  * the rails beyond their operating point (Vc near 5.5 V, the supply rail below it): VGH above,
+  * VGL below, either half
+  meas tran m5 max v(xa.vgh)
+  meas tran m6 max v(xb.vgh)
+  let q1 = m5 - vgh0a
+  let q2 = m6 - vgh0b
+  let const.ghov = (ghov + q1 + abs(ghov - q1))/2
+  let const.ghov = (ghov + q2 + abs(ghov - q2))/2
+  meas tran m5 min v(xa.vgl)
+  meas tran m6 min v(xb.vgl)
+  let q1 = vgl0a - m5
+  let q2 = vgl0b - m6
+  let const.glun = (glun + q1 + abs(glun - q1))/2
+  let const.glun = (glun + q2 + abs(glun - q2))/2
   * DR7 references at +0.4 A: half A's PVDD current
   if $k = 1
     let const.ilk = ilt
@@ -310,6 +340,8 @@ let g2 = (vgon + vgop + abs(vgon - vgop))/2
 let g3 = (g1 + g2 + abs(g1 - g2))/2
 echo "gate_max_v = $&g3"
 echo "ipeak_fall_a = $&pfall"
+echo "vgh_over_v = $&ghov"
+echo "vgl_under_v = $&glun"
 
 * ======== 4. EN falling at +0.4 A: k = 1 mid-pulse, 2: 1 ns after A's output edge, 3: in its dead time ========
 foreach k 1 2 3

@@ -10,7 +10,9 @@
 * pass device VGL -> PGND, so VGH + VGL = PVDD: VGL = PVDD - Vc once VGH regulates, and VGL = PGND
 * when VGH sits at PVDD. The tap sits 0.4 % towards VGH (the short unit XRNS): at VGH = PVDD the loop
 * asks for VGL about 40 mV below PGND, so the pass nfet is fully on in dropout in spite of A2's offset
-* and the dividers' mismatch (about 13 mV sigma at VGL); at 5.5 V it costs VGL 40 mV.
+* and the dividers' mismatch; at 5.5 V it costs VGL 40 mV. Over 20 mismatch seeds at tt (scratch
+* operating points, schematic): at 5.5 V VGH 5.097 V, sigma 16 mV, VGL 0.353 V, sigma 22 mV; at 5.0 V
+* every seed in dropout (VGH 0.2 mV under PVDD, VGL 60 uV).
 * Each rail has a local MOS capacitor that gives the power gate's charge on an edge (the pass
 * devices then recharge it), and a Miller capacitor from the rail to its pass device's gate: it is
 * the loop's compensation (the pass gate is the dominant pole) and it turns a fast dip or rise of
@@ -23,7 +25,9 @@
 * Bias from PVDD only (R2-5): the mirrors take hbridge's always-on dead-time reference VBN (a
 * res_high_po from PVDD into a W/L 6/8 nfet diode), never the project's bias block, so the rails
 * stand with EN low and the bias block off.
-* Static PVDD current about 20-25 uA (dividers about 10 uA, amplifiers and bias about 13 uA).
+* Static PVDD current 12.6-27.2 uA over the corners, 19.0 uA at tt (EN low; scratch operating
+* points of the cell against the cell without it, schematic): dividers about 10 uA at 5 V, the rest
+* the amplifiers and their bias.
 * Ports: PVDD PGND VREF VBN VGH VGL.
 .subckt gdrail PVDD PGND VREF VBN VGH VGL
 
@@ -33,12 +37,15 @@ XMb2 VBP VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16
 
 * ---- A1: VGH's error amplifier, a current-mirror OTA with pfet inputs (its inputs near 1.2 V), whose
 * output swings from near PGND (pass fully on) to near PVDD (pass off) ----
-* tail 3.2 uA (1:1 with VBP); pair W/L 8/2: weak inversion, gm about 44 uS a side, VT mismatch about
-* 2 mV sigma (Vc moves 17/4 of it)
-XM1t T1 VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail 1.6 uA (half of VBP's diode): the output's slew, 1.6 uA into the Miller capacitor, is what a
+* rail's dip on an edge winds into the pass gate and what the rail then overshoots by (3.2 uA and
+* 5 pF: VGH 36 mV over its DC level at ff_cold in a scratch run of six carrier periods; 1.6 uA and
+* 10 pF: 17 mV). Pair W/L 16/1: weak inversion, its VT mismatch moves Vc by 17/4 of it
+XM1t T1 VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1a D1A VREF T1 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1b D1B FB T1 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* nfet diodes and their 1:1 mirrors (L 4: their VT mismatch stays under the pair's)
+* nfet diodes and their 1:1 mirrors; L 8 on the mirrors, nfet and pfet: at L 2 the 5 V devices'
+* output conductance gave the OTA so little gain that A2 sat 17-40 mV off balance
 XM1c D1A D1A PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1d D1B D1B PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1e D1C D1A PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,11 +54,20 @@ XM1f XH D1B PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 
 XM1g D1C D1C PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1h XH D1C PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ---- VREF absent (before the reference is up, or never): OV goes high and MOV pulls XH to PGND, so
+* VGH sits at PVDD and the low side can still hold its output at PGND (R2-5); VGL then follows as in
+* dropout. MVS (W/L 4/1) holds OV low once VREF passes its threshold (0.68-0.91 V over the
+* corners) against the 0.4 uA pull-up MVP (W 0.5 against VBP's diode 4: 1/8) ----
+XMvs OV VREF PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMvp OV VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMov XH OV PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- VGH pass device: 200 um pfet (four 50 um fingers), in series with the 96 um driver pull-up:
 * fully on (XH near PGND) it adds about a third to the pull-up's resistance ----
 XMph VGH XH PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=50 nf=1 m=4 mult=4 ad=7.275 as=7.275 pd=50.28 ps=50.28
-* Miller capacitor VGH -> XH: 5 pF (MIM 50 x 50 um); UGF about k gm/Cc = 0.235 x 44 uS / 5 pF
-XCch VGH XH sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+* Miller capacitor VGH -> XH: 10 pF (MIM 71 x 71 um, over the rail capacitor), against the pass
+* gate's 0.4 pF to PVDD: a dip of VGH moves XH by nearly as much, so the pass device turns on at once
+XCch VGH XH sky130_fd_pr__cap_mim_m3_1 W=71 L=71 MF=1
 * rail capacitor: 40 pF of nfet gate oxide to PGND (68 x 20 x 10 um, 2.95 fF/um2); the ~10 pF
 * power-nfet gate takes a fifth of the rail's charge at turn-on
 XMch PGND VGH PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=10 W=20 nf=1 m=68 mult=68 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -76,9 +92,9 @@ XRL2 RL1 RL2 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRL3 RL2 RL3 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRL4 RL3 PGND PGND sky130_fd_pr__res_high_po_0p69 l=200
 
-* ---- A2: VGL's error amplifier, the same OTA at half the current (1.6 uA tail); XL sources B's
+* ---- A2: VGL's error amplifier, the same OTA at half A1's current (0.8 uA tail); XL sources B's
 * current (M's side) and sinks A's (N's side): N up -> XL up ----
-XM2t T2 VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2t T2 VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2a D2A N T2 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2b D2B M T2 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2c D2A D2A PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,8 +106,8 @@ XM2h XL D2C PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 
 
 * ---- VGL pass device: 100 um nfet (two 50 um fingers), in series with the 64 um driver pull-down ----
 XMpl VGL XL PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=1 m=2 mult=2 ad=7.32 as=7.32 pd=50.76 ps=50.76
-* Miller capacitor VGL -> XL: 10 pF (MIM 70 x 70 um)
-XCcl VGL XL sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1
+* Miller capacitor VGL -> XL: 20 pF (MIM 100 x 100 um, over the rail capacitor)
+XCcl VGL XL sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 * rail capacitor: 100 pF of pfet gate oxide to PVDD (170 x 20 x 10 um): the ~30 pF power-pfet gate
 * moves VGL by about a quarter of its swing at turn-on; to PVDD, so VGL follows PVDD's ripple as
 * PVDD - Vc does

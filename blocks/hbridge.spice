@@ -13,8 +13,9 @@
 * with R (+-14 %, 0.05 %/K) and the drivers only: 5.9-12.2 ns over the four corners and +-0.4 A of
 * load (signoff sim hbridge, schematic). A keeper behind each delay (gated by the detector's
 * output, through the same switch) holds the delay node once it has fired, so the held state does
-* not rest on IREF alone. Static PVDD current: IREF, 39 uA at tt, 27-53 uA over the corners (a
-* scratch operating point of one cell, schematic).
+* not rest on IREF alone. Static PVDD current: IREF, 39 uA at tt, 27-53 uA over the corners, and
+* the gate-drive rails' 13-27 uA: 57.7 uA at tt, 40-81 uA over the corners (scratch operating points
+* of one cell with EN low, schematic).
 * Multi-finger devices are per-finger instances with m (and the kit's mult for the mismatch area):
 * the kit's g5v0d10v5 model has a fixed 50-ohm body network per instance (rbodymod 1), so one
 * 5000-um instance carried the substrate current of all its fingers through one finger's body

@@ -14,9 +14,12 @@ is drawn (Magic Tcl from the kit's generators; DRC 0, LVS match) and the benches
 extraction. In the CI run of commit f2fd191 (int1 extracted, every other block its schematic) it
 calibrates in 311 us to within 0.71 mV (1.14 mV over 20 mismatch seeds), plays the 1 kHz tone at
 0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 59.6-64.7 dB of PSRR and
-87-92 % efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met
-or not built yet, all in `signoff/pending`: the power switches' gate voltage at ff_cold (5.5 V
-drivers on gates documented to 5.5 V), the real-number model, the logic's own bench and flow, pgood
+87-92 % efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Since
+that run the bridge halves' last driver stages run from clamped gate-drive rails set against a
+reference input VREF, which meets the power switches' gate row (5.5 V) at every corner in the
+hbridge bench; the top cell does not wire VREF yet (it comes with the bandgap), so the whole-driver
+benches do not run on this tree. Not met or not built yet, all in `signoff/pending`: the
+whole-driver rows until VREF is wired, the real-number model, the logic's own bench and flow, pgood
 and the bandgap, and CI's CPU budget.
 
 ## Block diagram
@@ -33,7 +36,8 @@ and the bandgap, and CI's CPU budget.
 ```
 
 Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
-`int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge`, `bias`, `vcm`, `lsup`, `lsdn`; the top cell
+`int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge` (with `gdrail`, its gate-drive rails),
+`bias`, `vcm`, `lsup`, `lsdn`; the top cell
 `achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.
@@ -95,6 +99,16 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 1.29 / 3.31 mV | met |
 | bias current change for 100 mV of supply, at the corners and two crossings | <= 0.05 % | 0.016 % (ff, 125 C, 4.5 V) | met |
 | int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.4 mV (ff_cold) | met |
+
+After that run, hbridge's last driver stages run from clamped rails (`blocks/gdrail.spice`: VGH =
+min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = VREF x 17/4 = 5.10 V with an ideal 1.2 V VREF in the
+benches). `signoff sim signoff/achene.toml hbridge --corner C --samples 0 -j 1` (schematic, one run a
+corner, design notes "Session 5: switch_gate_voltage, attempt 2"): gate_max_v 5.15 (tt), 4.63
+(ss_cold), 4.71 (ss_hot), 5.27 V (ff_cold, was 5.62); Ron 0.542 ohm at ss_hot (unchanged: the rails
+sit at PVDD and PGND below Vc); every other hbridge row met at the four corners, and at the
+crossings ss -40 C 5.5 V (5.27 V), ff -40 C 5.5 V with the passives high (5.27 V) and ff 125 C 4.5 V;
+hbwidth 0.216 ns over 20 seeds at tt. The whole-driver benches (cal, tone, psrr, trim) were not run:
+the top cell and the trim bench do not wire VREF yet.
 
 The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
 steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.

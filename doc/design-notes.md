@@ -1492,3 +1492,101 @@ its schematic: achene SIGNOFF OPEN (every failure on signoff/pending), int1 SIGN
   bench's 0.78-1.20 V at 0.4 A) on the output whose current flows into the body diode. The reverse
   conduction is what puts the held gates 0.11 V beyond 5.5 V at ff_cold (switch_gate_voltage). The
   carrier-period mean follows 4 x the input within the period-to-period wobble. No new failure.
+
+## Session 5: switch_gate_voltage, attempt 2
+
+Clamped supplies for hbridge's two last driver stages (blocks/gdrail.spice, instantiated in
+blocks/hbridge.spice, which gains the port VREF): VGH = min(PVDD, Vc) feeds the low side's last
+stage (the power nfet's gate high level), VGL = max(PGND, PVDD - Vc) the high side's (the power
+pfet's gate low level), Vc = VREF x 17/4 = 5.10 V at VREF 1.2 V. The benches take an ideal 1.2 V
+VREF. Figures are schematic; "bench" figures come from `signoff sim signoff/achene.toml hbridge
+--corner C --samples 0 -j 1 --out build/signoff/gd-C` on the final cell, "scratch" figures from
+decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
+
+### Topology and sizes
+- VGH: a 200 um pfet pass device PVDD -> VGH under an error amplifier A1 (FB = VGH x 4/17 of 17
+  res_high_po units against VREF). VGL: a 100 um nfet pass device VGL -> PGND under A2, which holds
+  the tap N of a VGH-VGL divider at M = PVDD/2, so VGH + VGL = PVDD: VGL = PVDD - Vc once VGH
+  regulates, PGND while VGH sits at PVDD. Only 1:1 and 13:4 ratios of matched units, and VREF
+  drives gates only. N sits 0.4 % towards VGH (one short unit), so that in dropout A2 asks for VGL
+  about 40 mV under PGND and its pass device is fully on whatever its offset; at 5.5 V that adds
+  about 40 mV to the pfet's gate drive.
+- A1 and A2: current-mirror OTAs with pfet inputs (A1's inputs near 1.2 V, A2's near PVDD/2), so
+  that the pass gates swing to either rail: fully on in dropout, off above. 1.6 and 0.8 uA tails.
+- Each rail: a MOS rail capacitor (VGH 40 pF of nfet oxide to PGND, VGL 100 pF of pfet oxide to
+  PVDD) that gives the power gate's charge on an edge, and a Miller capacitor from the rail to its
+  pass gate (10 and 20 pF MIM): the loops' compensation, and the path that turns a rail's dip
+  straight into pass-gate drive, so that the rail comes back to its level without the slow
+  amplifier moving.
+- Bias from hbridge's always-on VBN (R2-5), never the bias block. Static PVDD current of the rails
+  12.6-27.2 uA a half, 19.0 uA at tt (scratch operating points with EN low, the cell against the
+  cell of commit b02155f at each corner's supply).
+
+### Failures met, with cause and fix
+- **A2 sat 17-40 mV off balance**: at 5.5 V N read 2.732 V against M = 2.75 V at tt (VGL 0.313 V
+  instead of about 0.35 V; 40 mV off at ff_cold), and A1's output stopped at 1.71 V in dropout at
+  ff_cold (scratch operating points). Cause: the OTAs' mirrors at L = 2 um: the 5 V devices' output
+  conductance moved the output mirror's current 25 % between its diode's VDS and the output's, a
+  gain of a few tens. Fix: L = 8 um on every mirror, the input pairs W/L 16/1: N within 5 mV of M,
+  FB within 1-2 mV of VREF over the corners, A1's output within 0.11-0.16 V of PGND in dropout.
+- **The rails overshot their DC level after each edge** (scratch run of six carrier periods at
+  ff_cold, both halves switching at 250 kHz into the speaker, 0.14-0.64 A): VGH 36 mV above its
+  operating point, VGL 36 mV under, the gates 5.29 V. Cause: while a rail dips (VGH by 0.9 V for
+  tens of ns when the nfet gate charges, VGL up by 0.7 V when the pfet gate discharges) the
+  amplifier sees a large error and winds its full tail current into the Miller capacitor, so after
+  the rail is back the pass device carries too much for a few hundred ns. Fix: the tails halved
+  (3.2 -> 1.6 uA, 1.6 -> 0.8 uA) and the Miller capacitors doubled (5 -> 10 pF, 10 -> 20 pF):
+  VGH +17 mV, VGL -19 mV, the gates 5.261 V. A larger VGL rail capacitor (200 pF) or a larger
+  bleed through the VGL pass device gained 10 mV or less (scratch, same run).
+- **With VREF absent the low side could not turn on**: at VREF = 0 VGH fell to 11 mV at 5.0 V (tt,
+  scratch operating point), so with EN low nothing would hold the outputs at PGND (R2-5), e.g.
+  before the bandgap is up. Fix: a VREF sense (MVS against a 0.4 uA pull-up) pulls A1's output to
+  PGND while VREF is under its threshold, 0.68-0.91 V over the corners (scratch DC sweep at 5.5 V):
+  VGH = PVDD, VGL = PGND with VREF = 0 at every corner; at VREF 1.164 V the sense node sits at 4-5 mV
+  (released). Between that threshold and 1.2 V the rails regulate to VREF x 17/4 (4.25 V at 1.0 V).
+- **The whole-driver benches stop**: blocks/achene.spice and benches/trim.sp instantiate hbridge
+  with seven ports, and ngspice stops at "unknown subckt" (`signoff sim signoff/achene.toml cal
+  --corner tt`). Open: wired with the bandgap (signoff/pending lists their rows).
+
+### Figures (bench, schematic; old = commit b02155f, rerun this session into build/signoff/gd-base-C)
+| corner | gate_max_v old / new | ron_ohm old / new | dead_ns min / max, new (old) | en_ipeak_ratio new (old) | en_low_v new | drain_use_pct new (old) | vgh_v / vgl_v | vgh_over_v / vgl_under_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.150 / 5.150 | 0.3744 / 0.3744 | 8.58 / 9.60 (8.52 / 9.59) | 1.005 (1.000) | 2.6e-9 | 55.6 (55.6) | 5.000 / 0.00006 | 0.006 / 0.002 |
+| ss_cold | 4.632 / 4.632 | 0.3374 / 0.3374 | 10.10 / 11.07 (10.09 / 11.05) | 1.012 (1.000) | 5.8e-10 | 51.8 (51.8) | 4.500 / 0.00004 | 0.005 / 0.002 |
+| ss_hot | 4.710 / 4.710 | 0.5423 / 0.5424 | 10.92 / 12.22 (10.90 / 12.19) | 1.012 (0.999) | 1.1e-8 | 49.8 (49.8) | 4.500 / 0.00006 | 0.005 / 0.002 |
+| ff_cold | **5.620** / 5.268 | 0.2905 / 0.2969 | 6.00 / 6.94 (5.93 / 6.81) | 1.013 (1.003) | 1.1e-8 | 60.8 (60.9) | 5.105 / 0.347 | 0.008 / 0.003 |
+
+- gate_max_v at ff_cold is now the pfet's reverse-conducting gate: PVDD - VGL = 5.153 V plus
+  I x Ron = 0.116 V at 0.4 A (vgd_p_on_max_v 5.268; the nfet's 5.227 V). At tt, ss_cold and ss_hot
+  the rails sit at PVDD and PGND (vgh_v, vgl_v) and every figure is within 0.1 % of the old cell's
+  but the EN-falling ratio (up to 1.013: the rail capacitors' recharge adds to the peak) and the
+  overlap current (shoot_through_a 0.55 / 1.3e-7 / 0.88 mA / 9.9 uA, was 2.2 / 1.2e-6 / 2.0 / 1.1 mA).
+  Ron at ff_cold rises 2.2 % (the nfet's gate at 5.10 V instead of 5.5 V); the row's corner, ss_hot,
+  is unchanged.
+- vgh_over_v and vgl_under_v (the rails beyond their operating point in the 100 ns edge runs) stay
+  under 8 mV. In the scratch run of six carrier periods at ff_cold (0.14-0.64 A) the rails reach
+  VGH 5.122 V (+17 mV), VGL 0.328 V (-19 mV), the gates 5.261 V; the dips, in the safe direction:
+  VGH to 4.23 V, VGL to 1.05 V, recovered in a few hundred ns.
+- Crossings (`signoff sim signoff/crossings.toml hbridge --corner xing_X --samples 0 -j 1 --out
+  build/signoff/gd-xing-X`): every hbridge row met; gate_max_v 5.274 V at ss -40 C 5.5 V res/cap
+  high (was 5.620), 5.269 V at ff -40 C 5.5 V res/cap high (was 5.620), 4.699 V at ff 125 C 4.5 V;
+  Ron 0.312 / 0.297 / 0.509 ohm.
+- hbwidth (`signoff sim signoff/achene.toml hbwidth --corner tt --samples 20 -j 1`): 3 sigma
+  0.216 ns against 0.48 ns (sigma 73 ps; Session 3: 0.271 ns).
+- VREF at 1.2 V +- 3 % (scratch copies of the bench runs above with VREF changed): at 1.236 V
+  (Vc 5.25 V) ff_cold reads gate_max_v 5.422 V, VGH 5.258 V, Ron 0.294 ohm, dead time 6.05-6.84 ns;
+  the six-period scratch run 5.417 V. At 1.164 V (Vc 4.95 V) tt regulates: VGH 4.951 V, Ron 0.3760
+  ohm (+0.4 %), gate_max_v 5.143 V; ff_cold 5.115 V, Ron 0.2999. ss_cold and ss_hot (4.5 V) do not
+  move at either end (Ron 0.3374 / 0.5424 ohm).
+- Mismatch (scratch operating points, 20 seeds at tt with the kit's mismatch on): at 5.5 V VGH
+  5.097 V, sigma 16 mV (5.054-5.120), VGL 0.353 V, sigma 22 mV (0.319-0.406); at 5.0 V every seed in
+  dropout. Not run: mismatch at ff_cold. Stacked by hand at ff_cold, VREF +3 % (+0.15 V) and 3 sigma
+  of VGL (+0.065 V) on the bench's 5.268 V come to about 5.49 V: little margin if a 3 % reference and
+  a 3-sigma half meet at the fast cold corner; a trimmed bandgap or Vc at 5.0 V (then tt regulates
+  slightly) would widen it.
+- Loop stability: 20 uA load steps on each rail at 5.5 V (scratch, one half static, four corners):
+  no ringing; the rails move 50-100 mV and settle in 1-4 us (the loops are slow by design: the
+  edges are taken by the rail capacitors and the Miller paths). No AC loop gain or phase margin was
+  measured.
+- Not done: layout; the whole driver with the rails (cal, tone, psrr, trim: VREF not wired); a
+  switching run between 5.0 and 5.2 V, where the loops leave dropout.
