@@ -1527,22 +1527,23 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
   instead of about 0.35 V; 40 mV off at ff_cold), and A1's output stopped at 1.71 V in dropout at
   ff_cold (scratch operating points). Cause: the OTAs' mirrors at L = 2 um: the 5 V devices' output
   conductance moved the output mirror's current 25 % between its diode's VDS and the output's, a
-  gain of a few tens. Fix: L = 8 um on every mirror, the input pairs W/L 16/1: N within 5 mV of M,
-  FB within 1-2 mV of VREF over the corners, A1's output within 0.11-0.16 V of PGND in dropout.
+  gain of a few tens. Fix: L = 8 um on every mirror, the input pairs W/L 16/1: N within 5-8 mV of M
+  and FB within 1-2 mV of VREF over the corners at 5.5 V, A1's output 0.09-0.16 V over PGND in
+  dropout at 5.0 V.
 - **The rails overshot their DC level after each edge** (scratch run of six carrier periods at
   ff_cold, both halves switching at 250 kHz into the speaker, 0.14-0.64 A): VGH 36 mV above its
   operating point, VGL 36 mV under, the gates 5.29 V. Cause: while a rail dips (VGH by 0.9 V for
-  tens of ns when the nfet gate charges, VGL up by 0.7 V when the pfet gate discharges) the
+  about 100 ns when the nfet gate charges, VGL up by 0.7 V when the pfet gate discharges) the
   amplifier sees a large error and winds its full tail current into the Miller capacitor, so after
   the rail is back the pass device carries too much for a few hundred ns. Fix: the tails halved
   (3.2 -> 1.6 uA, 1.6 -> 0.8 uA) and the Miller capacitors doubled (5 -> 10 pF, 10 -> 20 pF):
-  VGH +17 mV, VGL -19 mV, the gates 5.261 V. A larger VGL rail capacitor (200 pF) or a larger
-  bleed through the VGL pass device gained 10 mV or less (scratch, same run).
+  VGH +17 mV, VGL -19 mV, the gates 5.261 V. On top of the doubled Miller capacitors, a 200 pF VGL rail capacitor or
+  twice the bleed current through the VGL pass device gained 12 mV or less (scratch, same run).
 - **With VREF absent the low side could not turn on**: at VREF = 0 VGH fell to 11 mV at 5.0 V (tt,
   scratch operating point), so with EN low nothing would hold the outputs at PGND (R2-5), e.g.
   before the bandgap is up. Fix: a VREF sense (MVS against a 0.4 uA pull-up) pulls A1's output to
   PGND while VREF is under its threshold, 0.68-0.91 V over the corners (scratch DC sweep at 5.5 V):
-  VGH = PVDD, VGL = PGND with VREF = 0 at every corner; at VREF 1.164 V the sense node sits at 4-5 mV
+  VGH = PVDD, VGL = PGND with VREF = 0 at every corner; at VREF 1.164 V the sense node sits at 4-6 mV
   (released). Between that threshold and 1.2 V the rails regulate to VREF x 17/4 (4.25 V at 1.0 V).
 - **The whole-driver benches stop**: blocks/achene.spice and benches/trim.sp instantiate hbridge
   with seven ports, and ngspice stops at "unknown subckt" (`signoff sim signoff/achene.toml cal
@@ -1558,9 +1559,10 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
 
 - gate_max_v at ff_cold is now the pfet's reverse-conducting gate: PVDD - VGL = 5.153 V plus
   I x Ron = 0.116 V at 0.4 A (vgd_p_on_max_v 5.268; the nfet's 5.227 V). At tt, ss_cold and ss_hot
-  the rails sit at PVDD and PGND (vgh_v, vgl_v) and every figure is within 0.1 % of the old cell's
-  but the EN-falling ratio (up to 1.013: the rail capacitors' recharge adds to the peak) and the
-  overlap current (shoot_through_a 0.55 / 1.3e-7 / 0.88 mA / 9.9 uA, was 2.2 / 1.2e-6 / 2.0 / 1.1 mA).
+  the rails sit at PVDD and PGND (vgh_v, vgl_v): Ron, gate and drain figures move by 0.01 % or
+  less, the dead times by 0.07 ns or less; the EN-falling ratio rises to 1.005-1.013 (the rail
+  capacitors' recharge adds to the peak), and the overlap current falls (shoot_through_a 0.55 mA,
+  0.13 uA, 0.88 mA, 9.9 uA at tt, ss_cold, ss_hot, ff_cold; was 2.2 mA, 1.2 uA, 2.0 mA, 1.1 mA).
   Ron at ff_cold rises 2.2 % (the nfet's gate at 5.10 V instead of 5.5 V); the row's corner, ss_hot,
   is unchanged.
 - vgh_over_v and vgl_under_v (the rails beyond their operating point in the 100 ns edge runs) stay
@@ -1581,7 +1583,7 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
 - Mismatch (scratch operating points, 20 seeds at tt with the kit's mismatch on): at 5.5 V VGH
   5.097 V, sigma 16 mV (5.054-5.120), VGL 0.353 V, sigma 22 mV (0.319-0.406); at 5.0 V every seed in
   dropout. Not run: mismatch at ff_cold. Stacked by hand at ff_cold, VREF +3 % (+0.15 V) and 3 sigma
-  of VGL (+0.065 V) on the bench's 5.268 V come to about 5.49 V: little margin if a 3 % reference and
+  of VGL at tt (+0.065 V) on the bench's 5.268 V come to about 5.49 V: little margin if a 3 % reference and
   a 3-sigma half meet at the fast cold corner; a trimmed bandgap or Vc at 5.0 V (then tt regulates
   slightly) would widen it.
 - Loop stability: 20 uA load steps on each rail at 5.5 V (scratch, one half static, four corners):
