@@ -15,7 +15,8 @@
 * every seed in dropout (VGH 0.2 mV under PVDD, VGL 60 uV).
 * Each rail has a local MOS capacitor that gives the power gate's charge on an edge (the pass
 * devices then recharge it), and a Miller capacitor from the rail to its pass device's gate: it is
-* the loop's compensation (the pass gate is the dominant pole) and it turns a fast dip or rise of
+* the loop's compensation (20 uA load steps at 5.5 V settle in 1-4 us without ringing at the four
+* corners, scratch runs; no AC loop gain measured) and it turns a fast dip or rise of
 * the rail straight into the pass device's gate drive, so the rail comes back to where it was
 * without the slow amplifier having to move.
 * Transients: charging the nfet gate pulls VGH down and discharging the pfet gate pushes VGL up, both
