@@ -12,7 +12,7 @@ hbridge bench: switch resistance, dead time, EN low, EN falling at several phase
 *      both held at PGND with the bias block off; the dead-time current is the cell's own).
 *   2. EN high, A high, B low, VLB = 0 (about 0.5-0.65 A): ron_hs_ohm = (PVDD - OUTA)/I,
 *      ron_ls_ohm = OUTB/I, ron_ohm the worse. vgh_v, vgl_v: half A's gate-drive rails there (VREF
-*      1.2 V: Vc = 5.10 V; at 4.5-5.0 V they sit at PVDD and PGND).
+*      from the bandgap: Vc = 5.07-5.10 V; at 4.5-5.0 V they sit at PVDD and PGND).
 *   3. Normal edges, k = 1..6: from A high (INA falls at 20 ns; k odd) and from A low (INA rises at
 *      20 ns; k even), at a speaker current of +0.4 A (out of A into B; k = 1, 2), 0 (3, 4) and
 *      -0.4 A (5, 6): six runs of 100 ns.
@@ -50,8 +50,10 @@ hbridge bench: switch resistance, dead time, EN low, EN falling at several phase
 * stay within 0.01 V but the dead times move up to 1.3 ns.
 
 VP pv 0 {vdd}
-* VREF: the gate-drive rails' reference (the bandgap's 1.2 V), here an ideal source
-VREF vref 0 1.2
+* VREF: the gate-drive rails' reference, the bandgap as in the top cell, on its own copy of the
+* supply (the PVDD sensors read the halves alone)
+VR vr 0 {vdd}
+XR vr 0 vref bgr
 VPA pv pva 0
 VPB pv pvb 0
 VEN ens 0 pwl(0 {vdd} 1 {vdd})

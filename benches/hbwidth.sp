@@ -9,8 +9,10 @@ hbwidth bench: the two bridge halves' output pulse-width difference under mismat
 * 2 us half period adds nothing but time). Largest step 0.05 ns: crossing times agree within 2 ps
 * with 0.025 ns (design notes, "Session 3: hbridge").
 VP pv 0 {vdd}
-* VREF: the gate-drive rails' reference (the bandgap's 1.2 V), here an ideal source
-VREF vref 0 1.2
+* VREF: the gate-drive rails' reference, the bandgap as in the top cell, on its own copy of the
+* supply (the PVDD sensors read the halves alone)
+VR vr 0 {vdd}
+XR vr 0 vref bgr
 VEN ens 0 {vdd}
 REN ens en 50
 VIN is 0 pwl(0 0 10n 0 11n {vdd} 111n {vdd} 112n 0)

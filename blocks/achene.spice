@@ -69,6 +69,8 @@ XDSIGN VDD DVDD VSS sign5 signd lsdn
 * ---- references ----
 XBIAS VDD VSS en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD VSS VCM VH vcm
+* bandgap: VBG sets the bridge halves' gate-drive clamp (VREF)
+XBGR VDD VSS vbg bgr
 
 * ---- loop: integrators, triangle, comparators ----
 XINT1 VDD VSS ib1 ib7 INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
@@ -79,8 +81,8 @@ XCMPN VDD VSS ib5 o2n tri cmpn pwmcmp
 XSIGN VDD VSS ib6 o1p o1n run5 rst15 sign5 signcmp
 
 * ---- bridge: in CAL and MUTED (run low) the P-side comparator drives both halves ----
-XHBP pvddi pgndi cmpp cmpp run5 bren5 hop hbridge
-XHBN pvddi pgndi cmpp cmpn run5 bren5 hon hbridge
+XHBP pvddi pgndi cmpp cmpp run5 bren5 vbg hop hbridge
+XHBN pvddi pgndi cmpp cmpn run5 bren5 vbg hon hbridge
 
 * ---- estimated wire loads: about 0.1 fF/um of route, plus pin-to-block runs ----
 CWCLK clkd VSS 30f

@@ -1,7 +1,10 @@
 * gdrail: the clamped supplies of hbridge's two last driver stages (achene-bridge), on PVDD/PGND.
 *   VGH = min(PVDD, Vc): the low-side driver's last stage (the power nfet's gate high level)
 *   VGL = max(PGND, PVDD - Vc): the high-side driver's last stage (the power pfet's gate low level)
-*   Vc = VREF x 17/4 (5.10 V at VREF 1.2 V), a ratio of matched res_high_po units.
+*   Vc = VREF x 16.5/4, a ratio of matched res_high_po units: 5.07-5.10 V from the bandgap's VBG of
+*   1.230-1.236 V at the four corners (signoff sim bgr). 16.5/4 rather than 17/4 (5.23 V there):
+*   VBG's mismatch (sigma 15 mV, times 4.1 at Vc) and the clamp's own (16 mV at VGH) add about
+*   0.2 V at 3 sigma, and the gates sit 0.12 V above Vc at 0.4 A of reverse current.
 * Below Vc (4.5-5.0 V) each error amplifier saturates and its pass device is fully on: the rail sits
 * at its supply rail with no DC drop, so the power switches' Ron is unchanged. Near 5.5 V the rails
 * regulate and the power gates see Vc instead of PVDD (gate oxide documented to 5.5 V).
@@ -41,7 +44,7 @@ XMb2 VBP VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16
 * tail 1.6 uA (half of VBP's diode): the output's slew, 1.6 uA into the Miller capacitor, is what a
 * rail's dip on an edge winds into the pass gate and what the rail then overshoots by (3.2 uA and
 * 5 pF: VGH 36 mV over its DC level at ff_cold in a scratch run of six carrier periods; 1.6 uA and
-* 10 pF: 17 mV). Pair W/L 16/1: weak inversion, its VT mismatch moves Vc by 17/4 of it
+* 10 pF: 17 mV). Pair W/L 16/1: weak inversion, its VT mismatch moves Vc by 16.5/4 of it
 XM1t T1 VBP PVDD PVDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1a D1A VREF T1 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM1b D1B FB T1 PVDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -73,8 +76,8 @@ XCch VGH XH sky130_fd_pr__cap_mim_m3_1 W=71 L=71 MF=1
 * power-nfet gate takes a fifth of the rail's charge at turn-on
 XMch PGND VGH PGND PGND sky130_fd_pr__nfet_g5v0d10v5 L=10 W=20 nf=1 m=68 mult=68 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- VGH divider: FB = VGH x 4/17; 17 res_high_po units of 0.69 x 200 um (95 k at tt; 1.6 M in
-* all, 3.2 uA at 5.1 V); top 13 units, bottom 4 ----
+* ---- VGH divider: FB = VGH x 4/16.5; res_high_po units of 0.69 x 200 um (95 k at tt; 1.57 M in
+* all, 3.2 uA at 5.1 V); top 12 units and a half unit (l = 100, two heads like the others), bottom 4 ----
 XRH1 VGH RH1 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRH2 RH1 RH2 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRH3 RH2 RH3 PGND sky130_fd_pr__res_high_po_0p69 l=200
@@ -87,7 +90,7 @@ XRH9 RH8 RH9 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRH10 RH9 RH10 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRH11 RH10 RH11 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRH12 RH11 RH12 PGND sky130_fd_pr__res_high_po_0p69 l=200
-XRH13 RH12 FB PGND sky130_fd_pr__res_high_po_0p69 l=200
+XRH13 RH12 FB PGND sky130_fd_pr__res_high_po_0p69 l=100
 XRL1 FB RL1 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRL2 RL1 RL2 PGND sky130_fd_pr__res_high_po_0p69 l=200
 XRL3 RL2 RL3 PGND sky130_fd_pr__res_high_po_0p69 l=200

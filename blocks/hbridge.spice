@@ -23,7 +23,7 @@
 * rails and stalled the transient (design notes, Session 3).
 * Gate-drive rails (blocks/gdrail.spice): the two last driver stages run from clamped supplies,
 * VGH = min(PVDD, Vc) for the low side's and VGL = max(PGND, PVDD - Vc) for the high side's, with
-* Vc = VREF x 17/4 (5.10 V at VREF 1.2 V): at 4.5-5.0 V the rails sit at PVDD and PGND (no DC drop,
+* Vc = VREF x 16.5/4 (5.07-5.10 V from the bandgap's VBG): at 4.5-5.0 V the rails sit at PVDD and PGND (no DC drop,
 * Ron unchanged); near 5.5 V the power gates see Vc, under the documented 5.5 V VGS.
 * Ports: PVDD PGND INA INB SEL EN VREF OUT.
 .subckt hbridge PVDD PGND INA INB SEL EN VREF OUT
