@@ -20,4 +20,10 @@ import settled  # noqa: E402
 if __name__ == "__main__":
     vdd = float(os.environ.get("SIGNOFF_VDD", "5"))
     dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
-    sys.exit(settled.run_bench("cal.sp", "calctl_cosim.vvp", "cal.dat", lambda data: cal_post.figures(data, vdd, dvdd)))
+    # The operating point at the header's KLU pivrel (1e-2): at the deck's 1e-3 the EN-low point of
+    # the driver with the bandgap failed at tt (gmin and source stepping, then too many analog and
+    # event-driven alternations; design notes, Session 5); the transient keeps the deck's 1e-3, and
+    # settled's start check holds its first point to this operating point.
+    sys.exit(settled.run_bench("cal.sp", "calctl_cosim.vvp", "cal.dat",
+                               lambda data: cal_post.figures(data, vdd, dvdd),
+                               op_options=".option pivrel=1e-2"))

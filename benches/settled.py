@@ -176,9 +176,12 @@ def parse_print_all(text):
     return values
 
 
-def operating_point(deck, folder, name="op"):
+def operating_point(deck, folder, name="op", options=""):
+    """Pass 1. `options`: .option cards placed after the deck's own, for this pass only (a later
+    .option overrides an earlier one); the transient keeps the deck's."""
     text = _without_saves_and_control(deck)
-    control = "\n".join([".option bypass=0", ".control", "set numdgt=12", "op",
+    control = "\n".join([".option bypass=0"] + ([options] if options else []) +
+                        [".control", "set numdgt=12", "op",
                          f"print all > {name}_all.txt", ".endc", ".end", ""])
     run_ngspice(text + "\n" + control, folder, name)
     out = Path(folder) / f"{name}_all.txt"
@@ -270,10 +273,11 @@ def check_start(op, data):
         raise SettledError("the bypassed transient started from another state: " + "; ".join(misses))
 
 
-def run_bench(deck_name, vvp, record, figures):
+def run_bench(deck_name, vvp, record, figures, op_options=""):
     """A command bench of one plain deck in benches/: signoff's header and netlist from the
     environment, the logic model `vvp` built (make rtl), both passes, the start check, and
-    figures(data) printed as name = value. Returns the exit code; a failure prints an error line."""
+    figures(data) printed as name = value; op_options go to pass 1 only (operating_point). Returns
+    the exit code; a failure prints an error line."""
     import measure  # scripts/, put on the path by the bench script
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -283,7 +287,7 @@ def run_bench(deck_name, vvp, record, figures):
             raise SettledError(f"build/rtl/{vvp} is not built (make rtl)")
         name = Path(deck_name).stem
         deck = expand((ROOT / "benches" / deck_name).read_text(), header, cells)
-        op = operating_point(deck, folder, f"{name}_op")
+        op = operating_point(deck, folder, f"{name}_op", op_options)
         transient(deck, folder, nodesets(op, deck), name)
         data = measure.read_wrdata(folder / record)
         check_start(op, data)

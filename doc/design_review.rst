@@ -230,3 +230,19 @@ Review after the first cut (R2-1 to R2-5)
        corner); dead time 5-15 ns at every corner.
      - Met (``signoff sim hbridge``, schematic): outputs at most 11 nV from PGND; dead time
        5.93-12.19 ns over the corners and +-0.4 A.
+   * - R2 (bridge excursion)
+     - Architecture, Revision 2, "Bridge excursion": the devices' terminal voltages against the
+       g5v0d10v5 ratings. With the drivers on PVDD the power gates see 5.5 V at 5.5 V of supply,
+       and 0.11 V more against the drain end that acts as the source while 0.4 A flows backwards
+       through an on switch: 5.62 V at ff_cold against the documented 5.5 V.
+     - high
+     - The last driver stages run from clamped rails (``gdrail`` in each ``hbridge``): VGH =
+       min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's VBG (5.07-5.10 V);
+       at 4.5-5.0 V the pass devices sit fully on (no DC drop), and with VREF absent the rails fall
+       back to PVDD and PGND (EN-low outputs still held).
+     - ``hbridge`` at 1 ns-or-finer steps and +-0.4 A: excursion beyond each rail, drain use
+       against 11 V, gate_max_v against 5.5 V (project rows), at the four corners; the crossings
+       with 5.5 V (``make crossings``).
+     - Met (``signoff sim hbridge``, schematic, with the real bgr): gate 4.63-5.24 V (5.24 at
+       ff_cold, was 5.62); Ron at ss_hot 0.542 ohm, unchanged; drain use at most 60.8 %. Design
+       notes, Session 5.

@@ -30,7 +30,9 @@ BLOCK_BENCHES = ("int1", "int2", "trimdac", "trigen", "pwmcmp", "hbridge", "hbwi
 # Benches run with mismatch seeds in the crossings run (the others run at --samples 0)
 SEEDED_BENCHES = ("hbwidth",)
 
-_MEASURED = re.compile(r"^row (\w+), (met|missed) on the (\w+): (\S+)(?: ([^\s(]+))? \(([^)]*)\) at (.*)$")
+# signoff names the netlist ("met on the schematic: ...") except for a command bench that simulates a
+# netlist of its own making (int1's bench on its cut extraction prints "met: ...")
+_MEASURED = re.compile(r"^row (\w+), (met|missed)(?: on the (\w+))?: (\S+)(?: ([^\s(]+))? \(([^)]*)\) at (.*)$")
 _NOT_MEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 _EXIT = re.compile(r"^signoff sim exit status: (\d+)$")
 
@@ -181,7 +183,7 @@ def build(root, config, log_dir, cases, made, pending=None):
     lines = [
         "# Crossings of the block benches",
         "",
-        f"Made by `make crossings` on the schematic ({made}).",
+        f"Made by `make crossings` on the schematic, int1 on its merged extraction ({made}).",
         "Every block bench ran once at each crossing that the specification's ranges allow and no",
         "locked corner pairs, by `signoff sim` with",
         "signoff/crossings.toml (the project's configuration plus the corners below). Values and",

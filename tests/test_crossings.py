@@ -162,6 +162,13 @@ def test_a_met_value_is_never_written_as_missed(tmp_path):
     assert ("gain_pm", "cold") in [(row["name"], case) for row, case, _, _ in misses]
 
 
+def test_row_line_without_a_netlist_name_reads(tmp_path):
+    # a command bench on a netlist of its own (int1's cut extraction): "met: VALUE", read the same
+    root = project(tmp_path, cold=COLD.replace("gain_pm, met on the schematic: 71.2", "gain_pm, met: 71.2"))
+    text, _ = crossings.build(root, "signoff/crossings.toml", "logs", ["cold", "hot"], "made")
+    assert table_row(text, "gain_pm")[3] == "71.2 deg"
+
+
 def test_garbled_row_line_fails(tmp_path):
     root = project(tmp_path, cold=COLD.replace("met on the schematic: 71.2 deg", "met on the schematic 71.2 deg"))
     with pytest.raises(crossings.CrossingsError, match="can't be read"):

@@ -162,3 +162,21 @@ def test_bad_log_lines(line):
                                   "Warning: redefinition of .subckt trimdac, ignored"])
 def test_ordinary_log_lines(line):
     assert not settled.BAD_LOG.search(line)
+
+
+def test_operating_point_options_follow_the_deck(monkeypatch, tmp_path):
+    # pass 1's own .option cards come after the deck's (the later card wins) and go no further
+    seen = {}
+
+    def fake_run(text, folder, name):
+        seen["text"] = text
+        (Path(folder) / f"{name}_all.txt").write_text("v(a) = 1.0\n")
+
+    monkeypatch.setattr(settled, "run_ngspice", fake_run)
+    deck = "title\n.option pivrel=1e-3\nR1 a 0 1k\n.tran 1n 1u\n.end\n"
+    op = settled.operating_point(deck, tmp_path, "op", ".option pivrel=1e-2")
+    text = seen["text"]
+    assert op == {"v(a)": 1.0}
+    assert text.index(".option pivrel=1e-3") < text.index(".option pivrel=1e-2") < text.index("op\n")
+    settled.operating_point(deck, tmp_path, "op")
+    assert ".option pivrel=1e-2" not in seen["text"]
