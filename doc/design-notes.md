@@ -1660,3 +1660,55 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
   measured.
 - Not done: layout; the whole driver with the rails (cal, tone, psrr, trim: VREF not wired); a
   switching run between 5.0 and 5.2 V, where the loops leave dropout.
+
+## Session 5: the gate-drive clamp on the bandgap (switch_gate_voltage, attempt 2 wired)
+
+The top cell instantiates `bgr` (XBGR, on VDD/VSS) and its VBG drives both halves' VREF; the trim
+bench does the same, and the hbridge and hbwidth benches now take a real `bgr` on their own copy
+of the supply instead of an ideal 1.2 V. Figures: `signoff sim signoff/achene.toml BENCH --corner C
+--samples 0 -j 1 --out build/signoff/s5-...`, commit 142f843, schematic (int1 on its merged
+extraction in the whole-driver benches).
+
+- **Vc lowered from 17/4 to 16.5/4 of VREF.** The clamp was sized against an ideal 1.2 V; the
+  bandgap gives 1.230-1.236 V at the four corners (bgr bench), which would have put Vc at
+  5.23-5.25 V. VBG's mismatch (sigma 15 mV at tt, bgr's notes) times 4.1 and the clamp's own (VGH
+  sigma 16 mV, attempt 2's scratch seeds) add about 0.2 V at 3 sigma, and the gates sit about
+  0.12-0.16 V above Vc at 0.4 A of reverse current: at 17/4 a 3-sigma part at ff_cold would have
+  reached about 5.55 V. At 16.5/4 (the top string 12 units and a half unit) Vc is 5.07-5.10 V;
+  the 3-sigma estimate is about 5.44 V. At tt (5.0 V) the rails stay in dropout (VGH 4.9998 V).
+- **hbridge with the real bandgap** (s5-hb-C): gate_max_v 5.150 (tt), 4.632 (ss_cold), 4.710
+  (ss_hot), **5.242 V (ff_cold**, was 5.620 before the clamp); Ron 0.374 / 0.337 / 0.542 / 0.297 ohm;
+  dead time 6.01-12.22 ns; EN-falling ratio 1.005-1.014; EN-low outputs at most 11 nV; drain use
+  at most 60.8 %; at ff_cold VGH 5.079 V and VGL 0.374 V. Every hbridge row met at the four corners.
+- **hbwidth**, 20 seeds at tt with the real bandgap (each seed draws its own VBG too): 3 sigma
+  0.240 ns against 0.48 (s5-hbw).
+- **Crossings** (`make crossings` on commit 142f843, doc/crossings.md): switch_gate_voltage met at
+  all five, 5.256 V at ss_cold_hv and 5.245 V at ff_cold_rchigh (were 5.620); the bgr rows met at
+  all five. New misses: int1_phase_margin on the merged extraction, 55.40 deg at ff_hot_lv and
+  54.81 deg at ss_hot_rclow (the earlier crossings run was on int1's schematic). The table script
+  also had to read signoff's row lines without a netlist name ("met: ...", which signoff prints for
+  the int1 command bench on its own cut of the extraction): it stopped on them until mended
+  (scripts/crossings.py, with a test).
+- **Whole driver at one corner each** (s5-tone-ffc, s5-psrr-tt, s5-trim): tone at ff_cold, where the
+  clamp regulates through the whole tone: gain 3.9925, efficiency 91.57 %, overshoot 7.6 %, pout
+  0.498 W (CI f2fd191: 3.983-3.993, 87.2-91.8 %); its transient took 1644 CPU-seconds (27.4
+  minutes, on a machine running 7-8 other ngspice runs; 24.4 minutes in CI f2fd191). psrr at tt
+  62.2 dB, DR1 tracking 3.65 mV. trim seeds 1-2: offset 0.165 mV, raw 1.07-1.20 mV, t_cal 311 us.
+
+### cal's operating point failed with the bandgap in the driver
+- **Failure**: `signoff sim ... cal --corner tt` stopped in pass 1 at tt and at both duties: the
+  plain `op` of the EN-low driver failed, gmin and source stepping failed, ngspice's transient
+  operating point ran twice and ended with "Too many analog/event-driven solution alternations"
+  (610 CPU-seconds). The tone's operating point at ff_cold (EN high, from RUN) and trim's (EN low,
+  pivrel 1e-2) converged.
+- **Cause, narrowed by scratch copies of the failing pass-1 deck, run with signoff's .spiceinit**
+  (ngbehavior hsa; without it the same deck converged, so the first scratch runs without it told
+  nothing): the deck as run fails; the same deck with KLU's pivrel at 1e-2 (the header's) instead
+  of cal's own 1e-3 converges in about a minute; with pivrel 1e-3 and VBG an ideal 1.2357 V source
+  instead of the bandgap it converges too. So it is the bandgap's loop (its start-up and
+  two-state core) in Newton's first iterations, at the tighter pivoting threshold.
+- **Fix**: `settled.operating_point` takes .option cards for pass 1 only, and cal.py passes
+  `pivrel=1e-2` there; the transient keeps cal's 1e-3 (which the deck needs for its speed), and
+  settled's start check still holds the transient's first point to that operating point (a
+  different state fails the bench). pivrel is the LU's pivoting threshold, not a tolerance: the
+  point it converges to is the same within reltol.
