@@ -9,7 +9,7 @@
 * current sources, for the common mode diodes, so X and Y self-bias at the loads' Vgs, which is also the
 * gate voltage of the second stage; the second-stage NMOS are 3.5x copies of the loads (same L and finger).
 * Stage 2: NMOS common source (72 uA each) with PMOS sources that the CMFB sets; 4.6 pF Miller capacitors
-* with 3.3 kohm nulling resistors (zero in the left half plane, near the output pole).
+* with 4.65 kohm nulling resistors (zero in the left half plane, near the output pole).
 * CMFB: the outputs' CM (ota2s_cms) against CMREF on an NMOS pair whose CMREF-side drain is the diode that
 * the PMOS output sources copy (1:7): output CM high -> less current there -> the sources pull less.
 * Budget (tt, 5 V): tail 40 uA, second stage 2 x 72 uA, CMFB 20 uA, bias leg 10 uA (+10 uA IB from the
@@ -79,13 +79,19 @@ XM8 OUTP VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=70 nf=14 ad=10.88 as=10.
 XM9 OUTN VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=70 nf=14 ad=10.88 as=10.88 pd=75.31 ps=75.31
 
 * ---- Miller compensation ----
-* nulling resistors 3.3 kohm (1.41 um poly, 13 um): about 1.5/gm2, a left-half-plane zero near the output
-* pole; 2.6 kohm gave 72-90 deg, 4.1 kohm 94-105 deg but a shelf of |T| just under 0 dB that moved the
-* crossover at ss_cold to 26 MHz
-XRZ1 X ZP VSS sky130_fd_pr__res_high_po_1p41 l=13
-XRZ2 Y ZN VSS sky130_fd_pr__res_high_po_1p41 l=13
-* Miller capacitors 4.6 pF (48 um square MIM): loop crossover 8-16 MHz, PM 84-103 deg over the corners in
-* int1's network (4.0 pF: 67-84 deg with 2.6 kohm, 78-95 deg with 3.3 kohm)
+* nulling resistors 4.65 kohm at tt (1.41 um poly, 19 um): about 2/gm2, a left-half-plane zero near the output
+* pole. On the schematic 2.6 kohm gave 72-90 deg, 4.1 kohm 94-105 deg but a shelf of |T| just under 0 dB
+* that moved the crossover at ss_cold to 26 MHz; 3.3 kohm (13 um) was kept until the drawn cell's wiring
+* (about 0.5 pF on X and Y, 0.8 pF on SA/SB besides C1) left 55 deg at the hot crossings with 4.5 V and
+* low poly: 19 um gives 67.4-83.4 deg over the four corners and five crossings on the extraction (88.4-103.5
+* on the schematic at the four corners); more length moves the zero lower, which costs margin at cold with
+* high poly (20 um: 68.9 deg at ff_cold_rchigh). Design notes, "Session 5: int1 phase margin at the hot
+* crossings".
+XRZ1 X ZP VSS sky130_fd_pr__res_high_po_1p41 l=19
+XRZ2 Y ZN VSS sky130_fd_pr__res_high_po_1p41 l=19
+* Miller capacitors 4.6 pF (48 um square MIM): with 3.3 kohm on the schematic, loop crossover 8-16 MHz, PM
+* 84-103 deg over the corners in int1's network (4.0 pF: 67-84 deg with 2.6 kohm, 78-95 deg with 3.3 kohm);
+* with 4.65 kohm on the extraction, crossover 8.3-24 MHz
 XCC1 ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=48 L=48
 XCC2 ZN OUTN sky130_fd_pr__cap_mim_m3_1 W=48 L=48
 

@@ -289,9 +289,9 @@ lappend ROWS [list {mos XMB2 p 10 2 1 VDD o_vbp o_vbp} {mos XM1 p 20 2 2 VDD o_v
     {mos XM13 p 5 2 2 VDD o_vcp o_vcp} {mos XM14 p 5 2 2 VDD o_vcd o_vcd} \
     {mos XM8a p 5 2 7 VDD o_vcp OP} {mos XM9a p 5 2 7 VDD o_vcp ON} {mos XM9b p 5 2 7 VDD o_vcp ON} {mos XM8b p 5 2 7 VDD o_vcp OP}]
 # OTA resistors: CM sense 3015 um (30 x 100.5) and first-stage CM 2000 um (20 x 100) of 0.35 um poly,
-# the nulling resistors 13 um of 1.41 um poly
+# the nulling resistors 19 um of 1.41 um poly
 lappend ROWS [list {chain 0.35 100.5 30 OP o_sns} {chain 0.35 100.5 30 ON o_sns} {chain 0.35 100 20 o_x o_m} \
-    {chain 0.35 100 20 o_y o_m} {res 1.41 13 o_x o_zp} {res 1.41 13 o_y o_zn}]
+    {chain 0.35 100 20 o_y o_m} {res 1.41 19 o_x o_zp} {res 1.41 19 o_y o_zn}]
 # OTA capacitors (top plate first): CM sense, first-stage CM, Miller
 lappend ROWS [list {cap 15.3 OP o_sns} {cap 15.3 ON o_sns} {cap 12 o_x o_m} {cap 12 o_y o_m} {cap 48 o_zp OP} {cap 48 o_zn ON}]
 # int1_net (int1.spice): local logic, input T-switches, shunt legs, reset switches
