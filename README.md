@@ -160,7 +160,7 @@ dummies, C1/C2 as a 4 x 4 common-centroid array of MIM units, the OTA's input pa
 in A B B A, guard rings (design notes, Session 4). `signoff/int1.toml` judges it: DRC 0 in the kit's
 KLayout deck and in Magic's full rules, LVS match, 772 x 752 um (581,290 um2), 25.7 pF of extracted
 wiring capacitance, and one row on the extracted cell alone (output CM ripple, `benches/int1_cell.sp`:
-56.4 mV at tt against 100 mV).
+56.0 mV at tt against 100 mV, design notes, Session 5).
 
 The benches simulate int1's extraction with its parallel identical devices merged: `make extracted`
 takes Magic's flat netlist (1592 devices: every DAC unit and finger its own) and writes it with each
@@ -174,9 +174,11 @@ draw per DAC bit, DR10; no mismatch run made on it). One `cal` at tt with it in 
 on Magic's unmerged netlist it took 19.5, and on the schematic (`--schematic`, same tree) 6.7.
 int1_cell takes 15-30 s a corner instead of 7-13 minutes. The int1 bench cuts a copy of the
 extracted netlist at the OTA's input gates and the CMFB sense gate (`benches/int1.py`): on the
-extraction int1's phase margin is 68.3-83.2 deg over the corners (schematic 83.7-102.1), CMFB
-103.7-115.4 deg, the loaded gain at least 74.7 dB and 73.8 dB at +-1.5 V a side (ss_hot), all rows
-met (design notes, Session 4). The CI run above ran cal, trim, psrr and tone on the extraction.
+extraction int1's phase margin is 79.2-83.4 deg over the corners and 67.4-79.3 deg at the five
+crossings (schematic 88.4-103.5 at the corners), CMFB 98.7-111.9 deg (96.2-116.3 with the
+crossings), the loaded gain at least 74.7 dB and 73.8 dB at +-1.5 V a side (ss_hot; 73.0 and
+72.1 dB at ss_hot_rclow), all rows met (design notes, Session 4, and Session 5: int1 phase margin
+at the hot crossings, with ota2s's nulling resistors at 4.65 kohm). The CI run above ran cal, trim, psrr and tone on the extraction.
 
 ![int1 layout](doc/int1_layout.png)
 

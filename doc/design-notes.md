@@ -1660,3 +1660,97 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
   measured.
 - Not done: layout; the whole driver with the rails (cal, tone, psrr, trim: VREF not wired); a
   switching run between 5.0 and 5.2 V, where the loops leave dropout.
+
+## Session 5: int1 phase margin at the hot crossings
+
+- **Failure**: `make crossings` (commit 142f843, merged extraction) read int1.pm_deg 55.40 deg at
+  ff_hot_lv (ff, 125 C, VDD 4.5 V, passives low) and 54.81 deg at ss_hot_rclow (ss, 125 C, 4.5 V,
+  passives low) against the row's 60 deg; the four locked corners read 68.3-83.2 deg. Reproduced on
+  the layout of commit 957b720 (`signoff sim signoff/crossings.toml int1 --corner xing_ss_hot_rclow
+  --samples 0 -j 1 --out build/signoff/pm-base-ss_hot_rclow`, and the same for xing_ff_hot_lv): the
+  same figures to 5 digits.
+- **Cause: the drawn cell's wiring capacitance, spread over the OTA's nets, on a schematic margin
+  that is already smallest there.** The schematic gives 69.2 deg (ss_hot_rclow) and 70.1 deg
+  (ff_hot_lv) (`--schematic --out build/signoff/pm-sch-X`). Scratch copies of the bench's composed
+  deck of each crossing (int1.sp of the runs above) with classes of int1_brk's wiring capacitors
+  taken out, run by plain ngspice with signoff's .spiceinit (not committed; extracted), pm_deg
+  ss_hot_rclow / ff_hot_lv:
+
+| wiring capacitors taken out | pm_deg | ugf_mhz |
+|---|---|---|
+| none (the bench's figure) | 54.81 / 55.40 | 7.79 / 8.02 |
+| all 1388 (the merged devices alone) | 69.57 / 70.63 | 9.60 / 9.90 |
+| every one on the first stage's outputs x, y (82; 483 and 499 fF) | 61.03 / 61.85 | 8.23 / 8.47 |
+| only x-y (149 fF) | 57.31 / 58.01 | 7.95 / 8.19 |
+| every one on the summing nodes sa, sb (111; 0.8 pF each besides C1's perimeter) | 60.29 / 61.04 | 8.40 / 8.67 |
+| only C1/C2's MIM perimeter (on-sa 1967 fF, op-sb 1918 fF) | 54.90 / 55.49 | 7.78 / 8.01 |
+| every one on the outputs op, on (119) | 58.61 / 59.28 | 8.49 / 8.75 |
+| the cross-couplings x-on, y-op, y-zp, x-zn (4; 35-65 fF) | 55.87 / 56.49 | 7.92 / 8.16 |
+| on the CMFB mirror vcp, vcd (50) | 55.19 / 55.80 | 7.82 / 8.06 |
+| on the first stage's CM node m (38) | 55.59 / 56.21 | 7.84 / 8.08 |
+
+  The merge's device changes cost nothing (69.6 deg with no wiring against the schematic's 69.2).
+  No single wire holds the loss: the first stage's outputs (6.2-6.5 deg), the summing nodes (5.5-5.6)
+  and the outputs (3.8-3.9) each take a share, as at tt (Session 4: int1 layout). The two hot
+  crossings are where the schematic's own margin is smallest (about 70 deg against 83.7-102.1 at the
+  locked corners), so the same 15 deg of wiring takes them below 60 deg.
+- **Mend (blocks/ota2s.spice, layout/int1.tcl)**: the nulling resistors XRZ1/XRZ2 from 13 to 19 um
+  of 1.41 um poly, 3.27 to 4.65 kohm at tt (3.91 to 5.56 kohm at ss_hot; scratch op of the lone
+  resistor on signoff's headers). Nothing else changes: Cc, the currents and every other device
+  stay, so the gain rows, the noise and the offset do not move. Scratch sweep on the composed decks
+  of the nine cases (Rz length in um, Cc side in um; pm_deg ss_hot_rclow / ff_hot_lv, then the worst
+  of the cold cases):
+
+| Rz, Cc | ss_hot_rclow | ff_hot_lv | ss_cold | ff_cold_rchigh | ss_cold_hv |
+|---|---|---|---|---|---|
+| 13, 48 (as drawn) | 54.81 | 55.40 | 83.18 | 84.13 | 83.72 |
+| 13, 52 | 58.97 | 59.67 | | | |
+| 13, 56 | 62.73 | 63.53 | | | |
+| 16, 48 | 61.38 | 62.15 | 86.34 | 82.91 | 85.23 |
+| 17, 48 | 63.47 | 64.28 | 84.99 | 79.96 | 83.17 |
+| 18, 48 | 65.49 | 66.34 | 82.53 | 76.38 | 80.15 |
+| 19, 48 | 67.44 | 68.31 | 79.34 | 72.60 | 76.63 |
+| 20, 48 | 69.32 | 70.19 | 75.81 | 68.87 | 72.96 |
+| 21, 48 | 71.11 | 71.97 | 72.23 | 65.32 | 69.38 |
+
+  A longer Rz moves the zero lower and the crossover up at cold with high poly (24 MHz at
+  ff_cold_rchigh with 19 um), where the margin falls; 19 um balances the two ends. A larger Cc alone
+  (56 um, 6.3 pF, 36 % more area) reaches only 62.7 deg and slows the loop; Rz costs 6 um of poly.
+- **Figures after the mend** (layout redrawn, `make layout extracted`; merged extraction):
+  `signoff sim signoff/achene.toml int1 --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1 --out
+  build/signoff/pm-rz19-lock` and `signoff sim signoff/crossings.toml int1 --corner
+  xing_ss_cold_hv,xing_ff_hot_lv,xing_ff_cold_rchigh,xing_ss_cold_rclow,xing_ss_hot_rclow --samples
+  0 -j 1 --out build/signoff/pm-rz19-xing2`; every row of the bench met in both runs:
+
+| case | pm_deg (was) | ugf_mhz | cmfb_pm_deg (was) | ota_gain_db | ota_gain_swing_db |
+|---|---|---|---|---|---|
+| tt | 81.65 (69.14) | 12.61 | 108.25 (111.42) | 81.26 | 79.56 |
+| ss_cold | 79.35 (83.18) | 20.37 | 98.69 (103.72) | 79.95 | 79.43 |
+| ss_hot | 83.38 (69.04) | 8.50 | 111.94 (115.44) | 74.70 | 73.77 |
+| ff_cold | 79.22 (68.25) | 17.25 | 104.86 (107.58) | 82.52 | 80.93 |
+| xing_ss_cold_hv | 76.64 (83.72) | 22.11 | 96.21 (101.25) | 80.04 | 79.69 |
+| xing_ff_hot_lv | 68.31 (55.40) | 8.62 | 116.31 (116.88) | 76.63 | 74.41 |
+| xing_ff_cold_rchigh | 72.61 (84.13) | 24.09 | 99.43 (104.79) | 84.79 | 82.87 |
+| xing_ss_cold_rclow | 79.28 (66.82) | 14.83 | 103.92 (106.51) | 78.20 | 77.67 |
+| xing_ss_hot_rclow | 67.45 (54.81) | 8.28 | 114.90 (115.77) | 72.96 | 72.05 |
+
+  The gains and cell_iq_ua (263.6-275.3 uA) are unchanged to the printed digits. Schematic at the
+  four corners (`--schematic --out build/signoff/pm-rz19-sch`): pm_deg 103.46 / 88.45 / 102.78 /
+  102.42, crossover 17.5 / 38.4 / 10.8 / 25.4 MHz (ss_cold's 38 MHz is the shelf of |T| near 0 dB
+  that Session 2 saw with 4.1 kohm; its margin holds), cmfb_pm_deg 103.5-117.2 deg.
+- **The drawn cell's checks after the mend**: `signoff run signoff/int1.toml -j 2 --out
+  build/signoff/pm-int1` (the worktree's files before this section's commit): SIGNOFF PASS (lock,
+  pex, lvs of Magic's netlist and of the merged one, drc, spec, faults); the bounding box and
+  int1.area_um2 (581,290 um2) unchanged, wiring 25,747.6 fF (was 25,748.5); int1_cell's CM ripple
+  56.03 / 34.25 / 64.99 mV at tt / ss_cold / ff_cold (was 56.36 / 34.46 / 65.36; limit 100), CM offset
+  1.087 / 7.439 / -0.089 mV, cell current 274.07 / 267.32 / 278.67 uA. 10.4 CPU-minutes (617 s user,
+  8 s system by `/usr/bin/time`), 7.3 minutes of wall time; signoff printed drc 318 s, spec 188 s,
+  faults 119 s, lvs 117 s, pex 110 s. doc/int1_layout.png remade (`make layout-png`).
+- **Failure met in the checking**: a first `signoff sim signoff/crossings.toml int1` of the five
+  crossings, started beside the locked corners' run just after `make layout extracted`, printed the
+  pre-change figures (55.40 and 54.81 deg, the rest equal to the base runs to 5 digits) and left no
+  folder at its --out (build/signoff/pm-rz19-xing); the same command run alone, to another folder
+  (pm-rz19-xing2), gave the figures above and kept its folder. Not traced; the figures above are the
+  second run's only.
+- Not run here: cal, trim, tone and psrr with the new Rz (the change moves int1's loop above the audio
+  band only; CI reruns them), int1's mismatch, and `make crossings` for the other blocks.
