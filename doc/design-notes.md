@@ -1739,7 +1739,7 @@ decks under /work/scratch/gdrail (not committed) on signoff's corner headers.
   102.42, crossover 17.5 / 38.4 / 10.8 / 25.4 MHz (ss_cold's 38 MHz is the shelf of |T| near 0 dB
   that Session 2 saw with 4.1 kohm; its margin holds), cmfb_pm_deg 103.5-117.2 deg.
 - **The drawn cell's checks after the mend**: `signoff run signoff/int1.toml -j 2 --out
-  build/signoff/pm-int1` (the worktree's files before this section's commit): SIGNOFF PASS (lock,
+  build/signoff/pm-int1` (blocks and layout of commit 1f4e104): SIGNOFF PASS (lock,
   pex, lvs of Magic's netlist and of the merged one, drc, spec, faults); the bounding box and
   int1.area_um2 (581,290 um2) unchanged, wiring 25,747.6 fF (was 25,748.5); int1_cell's CM ripple
   56.03 / 34.25 / 64.99 mV at tt / ss_cold / ff_cold (was 56.36 / 34.46 / 65.36; limit 100), CM offset
