@@ -99,14 +99,13 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.4 mV (ff_cold) | met |
 
 After that run, hbridge's last driver stages run from clamped rails (`blocks/gdrail.spice`: VGH =
-min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = VREF x 17/4 = 5.10 V with an ideal 1.2 V VREF in the
-benches). `signoff sim signoff/achene.toml hbridge --corner C --samples 0 -j 1` (schematic, one run a
-corner, design notes "Session 5: switch_gate_voltage, attempt 2"): gate_max_v 5.15 (tt), 4.63
-(ss_cold), 4.71 (ss_hot), 5.27 V (ff_cold, was 5.62); Ron 0.542 ohm at ss_hot (unchanged: the rails
-sit at PVDD and PGND below Vc); every other hbridge row met at the four corners, and at the
-crossings ss -40 C 5.5 V (5.27 V), ff -40 C 5.5 V with the passives high (5.27 V) and ff 125 C 4.5 V;
-hbwidth 0.216 ns over 20 seeds at tt. The whole-driver benches (cal, tone, psrr, trim) were not run:
-the top cell and the trim bench do not wire VREF yet.
+min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's VBG = 5.07-5.10 V), and the
+top cell's bandgap `bgr` gives VBG. `signoff sim signoff/achene.toml hbridge --corner C --samples 0
+-j 1` with the real bandgap (schematic, one run a corner, design notes "Session 5: the gate-drive
+clamp on the bandgap"): gate_max_v 5.15 (tt), 4.63 (ss_cold), 4.71 (ss_hot), 5.24 V (ff_cold, was
+5.62); Ron 0.542 ohm at ss_hot (unchanged: the rails sit at PVDD and PGND below Vc); every other
+hbridge row met at the four corners and at the five crossings (`make crossings`); hbwidth 0.240 ns
+over 20 seeds at tt.
 
 The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
 steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.
