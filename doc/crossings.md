@@ -1,6 +1,6 @@
 # Crossings of the block benches
 
-Made by `make crossings` on the schematic, int1 on its merged extraction (2026-12-21, commit 142f843).
+Made by `make crossings` on the schematic, int1 on its merged extraction (2026-12-21, commit 74c9b1d).
 Every block bench ran once at each crossing that the specification's ranges allow and no
 locked corner pairs, by `signoff sim` with
 signoff/crossings.toml (the project's configuration plus the corners below). Values and
@@ -21,8 +21,8 @@ Causes and fixes: design notes, "Session 4: crossings".
 
 | row | figure | limit | ss_cold_hv | ff_hot_lv | ff_cold_rchigh | ss_cold_rclow | ss_hot_rclow |
 |---|---|---|---|---|---|---|---|
-| int1_phase_margin | int1.pm_deg | >= 60 deg | 83.7236 deg | **55.4025 deg missed** | 84.1258 deg | 66.8201 deg | **54.8106 deg missed** |
-| int1_cmfb_phase_margin | int1.cmfb_pm_deg | >= 60 deg | 101.252 deg | 116.883 deg | 104.787 deg | 106.511 deg | 115.772 deg |
+| int1_phase_margin | int1.pm_deg | >= 60 deg | 76.6397 deg | 68.3141 deg | 72.608 deg | 79.2781 deg | 67.4472 deg |
+| int1_cmfb_phase_margin | int1.cmfb_pm_deg | >= 60 deg | 96.2095 deg | 116.307 deg | 99.432 deg | 103.917 deg | 114.903 deg |
 | int2_phase_margin | int2.pm_deg | >= 60 deg | 90.9882 deg | 91.0491 deg | 90.8539 deg | 90.8391 deg | 91.118 deg |
 | int2_cmfb_phase_margin | int2.cmfb_pm_deg | >= 60 deg | 70.4995 deg | 67.507 deg | 69.748 deg | 67.4463 deg | 67.6074 deg |
 | trigen_phase_margin | trigen.pm_deg | >= 60 deg | 97.1708 deg | 79.3635 deg | 100.42 deg | 86.0025 deg | 77.7198 deg |
@@ -57,12 +57,11 @@ Causes and fixes: design notes, "Session 4: crossings".
 Exit status of each `signoff sim` (0: every row met; 1: a row missed or not measured):
 
 - ss_cold_hv: block benches 0, hbwidth 0
-- ff_hot_lv: block benches 1, hbwidth 0
+- ff_hot_lv: block benches 0, hbwidth 0
 - ff_cold_rchigh: block benches 0, hbwidth 0
 - ss_cold_rclow: block benches 0, hbwidth 0
-- ss_hot_rclow: block benches 1, hbwidth 0
+- ss_hot_rclow: block benches 0, hbwidth 0
 
 ## Rows not met in this run
 
-- int1_phase_margin at ff_hot_lv: 55.4025 deg missed (missed); not in signoff/pending
-- int1_phase_margin at ss_hot_rclow: 54.8106 deg missed (missed); not in signoff/pending
+None.

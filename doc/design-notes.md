@@ -980,6 +980,8 @@ not bench figures).
 - switch_gate_voltage 5.62 V at ss_cold_hv and ff_cold_rchigh: the gate drivers run from PVDD at
   5.5 V, the cause of the row already pending at ff_cold (Session 3); its pending row carries these
   figures.
+  (Session 5: mended by the clamped gate-drive rails; 5.256 and 5.245 V in the crossings run of
+  commit 74c9b1d.)
 
 ### Seen at the crossings, not rows
 - DR9's case (ss_cold_hv): lsup reaches its rails, delay 1.14 ns, and holds Y low with DVDD absent;
@@ -1806,3 +1808,11 @@ extraction in the whole-driver benches).
   second run's only.
 - Not run here: cal, trim, tone and psrr with the new Rz (the change moves int1's loop above the audio
   band only; CI reruns them), int1's mismatch, and `make crossings` for the other blocks.
+
+### The crossings again (commit 74c9b1d)
+`make crossings` on commit 74c9b1d (schematic, int1 on its merged extraction rebuilt with the 19 um
+nulling resistors, the bandgap and the clamped rails in place; doc/crossings.md): every row met at
+all five crossings, the bgr rows included. switch_gate_voltage 4.63-5.26 V; int1_phase_margin
+67.45-79.28 deg (ss_hot_rclow lowest). A first attempt of this run started on the int1 extraction
+left in build/ from before the resistor change (make crossings does not rebuild it) and was
+stopped; the run above followed `make layout extracted`.
