@@ -67,7 +67,7 @@ trtol1: rtl
 # the run goes on through every case, and scripts/crossings.py gathers signoff's row lines.
 XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
 XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr
-crossings:
+crossings: extracted
 	mkdir -p build/signoff
 	$(PYTHON) scripts/crossings.py stamp build/signoff/xing-stamp.txt
 	@for case in $(XING_CASES); do \

@@ -1814,5 +1814,6 @@ extraction in the whole-driver benches).
 nulling resistors, the bandgap and the clamped rails in place; doc/crossings.md): every row met at
 all five crossings, the bgr rows included. switch_gate_voltage 4.63-5.26 V; int1_phase_margin
 67.45-79.28 deg (ss_hot_rclow lowest). A first attempt of this run started on the int1 extraction
-left in build/ from before the resistor change (make crossings does not rebuild it) and was
-stopped; the run above followed `make layout extracted`.
+left in build/ from before the resistor change (make crossings did not rebuild it) and was
+stopped; the run above followed `make layout extracted`. Fix: the crossings target now depends on
+`extracted`.
