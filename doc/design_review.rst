@@ -209,9 +209,10 @@ Review after the first cut (R2-1 to R2-5)
        scratch gives a false state), and the tone's own looser tolerances; session 4: ``trim`` in
        two passes, int1's extraction merged (parallel identical devices as one with m).
      - README's CPU table from the clean-clone run.
-     - Not met: CI is about 323 CPU-minutes (CI run of commit f2fd191, README's table; pending:
-       ci_budget); the longest run is the tone at ff_cold, 24.4 minutes (25.6 in the run of
-       0341218).
+     - Not met: CI is 443 CPU-minutes of run-folder spans in the CI run of commit 74c9b1d (eight
+       cores partly shared with a crossings job; 323 in the run of f2fd191 before the bandgap and
+       the gate-drive rails; README's table; pending: ci_budget); the longest run is the tone at
+       ff_cold, 32.8 minutes (24.4 in the run of f2fd191).
    * - R2-4
      - A +-10 % trim tempco leaves several mV after a cold-to-hot change; ``psrr`` at code 128 misses
        the DAC's supply sensitivity.

@@ -11,14 +11,14 @@ DC heats the voice coil and unmute does not pop.
 Every block is hand-written transistor-level SPICE, and the calibration logic (SystemVerilog) runs
 inside the transistor simulation through ngspice's d_cosim. The first integrator with its trim DAC
 is drawn (Magic Tcl from the kit's generators; DRC 0, LVS match) and the benches simulate its
-extraction. In the CI run of commit f2fd191 (int1 extracted, every other block its schematic) it
-calibrates in 311 us to within 0.71 mV (1.14 mV over 20 mismatch seeds), plays the 1 kHz tone at
-0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 59.6-64.7 dB of PSRR and
-87-92 % efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Since
-that run the bridge halves' last driver stages run from clamped gate-drive rails (`gdrail`, inside
-`hbridge`) set against the bandgap `bgr`'s VBG, so that the power switches' gates stay inside their
-documented 5.5 V at 5.5 V of supply (hbridge bench, schematic). Not met or not built yet, all in
-`signoff/pending`: the real-number model, the logic's own bench and flow, pgood, and CI's CPU budget.
+extraction. The bridge halves' last driver stages run from clamped gate-drive rails (`gdrail`)
+set against the bandgap `bgr`, so the power switches' gates stay inside their documented 5.5 V at
+5.5 V of supply. In the CI run of commit 74c9b1d (int1 extracted, every other block its schematic)
+it calibrates in 311 us to within 0.55 mV (0.76 mV over 20 mismatch seeds), plays the 1 kHz tone at
+0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 55.6-66.5 dB of PSRR and 87-92 %
+efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met or not
+built yet, all in `signoff/pending`: the real-number model, the logic's own bench and flow, pgood,
+and CI's CPU budget.
 
 ## Block diagram
 
@@ -44,28 +44,30 @@ clocks) -> MUTED or RUN.
 
 All figures below are from transistors: int1 (with its OTA and trim DAC) from its merged extraction
 (`make extracted`), every other block from its schematic. They were made by one run of `.ci/run`
-(`signoff run signoff/achene.toml`, then `signoff/int1.toml`) on a clean clone of commit f2fd191,
+(`signoff run signoff/achene.toml`, then `signoff/int1.toml`) on a clean clone of commit 74c9b1d,
 2026-12-21, at the locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and
 ff_cold (5.5 V, -40 C) and over signoff's fixed mismatch seeds at tt; achene ended SIGNOFF OPEN and
-int1 SIGNOFF PASS, exit 0, in 2948 s. Its own table is `doc/results.md` (signoff's spec/table.md of
+int1 SIGNOFF PASS, exit 0, in 4021 s. Its own table is `doc/results.md` (signoff's spec/table.md of
 that run, copied as it was written; signoff writes "on the schematic" for every row whose run had a
-schematic cell in it). Later commits of the session change documents and signoff/pending, and one script (`scripts/loopcut.py` takes `netlist.join_lines` in place of its own copy; pytest passes, no figure moves). Rows not
-met, and every part not built yet, stand in `signoff/pending`, which CI prints.
+schematic cell in it). Later commits of the session change documents, signoff/pending, the plots
+made from that run, and the Makefile's `crossings` target (it now rebuilds int1's extraction first;
+CI does not run it). Rows not met, and every part not built yet, stand in `signoff/pending`, which
+CI prints.
 
 | row (specification) | limit | tt | worst over the corners or seeds | status |
 |---|---|---|---|---|
-| output offset after calibration | <= 2 mV | 0.079 mV | 0.71 mV (ss_cold) | met |
-| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 1.14 mV (seed 10) | met |
-| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 12.5 mV (seed 16) | reported |
+| output offset after calibration | <= 2 mV | 0.057 mV | 0.55 mV (ff_cold) | met |
+| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 0.76 mV (seed 14) | met |
+| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 19.9 mV (seed 5) | reported |
 | calibration time from EN | <= 350 us | 311 us | 311 us | met |
-| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.20 mV | 1.06 mV (ss_cold) | met |
-| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 63.9 dB | 59.6 dB (ss_cold) | met |
+| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.46 mV | 2.17 mV (ff_cold) | met |
+| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 64.3 dB | 55.6 dB (ss_cold) | met |
 | efficiency at 0.5 W, 1 kHz (0.495-0.498 W) | >= 75 % | 90.1 % | 87.2 % (ss_hot) | met |
-| idle supply current (tt) | <= 3 mA | 1.14 mA | | met |
+| idle supply current (tt) | <= 3 mA | 1.19 mA | | met |
 | closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.990 | 3.983 (ss_hot) | met |
-| loop overshoot after a 1 V output step | <= 20 % | 4.4 % | 14.6 % (ff_cold) | met |
-| int1 (extracted) / int2 phase margin | >= 60 deg | | 68.3 (ff_cold) / 90.7 deg (ff_cold) | met |
-| int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 103.7 (ss_cold) / 66.5 deg (ff_cold) | met |
+| loop overshoot after a 1 V output step | <= 20 % | 4.8 % | 7.1 % (ss_hot) | met |
+| int1 (extracted) / int2 phase margin | >= 60 deg | | 79.2 (ff_cold) / 90.7 deg (ff_cold) | met |
+| int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 98.7 (ss_cold) / 66.5 deg (ff_cold) | met |
 | trigen phase margin | >= 60 deg | | 85.9 deg (ss_hot) | met |
 | bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
 | THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
@@ -76,14 +78,14 @@ Project rows (the review's answers and the blocks' own limits, same run):
 
 | project row | limit | worst | status |
 |---|---|---|---|
-| VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.043 mV (ss_hot) | met |
+| VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.044 mV (ss_hot) | met |
 | bridge switch on-resistance | <= 0.6 ohm | 0.542 ohm (ss_hot) | met |
-| dead time, shorter / longer edge (current-starved, R2-5) | 5-15 ns | 5.93 (ff_cold) / 12.19 ns (ss_hot) | met |
-| EN falling: peak PVDD current over a normal edge's at the same load current (DR7) | <= 1.1 | 1.003 (ff_cold) | met |
+| dead time, shorter / longer edge (current-starved, R2-5) | 5-15 ns | 6.01 (ff_cold) / 12.22 ns (ss_hot) | met |
+| EN falling: peak PVDD current over a normal edge's at the same load current (DR7) | <= 1.1 | 1.014 (ff_cold) | met |
 | outputs with EN low, operating point and 10 ms (R2-5) | <= 0.1 V | 11 nV (ss_hot) | met |
 | power switches' drain side, VDS and VGD over 11 V | <= 100 % | 61 % (ff_cold) | met |
-| power switches' gate, VGS (documented to 5.5 V) | <= 5.5 V | 5.62 V (ff_cold) | **missed**, pending |
-| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2) | <= 0.48 ns | 0.27 ns | met |
+| power switches' gate, VGS (documented to 5.5 V), clamped rails | <= 5.5 V | 5.24 V (ff_cold) | met |
+| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2) | <= 0.48 ns | 0.24 ns | met |
 | PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
 | trim DAC largest step at the corners / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.31 LSB | met |
 | trim DAC span, signed | 0.98-1.1 uA | 0.991 uA (ff_cold) | met |
@@ -92,20 +94,24 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | level shifters reach their rails, also at DVDD 1.62 V with VDD 5.5 V, ss, -40 C (DR9) | 1 | 1 | met |
 | triangle mean minus VH at 50 % duty | <= 50 mV | 3.3 mV (ff_cold) | met |
 | triangle mean minus VH at 45 and 55 % duty (DR5) | <= 50 mV | 4.3 mV (ff_cold, 45 %) | met |
-| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | 0.80 / 0.72 mV | met |
-| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 4.08 mV (ss_hot) | met |
-| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 1.29 / 3.31 mV | met |
+| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | 0.054 / 0.35 mV | met |
+| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 4.05 mV (ss_cold) | met |
+| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 1.22 / 3.90 mV | met |
 | bias current change for 100 mV of supply, at the corners and two crossings | <= 0.05 % | 0.016 % (ff, 125 C, 4.5 V) | met |
-| int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.4 mV (ff_cold) | met |
+| int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.0 mV (ff_cold) | met |
+| bandgap start-up, worst of a 10 us ramp, the zero state and a 1 ms ramp | <= 50 us | 4.01 us (ss_hot) | met |
+| bandgap VBG over -40..125 C at the corner's process and supply | <= 1 % | 0.405 % (ff_cold) | met |
+| bandgap VBG change from 4.5 to 5.5 V | <= 0.2 % | 0.0058 % (ss_hot) | met |
+| bandgap supply current | <= 50 uA | 17.5 uA (ss_hot) | met |
 
-After that run, hbridge's last driver stages run from clamped rails (`blocks/gdrail.spice`: VGH =
-min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's VBG = 5.07-5.10 V), and the
-top cell's bandgap `bgr` gives VBG. `signoff sim signoff/achene.toml hbridge --corner C --samples 0
--j 1` with the real bandgap (schematic, one run a corner, design notes "Session 5: the gate-drive
-clamp on the bandgap"): gate_max_v 5.15 (tt), 4.63 (ss_cold), 4.71 (ss_hot), 5.24 V (ff_cold, was
-5.62); Ron 0.542 ohm at ss_hot (unchanged: the rails sit at PVDD and PGND below Vc); every other
-hbridge row met at the four corners and at the five crossings (`make crossings`); hbwidth 0.240 ns
-over 20 seeds at tt.
+The power switches' gate row is met by clamped rails for hbridge's last driver stages
+(`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's
+VBG = 5.07-5.10 V; design notes, Session 5): at 4.5 and 5.0 V the rails sit at PVDD and PGND with no
+DC drop, so Ron at ss_hot stays 0.542 ohm, and at ff_cold the gates reach 5.24 V against 5.62 V
+before the clamp. The crossings (`make crossings`, doc/crossings.md, on commit 74c9b1d) meet every
+block row, switch_gate_voltage 4.63-5.26 V and int1's phase margin 67.4-79.3 deg on its extraction
+(ota2s's nulling resistors lengthened from 3.3 to 4.65 kohm for the hot crossings, design notes,
+Session 5).
 
 The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
 steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.
@@ -128,27 +134,32 @@ limit cycle that is numerical (doc/design-notes.md); the plain window mean is pr
 offset_window_mv. PSRR runs at trtol 1, where that limit cycle is absent.
 
 CPU of each bench in that run (`scripts/run_times.py`: the span of each run folder; one ngspice a
-run, eight runs on the machine's eight cores, so a span is about one core's time). int1 is simulated
+run, eight runs on the machine's eight cores, so a span is about one core's time, longer where the
+cores were shared). int1 is simulated
 from its merged extraction in every bench that takes it (cal, tone, psrr, trim, int1):
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| tone (4 corners) | 4 | 90.9 | 24.4 |
-| trim (20 seeds, two passes since session 4) | 20 | 85.1 | 5.1 |
-| cal (4 corners, 5 seeds, 2 duties) | 11 | 69.5 | 8.5 |
-| psrr (4 corners) | 4 | 50.3 | 13.2 |
-| trigen, lsup, hbwidth, startup, int2, hbridge, trimdac, pwmcmp, signcmp, int1 | 87 | 14.3 | 0.9 |
-| total of signoff/achene.toml's runs | 126 | 310.0 | |
+| trim (20 seeds, two passes) | 20 | 148.7 | 8.2 |
+| tone (4 corners) | 4 | 115.3 | 32.8 |
+| cal (4 corners, 5 seeds, 2 duties) | 11 | 87.6 | 11.6 |
+| psrr (4 corners) | 4 | 68.5 | 19.1 |
+| trigen, hbwidth, hbridge, bgr, startup, lsup, int2, trimdac, pwmcmp, signcmp, int1 | 91 | 23.1 | 1.3 |
+| total of signoff/achene.toml's runs | 130 | 443.2 | |
 
-Outside the run folders: `make layout` and `make extracted` took 2.6 minutes of the CI's wall time
-(Magic, one core), signoff's own extraction and LVS of int1 inside the achene run about 2 more, and
-`signoff run signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three corners, the layout fault)
-about 4 minutes of wall time, its checks' own times adding to 8.4 minutes: about 323 CPU-minutes in
-all. The whole CI took 2948 s (49 minutes) on eight cores. It is over the 200 CPU-minutes a 2-core
-machine allows (pending: ci_budget, with the levers tried and left). Against the CI run of commit
-0341218: trim 85 against 106 minutes (two passes), tone 91 against 87 (its step 60 us earlier, the
-longest run 24.4 against 25.6 minutes), cal 70 against 59 and psrr 50 against 42 (int1's extraction
-and this session's other changes; not separated).
+The ngspice logs' own CPU times of the same runs add to 116 (trim), 114 (tone), 78 (cal) and 67
+(psrr) minutes. Outside the run folders: `make layout` and `make extracted` (Magic, one core, a few
+minutes), signoff's own extraction and LVS of int1 inside the achene run, and `signoff run
+signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three corners, the layout fault), whose
+checks' own times add to about 10 minutes. The whole CI took 4021 s (67 minutes) on eight cores,
+with a second job of two ngspice runs (`make crossings`) on the same machine for its first 35
+minutes: the spans above are wall times of runs that shared the cores with it. It is far over the
+200 CPU-minutes a 2-core machine allows (pending: ci_budget, with the levers tried and left).
+Against the CI run of commit f2fd191 (323 CPU-minutes, eight cores, no second job): trim 149
+against 85, tone 115 against 91 (ff_cold 32.8 against 24.4 minutes), cal 88 against 70, psrr 69
+against 50. The bandgap and the gate-drive rails add about 60 transistors and 170 resistors to each
+whole-driver deck; trim's seed 1 took 339 CPU-seconds of ngspice against 256 in that run, with
+4.6 % more Newton iterations.
 
 ## Layout of int1
 

@@ -1817,3 +1817,25 @@ all five crossings, the bgr rows included. switch_gate_voltage 4.63-5.26 V; int1
 left in build/ from before the resistor change (make crossings did not rebuild it) and was
 stopped; the run above followed `make layout extracted`. Fix: the crossings target now depends on
 `extracted`.
+
+## Session 5: the clean-clone CI run of commit 74c9b1d
+
+`.ci/run` on a clean clone in an empty HOME, eight cores, a crossings job of two ngspice runs beside
+it for its first 35 minutes: exit 0 in 4021 s; achene SIGNOFF OPEN (48 of 54 spec items, the six
+failures all on signoff/pending: the model, the logic bench and the flow), int1 SIGNOFF PASS.
+int1 from its merged extraction (19 um nulling resistors), every other block from its schematic.
+Against the run of commit f2fd191 (doc/results.md then and now):
+- switch_gate_voltage met: 4.63-5.24 V (was 5.62 V at ff_cold, missed).
+- offset 0.015-0.55 mV at the corners (ff_cold, code not read here; was up to 0.71), 0.006-0.76 mV
+  over trim's 20 seeds (was up to 1.14), 0.18-1.22 mV over cal's 5 seeds, 0.016-0.054 mV at 45 and
+  55 % duty; untrimmed up to 19.9 mV (seed 5; was 12.45 at seed 16). Each seed now also draws the
+  bandgap's and the rails' devices; the seeds' int1 draws were not compared device by device with
+  the earlier run's, so the move of the untrimmed figure is not separated.
+- pop up to 2.17 mV (ff_cold; limit 20); the cal plot at tt shows the period mean of OUTP - OUTN
+  jumping by about 15 mV at 355 us in RUN, the trtol-7 limit cycle of Session 4's notes.
+- PSRR 55.6-66.5 dB (ss_cold lowest; was 59.6-64.7). Within the 54.5-62.6 dB that the same figure
+  spread over solver settings alone in Session 4 (psrr's notes); circuit and numerics not separated.
+- overshoot 2.4-7.1 % (was 3.2-14.6 %); gain 3.983-3.993 and efficiency 87.2-91.6 % as before;
+  idle current 1.19 mA at tt (was 1.14: the bandgap's 16 uA and two rails' 19 uA each, plus their
+  dividers).
+- CPU: 443 minutes of run-folder spans (was 323): README's table and pending ci_budget.
