@@ -158,8 +158,10 @@ minutes: the spans above are wall times of runs that shared the cores with it. I
 Against the CI run of commit f2fd191 (323 CPU-minutes, eight cores, no second job): trim 149
 against 85, tone 115 against 91 (ff_cold 32.8 against 24.4 minutes), cal 88 against 70, psrr 69
 against 50. The bandgap and the gate-drive rails add about 60 transistors and 170 resistors to each
-whole-driver deck; trim's seed 1 took 339 CPU-seconds of ngspice against 256 in that run, with
-4.6 % more Newton iterations.
+whole-driver deck; trim's seed 1 took 339 CPU-seconds of ngspice in this run against 256 in that
+run, with 4.6 % more Newton iterations, and 272 in a run of the same commit's tree afterwards with
+only two ngspice runs on the machine (`signoff sim ... trim --samples 2 -j 2`): most of this run's
+rise is the shared cores, not the added devices.
 
 ## Layout of int1
 

@@ -1836,6 +1836,6 @@ Against the run of commit f2fd191 (doc/results.md then and now):
 - PSRR 55.6-66.5 dB (ss_cold lowest; was 59.6-64.7). Within the 54.5-62.6 dB that the same figure
   spread over solver settings alone in Session 4 (psrr's notes); circuit and numerics not separated.
 - overshoot 2.4-7.1 % (was 3.2-14.6 %); gain 3.983-3.993 and efficiency 87.2-91.6 % as before;
-  idle current 1.19 mA at tt (was 1.14: the bandgap's 16 uA and two rails' 19 uA each, plus their
-  dividers).
+  idle current 1.19 mA at tt (was 1.14: the bandgap's 16 uA and the two halves' rails, 19 uA each
+  with their dividers).
 - CPU: 443 minutes of run-folder spans (was 323): README's table and pending ci_budget.
