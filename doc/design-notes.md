@@ -1839,3 +1839,7 @@ Against the run of commit f2fd191 (doc/results.md then and now):
   idle current 1.19 mA at tt (was 1.14: the bandgap's 16 uA and the two halves' rails, 19 uA each
   with their dividers).
 - CPU: 443 minutes of run-folder spans (was 323): README's table and pending ci_budget.
+  trim's seed 1 afterwards with only two ngspice runs on the machine (`signoff sim signoff/achene.toml
+  trim --corner tt --samples 2 -j 2`, same tree): 272 ngspice CPU-seconds and the same 98,018 Newton
+  iterations as in CI's 339 s (f2fd191's CI: 256 s, 93,724): the devices added cost about 2 % a
+  iteration, the shared cores most of the rest.
