@@ -38,8 +38,8 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `trigen` | VDD VSS IB CLK VH TRI | active-RC integrator of the 5 V clock against VH; DC servo to VH, proportional (T-network, 21 kHz crossover) plus integral (active-RC integrator and a transconductor into the summing node), so the mean holds VH within a few mV for clock duties of 45-55 %; while IB is absent the integrator, the servo's integral and the amplifier's second stage are held reset; TRI peaks at the clock edges, Vpp = 0.4*VDD; VH drives gates only |
 | `pwmcmp` | VDD VSS IB INP INN OUT | continuous comparator, OUT = VDD while INP > INN; delay <= 30 ns; inputs VH +- 1.2 V at 4.5 V |
 | `signcmp` | VDD VSS IB INP INN RUN TRK OUT | correlated double sampling comparator: tracks INP-INN while TRK is high, holds it as TRK falls, and then shows whether INP-INN has risen since (OUT = VDD) or fallen (OUT = 0); calctl strobes OUT into its register at the clock edge that ends the 6th integrate clock; biased off while RUN is high |
-| `hbridge` | PVDD PGND INA INB SEL EN VREF OUT | half bridge: follows INA while SEL is low and INB while SEL is high; EN low is a low request ahead of the non-overlap stage; dead time 5-15 ns; Ron <= 0.6 ohm per switch at ss/125 C/4.5 V; its last driver stages run from `gdrail`'s clamped rails (VREF, 1.2 V, drives gates only) |
-| `gdrail` (in `hbridge`) | PVDD PGND VREF VBN VGH VGL | gate-drive rails: VGH = min(PVDD, Vc) and VGL = max(PGND, PVDD - Vc), Vc = VREF x 17/4 (5.10 V); at 4.5-5.0 V the pass devices are fully on (the rails sit at PVDD and PGND); biased from hbridge's always-on VBN; with VREF absent (below 0.68-0.91 V) VGH falls back to PVDD |
+| `hbridge` | PVDD PGND INA INB SEL EN VREF OUT | half bridge: follows INA while SEL is low and INB while SEL is high; EN low is a low request ahead of the non-overlap stage; dead time 5-15 ns; Ron <= 0.6 ohm per switch at ss/125 C/4.5 V; its last driver stages run from `gdrail`'s clamped rails (VREF: the bandgap's VBG, about 1.23 V, which drives gates only) |
+| `gdrail` (in `hbridge`) | PVDD PGND VREF VBN VGH VGL | gate-drive rails: VGH = min(PVDD, Vc) and VGL = max(PGND, PVDD - Vc), Vc = VREF x 16.5/4 (5.07-5.10 V from the bandgap's VBG at the four corners); at 4.5-5.0 V the pass devices are fully on (the rails sit at PVDD and PGND); biased from hbridge's always-on VBN; with VREF absent (below 0.68-0.91 V) VGH falls back to PVDD |
 | `bias` | VDD VSS EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 | self-biased constant-gm reference with start-up; 10 uA out of each IBk while EN is high (held 1-2 us after EN falls) |
 | `vcm` | VDD VSS VCM VH | VCM = VDD/2 through 2 x 200 k to the bypassed pin; VH = VDD/2 from a separate, unbypassed divider |
 | `lsup` | DVDD VDD VSS A Y | 1.8 V to 5 V level shifter; Y low while DVDD is absent |

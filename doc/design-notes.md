@@ -1843,3 +1843,14 @@ Against the run of commit f2fd191 (doc/results.md then and now):
   trim --corner tt --samples 2 -j 2`, same tree): 272 ngspice CPU-seconds and the same 98,018 Newton
   iterations as in CI's 339 s (f2fd191's CI: 256 s, 93,724): the devices added cost about 2 % a
   iteration, the shared cores most of the rest.
+
+### A reviewer's reading of the CI run's cal record (commit 74c9b1d, tt, int1 extracted)
+From build/signoff/achene/spec/cal/tt/cal.dat of that run: with EN low (1 us) VCM sits at
+2.5000 V, the outputs at PGND, VDD draws 34 uA (the bandgap's 16 uA, VCM's divider) and PVDD
+116 uA (the two halves' dead-time references and gate-drive rails); int1's outputs rest at 0.32 V
+with its bias off. In START, CAL and RUN int1's output common mode stays at 2.48-2.52 V against
+VCM 2.5000 V, VDD draws 0.93-1.03 mA, and PVDD 0.08-0.17 mA idle in CAL with both halves in phase.
+The unmute and RUN period means are in the plot (doc/cal_tt.png). Nothing outside its range.
+The cal fix above (pass 1 at pivrel 1e-2) mends the bench's numerics, not the bandgap: the
+bandgap's own start-up is judged by its bgr rows, and the start check keeps the transient on the
+operating point found.
