@@ -13,11 +13,14 @@
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
+#   make currents  outside CI: each block's supply current in the whole driver in RUN, inputs at VCM
+#                  (signoff/currents.toml, benches/currents.py) at the four corners, into
+#                  build/signoff/currents-CORNER; the datasheet's block-current table
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -82,12 +85,19 @@ crossings: extracted
 	$(PYTHON) scripts/crossings.py table signoff/crossings.toml build/signoff build/signoff/xing-stamp.txt \
 	  doc/crossings.md $(XING_CASES)
 
+CURRENT_CORNERS := tt ss_cold ss_hot ff_cold
+currents: rtl extracted
+	@for corner in $(CURRENT_CORNERS); do \
+	  signoff sim signoff/currents.toml currents --corner $$corner --samples 0 -j 1 \
+	    --out build/signoff/currents-$$corner || exit 1; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout extracted
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/crossings.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 
