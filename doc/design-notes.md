@@ -1854,3 +1854,25 @@ The unmute and RUN period means are in the plot (doc/cal_tt.png). Nothing outsid
 The cal fix above (pass 1 at pivrel 1e-2) mends the bench's numerics, not the bandgap: the
 bandgap's own start-up is judged by its bgr rows, and the start check keeps the transient on the
 operating point found.
+
+## Whole driver: block currents (currents bench)
+
+`benches/currents.py` (signoff/currents.toml, `make currents`, outside CI) gives each instance of the
+top cell its own zero-volt sensor on each supply in the bench's copy of the netlist and averages
+them over 10 carrier periods in RUN with the inputs at VCM. Failures met while building it
+(commit de5b169's parent, tt, int1 extracted):
+- **The operating point with EN low failed with the sensors in** ("Too many analog/event-driven
+  solution alternations" after gmin and source stepping and two transient operating points, 226 s
+  of CPU), where the same circuit without them converges in every CI run. 61 zero-volt sources
+  changed nothing physical, only the matrix's structure and KLU's pivots: the whole driver's
+  operating point with EN low sits close to the edge of what the solver finds. This is the same
+  symptom as the failing mismatch draws of the third review (R3-6), and is noted here for that
+  work. Fix for this bench only: pass 1 solves the circuit without the sensors, and the transient
+  with them starts from that point (the start check holds it there).
+- **"doAnalyses: out of memory" at the transient's start.** With every device behind a sensor, the
+  board's VDD and DVDD pins became nodes between ideal sources only, and a nodeset on such a node
+  stops KLU (benches/settled.py says the same of the bench's icm). Fix: the bench drops the
+  nodesets of those two pins (`isolated_nodesets`, with a test).
+- The sensors add up to the pins' own currents within 1 % + 1 uA, or the bench fails: at tt
+  1.2005 mA in all (VDD 923 uA, PVDD 277 uA, DVDD 0.02 uA) against cal's 1.19 mA idle current in
+  the CI run of 74c9b1d. 78 CPU-seconds at tt.
