@@ -10,6 +10,10 @@
 #                  with m (scripts/merge_extracted.py): build/merged/int1.spice
 #   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
 #                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
+#   make logic     calctl's bench around the real-number model and its reset test in Icarus
+#                  (benches/logic.py, the logic bench's command): build/logic
+#   make flow      calctl through the kit's stock OpenROAD-flow-scripts on sky130_fd_sc_hd (flow/run.py,
+#                  the flow bench's command): work folder build/flow, figures from the flow's reports
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
@@ -17,7 +21,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings logic flow clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -81,6 +85,12 @@ crossings: extracted
 	done
 	$(PYTHON) scripts/crossings.py table signoff/crossings.toml build/signoff build/signoff/xing-stamp.txt \
 	  doc/crossings.md $(XING_CASES)
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
