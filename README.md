@@ -17,7 +17,7 @@ set against the bandgap `bgr`, so the power switches' gates stay inside their do
 it calibrates in 311 us to within 0.55 mV (0.76 mV over 20 mismatch seeds), plays the 1 kHz tone at
 0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 55.6-66.5 dB of PSRR and 87-92 %
 efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met or not
-built yet, all in `signoff/pending`: the real-number model, the logic's own bench and flow, pgood,
+built yet, all in `signoff/pending`: the real-number model, pgood, calctl's power-on reset (R3-2),
 and CI's CPU budget.
 
 ## Block diagram
@@ -72,7 +72,7 @@ CI prints.
 | bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
 | THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
 | model agreement on PSRR | <= 3 dB | | | open: model is step 3 |
-| logic bench, flow violations and slack | 0 / 0 / >= 0 ns | | | open: step 3 |
+| logic bench failures; flow violations, setup and hold slack (slow and fast, 5 % derate) | 0; 0, >= 0, >= 0 ns | 0; 0, 99.37 ns, 0.159 ns | | met (`signoff sim`, commit e2daea0, RTL and model; 13 listed misses, R3-2) |
 
 Project rows (the review's answers and the blocks' own limits, same run):
 
@@ -202,7 +202,8 @@ from build/layout/int1.gds of `make layout`); marker layers hidden.
 Tools the project needs: `signoff` (the sign-off command installed on this machine; only its last
 line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (`ivlng`), the SKY130 kit
-under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, scipy and matplotlib
+under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), Yosys, OpenROAD and KLayout with
+OpenROAD-flow-scripts in `$FLOW_HOME` (calctl's flow), and Python 3 with numpy, scipy and matplotlib
 (`requirements.txt`); the layout's PNG and its tests use a Python with KLayout's module (`$PYTHON_EXE`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
@@ -222,6 +223,10 @@ under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, sc
   (nominal and seeds 1-3, tone; seed 9 from a copy of a run's header), on the schematic; figures in
   the design notes ("Session 4: the merged design at tt, trtol 1"). At seed 9 trtol 1 and 7 agree
   within 0.006 mV of offset and on the code, and the tone's gain within 0.003 %.
+- `make logic`: calctl's bench around the real-number model and its reset test in Icarus
+  (`benches/logic.py`, the `logic` bench; 44 cases, about 15 CPU-seconds). `make flow`: calctl
+  through the stock OpenROAD-flow-scripts on sky130_fd_sc_hd, slow and fast (`flow/run.py`, the
+  `flow` bench; about 2 CPU-minutes, work folder build/flow). Both run in `make test` too.
 - `make crossings` (outside CI): every block bench once at the five crossings of
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
@@ -250,8 +255,8 @@ decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
-`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
-bench logic module, `scripts/` measurements, plots and run times (Python), `tests/` own tests
+`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `flow/` calctl's
+OpenROAD flow, `benches/` decks, post scripts, the bench logic module and calctl's benches (`benches/logic/`), `scripts/` measurements, plots and run times (Python), `tests/` own tests
 (`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
 the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table
 (`design_review.rst`), the CI run's table (`results.md`) and plots.

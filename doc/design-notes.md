@@ -1854,3 +1854,88 @@ The unmute and RUN period means are in the plot (doc/cal_tt.png). Nothing outsid
 The cal fix above (pass 1 at pivrel 1e-2) mends the bench's numerics, not the bandgap: the
 bandgap's own start-up is judged by its bgr rows, and the start check keeps the transient on the
 operating point found.
+
+## calctl
+
+calctl (rtl/calctl.sv) is unchanged by the work below: its bench, reset test and flow found no bug
+to mend. Figures from `python3 benches/logic.py`, `python3 flow/run.py` and `signoff sim
+signoff/achene.toml logic|flow --corner tt -j 1` on commits db17312 and e2daea0 (the RTL and the
+real-number model of the calibration path, model/int1.sv, trimdac.sv, signcmp.sv; no transistors),
+and a clean clone of e2daea0 (2026-12-21).
+
+### The flow (flow/config.mk, flow/constraint.sdc, flow/run.py; bench `flow`)
+- The kit's stock OpenROAD-flow-scripts on sky130_fd_sc_hd, SystemVerilog through Yosys's built-in
+  slang frontend, CORNERS = slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V: the kit has no 125 C
+  view; DVDD is 1.62-1.98 V), HOLD_SLACK_MARGIN 0.1 ns, 5 % early and late derates in the SDC.
+  The SDC: 4 us clock at 50 % with 250 ns of setup uncertainty (the 45-55 % duty moves the falling
+  edge by 200 ns, plus 50 ns of jitter); sign timed against the rising edge; en, mute, pok and vok
+  asynchronous (two-flop synchronisers): a 100 ns path bound from the pin, no hold check.
+- 168 cells after synthesis (32 flops), 242 instances after the flow (23 timing-repair buffers),
+  die 68 x 68 um at 40 % utilisation.
+- Figures (extracted parasitics of the routed block, OpenRCX): violations 0 (routing DRC, antenna
+  nets and pins, placement, slew, capacitance, fanout, setup and hold counts, flow errors);
+  setup_slack_ns 99.37 (slow: the 100 ns bound on mute; the worst clocked path, the rst1 output,
+  1147.6 ns; recovery 1949.5 ns); hold_slack_ns 0.159 (fast: mute's synchroniser, flop to flop;
+  slow 0.635). Each corner's worst endpoints come from a hook in the flow's final report
+  (flow/corners.tcl, POST_FINAL_REPORT_TCL), checked against the flow's own worst slacks.
+- Run time: 125 CPU-seconds (113 user, 12 system), 98 s on 2 cores (NUM_CORES=2), from nothing in
+  the run folder.
+- **The stock global route drops a clock's waveform.** A first SDC gave the clock 45 % high time
+  (-waveform); ORFS's global-route step (write_ref_sdc.tcl, which writes a reference SDC) recreates
+  the clock with its period alone, so from 5_1_grt.sdc on the clock was at 50 %. Fix: no
+  waveform; the duty's 200 ns are setup uncertainty on every path.
+- **check_setup listed the synchronisers' first flops as unconstrained** while the asynchronous
+  inputs had only the path bound. Fix: a zero input delay on them as well, the bound overriding it.
+
+### The reset test (benches/logic/reset_tb.sv)
+Every register starts unknown (Icarus's X; nothing preset). After a reset has been applied no
+output (trim, rst1, run, rst2, bren, done) may be X or Z through START, the 8 steps and into RUN.
+The check is armed 1 ns after EN's falling edge (or pok's), or, where EN is low from time zero and
+has no edge, 1 ns after the first rising CLK edge, and from then reads the outputs at that instant
+and at every change. With EN low from time zero the RTL's clear, written on EN's falling edge,
+sees no edge; the flops clear at the first rising edge, where en_sync loads 0 and rst_n falls (a
+real flop's clear is a level). Cases: EN falling with CLK running, with CLK stopped from power-up,
+after 20 clocks with EN high from power-up, EN low from time zero; all pass. pok low from time zero
+and pok falling after EN-high power-up leave rst1, run, rst2 unknown (pok is a synchronous input,
+trim and int1's release flops are not cleared by it): listed misses until R3-2.
+
+### The bench around the model (benches/logic/cal_tb.sv, benches/logic.py; bench `logic`)
+calctl drives model/int1.sv (its trim DAC inside) and model/signcmp.sv as in the top cell. The
+offset to trim is a DC difference FBP - FBN (x LSB needs code 128 + x through Rfb alike in CAL
+and RUN). A reference successive approximation on the DAC's own equation with the half cell gives
+the expected code; int1's ramp in RUN gives the residual. Invariants held in every case: rst2 =
+not run; run only with bren and done; int1 released only with the bridge on; trim still while
+int1 integrates; releases at rising edges, returns into reset at falling ones during a
+calibration; no unknown output. Each calibration: 17 rising edges from the bridge's start to the
+first release (16 of START, 1 reset clock), 8 releases 7 periods apart, each low 6.5 periods,
+DONE 7 periods after the 8th, DONE within 350 us of EN (311 us).
+Cases (44, 636 checks): offsets at codes (128, 165, 91, 255, 0) and between (165.3, 91.7, 128.45,
+128.55, 0.4), beyond the range both ways; a DAC build with a 1.5 LSB step at mid code (E7 =
+0.5/128), offsets inside and beside it (residual up to 0.60 LSB against 1.0); EN again after RUN;
+EN falling in START, CAL and RUN; pok falling in IDLE, START, CAL, MUTED and RUN; vok late, vok
+falling in CAL; MUTE held through CAL then falling after the offset moved (DR8: DONE low, 8 steps,
+the new code, RUN within 60 clocks), MUTE rising in RUN, a MUTE pulse inside CAL; CLK stopped
+100 us in START, mid-step, in MUTED and in RUN (no output moves; it goes on after); power-up in
+each legal state with EN high (R3-2, the registers forced for 1 ps).
+- Result: failures 0, 13 listed misses, all R3-2 (signoff/pending: logic_powerup): started in
+  START the bridge is on for 10 rising edges before the first release, not 17 (a short START); in
+  CAL 5 releases then DONE with code 127 for 173; in MUTED DONE is high at power-up and the code stays 90; in RUN
+  DONE and RUN at power-up with code 195. Power-up in IDLE passes.
+- Run time: 14 CPU-seconds for all cases (the model at 10 ns steps).
+- A scratch mutation run (each edit of rtl/calctl.sv alone, not kept): the SAR bit cleared on the
+  wrong sign 76 failures, sign inverted 76, 8 clocks a step 68, 7 steps 75, LSB never tried 36,
+  START 15 clocks 33, MUTE's re-trim removed 8, vok ignored 2, RUN ignoring MUTE 5, int1 held in
+  reset in RUN 15. The planted fault is the LSB one (tests/faults/calctl_last_bit.patch).
+- **START of 15 clocks passed the first bench.** It asked for at least 16 periods of bridge before
+  the first release, which the reset clock of step 0 made up. Fix: exactly 17 rising edges (16
+  of START, 1 of reset), counted as edges so that a stopped CLK in START does not stretch them.
+- **An exact tie failed the code check.** At an offset of -17.5 LSB the trial code 111 gives a zero
+  ramp, and the model's rounding decided either way (110 against the reference's 111). Fix: offsets
+  keep at least 0.05 LSB from a decision (-17.3).
+- **Icarus 13 ran every case as the first.** A `case` on a string variable compared nothing
+  (vvp printed "%cmp/u operand width mismatch" and went on, exit status 0), and a `?:` between
+  two $sformatf strings gave an empty string. Fix: if/else on strings; benches/logic.py fails a run
+  on any such error line, on a missing END line or a tally that disagrees with its CHECK lines.
+- Seen, not a fault: MUTE rising in RUN drops run at a rising edge and puts int1 into reset at the
+  next falling edge (rst1 rises only at falling edges), so int1 runs in CAL's configuration for half
+  a period first; the mute_in_run case checks MUTED 4 clocks after MUTE.
