@@ -20,15 +20,22 @@ mismatch of both integrators' networks, on transistors.
    0.25 ns of pulse width, finer than the edges that trtol 7 resolves. It keeps the header's KLU
    pivot threshold (1e-2): at cal's 1e-3 the same deck at tt read 54.5 dB against 62.6 dB and took
    more CPU (design notes, "Session 4: run time").
+4. The real-number model (benches/model.py: its block decks and fits at this corner, on the netlist
+   without the scaling) with the same a, b, c of both networks, the same ripple, inputs and window:
+   model_psrr_db, and model_error_db = |model_psrr_db - psrr_db|. The transistors' figures are
+   printed first, so that a failure of the model's part leaves them standing (and fails the bench).
 Every ngspice run (the 30 branch decks and both passes) goes through settled.run_ngspice, which fails
 on an error, a time step too small, an aborted analysis, a transient operating point or a
 co-simulator that did not load.
 Prints psrr_db, ripple_mv, out_uv, tri_cm_track_mv (DR1: the 20 kHz part of the triangle's carrier-period
-mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma values used).
+mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma
+values used); then model_psrr_db, model_error_db, model_out_uv, model_tri_cm_track_mv and the model
+part's CPU seconds (model_cpu_s: its block decks and the model's run).
 """
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -38,10 +45,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 import netlist  # noqa: E402
+import loopcut  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import settled  # noqa: E402
+import model  # noqa: E402  (benches/model.py)
 
 SEEDS = range(1, 31)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
@@ -213,11 +223,29 @@ def main():
         values[f"a{n}_pct"], values[f"b{n}_pct"], values[f"c{n}_pct"] = a * 100, b * 100, c * 100
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    # ---- the model at the same corner, mismatch and ripple ----
+    t_model = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params, _, _ = model.fit_blocks(folder, header, net_text, os.environ["SIGNOFF_NETLIST"])
+    mismatch = {}
+    for cell, (a, b, c) in worst.items():
+        n = "INT1" if cell in ("int1_net", "int1") else "INT2"
+        mismatch.update({f"{n}_A": a, f"{n}_B": b, f"{n}_CM": c})
+    vdd, _ = model.corner_of(header)
+    result = model.model_psrr(folder, params, mismatch, vdd)
+    t_done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (t_done.ru_utime - t_model.ru_utime) + (t_done.ru_stime - t_model.ru_stime)
+    figures = {"model_psrr_db": result["psrr_db"], "model_error_db": abs(result["psrr_db"] - values["psrr_db"]),
+               "model_out_uv": result["out"] * 1e6, "model_tri_cm_track_mv": result["track"] * 1e3,
+               "model_cpu_s": cpu}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, settled.SettledError, measure.MeasureError, netlist.NetlistError, KeyError) as error:
+    except (BenchError, settled.SettledError, measure.MeasureError, netlist.NetlistError, KeyError,
+            model.BenchError, model_fit.FitError, loopcut.CutError, OSError, subprocess.TimeoutExpired) as error:
         print(f"Error: psrr: {error}")
         sys.exit(1)

@@ -21,7 +21,11 @@
 //   i_SB = (xn - SB)/R2 + (fbp - SB)/Rfb2 + I_ION
 //   q1 = C1 (on - SA), q2 = C2 (op - SB):  dq1/dt = -i_SA - q1/(RRST C1) while rst, likewise q2
 //   amplifier: one pole, tau_a = A0/(2 pi GBW):  tau_a dvd/dt = A0 (SA - SB + vos) - vd,  vd = op - on
-//   vos = VOS + PSR (vdd - VDD0): input-referred offset and supply-to-differential path
+//   vos = VOS + PSR (vdd - VDD0) + PSRD dvdd/dt: input-referred offset and supply-to-differential path
+//   idac = the trim DAC's I(IOP) - I(ION) + DACG (vdd - VDD0) + DACC dvdd/dt: its supply path at
+//   mid code (the difference of its two outputs' responses, zero for a symmetric netlist; the
+//   model bench fits it, with PSR and PSRD, at 20 kHz on the netlist that signoff gives, int1's
+//   extraction with its own small asymmetries)
 //   CMFB holds (op + on)/2 at vcm; each output stays within [vss + VSAT, vdd - VSAT].
 // With A0 large this is d(op - on)/dt = [(inp - inn)/R - (fbp - fbn)/Rfb + idac]/C.
 // The trim DAC's common-mode part (on ION only) is not modelled: only the difference reaches
@@ -51,6 +55,7 @@ module int1 #(
     parameter real VSAT = 0.5,       // V, output headroom to either rail
     parameter real VOS = 0.0,        // V, amplifier input-referred offset (+ moves op - on up)
     parameter real PSR = 0.0,        // V/V, input-referred differential change per volt of vdd
+    parameter real PSRD = 0.0,       // V/(V/s), the same per rate of change of vdd (its phase at 20 kHz)
     parameter real VDD0 = 5.0,       // V, supply at which VOS holds
     // the trim DAC's parameters (model/trimdac.sv)
     parameter real ILSB = 1.0e-6 / 256.0,
@@ -59,6 +64,8 @@ module int1 #(
     parameter real E6 = 0.0, parameter real E7 = 0.0,
     parameter real EF = 0.0, parameter real EH = 0.0,
     parameter real DAC_PSR = 0.0,
+    parameter real DACG = 0.0,       // A/V, the trim DAC's difference current per volt of vdd at mid code
+    parameter real DACC = 0.0,       // A/(V/s), the same per rate of change of vdd
     parameter real DT_NS = 5.0       // ns, the model's time step
 ) (
     input  real        vdd,
@@ -89,7 +96,8 @@ module int1 #(
   localparam real KA = (A0 + 1.0) / TAU_A;
 
   real q1, q2, vd, vsa, vsb, ia, ib, xa, xb, ga, gb, vt, vos, vmax, e1, e2, tr1, tr2;
-  real idac_w;
+  real idac_w, idac_s, vdd_prev, dvdt;
+  logic first;
 
   trimdac #(
       .ILSB(ILSB), .E0(E0), .E1(E1), .E2(E2), .E3(E3), .E4(E4), .E5(E5), .E6(E6), .E7(E7),
@@ -105,6 +113,8 @@ module int1 #(
     op = 2.5;
     on = 2.5;
     idac = 0.0;
+    first = 1'b1;
+    vdd_prev = 0.0;
   end
 
   always #(DT_NS) begin
@@ -113,6 +123,11 @@ module int1 #(
     if (rst === 1'b1 && (q1 != q1 || q2 != q2 || vd != vd)) begin
       q1 = 0.0; q2 = 0.0; vd = 0.0;
     end
+    // the supply's rate of change over the last step (zero at the first step)
+    dvdt = first ? 0.0 : (vdd - vdd_prev) / DT;
+    vdd_prev = vdd;
+    first = 1'b0;
+    idac_s = idac_w + DACG * (vdd - VDD0) + DACC * dvdt;
     // summing nodes from the charges and the outputs of the last step
     vsa = (vcm - vd / 2.0) - q1 / C1;
     vsb = (vcm + vd / 2.0) - q2 / C2;
@@ -125,8 +140,8 @@ module int1 #(
       xa = vcm; xb = vcm; ga = 0.0; gb = 0.0;
     end
     // currents into SA and SB; the DAC's difference split as +idac/2 into SA, -idac/2 into SB
-    ia = (xa - vsa) * ga + (fbn - vsa) / RF1 + idac_w / 2.0;
-    ib = (xb - vsb) * gb + (fbp - vsb) / RF2 - idac_w / 2.0;
+    ia = (xa - vsa) * ga + (fbn - vsa) / RF1 + idac_s / 2.0;
+    ib = (xb - vsb) * gb + (fbp - vsb) / RF2 - idac_s / 2.0;
     if (rst === 1'b1) begin
       // q' = -i - q/tau: exact over the step for constant i
       tr1 = RRST * C1; tr2 = RRST * C2;
@@ -139,7 +154,7 @@ module int1 #(
     end
     // amplifier: vd relaxes toward its quasi-static value A0 x/(A0+1), x = SA - SB + vos with the
     // vd dependence taken out (SA - SB = -vd - q1/C1 + q2/C2)
-    vos = VOS + PSR * (vdd - VDD0);
+    vos = VOS + PSR * (vdd - VDD0) + PSRD * dvdt;
     vt = A0 * (-q1 / C1 + q2 / C2 + vos) / (A0 + 1.0);
     vd = vt + (vd - vt) * $exp(-KA * DT);
     // output swing: each side within VSAT of its rail, around the CM at vcm
@@ -149,6 +164,6 @@ module int1 #(
     if (vd < -vmax) vd = -vmax;
     op <= vcm + vd / 2.0;
     on <= vcm - vd / 2.0;
-    idac <= idac_w;
+    idac <= idac_s;
   end
 endmodule
