@@ -21,6 +21,11 @@ BCK cks 0 V = v(vdd)*v(ckn)
 RCK cks ck 50
 X1 vdd 0 ib ck vh tri trigen
 CL tri 0 300f
+* at ss_cold, under signoff's ngspice settings (one thread, HSPICE behaviour), the operating point
+* failed in gmin and source stepping: the servo's integral state VI has no DC path but the servo
+* loop. With TRI, VH, the summing node S, the servo's F, N and VI guessed at VDD/2 (where they
+* settle at 50 % duty) it converges at once (the cell's schematic names)
+.nodeset v(tri)={vdd/2} v(vh)={vdd/2} v(x1.s)={vdd/2} v(x1.xcore.vi)={vdd/2} v(x1.xcore.n)={vdd/2} v(x1.xcore.f)={vdd/2}
 .control
 tran 5n 166u 0 20n
 let u = v(tri) - v(vh)
