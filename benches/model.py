@@ -101,13 +101,14 @@ def fit_blocks(folder, header, net_text, cells_path):
     if "model_int1 op ok" not in log:
         raise BenchError("model_int1 printed no operating-point check")
     a = model_fit.read_table(folder / "model_int1_a.dat", 3)
-    y = model_fit.read_table(folder / "model_int1_y.dat", 3)
+    y = model_fit.read_table(folder / "model_int1_y.dat", 5)
     eo = model_fit.read_table(folder / "model_int1_eo.dat", 2)
     a0, gbw = model_fit.fit_amplifier(a[:, 0], a[:, 1], a[:, 2])
-    g_sum, c_sum = model_fit.fit_admittance(y[:, 0], y[:, 1], y[:, 2])
+    # the deck's copy of the OTA's gate capacitance (185 fF) is to ground, not C1
+    g_sum, c1 = model_fit.fit_network(y[:, 0], y[:, 1] + 1j * y[:, 2], y[:, 3] + 1j * y[:, 4], c_gnd=0.185e-12)
+    c_sum = c1 + 0.185e-12
     gain = 4.0  # Rfb/R1: four units against one (two pairs in parallel) of the same 50 k unit
     rfb = (1 + gain) / g_sum
-    c1 = c_sum - 0.185e-12  # the deck's copy of the OTA's gate capacitance is not C1
     p.update(INT1_A0=a0, INT1_GBW=gbw, INT1_RFB=rfb, INT1_R=rfb / gain, INT1_C=c1)
     # supply paths at 20 kHz: the OTA's, input-referred, and the trim DAC's difference current at
     # code 128, each as an in-phase part per volt and a part per volt a second (model/int1.sv)
@@ -127,8 +128,12 @@ def fit_blocks(folder, header, net_text, cells_path):
     _run(_cut_deck("model_int2.sp", header, net_text, "int2"), folder, "model_int2", cpu)
     a2 = model_fit.read_table(folder / "model_int2_a.dat", 3)
     a02, gbw2 = model_fit.fit_amplifier(a2[:, 0], a2[:, 1], a2[:, 2])
-    p.update(INT2_A0=a02, INT2_GBW=gbw2)
-    info.update(int2_a0_db=20 * math.log10(a02), int2_gbw_mhz=gbw2 / 1e6)
+    y2 = model_fit.read_table(folder / "model_int2_y.dat", 5)
+    g2, c2 = model_fit.fit_network(y2[:, 0], y2[:, 1] + 1j * y2[:, 2], y2[:, 3] + 1j * y2[:, 4])
+    # R3 = Rfb3: the same four 50 k units each
+    p.update(INT2_A0=a02, INT2_GBW=gbw2, INT2_R=2 / g2, INT2_RFB=2 / g2, INT2_C=c2)
+    info.update(int2_a0_db=20 * math.log10(a02), int2_gbw_mhz=gbw2 / 1e6, int2_r_kohm=2 / g2 / 1e3,
+                int2_c_pf=c2 * 1e12)
     # ---- plain decks ----
     plain = {}
     for name in ("model_trigen", "model_pwmcmp", "model_hbridge", "model_trimdac", "model_vcm"):

@@ -8,9 +8,11 @@ model bench, int1: the OTA's loaded gain, the summing node's admittance and the 
 * broken at AC between the summing nodes and the gates (1 MH, and 1 F from each gate to its source).
 * Writes (wrdata):
 *   model_int1_ac.dat   frequency, |A|, phase(A): A = (OP - ON)/(ga - gb), the OTA's gain in its
-*                       network; then |Y|, phase(Y): Y = I/V(sa) for a current into sa alone (the
-*                       sources at the gates at zero): the summing node's admittance 1/R1 + 1/Rfb +
-*                       sC (+ the gate copy); 10 points a decade, 10 Hz to 1 GHz
+*                       network, 10 points a decade, 10 Hz to 1 GHz
+*   model_int1_y.dat    the same frequencies, 1 A into sa alone (the gates' sources at zero): V(sa)
+*                       and V(on) (real, imaginary): 1 = V(sa)(1/R1 + 1/Rfb + s 185f) + sC1 (V(sa) -
+*                       V(on)) gives the network's conductance and C1 (ON moves a little: the
+*                       OTA's output is not a short)
 *   model_int1_eo.dat   .noise of OP - ON (V/sqrt(Hz)), 10 Hz to 100 kHz: the OTA's own noise (its
 *                       gates on the 1 F, AC ground)
 *   model_int1_s.dat    20 kHz, with 1 V of AC on VDD alone: OP - ON and sa - sb (real, imaginary):
@@ -86,10 +88,11 @@ alter @via[acmag] = 0
 alter @vib[acmag] = 0
 alter @iz[acmag] = 1
 ac dec 10 10 1g
-let y = 1/v(sa)
-let ym = mag(y)
-let yp = cph(y)
-wrdata model_int1_y.dat ym yp
+let sar = real(v(sa))
+let sai = imag(v(sa))
+let onr = real(v(on))
+let oni = imag(v(on))
+wrdata model_int1_y.dat sar sai onr oni
 * supply paths at 20 kHz, every other AC source at zero: 1 V on VDD (the cell's supply, IB and IBD
 * from ideal current sources, VCM and the inputs quiet as on the board, FBP/FBN at AC ground)
 alter @iz[acmag] = 0

@@ -227,12 +227,12 @@ def main():
     # ---- the model at the same corner, mismatch and ripple ----
     t_model = resource.getrusage(resource.RUSAGE_CHILDREN)
     params, _, _ = model.fit_blocks(folder, header, net_text, os.environ["SIGNOFF_NETLIST"])
-    mismatch = {}
+    branch_mm = {}
     for cell, (a, b, c) in worst.items():
         n = "INT1" if cell in ("int1_net", "int1") else "INT2"
-        mismatch.update({f"{n}_A": a, f"{n}_B": b, f"{n}_CM": c})
+        branch_mm.update({f"{n}_A": a, f"{n}_B": b, f"{n}_CM": c})
     vdd, _ = model.corner_of(header)
-    result = model.model_psrr(folder, params, mismatch, vdd)
+    result = model.model_psrr(folder, params, branch_mm, vdd)
     t_done = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (t_done.ru_utime - t_model.ru_utime) + (t_done.ru_stime - t_model.ru_stime)
     figures = {"model_psrr_db": result["psrr_db"], "model_error_db": abs(result["psrr_db"] - values["psrr_db"]),

@@ -7,6 +7,7 @@ fit needs. Units: SI (V, A, ohm, F, Hz, s), delays in ns.
   read_table(path, columns)       a wrdata file (one header line, then numbers) as an array
   fit_amplifier(f, mag, ph)       (A0, GBW) of the model's one-pole amplifier: its DC gain, its -90 deg stretch
   fit_admittance(f, mag, ph)      (G, C): Y = G + j 2 pi f C over the given band
+  fit_network(f, vsa, von)        (G, C) of a summing node from its response to 1 A, its output moving
   crossings(t, y, level)          times where y crosses level, linearly interpolated, with direction
   fit_comparator(t, d, out, vhalf)  (rising delay, falling delay) in ns from an input's crossings
   fit_bridge(runs, pvdd)          (TOFF, TDT in ns, VF in V) from edges with the load current of each sign
@@ -76,6 +77,29 @@ def fit_amplifier(f, mag, ph):
         raise FitError("the amplifier's curve has no stretch at -90 deg above its pole")
     gbw = float(np.median(mag[integ] * f[integ]))
     return a0, gbw
+
+
+def fit_network(f, vsa, von, c_gnd=0.0, band=(1e3, 2e4)):
+    """(G, C) of a summing node driven by 1 A: 1 = V(sa) (G + j w c_gnd) + j w C (V(sa) - V(on)),
+    G the network's conductance to AC ground and C the integrating capacitor to the output, by
+    least squares over the band (real and imaginary parts)."""
+    f = np.asarray(f, float)
+    vsa, von = np.asarray(vsa, complex), np.asarray(von, complex)
+    use = (f >= band[0]) & (f <= band[1])
+    if use.sum() < 3:
+        raise FitError("too few points of the summing node's response in its band")
+    w = 2 * math.pi * f[use]
+    rhs = 1 - 1j * w * c_gnd * vsa[use]
+    cols = np.column_stack([vsa[use], 1j * w * (vsa[use] - von[use])])
+    m = np.vstack([cols.real, cols.imag])
+    b = np.concatenate([rhs.real, rhs.imag])
+    (g, c), *_ = np.linalg.lstsq(m, b, rcond=None)
+    if g <= 0 or c <= 0:
+        raise FitError(f"the summing node is not a conductance and a capacitor (G {g:.3g}, C {c:.3g})")
+    err = np.max(np.abs(m @ [g, c] - b))
+    if err > 0.02:
+        raise FitError(f"a conductance and a capacitor do not fit the summing node (residual {err:.3g})")
+    return float(g), float(c)
 
 
 def fit_admittance(f, mag, ph, band=(1e3, 2e4)):

@@ -256,3 +256,17 @@ def test_corner_of_header():
     assert model.corner_of(".param vdd=4.5\n.temp -40\n") == (4.5, -40.0)
     with pytest.raises(model.BenchError):
         model.corner_of(".temp 27\n")
+
+
+def test_network_known_answer_with_a_moving_output():
+    f = np.logspace(2, 6, 41)
+    w = 2 * math.pi * f
+    g, c, cg = 1e-5, 33e-12, 0.2e-12
+    von = 0.3 * np.exp(-0.5j) * np.ones_like(f)  # the output follows a little
+    # 1 = vsa (g + j w cg) + j w c (vsa - von)  ->  vsa
+    vsa = (1 + 1j * w * c * von) / (g + 1j * w * (cg + c))
+    gf, cf = model_fit.fit_network(f, vsa, von, c_gnd=cg)
+    assert gf == pytest.approx(g, rel=1e-6) and cf == pytest.approx(c, rel=1e-6)
+    # taking the output for a short misreads C: the fit must not be fooled the other way
+    with pytest.raises(FitError):
+        model_fit.fit_network(f, -vsa, von, c_gnd=cg)
