@@ -13,11 +13,15 @@
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
+#   make model-records  outside CI: the model bench at CORNER (default tt), then the real-number
+#                  model's THD+N against power (10 mW to clipping) and PSRR against frequency
+#                  (100 Hz to 20 kHz) with its fitted parameters (scripts/model_records.py):
+#                  build/model-records-CORNER/*.csv and doc/model_records.png
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings model-records clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -81,6 +85,14 @@ crossings: extracted
 	done
 	$(PYTHON) scripts/crossings.py table signoff/crossings.toml build/signoff build/signoff/xing-stamp.txt \
 	  doc/crossings.md $(XING_CASES)
+
+# The model's longer records at one corner; MISMATCH: a1,b1,c1,a3,b3,c3 (fractions) for the PSRR
+# sweep, by default the psrr bench's 3-sigma values at tt (scripts/model_records.py)
+CORNER ?= tt
+model-records:
+	signoff sim signoff/achene.toml model --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-records-$(CORNER)
+	$(PYTHON) scripts/model_records.py build/signoff/model-records-$(CORNER)/spec/model/$(CORNER)/tone/params.svh \
+	  build/model-records-$(CORNER) $(if $(MISMATCH),--mismatch $(MISMATCH)) --plot doc/model_records.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

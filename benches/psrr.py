@@ -29,8 +29,10 @@ on an error, a time step too small, an aborted analysis, a transient operating p
 co-simulator that did not load.
 Prints psrr_db, ripple_mv, out_uv, tri_cm_track_mv (DR1: the 20 kHz part of the triangle's carrier-period
 mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma
-values used); then model_psrr_db, model_error_db, model_out_uv, model_tri_cm_track_mv and the model
-part's CPU seconds (model_cpu_s: its block decks and the model's run).
+values used); then model_psrr_db, model_error_db, model_out_uv, model_tri_cm_track_mv, thesis_psrr_db
+(the loop's small-signal equations with the same fitted parameters and mismatch: the reference's
+analysis, scripts/model_fit.py psrr_linear) and the model part's CPU seconds (model_cpu_s: its block
+decks and the model's run).
 """
 import math
 import os
@@ -237,6 +239,7 @@ def main():
     cpu = (t_done.ru_utime - t_model.ru_utime) + (t_done.ru_stime - t_model.ru_stime)
     figures = {"model_psrr_db": result["psrr_db"], "model_error_db": abs(result["psrr_db"] - values["psrr_db"]),
                "model_out_uv": result["out"] * 1e6, "model_tri_cm_track_mv": result["track"] * 1e3,
+               "thesis_psrr_db": model_fit.psrr_linear(dict(params, **branch_mm), F_RIPPLE),
                "model_cpu_s": cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -18,6 +18,7 @@ fit needs. Units: SI (V, A, ohm, F, Hz, s), delays in ns.
   read_record(path, n)            the model bench's record (OUTP - OUTN, VDD, load current)
   thdn(v, dt, f0, ...)            THD+N of whole periods in a band, and the fundamental's amplitude
   tone_amplitude(v, dt, f)        the amplitude of one frequency over whole periods
+  psrr_linear(p, f, ...)          the loop's small-signal PSRR (the thesis's analysis, both networks)
 """
 import math
 import re
@@ -357,3 +358,62 @@ def thdn(v, dt, f0, f_max=20e3, f_min=20.0, noise_rms=0.0):
     band[cycles] = False
     rest2 = float(np.sum(np.abs(spectrum[band]) ** 2) / 2) + noise_rms ** 2
     return math.sqrt(rest2) / (fund / math.sqrt(2)), float(fund)
+
+
+def psrr_linear(p, f=20e3, board=True):
+    """The driver's PSRR (dB) at f from its small-signal equations with the model's parameters p
+    (the defines of model/params.svh, the mismatch among them): the analysis of "Analysis and Design
+    of Switching Amplifiers for Smartphones", section 3.3.1 (its eq. 3.15, there for int1's network
+    alone), with both networks' branch mismatch, the amplifiers' one-pole gains, the PWM stage as
+    its gain PVDD/Vpp = 2.5/KSLOPE on the comparators' inputs against the triangle's mean, the
+    bridge's common mode at PVDD/2, VH = VDD/2 (its lag VH_TAU, the triangle's TRI_TAUTRK), VCM
+    quiet (its attenuation A is over 10^4 with the board's 1 uF: taken as infinite), the inputs at
+    VCM, and int1's supply paths (the OTA's PSR, PSRD; the trim DAC's DACG, DACC). board: the
+    board's PVDD network (50 mohm into 10 uF with 10 mohm) between the ripple and PVDD, as the
+    benches have it; VDD is the reference. The comparators' delays and the dead time are left out
+    (0.3 deg of 20 kHz)."""
+    w = 2 * math.pi * f
+    s = 1j * w
+    dv = 1.0
+    dp = dv * ((1 + s * 10e-6 * 0.01) / (1 + s * 10e-6 * 0.06) if board else 1.0)
+
+    def amp(a0, gbw):
+        return a0 / (1 + s * a0 / gbw)
+
+    a1, a2 = amp(p["INT1_A0"], p["INT1_GBW"]), amp(p["INT2_A0"], p["INT2_GBW"])
+    r1, r2 = p["INT1_R"] * (1 - p["INT1_A"]), p["INT1_R"] * (1 + p["INT1_A"])
+    f1, f2 = p["INT1_RFB"] * (1 - p["INT1_B"]), p["INT1_RFB"] * (1 + p["INT1_B"])
+    c1, c2 = p["INT1_C"] * (1 - p["INT1_CM"]), p["INT1_C"] * (1 + p["INT1_CM"])
+    r3, r4 = p["INT2_R"] * (1 - p["INT2_A"]), p["INT2_R"] * (1 + p["INT2_A"])
+    f3, f4 = p["INT2_RFB"] * (1 - p["INT2_B"]), p["INT2_RFB"] * (1 + p["INT2_B"])
+    c3, c4 = p["INT2_C"] * (1 - p["INT2_CM"]), p["INT2_C"] * (1 + p["INT2_CM"])
+    g = 2.5 / p["TRI_KSLOPE"]
+    vh = p["VH_K"] * dv / (1 + s * p["VH_TAU"])
+    tcm = vh / (1 + s * p["TRI_TAUTRK"])
+    vos = (p["INT1_PSR"] + s * p["INT1_PSRD"]) * dv
+    idac = (p["INT1_DACG"] + s * p["INT1_DACC"]) * dv
+    # unknowns: sa sb op1 on1 sa2 sb2 op2 on2 outp outn
+    m = np.zeros((10, 10), complex)
+    r = np.zeros(10, complex)
+    SA, SB, OP1, ON1, SA2, SB2, OP2, ON2, OUTP, OUTN = range(10)
+    m[0, SA], m[0, OUTN], m[0, ON1] = -1 / r1 - 1 / f1 - s * c1, 1 / f1, s * c1
+    r[0] = -idac / 2
+    m[1, SB], m[1, OUTP], m[1, OP1] = -1 / r2 - 1 / f2 - s * c2, 1 / f2, s * c2
+    r[1] = idac / 2
+    m[2, OP1], m[2, ON1], m[2, SA], m[2, SB] = 1, -1, -a1, a1
+    r[2] = a1 * vos
+    m[3, OP1], m[3, ON1] = 1, 1
+    m[4, SA2], m[4, OP1], m[4, OUTN], m[4, ON2] = -1 / r3 - 1 / f3 - s * c3, 1 / r3, 1 / f3, s * c3
+    m[5, SB2], m[5, ON1], m[5, OUTP], m[5, OP2] = -1 / r4 - 1 / f4 - s * c4, 1 / r4, 1 / f4, s * c4
+    m[6, OP2], m[6, ON2], m[6, SA2], m[6, SB2] = 1, -1, -a2, a2
+    m[7, OP2], m[7, ON2] = 1, 1
+    r[7] = 2 * vh
+    m[8, OUTP], m[8, OP2] = 1, -g
+    r[8] = 0.5 * dp - g * tcm
+    m[9, OUTN], m[9, ON2] = 1, -g
+    r[9] = 0.5 * dp - g * tcm
+    x = np.linalg.solve(m, r)
+    out = abs(x[OUTP] - x[OUTN])
+    if out == 0:
+        return math.inf
+    return 20 * math.log10(abs(dv) / out)

@@ -270,3 +270,25 @@ def test_network_known_answer_with_a_moving_output():
     # taking the output for a short misreads C: the fit must not be fooled the other way
     with pytest.raises(FitError):
         model_fit.fit_network(f, -vsa, von, c_gnd=cg)
+
+
+def linear_params(**kw):
+    text = (ROOT / "model" / "params.svh").read_text()
+    import re
+    p = {k: float(v) for k, v in re.findall(r"`define (\w+) (\S+)", text) if k != "ACHENE_MODEL_PARAMS"}
+    p.update(INT2_A0=1300.0, INT2_GBW=15e6)
+    p.update(kw)
+    return p
+
+
+def test_psrr_linear_symmetric_is_clean_and_mismatch_scales():
+    assert model_fit.psrr_linear(linear_params()) > 150
+    one = model_fit.psrr_linear(linear_params(INT1_A=5e-4, INT1_B=-6e-4, INT1_CM=1e-4))
+    two = model_fit.psrr_linear(linear_params(INT1_A=1e-3, INT1_B=-1.2e-3, INT1_CM=2e-4))
+    assert two == pytest.approx(one - 20 * math.log10(2), abs=0.01)
+    # b of the other sign cancels a in the low-frequency term (a - b)/(Rfb C): better PSRR
+    same = model_fit.psrr_linear(linear_params(INT1_A=5e-4, INT1_B=6e-4, INT1_CM=1e-4))
+    assert same > one + 3
+    # the architecture's budget for int1's network at 20 kHz: 50 mV x (1.33 b + 1.29 a)
+    budget = 20 * math.log10(0.1 / (0.05 * (1.33 * 6e-4 + 1.29 * 5e-4)))
+    assert one == pytest.approx(budget, abs=2.0)
