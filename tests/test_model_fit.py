@@ -292,3 +292,18 @@ def test_psrr_linear_symmetric_is_clean_and_mismatch_scales():
     # the architecture's budget for int1's network at 20 kHz: 50 mV x (1.33 b + 1.29 a)
     budget = 20 * math.log10(0.1 / (0.05 * (1.33 * 6e-4 + 1.29 * 5e-4)))
     assert one == pytest.approx(budget, abs=2.0)
+
+
+def test_records_read_params(tmp_path):
+    import model_records
+    good = tmp_path / "params.svh"
+    good.write_text("`define DT_NS 5\n`define TRI_U0 1\n`define INT1_A0 1e4\n`define VDD0 4.5\n")
+    p = model_records.read_params(good)
+    assert p == {"INT1_A0": 1e4, "VDD0": 4.5}
+    bad = tmp_path / "bad.svh"
+    bad.write_text("`define INT1_A0 1e4\n")
+    with pytest.raises(model.BenchError):
+        model_records.read_params(bad)
+    with pytest.raises(OSError):
+        model_records.read_params(tmp_path / "missing.svh")
+    assert model_records.main([str(good), str(tmp_path / "o"), "--mismatch", "1,2"]) == 1

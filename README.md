@@ -70,8 +70,8 @@ CI prints.
 | int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 98.7 (ss_cold) / 66.5 deg (ff_cold) | met |
 | trigen phase margin | >= 60 deg | | 85.9 deg (ss_hot) | met |
 | bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
-| THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
-| model agreement on PSRR | <= 3 dB | | | open: model is step 3 |
+| THD+N at 1 kHz, 0.5 W, model (doc/model.md; signoff sim, commit f9f603f) | <= 0.1 % | 0.020 % | 0.022 % (ff_cold) | met |
+| model agreement on PSRR (doc/model.md; signoff sim psrr, commits f9f603f, bd932fa) | <= 3 dB | 0.59 dB | 9.87 dB (ss_cold) | open (pending) |
 | logic bench, flow violations and slack | 0 / 0 / >= 0 ns | | | open: step 3 |
 
 Project rows (the review's answers and the blocks' own limits, same run):

@@ -1854,3 +1854,93 @@ The unmute and RUN period means are in the plot (doc/cal_tt.png). Nothing outsid
 The cal fix above (pass 1 at pivrel 1e-2) mends the bench's numerics, not the bandgap: the
 bandgap's own start-up is judged by its bgr rows, and the start check keeps the transient on the
 operating point found.
+
+## model
+The real-number model (model/, doc/model.md), its bench (benches/model.py, benches/model_*.sp,
+scripts/model_fit.py) and psrr's model part. Figures from `signoff sim signoff/achene.toml model`
+and `... psrr` at each corner (`--samples 0 -j 1`, build/signoff/model-model-C, model-psrr3-C) on
+commit f9f603f unless a line says otherwise; scratch runs are named as such and not committed.
+
+### Calibration path (first part, commit e23eb1f)
+- **An unknown trim code froze int1's states at NaN.** A bench that raised EN before any CLK edge
+  left calctl's outputs unknown (its asynchronous clear is edge-modelled, pending logic_bench), the
+  trim DAC gave NaN for the unknown code, and the integrator's charges kept it after the code was
+  known. Fix: an unknown code gives NaN on purpose (never a silent zero), and int1's states clear
+  while RST is high, as the reset switches clear the capacitors; the bench holds EN low over a CLK
+  edge.
+- **What the model shows of CAL against RUN (model only, not run on transistors):** in CAL R1's outer
+  end sits on VCM through the shunt leg (RSH), in RUN on the input through the series leg (RSW,
+  about 100 ohm), so the OTA's offset current that the trim cancels is VOS/(R1 + RSH) in CAL and
+  VOS/(R1 + RSW) in RUN: the trimmed output keeps about VOS x Rfb x RSH/R1^2, 0.36 mV for 3 mV of
+  VOS at RSH = 1.5 k (the model's default, not fitted). The shunt leg's resistance (nfet W 2, pfet
+  W 4 at VCM) is not measured yet; a scratch run of the model at VOS = 3 mV landed on code 110
+  against the 109 that RUN wants.
+
+### Model
+- **`tri` is a net type in SystemVerilog**: the triangle's ports are `vtri`.
+- **A fixed step alone quantised the PWM**: at the triangle's 1 V/us a 5 ns step is 5 mV of
+  comparator input. The comparators interpolate each crossing and schedule the edge at its time
+  plus the delay (1 ps), the triangle takes the clock's edges at their times, and the bridge gives
+  its exact mean over each step. What is left is the blocks' one-step lag: THD+N at tt 0.0203 % at
+  5 ns, 0.0188 % at 2.5 ns, 0.0182 % at 1.25 ns (scratch, commit 1683738): 5 ns reads high.
+- **int2's amplifier is no one-pole amplifier in its network**: a least-squares pole fit failed on
+  it (residual 1.0): the folded cascode's output resistance against C4 and the summing node's 100 k
+  makes a pole near 1 kHz and a zero near 50 kHz. Fix: A0 from the DC gain, GBW from the stretch at
+  -90 deg above the pole; the model's gain between them is high by up to 4.5 times, at gains over
+  200 (its loop's errors stay under 1/200). The small-signal PSRR with int2's measured gain at 20
+  kHz in place of the one-pole value moved 0.02 dB.
+- **int2's C3 read 19.4 pF from the summing node's admittance**, against 33 pF drawn: the folded
+  cascode's output is no AC short, so C3's far end moved. Fix: the deck writes V(sa) and V(on) for 1 A
+  into sa, and the fit solves 1 = V(sa) G + j w C3 (V(sa) - V(on)): 33.6 pF at tt. int1's C1 the same
+  way: 43.2 pF (its extraction's 40 pF and wiring).
+- **The trim DAC's single bits did not add up**: bit weights measured one at a time gave a 127 to
+  128 carry of 1.54 LSB, while the trimdac bench reads 1.003 LSB: the cells' drains move with the
+  total current. Fix: 16 codes (0, 255, every carry) fitted by least squares; the carries are the
+  deck's own currents (1.001 LSB at tt).
+- **The trigen deck's clock at a fixed 5 V made its mean ride 150 mV on 100 mV of supply ripple**:
+  on the chip the clock comes from lsup, between VSS and VDD. Fix: the clock pattern times v(vdd).
+  Then the triangle's mean lags VH by 1.8 mV at -79 deg for 100 mV (tt), TRI_TAUTRK 0.29 us.
+- **trigen's operating point failed at ss_cold under signoff but not by hand**: signoff's .spiceinit
+  (SPICE_USERINIT_DIR: one thread, `ngbehavior=hsa`) changes ngspice's convergence; with it the op
+  failed in gmin and source stepping and ended in a transient op (VI, the integral servo's state, has
+  no DC path but the servo loop). Fix: nodesets on TRI, VH, S, F, N and VI at VDD/2. Scratch runs
+  that should match signoff set SPICE_USERINIT_DIR to a run folder's spice/ and OMP_NUM_THREADS=1.
+- **signoff runs `python3` from PATH**: without /work/venv/bin first, psrr's import of scipy
+  (scripts/measure.py) failed; CI puts its venv first.
+
+### PSRR agreement
+- **Attempt at tt without int1's supply paths: 61.11 dB against the transistors' 64.26 (3.15 dB).**
+  The model agreed with the small-signal analysis (61.38 dB) and with the architecture's budget
+  (int1's network 75 uV, int2's 57 uV). Scratch transistor runs at tt with one network mismatched
+  at a time (benches/psrr.py's deck, build/model_try/split_*, commit 1683738's tree) did not add up
+  to the full run: subtracting gave a part with no mismatch at all, 64.4 uV at 32 deg, and network
+  parts of 72 uV (int1) and 59 uV (int2) that match the model's 74 and 55 uV within 13 deg. The part
+  without mismatch is the trim DAC's: at code 128 its two outputs answer VDD differently (436 pA of
+  difference for 100 mV at 20 kHz, int1's deck on int1's extraction), 87 uV through Rfb; the OTA's
+  own path is 0.2 nV/mV. Fix: int1's deck applies 1 V of AC to VDD at 20 kHz and the model takes the
+  DAC's difference current (DACG, DACC) and the OTA's input-referred path (PSR, PSRD). Then the
+  model's part without mismatch is 66.2 uV at 32 deg, and tt reads 63.67 against 64.26 dB (0.59 dB);
+  ss_hot 0.15 dB, ff_cold 0.13 dB. The DAC's path is the largest single part of tt's PSRR: it bears
+  on psrr_code (R2-4) too.
+- **ss_cold, attempt 1: 65.49 dB (model) against 55.63 dB (transistors), 9.87 dB.** The transistors'
+  165 uV is not a sum of parts there: scratch runs at ss_cold with no mismatch (71.6 uV at -25 deg),
+  int1's alone (34.3 uV at 103 deg) and int2's alone (91.1 uV at -34 deg) give network parts that
+  do not add up to the full run's 165.5 uV at 49 deg. The carrier-period means of OUTP - OUTN carry
+  0.46-0.60 mV rms besides the 20 kHz line (tt: 0.075 mV), in bursts of +-1-2 mV over two adjacent
+  periods: the bridge halves' edges, 0.2-1.5 ns apart at idle, move by about a nanosecond from
+  period to period. Over the two ripple periods that psrr reads, that reaches the 20 kHz bin.
+- **ss_cold, attempt 2 (model): the dead time's supply path.** The dead time's current comes from
+  PVDD through a resistor (hbridge), so the ripple moves it, most at ss_cold (an estimate: -0.23 of
+  the dead time per volt). Put into the model's bridge at that and at ten times that value
+  (scratch, params of the ss_cold psrr run): 53.1 -> 53.4 and 56.4 uV. Not the cause; not kept.
+- **ss_cold, attempt 3: the transistors' figure against their own time step.** benches/psrr.py's
+  deck at ss_cold with the transient's largest step at 10 ns instead of 50 ns (scratch, the same
+  3-sigma mismatch, signoff's .spiceinit; 314 against 263 ngspice CPU-seconds): 61.89 dB (80.4 uV at
+  100 deg) against the bench's 55.63 dB (165.5 uV at 49 deg), so the model's 65.49 dB (53.1 uV at
+  108 deg, the same at model steps of 5, 2.5 and 1.25 ns) is 3.60 dB from it. At tt the same change
+  moved the transistors' figure by 0.04 dB (64.30 against 64.26). Without mismatch at ss_cold the
+  10 ns step read 68.7 uV at 28 deg (50 ns: 71.6 uV at -25 deg) against the model's 62.6 uV at 22
+  deg, and the bursts stayed (0.46 mV rms of carrier-period means besides the line): at ss_cold the
+  20 kHz figure of a two-period window moves with the solver by more than the 3 dB the row allows,
+  and whether the nanosecond edge jitter is the circuit's or the solver's is not separated (a third
+  step, or reltol, was not run). Left open in signoff/pending with the bench's figure.

@@ -89,21 +89,22 @@ network and int1's supply paths, solved as ten linear equations at 20 kHz with t
 parameters (scripts/model_fit.py, psrr_linear; printed by the psrr bench as thesis_psrr_db). The
 model is the time-domain run of model/ at the same parameters and mismatch, inside the same psrr
 run. Runs: `signoff sim signoff/achene.toml psrr --corner C --samples 0 -j 1` (build/signoff/
-model-psrr3-C) on commit f9f603f (tt's run on that commit's benches/psrr.py before thesis_psrr_db
-was added: its small-signal figure is psrr_linear on that run's fitted parameters, computed after).
-Transistors: int1's merged extraction and the other blocks' schematics, with both networks' branch
-passives scaled to 3 sigma (a1 0.053 %, b1 -0.063 %, c1 0.0078 %, a3 0.066 %, b3 -0.058 %, c3
-0.0066 % at every corner).
+model-psrr3-C): tt on commit f9f603f, whose psrr did not print thesis_psrr_db yet (tt's figure is
+psrr_linear on that run's fitted parameters, computed afterwards); ss_cold, ss_hot and ff_cold on
+the tree of commit bd932fa (the same model and fits). Transistors: int1's merged extraction and the
+other blocks' schematics, both networks' branch passives scaled to 3 sigma (a1 0.053 %, b1 -0.063
+%, c1 0.0078 %, a3 0.066 %, b3 -0.058 %, c3 0.0065-0.0066 % at every corner).
 
 | 20 kHz, 100 mV on VDD and PVDD | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | transistors, psrr_db | 64.26 | 55.63 | 66.48 | 61.98 |
 | model, model_psrr_db | 63.67 | 65.49 | 66.64 | 61.85 |
-| model_error_db (limit 3) | 0.59 | 9.87 | 0.15 | 0.13 |
+| model_error_db (limit 3) | 0.59 | 9.87 (missed) | 0.15 | 0.13 |
 | small-signal, dB | 63.47 | 65.30 | 66.53 | 61.54 |
 | output at 20 kHz, transistors / model, uV | 61.2 / 65.5 | 165.5 / 53.1 | 47.4 / 46.6 | 79.6 / 80.8 |
 | triangle minus int2's output CM, transistors / model, mV | 3.64 / 2.46 | 4.05 / 2.53 | 3.97 / 2.62 | 2.82 / 2.29 |
-| CPU, transistors (both passes) / model part, s | 272 / 12.6 | | / 14.2 | / 14.8 |
+| CPU seconds: transistor transient (ngspice) / model part | 269 / 12.6 | 256 / 13.6 | 224 / 14.2 | 316 / 14.8 |
+| transistors with a 10 ns largest step (scratch), dB | 64.30 | 61.89 | not run | not run |
 
 What the terms are worth at tt (separate runs on commit 1683738's benches, transistors at tt with
 one network mismatched at a time, and the model's own split; scratch, not committed): the
@@ -114,13 +115,59 @@ DACC), with the OTA's own path two thousand times smaller. int1's network adds 7
 against 74 uV (small-signal), int2's 59 against 55; they add at about 90 deg to each other and to
 the DAC's part. Without the DAC's path the model read 61.1 dB at tt (3.2 dB from the transistors).
 
-ss_cold is not met: the transistors' 165 uV is twice the other corners', while the model and the
-small-signal analysis stay near 53 uV. Split runs at ss_cold (scratch, same way): no mismatch,
-71.6 uV at -25 deg on the transistors against 62.6 uV at 22 deg on the model; int1's mismatch
-alone, 34.3 uV at 103 deg; so int1's network adds 97 uV and int2's about 148 uV at 38 deg on the
-transistors, against 62 and 59 uV on the model, int2's at nearly the opposite phase. See
-signoff/pending (model_agreement at ss_cold) and doc/design-notes.md, "model".
+ss_cold is not met. The transistors' 165 uV there is twice the other corners' and is no sum of
+parts: split runs at ss_cold (scratch) with no mismatch (71.6 uV at -25 deg), int1's network alone
+(34.3 uV at 103 deg) and int2's alone (91.1 uV at -34 deg) do not add up to the full run's. The
+carrier-period means of OUTP - OUTN carry 0.46-0.60 mV rms besides the 20 kHz line (tt 0.075 mV),
+in bursts of +-1-2 mV over two adjacent periods: the two halves' edges, 0.2-1.5 ns apart at idle,
+move by about a nanosecond from period to period, and two ripple periods of that reach the 20 kHz
+bin. With the transient's largest step at 10 ns instead of 50 ns the transistors read 61.89 dB
+(80.4 uV at 100 deg, the model 53.1 uV at 108 deg: 3.60 dB apart), while tt moved 0.04 dB. The
+model is clean (no bursts; 65.50 dB at model steps of 5, 2.5 and 1.25 ns). Whether the jitter is
+the circuit's or the solver's is not separated. signoff/pending keeps the row with the bench's
+figure (doc/design-notes.md, "model", the three attempts).
 
 ## Longer records (make model-records)
 
-Not run yet on this commit.
+`make model-records` (CORNER=tt, the psrr bench's 3-sigma mismatch at tt) on commit bd932fa: the
+model bench at tt, then scripts/model_records.py on its fitted parameters; 4.6 CPU-minutes. Model
+only: THD+N is the model's record (no noise estimate added; the model bench's estimate at 0.5 W is
+61 uV, 0.003 %); the power is the load's own.
+
+| set (W) | load power (W) | gain | THD+N, model (%) |
+|---|---|---|---|
+| 0.01 | 0.0099 | 3.9885 | 0.0870 |
+| 0.03 | 0.0298 | 3.9886 | 0.0963 |
+| 0.1 | 0.0994 | 3.9886 | 0.0597 |
+| 0.3 | 0.298 | 3.9886 | 0.0282 |
+| 0.5 | 0.497 | 3.9886 | 0.0200 |
+| 0.7 | 0.696 | 3.9886 | 0.0162 |
+| 0.9 | 0.895 | 3.9886 | 0.0141 |
+| 1.1 | 1.094 | 3.9885 | 0.0128 |
+| 1.2 | 1.193 | 3.9885 | 0.0124 |
+| 1.3 | 1.273 | 3.9584 | 1.21 (clipping) |
+| 1.4 | 1.332 | 3.9024 | 2.76 (clipping) |
+
+The residue stays within 0.25-0.47 mV rms from 10 mW to 1.2 W (0.40 mV at 0.5 W): the carrier's
+intermodulation, so the ratio rises at low power and is within 4 % of the 0.1 % limit at 30 mW
+(the specification's row is at 0.5 W). Clipping sets in between 1.19 and 1.27 W at tt, 5 V.
+int1's and int2's output swing (VSAT) are the model's defaults, not fitted: the clipping point is
+the bridge's and the swing's defaults'.
+
+| ripple (Hz) | model PSRR (dB) | small-signal (dB) |
+|---|---|---|
+| 100 | 60.72 | 60.70 |
+| 200 | 60.71 | 60.70 |
+| 500 | 60.71 | 60.70 |
+| 1000 | 60.72 | 60.71 |
+| 2000 | 60.74 | 60.73 |
+| 5000 | 60.89 | 60.88 |
+| 10000 | 61.46 | 61.40 |
+| 20000 | 63.67 | 63.47 |
+
+Flat below a few kHz, as the reference's eq. 3.16b puts it below its pole: the errors enter at
+int1's summing node, where the loop cannot suppress them, and the (a - b)/(Rfb C) term and the trim
+DAC's in-phase supply path do not fall with frequency; the (a + c) s term and the networks' phase
+lift 20 kHz by 3 dB. Transistor runs at other ripple frequencies were not made.
+
+![THD+N against power and PSRR against frequency, model, tt](model_records.png)
