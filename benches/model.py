@@ -89,15 +89,22 @@ def _run(deck, folder, name, cpu):
     return log
 
 
-def fit_blocks(folder, header, net_text, cells_path):
+def fit_blocks(folder, header, net_text, cells_path, code=128):
     """Run the block decks in folder and fit the model's parameters: ({define: value}, {figure:
-    value} of the fits and the noise estimate, {deck: CPU seconds})."""
+    value} of the fits and the noise estimate, {deck: CPU seconds}). code: the trim code that int1's
+    deck holds while it reads the trim DAC's supply path (INT1_DACG, INT1_DACC)."""
     folder = Path(folder)
     vdd, temp = corner_of(header)
     cpu = {}
     p, info = {}, {}
     # ---- int1: OTA gain, summing-node admittance, noise ----
-    log = _run(_cut_deck("model_int1.sp", header, net_text, "int1"), folder, "model_int1", cpu)
+    if not 0 <= int(code) <= 255:
+        raise BenchError(f"trim code {code} is not an 8-bit code")
+    int1_deck = _cut_deck("model_int1.sp", header, net_text, "int1")
+    if int1_deck.count(".param dac_code=128\n") != 1:
+        raise BenchError("model_int1.sp has no single .param dac_code=128 line to set")
+    int1_deck = int1_deck.replace(".param dac_code=128\n", f".param dac_code={int(code)}\n")
+    log = _run(int1_deck, folder, "model_int1", cpu)
     if "model_int1 op ok" not in log:
         raise BenchError("model_int1 printed no operating-point check")
     a = model_fit.read_table(folder / "model_int1_a.dat", 3)
@@ -111,7 +118,7 @@ def fit_blocks(folder, header, net_text, cells_path):
     rfb = (1 + gain) / g_sum
     p.update(INT1_A0=a0, INT1_GBW=gbw, INT1_RFB=rfb, INT1_R=rfb / gain, INT1_C=c1)
     # supply paths at 20 kHz: the OTA's, input-referred, and the trim DAC's difference current at
-    # code 128, each as an in-phase part per volt and a part per volt a second (model/int1.sv)
+    # the held code, each as an in-phase part per volt and a part per volt a second (model/int1.sv)
     sup = model_fit.read_table(folder / "model_int1_s.dat", 5)
     w = 2 * math.pi * F_RIPPLE
     a_20k = complex(np.interp(F_RIPPLE, a[:, 0], a[:, 1] * np.cos(a[:, 2])),
@@ -277,23 +284,23 @@ def tone_bench(vdd):
             "TB_RLOAD": R_LOAD, "TB_LLOAD": L_LOAD}
 
 
-def psrr_bench(vdd):
-    """benches/psrr.py's run on the model: inputs at VCM, 100 mV of 20 kHz on VDD and PVDD from
-    60 us, two whole ripple periods recorded from 120 us."""
+def psrr_bench(vdd, code=128):
+    """benches/psrr.py's run on the model: inputs at VCM, the trim held at code, 100 mV of 20 kHz on
+    VDD and PVDD from 60 us, two whole ripple periods recorded from 120 us."""
     return {"TB_VDD": vdd, "TB_RIPPLE": RIPPLE, "TB_FRIP": F_RIPPLE, "TB_TRIP_NS": T_RIPPLE_NS,
             "TB_AMP": 0.0, "TB_FSIG": F_SIG, "TB_TSIG_NS": 0.0, "TB_TMEAS_NS": T_MEAS_NS,
-            "RECORD_NS": RIPPLE_PERIODS * 1e9 / F_RIPPLE, "TB_RUN_HOLD": 1, "TB_TRIM": 128,
+            "RECORD_NS": RIPPLE_PERIODS * 1e9 / F_RIPPLE, "TB_RUN_HOLD": 1, "TB_TRIM": int(code),
             "TB_TEN_NS": 0.0, "TB_RLOAD": R_LOAD, "TB_LLOAD": L_LOAD}
 
 
-def model_psrr(folder, params, mismatch, vdd, tag="psrr"):
+def model_psrr(folder, params, mismatch, vdd, tag="psrr", code=128):
     """The model's PSRR with the networks' branch mismatch {INT1_A, INT1_B, INT1_CM, INT2_A, INT2_B,
     INT2_CM} (fractions, the thesis's a, b, c of each network): {psrr_db, out (the output's 20 kHz
     amplitude, V), ripple (the VDD pin's, V), track (the 20 kHz part of the triangle minus int2's
-    output common mode, V, DR1), cpu (s)}."""
+    output common mode, V, DR1), cpu (s)}. code: the trim code held in RUN."""
     if set(mismatch) != {"INT1_A", "INT1_B", "INT1_CM", "INT2_A", "INT2_B", "INT2_CM"}:
         raise BenchError(f"the mismatch must name a, b, c of both networks, not {sorted(mismatch)}")
-    record, dt, cpu = run_model(folder, dict(params, **mismatch), psrr_bench(vdd), tag)
+    record, dt, cpu = run_model(folder, dict(params, **mismatch), psrr_bench(vdd, code), tag)
     ripple = model_fit.tone_amplitude(record[:, 1], dt, F_RIPPLE)
     out = model_fit.tone_amplitude(record[:, 0], dt, F_RIPPLE)
     if ripple < 0.5 * RIPPLE or out <= 0:

@@ -2,7 +2,7 @@ model bench, int1: the OTA's loaded gain, the summing node's admittance and the 
 * Run by benches/model.py, which writes int1_brk as benches/int1.py does (scripts/loopcut.py: the int1
 * that signoff gives, with the OTA's input gates moved off the summing nodes sa/sb onto ga/gb; the CM
 * sense gate stays on its net: the CM loop is closed). The fixture is benches/int1.sp's: RUN and BREN
-* high, RST low, trim code 128, inputs and bridge outputs at VDD/2, VCM from VDD/2 through 100 k with
+* high, RST low, trim code dac_code (128 unless the bench sets it), inputs and bridge outputs at VDD/2, VCM from VDD/2 through 100 k with
 * 1 uF, int2's R3/R4 (four 50 k units) to VH and 1 pF as each output's load, and the DC servo that
 * holds OP - ON at zero through FBP/FBN (100 k, AC ground through 1 F). The differential loop is
 * broken at AC between the summing nodes and the gates (1 MH, and 1 F from each gate to its source).
@@ -16,7 +16,7 @@ model bench, int1: the OTA's loaded gain, the summing node's admittance and the 
 *   model_int1_eo.dat   .noise of OP - ON (V/sqrt(Hz)), 10 Hz to 100 kHz: the OTA's own noise (its
 *                       gates on the 1 F, AC ground)
 *   model_int1_s.dat    20 kHz, with 1 V of AC on VDD alone: OP - ON and sa - sb (real, imaginary):
-*                       the OTA's supply path (over A: input-referred) and the trim DAC's at code 128
+*                       the OTA's supply path (over A: input-referred) and the trim DAC's at code dac_code
 *                       (the difference of its outputs' currents: (sa - sb) Y less what C1 brings
 *                       from OP - ON), on this netlist's own asymmetries (int1's extraction)
 * The noise of sa - sb on this fixture is not the network's alone: the OTA's output noise reaches sa
@@ -41,9 +41,18 @@ Cfbn fbn 0 1
 Vrun run 0 {vdd}
 Vbren bren 0 {vdd}
 Vrst rst 0 0
-Vb7 b7 0 {vdd}
-Vb0 b0 0 0
-XBRK vdd 0 ib ibd inp inn vcm fbp fbn run bren rst b0 b0 b0 b0 b0 b0 b0 b7 op on sa sb ga gb int1_brk
+* The held trim code (benches/model.py sets it: psrr fits the DAC's supply path at the code it holds)
+.param dac_code=128
+Vcodev codev 0 {dac_code}
+Vb0 b0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
+Vb1 b1 0 {vdd*(floor(dac_code/2) - 2*floor(dac_code/4))}
+Vb2 b2 0 {vdd*(floor(dac_code/4) - 2*floor(dac_code/8))}
+Vb3 b3 0 {vdd*(floor(dac_code/8) - 2*floor(dac_code/16))}
+Vb4 b4 0 {vdd*(floor(dac_code/16) - 2*floor(dac_code/32))}
+Vb5 b5 0 {vdd*(floor(dac_code/32) - 2*floor(dac_code/64))}
+Vb6 b6 0 {vdd*(floor(dac_code/64) - 2*floor(dac_code/128))}
+Vb7 b7 0 {vdd*(floor(dac_code/128) - 2*floor(dac_code/256))}
+XBRK vdd 0 ib ibd inp inn vcm fbp fbn run bren rst b0 b1 b2 b3 b4 b5 b6 b7 op on sa sb ga gb int1_brk
 Vvh vh 0 {vdd/2}
 XRL1a op l1m1 0 sky130_fd_pr__res_high_po_2p85 l=437.7
 XRL1b l1m1 l1m2 0 sky130_fd_pr__res_high_po_2p85 l=437.7
@@ -66,7 +75,9 @@ Crb sb 0 185f
 Iz 0 sa dc 0 ac 0
 .control
 op
-let okop = abs(v(op)-v(on)) lt 0.01 and abs((v(op)+v(on))/2 - v(vdd)/2) lt 0.05
+* away from code 128 the DAC's DC current (3.9 nA an LSB) leaves OP - ON at about 1.2 mV an LSB
+* through the servo's 300 k (Rfb + 100 k): the check allows 1.5 mV an LSB beside its 10 mV
+let okop = abs(v(op)-v(on)) lt 0.01 + 1.5e-3*abs(v(codev)-128) and abs((v(op)+v(on))/2 - v(vdd)/2) lt 0.05
 if okop
   echo "model_int1 op ok"
 else

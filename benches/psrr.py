@@ -10,8 +10,10 @@ mismatch of both integrators' networks, on transistors.
    3.16a-b: the output error goes as (a + c) s + (a - b)/(Rfb C), so a and c of one sign, b of the
    other).
 3. The whole circuit from EN low, with the top cell's logic model (benches/logic_run_hold.spice)
-   pointed at benches/run_hold.v, built here, which holds calctl's RUN outputs with the trim at code
-   128 from EN on (calibration returns 128 here: only passives are mismatched), the inputs at VCM;
+   pointed at benches/run_hold.v, built here, which holds calctl's RUN outputs from EN on with the
+   trim at a 3-sigma code, CODE = 168 (R2-4: 40 LSB, 31 mV of output offset, the 3-sigma raw offset
+   of the architecture's budget), so that the trim DAC's own supply sensitivity at a code away from
+   its middle is in the figure; the inputs at VCM;
    100 mV peak of 20 kHz ripple on the 5 V source (VDD and PVDD) from 60 us; the 20 kHz parts of the
    VDD pin and of OUTP - OUTN over 2 whole ripple periods from 120 us (RUN's own settling, 4 mV at
    50 us, is below 10 uV by then). It runs in two passes (benches/settled.py): the operating point
@@ -21,7 +23,8 @@ mismatch of both integrators' networks, on transistors.
    pivot threshold (1e-2): at cal's 1e-3 the same deck at tt read 54.5 dB against 62.6 dB and took
    more CPU (design notes, "Session 4: run time").
 4. The real-number model (benches/model.py: its block decks and fits at this corner, on the netlist
-   without the scaling) with the same a, b, c of both networks, the same ripple, inputs and window:
+   without the scaling, int1's deck at the same trim code) with the same a, b, c of both networks,
+   the same code, ripple, inputs and window:
    model_psrr_db, and model_error_db = |model_psrr_db - psrr_db|. The transistors' figures are
    printed first, so that a failure of the model's part leaves them standing (and fails the bench).
 Every ngspice run (the 30 branch decks and both passes) goes through settled.run_ngspice, which fails
@@ -29,7 +32,7 @@ on an error, a time step too small, an aborted analysis, a transient operating p
 co-simulator that did not load.
 Prints psrr_db, ripple_mv, out_uv, tri_cm_track_mv (DR1: the 20 kHz part of the triangle's carrier-period
 mean minus int2's output common mode, in the same window), and a, b, c of each network in percent (3-sigma
-values used); then model_psrr_db, model_error_db, model_out_uv, model_tri_cm_track_mv, thesis_psrr_db
+values used) and trim_code; then model_psrr_db, model_error_db, model_out_uv, model_tri_cm_track_mv, thesis_psrr_db
 (the loop's small-signal equations with the same fitted parameters and mismatch: the reference's
 analysis, scripts/model_fit.py psrr_linear) and the model part's CPU seconds (model_cpu_s: its block
 decks and the model's run).
@@ -56,6 +59,7 @@ import settled  # noqa: E402
 import model  # noqa: E402  (benches/model.py)
 
 SEEDS = range(1, 31)
+CODE = 168  # the trim code held in RUN: 3 sigma of the raw offset above the middle (R2-4)
 NETWORKS = {"int1_net": ("sa", "sb"), "int2_net": ("sa", "sb")}  # the passives of int1 and int2
 # Where a cell is simulated from its extraction, its network is no subcircuit of its own: the
 # branches are found by the same net names in the flat cell (int1's merged extraction keeps sa, sb).
@@ -198,7 +202,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     net_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     hold = folder / "run_hold.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(hold), str(ROOT / "benches" / "run_hold.v")],
+    done = subprocess.run(["iverilog", "-g2012", f"-Prun_hold.CODE={CODE}", "-o", str(hold),
+                           str(ROOT / "benches" / "run_hold.v")],
                           capture_output=True, text=True)
     if done.returncode or not hold.is_file():
         raise BenchError(f"iverilog could not build run_hold: {done.stderr.strip()}")
@@ -223,18 +228,19 @@ def main():
     for cell, (a, b, c) in worst.items():
         n = "1" if cell in ("int1_net", "int1") else "3"  # the architecture's names: a, b, c of int1; a3, b3, c3 of int2
         values[f"a{n}_pct"], values[f"b{n}_pct"], values[f"c{n}_pct"] = a * 100, b * 100, c * 100
+    values["trim_code"] = CODE
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
     # ---- the model at the same corner, mismatch and ripple ----
     t_model = resource.getrusage(resource.RUSAGE_CHILDREN)
-    params, _, _ = model.fit_blocks(folder, header, net_text, os.environ["SIGNOFF_NETLIST"])
+    params, _, _ = model.fit_blocks(folder, header, net_text, os.environ["SIGNOFF_NETLIST"], code=CODE)
     branch_mm = {}
     for cell, (a, b, c) in worst.items():
         n = "INT1" if cell in ("int1_net", "int1") else "INT2"
         branch_mm.update({f"{n}_A": a, f"{n}_B": b, f"{n}_CM": c})
     vdd, _ = model.corner_of(header)
-    result = model.model_psrr(folder, params, branch_mm, vdd)
+    result = model.model_psrr(folder, params, branch_mm, vdd, code=CODE)
     t_done = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (t_done.ru_utime - t_model.ru_utime) + (t_done.ru_stime - t_model.ru_stime)
     figures = {"model_psrr_db": result["psrr_db"], "model_error_db": abs(result["psrr_db"] - values["psrr_db"]),
