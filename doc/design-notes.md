@@ -2051,3 +2051,28 @@ commit f9f603f unless a line says otherwise; scratch runs are named as such and 
   20 kHz figure of a two-period window moves with the solver by more than the 3 dB the row allows,
   and whether the nanosecond edge jitter is the circuit's or the solver's is not separated (a third
   step, or reltol, was not run). Left open in signoff/pending with the bench's figure.
+
+## psrr at a 3-sigma trim code (R2-4)
+
+The psrr bench holds the trim at code 168 (40 LSB above the middle: the 3-sigma raw offset of the
+architecture's budget, 31 mV) instead of 128, in the transistor run (benches/run_hold.v's CODE,
+built by the bench with `-Prun_hold.CODE=168`) and in the model's (int1's fit deck holds the same
+code while it reads the trim DAC's supply path). Runs: `signoff sim signoff/achene.toml psrr
+--corner C --samples 0 -j 1`, int1 extracted, every other block schematic.
+- **The 3-sigma code costs about 12 dB of PSRR.** With the DAC's unit current from bias's IB7 (commit
+  a7c5a59's tree): 52.58 dB at tt (64.26 at code 128 in the model's runs of commit f9f603f; the
+  output's 20 kHz part 235 uV against 61 uV) and 52.91 dB at ss_cold (55.63 at code 128). With the
+  unit current from `trimref` (the bandgap's VBG over a res_high_po, a scratch merge of that block):
+  54.11 dB at tt (197 uV). The row (>= 50 dB) holds at both, with 2.6-4.1 dB left.
+- **Cause:** at code 168 the DAC carries 40 LSB = 156 nA of differential current into the summing
+  nodes, and the loop holds the output at Rfb times it (31 mV). A 20 kHz ripple on VDD that moves
+  the DAC's unit current by a fraction moves that output by the same fraction: about 140-170 uV of
+  the output for 100 mV of ripple is 0.5-0.55 % of 31 mV, the unit current's 20 kHz supply
+  sensitivity (bias's IB7 or trimref's pfet mirror from VDD; the bias row holds 0.016 % for 100 mV
+  only at DC). The DAC's own difference current at a fixed unit current stays near 440 pA for
+  100 mV at codes 128 and 168 (the model bench's int1 deck, which feeds IBD from an ideal 10 uA).
+- **The model misses it** (model_error_db 9.7 dB at tt, 9.9 at ss_cold): its int1 fit deck feeds the
+  DAC from an ideal current source, so the unit current's supply path is not in INT1_DACG. Next
+  attempt: the fit deck takes IBD from the real source (trimref with the bandgap), and the unit
+  current's 20 kHz supply sensitivity is reduced in the circuit (a filtered or cascoded mirror
+  reference), which would restore the margin the 3-sigma code took.
