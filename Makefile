@@ -73,7 +73,7 @@ trtol1: rtl
 # against transistors). Each case's log ends with signoff sim's exit status (1 when a row is missed);
 # the run goes on through every case, and scripts/crossings.py gathers signoff's row lines.
 XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
-XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr
+XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr trimref
 crossings: extracted
 	mkdir -p build/signoff
 	$(PYTHON) scripts/crossings.py stamp build/signoff/xing-stamp.txt

@@ -4,9 +4,10 @@ achene trim bench: power-up offset trim of int1 with its trim DAC, signcmp and c
 * (same net names, same estimated wire loads), from EN low (operating point: bias off, bridge low, VCM
 * settled by its divider) through START (16 clocks) and CAL (8 SAR steps) into RUN (MUTE low), then
 * one short window of RUN in which int1 integrates open loop at the final code.
-*   int1 (ota2s, trimdac), signcmp into lsdn, bias, vcm; calctl through the top cell's d_cosim instance
-*   with its kit input buffers, the kit sky130_fd_sc_hd__buf_2 output buffers and lsup shifters of
-*   the signals these blocks take (en, bren, run, rst1, trim[7:0]).
+*   int1 (ota2s, trimdac) with trimref's unit current from bgr, signcmp into lsdn, bias, vcm;
+*   calctl through the top cell's d_cosim instance with its kit input buffers, the kit
+*   sky130_fd_sc_hd__buf_2 output buffers and lsup shifters of the signals these blocks take (en,
+*   bren, run, rst1, trim[7:0]).
 *   FBP/FBN: the two real hbridge halves on PVDD/PGND, both muxes fed from one bench square that
 *   stands in for the P-side pwmcmp output (cmpp): 0/VDD at 250 kHz, 50 %, 5 ns edges through 50 ohm,
 *   high from 1 us after each CLK rising edge to 1 us after each falling one (the triangle's
@@ -111,8 +112,10 @@ XDSIGN VDD DVDD 0 sign5 signd lsdn
 * ---- references ----
 XBIAS VDD 0 en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD 0 VCM VH vcm
-* the bandgap, as in the top cell: the bridge halves' gate-drive clamp (VREF)
+* the bandgap, as in the top cell: the bridge halves' gate-drive clamp (VREF) and trimref's reference
 XBGR VDD 0 vbg bgr
+* the trim DAC's unit current from the bandgap, as in the top cell (IB7 biases and enables it)
+XTREF VDD 0 ib7 vbg ibt trimref
 * bias outputs of the blocks left out: int2's OTA (L = 2, W = 4), trigen and the pwmcmps (L = 1, W = 5)
 XLIB2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLIB3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -120,7 +123,7 @@ XLIB4 ib4 ib4 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=5 ad=1.45 as=1.45 pd=10.58 
 XLIB5 ib5 ib5 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---- int1, its load, the sign comparator ----
-XINT1 VDD 0 ib1 ib7 INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
+XINT1 VDD 0 ib1 ibt INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
 XSIGN VDD 0 ib6 o1p o1n run5 rst15 sign5 signcmp
 * int2's R3 (o1p to its SA) and R4 (o1n to SB), as int2_net draws them
 XR3a o1p R3m1 0 sky130_fd_pr__res_high_po_2p85 l=437.7
@@ -159,6 +162,8 @@ CWSIGN5 sign5 0 20f
 CWIB1 ib1 0 30f
 CWIB6 ib6 0 30f
 CWIB7 ib7 0 30f
+CWIBT ibt 0 30f
+CWVBG vbg 0 60f
 CWVH VH 0 80f
 CWO1P o1p 0 60f
 CWO1N o1n 0 60f

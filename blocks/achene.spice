@@ -69,11 +69,13 @@ XDSIGN VDD DVDD VSS sign5 signd lsdn
 * ---- references ----
 XBIAS VDD VSS en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD VSS VCM VH vcm
-* bandgap: VBG sets the bridge halves' gate-drive clamp (VREF)
+* bandgap: VBG sets the bridge halves' gate-drive clamp (VREF) and the trim DAC's unit current
 XBGR VDD VSS vbg bgr
+* the trim DAC's unit current: 2 VBG over a res_high_po like Rfb's, biased and enabled by IB7 (R2-4)
+XTREF VDD VSS ib7 vbg ibt trimref
 
 * ---- loop: integrators, triangle, comparators ----
-XINT1 VDD VSS ib1 ib7 INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
+XINT1 VDD VSS ib1 ibt INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
 XINT2 VDD VSS ib2 o1p o1n VH OUTP OUTN rst25 o2p o2n int2
 XTRI VDD VSS ib3 clk5 VH tri trigen
 XCMPP VDD VSS ib4 o2p tri cmpp pwmcmp
@@ -111,6 +113,8 @@ CWIB4 ib4 VSS 50f
 CWIB5 ib5 VSS 50f
 CWIB6 ib6 VSS 30f
 CWIB7 ib7 VSS 30f
+CWIBT ibt VSS 30f
+CWVBG vbg VSS 60f
 CWVH VH VSS 80f
 CWO1P o1p VSS 60f
 CWO1N o1n VSS 60f

@@ -26,7 +26,7 @@ from pathlib import Path
 
 # The block benches of the crossings run (whole-driver benches are not part of it)
 BLOCK_BENCHES = ("int1", "int2", "trimdac", "trigen", "pwmcmp", "hbridge", "hbwidth", "startup",
-                 "signcmp", "lsup", "bgr")
+                 "signcmp", "lsup", "bgr", "trimref")
 # Benches run with mismatch seeds in the crossings run (the others run at --samples 0)
 SEEDED_BENCHES = ("hbwidth",)
 
