@@ -17,6 +17,9 @@
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
+#   make coldhot   outside CI: DR8's cold-to-hot run (signoff/coldhot.toml, benches/coldhot.py): cal at
+#                  27 C on mismatch seeds 1 to COLDHOT_SAMPLES at tt, then each seed's code held from
+#                  RUN at 27 C and at 85 C; records in build/signoff/coldhot
 #   make currents  outside CI: each block's supply current in the whole driver in RUN, inputs at VCM
 #                  (signoff/currents.toml, benches/currents.py) at the four corners, into
 #                  build/signoff/currents-CORNER; the datasheet's block-current table
@@ -24,7 +27,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents logic flow clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents coldhot logic flow clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -96,6 +99,11 @@ currents: rtl extracted
 	    --out build/signoff/currents-$$corner || exit 1; \
 	done
 
+COLDHOT_SAMPLES ?= 3
+coldhot: rtl extracted
+	signoff sim signoff/coldhot.toml coldhot --corner tt --samples $(COLDHOT_SAMPLES) -j $(J) \
+	  --out build/signoff/coldhot
+
 logic:
 	$(PYTHON) benches/logic.py
 
@@ -107,7 +115,7 @@ pytest:
 
 signoff: rtl layout extracted
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml|*/coldhot.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 

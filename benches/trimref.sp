@@ -124,16 +124,18 @@ if n = 68 and $n27 = 2
   end
   let trim_step_temp_pct = 100*dev
   print trim_step_temp_pct
-  * the record for the datasheet's plot: the step (mV) and VBG against temperature
+  * the record for the datasheet's plot (scripts/plots.py trimref): the step (mV), its distance from
+  * the 27 C value (%) and VBG against temperature
   set dcp = $curplot
   setplot new
   let temp_c = -40 + 5*vector(34)
   let step_mv = {$dcp}.stv
+  let step_pct = 100*(step_mv/(1e3*$step27) - 1)
   let vbg_v = {$dcp}.vbv
   setscale temp_c
   set wr_singlescale
   set wr_vecnames
-  wrdata trimref_temp.dat step_mv vbg_v
+  wrdata trimref_temp.dat step_mv step_pct vbg_v
 else
   echo "trimref bench error: a temperature sweep does not have its points (68 and 2)"
 end

@@ -9,7 +9,10 @@
                                             bias-fed copy), one curve a run (trigen.dat in its folder)
     plots.py bgr OUT_PNG CORNER=RUN_DIR ...     bgr bench: VBG's distance from its 27 C value over -40..125 C
                                             and VBG's start from the zero-current state and from the 10 us
-                                            ramp, one curve a corner (bgr_temp.dat, bgr_start.dat)"""
+                                            ramp, one curve a corner (bgr_temp.dat, bgr_start.dat)
+    plots.py trimref OUT_PNG CORNER=RUN_DIR ... trimref bench: the trim step at int1's output (ILSB x Rfb)
+                                            against its 27 C value over -40..125 C, one curve a corner
+                                            (trimref_temp.dat)"""
 import sys
 from pathlib import Path
 
@@ -182,6 +185,32 @@ def bgr(out_png, runs, t_show=20e-6):
     return worst
 
 
+def trimref(out_png, runs):
+    """Returns {corner: worst |distance| of the step from its 27 C value in %}, the bench's figure."""
+    worst = {}
+    fig, ax = plt.subplots(1, 1, figsize=(8, 4))
+    for run in runs:
+        corner, folder = run.split("=", 1)
+        sweep = read_sweep(Path(folder) / "trimref_temp.dat", "temp_c", ["step_mv", "step_pct"])
+        temp, pct = sweep["temp_c"], sweep["step_pct"]
+        if temp[0] != -40 or temp[-1] != 125:
+            raise measure.MeasureError(f"{folder}: the sweep spans {temp[0]}..{temp[-1]} C, not -40..125 C")
+        worst[corner] = float(np.max(np.abs(pct)))
+        ax.plot(temp, pct, lw=1.0, marker=".", ms=3,
+                label=f"{corner}: {np.mean(sweep['step_mv']):.4f} mV (worst {worst[corner]:.2f} %)")
+    ax.axhspan(-1.5, 1.5, color="k", alpha=0.06)
+    ax.set_ylim(-1.8, 1.8)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("step - step(27 C) (%)")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.suptitle("trim step at int1's output (ILSB x Rfb, DAC fed by trimref from the bandgap), at each\n"
+                 "corner's process and supply; shaded: the +-1.5 % row (trimref bench, schematic)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    return worst
+
+
 def main(argv):
     if len(argv) >= 4 and argv[1] == "loop":
         return loop(argv[2], argv[3:])
@@ -189,6 +218,10 @@ def main(argv):
         return trigen(argv[2], argv[3:])
     if len(argv) >= 4 and argv[1] == "bgr":
         for corner, pct in bgr(argv[2], argv[3:]).items():
+            print(f"{corner}: worst {pct:.4f} %")
+        return 0
+    if len(argv) >= 4 and argv[1] == "trimref":
+        for corner, pct in trimref(argv[2], argv[3:]).items():
             print(f"{corner}: worst {pct:.4f} %")
         return 0
     kinds = {"cal": cal, "tone": tone}

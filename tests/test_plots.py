@@ -69,3 +69,40 @@ def test_bgr_needs_a_27c_point_and_its_records(tmp_path):
     (garbled / "bgr_temp.dat").write_text(" temp-sweep v(vbgd)\n-40 1.2\n27 x\n125 1.2\n")
     with pytest.raises(measure.MeasureError):
         plots.bgr(str(tmp_path / "y.png"), [f"tt={garbled}"])
+
+
+def write_trimref_record(folder, temp, step):
+    folder.mkdir()
+    s27 = np.interp(27.0, temp, step)
+    rows = "\n".join(f"{a:.9e} {b:.9e} {100 * (b / s27 - 1):.9e} 1.23" for a, b in zip(temp, step))
+    (folder / "trimref_temp.dat").write_text(" temp_c step_mv step_pct vbg_v\n" + rows + "\n")
+
+
+def test_trimref_worst_is_the_largest_distance(tmp_path):
+    # a step 0.78 mV at 27 C, 0.6 % low at -40 C and 0.3 % low at 125 C: worst 0.6 %; the same bow
+    # mirrored (0.3 % at -40 C, 0.6 % at 125 C) in a second run: worst 0.6 % again, not 0.3
+    temp = np.arange(-40.0, 126.0, 5.0)
+    bow = np.where(temp < 27, -6e-3 * ((27 - temp) / 67) ** 2, -3e-3 * ((temp - 27) / 98) ** 2)
+    write_trimref_record(tmp_path / "a", temp, 0.78 * (1 + bow))
+    bow2 = np.where(temp < 27, -3e-3 * ((27 - temp) / 67) ** 2, -6e-3 * ((temp - 27) / 98) ** 2)
+    write_trimref_record(tmp_path / "b", temp, 0.78 * (1 + bow2))
+    out = tmp_path / "trimref.png"
+    worst = plots.trimref(str(out), [f"a={tmp_path / 'a'}", f"b={tmp_path / 'b'}"])
+    assert worst["a"] == pytest.approx(0.6, rel=1e-3)
+    assert worst["b"] == pytest.approx(0.6, rel=1e-3)
+    assert out.stat().st_size > 1000
+
+
+def test_trimref_needs_its_record_and_its_range(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(measure.MeasureError):
+        plots.trimref(str(tmp_path / "x.png"), [f"tt={tmp_path / 'empty'}"])
+    temp = np.arange(-40.0, 100.0, 5.0)  # stops at 95 C
+    write_trimref_record(tmp_path / "short", temp, np.full(len(temp), 0.78))
+    with pytest.raises(measure.MeasureError):
+        plots.trimref(str(tmp_path / "x.png"), [f"tt={tmp_path / 'short'}"])
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    (garbled / "trimref_temp.dat").write_text(" temp_c step_mv step_pct vbg_v\n-40 0.78 0 1.2\n27 x 0 1.2\n125 0.78 0 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        plots.trimref(str(tmp_path / "x.png"), [f"tt={garbled}"])

@@ -45,9 +45,10 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `lsup` | DVDD VDD VSS A Y | 1.8 V to 5 V level shifter; Y low while DVDD is absent |
 | `lsdn` | VDD DVDD VSS A Y | 5 V to 1.8 V level shifter |
 | `bgr` | VDD VSS VBG | bandgap reference with the kit's substrate PNP, VBG about 1.23 V, always on while VDD is present (no enable, no IB), own start-up; VBG is a 170 k source for gate loads only; 16.3 uA at tt |
+| `trimref` | VDD VSS IB VBG IOUT | the trim DAC's unit current: IOUT = 2 VBG/RREF into int1's IBD (the DAC's IB diode), RREF = 247 k of res_high_po_2p85 (Rfb's poly and width), so the DAC's step at int1's output, ILSB x Rfb, holds over temperature, supply and the poly's corner; 10.0 uA at tt, 8.3-12.0 uA at the corners (as Rfb moves); biased from IB (the bias block's IB7), off while IB is absent (EN low); VBG drives a gate only; 24.5 uA at tt with IOUT; split as `trimref_core` (feedback gate FB and RREF's top VR as ports, for the loop-gain bench) |
 
 Bias outputs: IB1 int1's OTA, IB2 int2's OTA, IB3 trigen, IB4 pwmcmp (P), IB5 pwmcmp (N), IB6 signcmp,
-IB7 trimdac.
+IB7 trimref (whose IOUT feeds trimdac through int1's IBD).
 
 ## bgr: bandgap reference
 
