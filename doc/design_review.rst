@@ -97,10 +97,12 @@ First review (DR1-DR10)
      - The trim drifts with temperature and was kept across MUTE; fails calibrating cold and playing
        hot.
      - medium
-     - MUTE falling re-runs the 8 steps (calctl); a temperature-stable unit current is open (case 2,
-       R2-4).
+     - MUTE falling re-runs the 8 steps (calctl); the unit current is 2 VBG over a res_high_po
+       like Rfb's (``trimref``, case 2, R2-4).
      - Calibrate cold, measure offset and pop hot (project row).
-     - Not run (pending: review_cold_hot, trim_temperature).
+     - In part: calibrated at 27 C and held at 85 C (``make coldhot``, row cold_hot_offset, outside
+       CI), seeds 1-3 at tt: 0.18-1.07 mV against 2 mV, the trim's own drift about 0.001 mV; raw
+       offsets only up to 13.8 mV, the die's own offset drift left (pending: review_cold_hot).
    * - DR9
      - The up-shifter was never checked at DVDD 1.62 V with VDD 5.5 V at ss, -40 C.
      - medium
@@ -143,9 +145,11 @@ Second review (cases 1-4)
      - A constant-gm current cannot keep the trim over temperature: I x Rfb rises roughly with
        absolute temperature, so a trim set cold is worth about 1.7 times as much hot.
      - high
-     - Open: a temperature-stable reference through Rfb's poly (R2-4).
+     - ``trimref``: 2 VBG over a res_high_po like Rfb's into int1's IBD (R2-4).
      - ``trimdac`` step at -40 and 125 C, 4.5 and 5.5 V; calibrate at 27 C, measure at 85 C.
-     - Not built (pending: trim_temperature).
+     - Met at the four corners (``trimref`` bench, schematic): the step within 0.62-0.66 % over
+       -40..125 C and 0.03-0.09 % over 4.5-5.5 V against 1.5 %; over 5 seeds 0.45-0.93 % (pending:
+       trim_temperature_seeds); the cold-to-hot run under DR8.
    * - 3
      - START could time out while pgood holds the blocks off, so calibration would begin with bias and
        triangle unsettled.
@@ -221,7 +225,9 @@ Review after the first cut (R2-1 to R2-5)
        3-sigma code.
      - ``trimdac`` over temperature and supply; calibrate at 27 C, measure at 85 C; ``psrr`` at code
        88 or 168.
-     - Not built (pending: trim_temperature, psrr_code).
+     - Unit current built and met at the four corners (``trimref`` rows; pending:
+       trim_temperature_seeds); cold-to-hot run under DR8; ``psrr`` at a 3-sigma code not done
+       (pending: psrr_code).
    * - R2-5
      - A dead time from the bias current leaves the EN-low outputs undriven.
      - high

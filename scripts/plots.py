@@ -197,7 +197,7 @@ def trimref(out_png, runs):
             raise measure.MeasureError(f"{folder}: the sweep spans {temp[0]}..{temp[-1]} C, not -40..125 C")
         worst[corner] = float(np.max(np.abs(pct)))
         ax.plot(temp, pct, lw=1.0, marker=".", ms=3,
-                label=f"{corner}: {np.mean(sweep['step_mv']):.4f} mV (worst {worst[corner]:.2f} %)")
+                label=f"{corner}: mean {np.mean(sweep['step_mv']):.4f} mV, worst {worst[corner]:.2f} %")
     ax.axhspan(-1.5, 1.5, color="k", alpha=0.06)
     ax.set_ylim(-1.8, 1.8)
     ax.set_xlabel("temperature (C)")

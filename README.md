@@ -35,7 +35,8 @@ and CI's CPU budget.
 
 Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
 `int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge` (with `gdrail`, its gate-drive rails),
-`bias`, `vcm`, `lsup`, `lsdn`, `bgr`; the top cell
+`bias`, `vcm`, `lsup`, `lsdn`, `bgr`, `trimref` (the trim DAC's unit current, 2 VBG over a
+res_high_po like Rfb's); the top cell
 `achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.
@@ -103,6 +104,16 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | bandgap VBG over -40..125 C at the corner's process and supply | <= 1 % | 0.405 % (ff_cold) | met |
 | bandgap VBG change from 4.5 to 5.5 V | <= 0.2 % | 0.0058 % (ss_hot) | met |
 | bandgap supply current | <= 50 uA | 17.5 uA (ss_hot) | met |
+
+Added after that run, not yet in a CI run: the trim DAC's unit current from the bandgap (`trimref`,
+R2-4). From `signoff sim signoff/achene.toml trimref --corner C --samples 0 -j 1` at the four
+corners on commit c705e13 (schematic): the trim step at int1's output (ILSB x Rfb) within 0.62-0.66 %
+over -40..125 C (row 1.5 %; the constant-gm unit current it replaces drifted from x0.72 to x1.46 of
+its 25 C value) and 0.03-0.09 % over 4.5-5.5 V (1.5 %), the span 198.1-199.3 mV at the output
+(196-220 mV), the reference's phase margin 84.3-87.1 deg (60), its off current at most 0.40 nA (10)
+and its start 1.35-2.66 us after EN (20): all met. `cal` at tt and `trim` on seeds 1-2 with it met
+their rows (offset 0.017 mV, code 128; 0.52-0.72 mV). Design notes, "trim reference";
+`doc/trimref.png`.
 
 The power switches' gate row is met by clamped rails for hbridge's last driver stages
 (`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's
@@ -231,6 +242,11 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (calctl's flow), and Python 3 with numpy, 
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
   `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 20 minutes on 2 cores.
+- `make coldhot` (outside CI; `J=2` runs two at a time): DR8's cold-to-hot run
+  (`signoff/coldhot.toml`, `benches/coldhot.py`): the whole driver calibrated at 27 C on mismatch
+  seeds 1 to `COLDHOT_SAMPLES` (3) at tt, then each seed's code held from RUN at 27 C and at 85 C
+  (`benches/hold.sp`, trtol 1); about 8 CPU-minutes a seed; figures in the design notes ("trim
+  reference").
 
 Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
 calibration, unmute, with the real calctl; also on 5 fixed mismatch seeds and with CLK at 45 and 55 %
@@ -240,7 +256,8 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
 bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 on its extraction, cut at its
 OTA's gates by `benches/int1.py`, also its loaded gain at the operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
-`trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
+`trimdac`, `trimref` (the trim step at int1's output over -40..125 C and 4.5..5.5 V, the reference's
+loop gain, off current and start), `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point

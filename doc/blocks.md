@@ -85,3 +85,25 @@ PSRR above DC, a load other than 1 pF.
 `doc/bgr.png`: `python3 scripts/plots.py bgr doc/bgr.png tt=build/signoff/bgr-tt/spec/bgr/tt
 ss_cold=... ss_hot=... ff_cold=...` (each corner's run folder of the runs above; the bench writes
 bgr_temp.dat and bgr_start.dat there).
+
+## trimref: the trim DAC's unit current
+
+`blocks/trimref.spice`, judged by `benches/trimref.sp` (rows trim_step_temperature,
+trim_step_supply, trim_span_output, trimref_phase_margin, trimref_off and trimref_start in
+`signoff/achene.toml`). IOUT = 2 VBG/RREF into int1's IBD, RREF five res_high_po_2p85 units like
+Rfb's, so the trim step at int1's output, ILSB x Rfb, is the DAC's ratio times 2 VBG x Rfb/RREF:
+the poly's sheet resistance, temperature coefficient and corner cancel, while the current in uA
+follows them as Rfb does (8.3-12.0 uA at the corners). A pfet-input amplifier and a
+Miller-compensated second stage drive a follower that holds RREF's top at VBG (VBG sees a gate
+only); the follower's current is the master of a wide-swing cascoded pfet mirror. Biased from IB
+(IB7), off while it is absent. At the four corners (schematic, commit c705e13): the step within
+0.62-0.66 % over -40..125 C and 0.03-0.09 % over 4.5-5.5 V, the span 198.1-199.3 mV at the output,
+phase margin 84.3-87.1 deg, off current at most 0.40 nA, start 1.35-2.66 us after EN; 24.5 uA at tt
+with IOUT. Figures, mismatch seeds and the cold-to-hot run: design notes, "trim reference". Not
+drawn; not run at the crossings.
+
+![trim step over temperature](trimref.png)
+
+`doc/trimref.png`: `python3 scripts/plots.py trimref doc/trimref.png tt=RUN ss_cold=RUN ss_hot=RUN
+ff_cold=RUN` with each corner's run folder of `signoff sim signoff/achene.toml trimref --corner C
+--samples 0` (the bench writes trimref_temp.dat there).

@@ -1961,3 +1961,143 @@ each legal state with EN high (R3-2, the registers forced for 1 ps).
 - Seen, not a fault: MUTE rising in RUN drops run at a rising edge and puts int1 into reset at the
   next falling edge (rst1 rises only at falling edges), so int1 runs in CAL's configuration for half
   a period first; the mute_in_run case checks MUTED 4 clocks after MUTE.
+
+## trim reference
+
+`blocks/trimref.spice` (R2-4, DR8): the trim DAC's unit current as 2 VBG over RREF, five
+res_high_po_2p85 units (Rfb's poly and width, l = 432.7 um, 247 k), made outside int1 and fed in at
+IBD, so int1's drawn cell stays as it is. A pfet-input amplifier and a Miller-compensated nfet stage
+drive a follower that holds RREF's top at VBG; the follower's current is the master of a wide-swing
+cascoded pfet mirror whose 2x copy is IOUT (10.0 uA at tt). IB7 (10 uA) biases it and enables it,
+so it is off with the bias block. Bench `trimref` (`benches/trimref.sp`): bias, bgr, trimref and
+trimdac as wired in the top cell, the DAC's outputs held at VDD/2, a copy of Rfb at the same
+temperature, the step ILSB x Rfb at codes 0 and 255 over -40..125 C (5 C steps and 27 C) and
+4.5-5.5 V (0.1 V steps); the loop gain on a second instance of the core broken at the amplifier's
+feedback gate; EN low; the start after EN. Figures from the schematic: `signoff sim
+signoff/achene.toml trimref --corner C --samples 0 -j 1 --out build/signoff/tref-trimref-C`, commit
+c705e13 (rerun on 1b01ecb for the plot's records, same figures); "scratch" marks hand-run decks on
+signoff's headers and .spiceinit.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| IOUT into the DAC (uA) | 10.003 | 9.044 | 8.292 | 11.992 |
+| trim step ILSB x Rfb (mV) / span (mV, row 196-220) | 0.7814 / 199.26 | 0.7767 / 198.06 | 0.7811 / 199.17 | 0.7769 / 198.11 |
+| step over -40..125 C, worst from 27 C (%, row 1.5) | 0.633 | 0.617 | 0.617 | 0.658 |
+| step over 4.5-5.5 V, worst from 5.0 V (%, row 1.5) | 0.052 | 0.031 | 0.092 | 0.039 |
+| loop gain at 1 Hz (dB) / unity gain (kHz) / phase margin (deg, row 60) | 99.2 / 779 / 85.9 | 102.8 / 549 / 86.2 | 94.2 / 606 / 84.3 | 101.2 / 1023 / 87.1 |
+| VR - VBG (mV) | -0.043 | -0.030 | -0.085 | -0.022 |
+| IOUT with EN low (nA, row 10) | 0.015 | 0.009 | 0.395 | 0.013 |
+| start after EN, within 1 % (us, row 20) | 1.35 | 2.66 | 1.40 | 1.40 |
+| IOUT's change for 100 mV of 20 kHz on VDD (%) | 0.0075 | 0.0076 | 0.016 | 0.032 |
+| supply current with IOUT (uA) | 24.5 | 19.2 | 22.3 | 28.0 |
+| bench run, wall span on a shared machine (s) | 36 | 44 | 39 | 32 |
+
+ss_cold and ss_hot share the temperature sweep (same process, passives and supply). What is left of
+the drift at tt (scratch split of the same sweep): VBG's bow (-0.39 % at -40 C from its 27 C value)
+and the DAC's own ratio, span over IB, which rises 0.43 % from -40 to 125 C; RREF against Rfb's copy
+moves no more than VBG. The constant-gm unit current that it replaces (IB7 straight into the DAC, the
+same bench otherwise, scratch): step 0.562 / 0.776 / 0.986 / 1.131 mV at -40 / 25 / 85 / 125 C at
+tt, x0.72 to x1.46 of its 25 C value (the review's x0.71 and x1.46).
+
+Over signoff's five mismatch seeds at tt (`--samples 5`, commit c705e13): IOUT 9.79-10.29 uA, VR -
+VBG -2.9 to +5.1 mV (sigma 3.3 mV, the amplifier's offset), the span 193.4-202.3 mV (sigma 3.5 mV:
+VBG's and the amplifier's spread; seed 5 is under trim_span_output's 196 mV, a row judged at the
+corners only), the temperature figure 0.45-0.93 % (sigma 0.20), supply 0.044-0.060 %, phase
+margin 83.3-86.6 deg. The temperature figure grows with mismatch (scratch split of seeds 1 and 5):
+the DAC's span over IB rises 0.77-0.81 % from -40 to 125 C on those seeds against 0.43 % nominal,
+VBG's own curve barely changes. A plausible cause, not separated further: the DAC's 1:31 splitters
+run in weak inversion, where a threshold mismatch scales the span by exp(dVth/(n VT)), a factor that
+changes with temperature. Not judged over 20 seeds (signoff/pending: trim_temperature_seeds).
+
+`doc/trimref.png`: `python3 scripts/plots.py trimref doc/trimref.png tt=build/signoff/tref-trimref-tt/spec/trimref/tt ...`
+(each corner's run folder of the runs on 1b01ecb).
+
+### The trim span in uA follows the poly, by design
+With IOUT = 2 VBG/RREF the DAC's span in uA moves with the poly's corner and temperature, as Rfb
+does: 0.83 to 1.20 times nominal at the corners, so the trimdac bench's span row (0.98-1.1 uA) could
+not hold if that bench took its current from trimref, and no RREF would fix it (the window is 11 %
+wide, the poly's corners +-14 %). What the row stands for, +-100 mV at int1's output, is ILSB x Rfb
+x 255, which holds: 198.1-199.3 mV at the corners. So `trimdac` keeps its bench source of 10 uA
+(trim_span, trim_step and trim_step_mismatch read the DAC's own ratio, unchanged: 0.996 uA at tt)
+and the new row trim_span_output reads the span at the output with the DAC fed by trimref. RREF
+(l = 432.7 um instead of Rfb's 437.7) sets IOUT to 10.0 uA at tt, so the DAC runs at its designed
+current there.
+
+### Failures met, with cause and fix
+- **The first loop had no phase margin.** The amplifier's output drove an nfet that sank the
+  mirror's master, and RREF took a 2x copy: a second gain stage (about 12: gm x 2 x 247 k) whose
+  node, RREF's top, makes a second pole (247 k and about 0.5 pF: near 1.3 MHz, estimated). With 1 pF
+  from the amplifier's output to VSS the loop crossed unity at 4.7 MHz with -12 deg (scratch, tt); by
+  the same estimate about 190 pF would have put the crossing low enough. Fix: RREF's top held by a follower (no voltage gain of its own), driven by a two-stage
+  amplifier with its Miller capacitor across the second stage: 84-87 deg at the corners.
+- **Without a nulling resistor the Miller loop had 35-45 deg** (1 to 4 pF, scratch, tt): the
+  right-half-plane zero gm/CC of a 15 uS stage sits near the crossing. Fix: RZ = 71 k (about 1/gm,
+  68 k at tt) in series with 2 pF.
+- **One weak diode for the cascode line left the master near triode.** A W/L = 1/8 pfet diode on
+  an eighth of IB gave the mirror's lower devices 0.23 V at ss_cold and the cascodes 0.29 V at
+  ss_hot, and IOUT moved 0.8 % with that diode's length at ss_cold (scratch): its overdrive grew with
+  temperature and with IB's 1.8x, the mirror's did not. Fix: two stacked W/L = 8/1 diodes near weak
+  inversion: 0.82-1.07 V and 0.40-0.45 V at the corners; with stacked diodes of W = 2, 4 or 8 um
+  IOUT is the same within 0.01 %.
+- **The temperature sweeps took 50 s each.** At 1 C steps every point re-evaluates every device's
+  temperature parameters, and with the bandgap in the deck about a fifth of the points fell back
+  to gmin stepping (more iterations: itl2 200 or 500 made it slower). Fix: one nested sweep, the
+  code inside and the temperature outside (34 temperature changes for both codes), in 5 C steps plus
+  27 C: 22 s.
+- **A nested DC sweep skips a plot name** (dc1 then dc3), so the deck's references to earlier plots
+  by name found nothing. Fix: scalars are carried as control variables, and the record reads the
+  sweep's plot through $curplot.
+- **signoff gave the bench no trimref_core**: it includes a cell's file only when the deck
+  instantiates the cell by its own name. Fix: the DUT is `trimref` itself, as the top cell has it,
+  and the loop is taken on a second instance of the core.
+- **Scratch decks without signoff's .spiceinit** (ngbehavior hsa) gave other operating points and
+  other mismatch draws (seed 5's VBG at -40 C 1.2375 against 1.2135 V): every scratch figure here is from a
+  folder with that .spiceinit.
+
+### In the driver
+`cal` at tt (`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/tref-cal-tt`, commit c705e13, int1 extracted, every other block its schematic): every
+row met, offset 0.017 mV, code 128, raw 0.057 mV, t_cal 311 us, pop 1.02 mV, idle current 1.224 mA
+(about 30 uA above the 74c9b1d CI run's 1.19 mA); 217 CPU-seconds. `trim` on seeds 1-2 (`signoff sim
+signoff/achene.toml trim --corner tt --samples 2 -j 1 --out build/signoff/tref-trim`, same commit):
+offset 0.52 and 0.72 mV (limit 2), raw 6.58 and 14.40 mV, codes 110-120, t_cal 311 us; 262
+CPU-seconds for both. The trim bench's seeds draw otherwise than before (trimref's devices come
+before int1's in the deck), so these are new dies, not the earlier seeds 1 and 2. Not run with
+trimref: tone, psrr, cal at the other corners, the crossings, the currents bench, an extraction of
+trimref (not drawn).
+
+### Calibrated at 27 C, held at 85 C (DR8, R2-4)
+`make coldhot J=2` (`signoff sim signoff/coldhot.toml coldhot --corner tt --samples 3 -j 2 --out
+build/signoff/coldhot`, commit 1b01ecb, int1 extracted, every other block its schematic): for each of
+signoff's mismatch seeds 1-3 the whole driver calibrates at 27 C (cal's deck and figures, trtol 7 as
+in CI), then runs from RUN with run_hold holding the code it found, at 27 C and at 85 C (trtol 1).
+Offsets as cal's (loop mean over 10 whole carrier periods from 60 us after RUN), signed drift = hot
+minus cold. Row cold_hot_offset (at most 2 mV) met on all three:
+
+| seed | raw mV (code 128) | code | cal's offset mV | held at 27 C mV | held at 85 C mV | drift mV |
+|---|---|---|---|---|---|---|
+| 1 | 1.49 | 125 | 0.0015 | 0.098 | 0.213 | +0.116 |
+| 2 | 10.02 | 114 | 0.401 | 0.358 | 1.067 | -0.709 |
+| 3 | 13.81 | 147 | 0.153 | 0.116 | 0.176 | -0.060 |
+
+The largest raw offset of the three seeds is 13.8 mV (seed 3), not the 30 mV of the review's case,
+which is about 3 sigma: no seed of the three comes near it, and more seeds cost about 8 CPU-minutes
+each (24.6 CPU-minutes for the three, 16.9 minutes of wall time on two cores). The held halves
+agreed within 0.016 mV in every run (the bench's settle check, limit 0.1 mV). The held run at 27 C
+reads within 0.04-0.10 mV of cal's own offset at 27 C (same code, trtol 1 against 7, from RUN
+against after CAL).
+- **The hot offset is the die's own drift, not the trim's.** Seed 2 held at code 128 (scratch, this
+  bench's hold deck on seed 2's header at trtol 1): +10.666 mV at 27 C, +9.956 mV at 85 C, a drift of
+  -0.710 mV; held at its code 114 the drift is -0.709 mV. So the trim's 14 codes moved by 0.001 mV
+  from 27 to 85 C (the trimref bench's step at tt is +0.10 % at 85 C: 0.011 mV for 14 codes); with
+  the constant-gm unit current, x1.27 at 85 C, they would have moved about 2.9 mV (scratch estimate
+  from that bench's curve). What is left, 0.71 mV for 10.7 mV of raw offset on seed 2 but 0.06 mV
+  for 13.8 mV on seed 3, depends on where a die's offset comes from; its source is not separated
+  (candidates: int1's OTA offset, the bridge halves' width difference, the DAC's zero code). At the
+  review's 30 mV such a die could drift about 2 mV, which the offset budget (0.45 mV for the trim's
+  drift) does not hold: kept open in signoff/pending (review_cold_hot).
+- Not run: DR8's own case (calibrate at -40 C, unmute at 125 C), the pop when a hot die unmutes
+  (MUTE's re-trim is calctl's, tested in the logic bench), other corners.
+
+When this branch meets pgood's, whose bandgap gains a port (RDY), the bgr instance lines of
+blocks/achene.spice, benches/trim.sp and benches/trimref.sp take it.
