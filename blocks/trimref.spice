@@ -73,7 +73,7 @@ XRZ   Y    CZ   VSS sky130_fd_pr__res_high_po_0p69 l=150
 * MNOFF: holds Y at VSS while DIS is high (IB absent)
 XMNOFF Y   DIS  VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- follower: MNG holds VR at VBG; Y sits at 2.39-2.56 V (VR + its Vgs with the body effect); its
-* drain is the mirror's input VGP, 1.1-1.5 V above VR. No gate current: the master is exactly VR/RREF ----
+* drain is the mirror's input VGP, 1.8-2.8 V above VR. No gate current: the master is exactly VR/RREF ----
 XMNG  VGP  Y    VR   VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=2 ad=1.74 as=1.74 pd=12.44 ps=12.44
 * ---- wide-swing cascoded pfet mirror: unit W/L = 4/4 (lower) and 4/1 (cascode) at 2.5 uA ----
 * MPM/MPMC: the master, two units (5 uA); MPM's gate on the cascode's drain VGP
