@@ -17,6 +17,9 @@
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
+#   make coldhot   outside CI: DR8's cold-to-hot run (signoff/coldhot.toml, benches/coldhot.py): cal at
+#                  27 C on mismatch seeds 1 to COLDHOT_SAMPLES at tt, then each seed's code held from
+#                  RUN at 27 C and at 85 C; records in build/signoff/coldhot
 #   make currents  outside CI: each block's supply current in the whole driver in RUN, inputs at VCM
 #                  (signoff/currents.toml, benches/currents.py) at the four corners, into
 #                  build/signoff/currents-CORNER; the datasheet's block-current table
@@ -28,7 +31,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents logic flow model-records clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents coldhot logic flow model-records clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,7 +80,7 @@ trtol1: rtl
 # against transistors). Each case's log ends with signoff sim's exit status (1 when a row is missed);
 # the run goes on through every case, and scripts/crossings.py gathers signoff's row lines.
 XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
-XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr
+XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr trimref
 crossings: extracted
 	mkdir -p build/signoff
 	$(PYTHON) scripts/crossings.py stamp build/signoff/xing-stamp.txt
@@ -100,6 +103,11 @@ currents: rtl extracted
 	    --out build/signoff/currents-$$corner || exit 1; \
 	done
 
+COLDHOT_SAMPLES ?= 3
+coldhot: rtl extracted
+	signoff sim signoff/coldhot.toml coldhot --corner tt --samples $(COLDHOT_SAMPLES) -j $(J) \
+	  --out build/signoff/coldhot
+
 logic:
 	$(PYTHON) benches/logic.py
 
@@ -119,7 +127,7 @@ pytest:
 
 signoff: rtl layout extracted
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml|*/coldhot.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 
