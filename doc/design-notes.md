@@ -2063,7 +2063,9 @@ code while it reads the trim DAC's supply path). Runs: `signoff sim signoff/ache
   a7c5a59's tree): 52.58 dB at tt (64.26 at code 128 in the model's runs of commit f9f603f; the
   output's 20 kHz part 235 uV against 61 uV) and 52.91 dB at ss_cold (55.63 at code 128). With the
   unit current from `trimref` (the bandgap's VBG over a res_high_po, a scratch merge of that block):
-  54.11 dB at tt (197 uV). The row (>= 50 dB) holds at both, with 2.6-4.1 dB left.
+  54.11 dB at tt (197 uV). The row (>= 50 dB) holds at both, with 2.6-4.1 dB left. With trimref
+  merged (commit 6c1e739's tree) at the four corners: 54.11 (tt), 55.72 (ss_cold), 55.40 (ss_hot)
+  and 56.22 dB (ff_cold); the model 62.31, 62.74, 62.87 and 61.14 dB.
 - **Cause:** at code 168 the DAC carries 40 LSB = 156 nA of differential current into the summing
   nodes, and the loop holds the output at Rfb times it (31 mV). A 20 kHz ripple on VDD that moves
   the DAC's unit current by a fraction moves that output by the same fraction: about 140-170 uV of
