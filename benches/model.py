@@ -8,7 +8,9 @@ parameters fitted from short block decks at this corner, and its THD+N at 1 kHz 
      model_int2    int2 cut likewise: the folded cascode's gain in int2's network
      model_trigen  the triangle's peak-to-peak and mean against VH
      model_pwmcmp  the comparator's delays at the carrier's slope
-     model_hbridge the switches' resistance, turn-off and dead time, the body diodes' drop
+     model_hbridge the switches' resistance, turn-off and dead time, the body diodes' drop; again
+                   at PVDD -+0.1 V (own folders): the dead time's slope per volt of PVDD; OUT's
+                   capacitance in the dead time from its slew at 4 mA
      model_trimdac the unit step and each bit's weight
      model_vcm     the dividers' ratios and the VCM pin's pole with the board's 1 uF
 2. Fits (scripts/model_fit.py, numpy/scipy) into params.svh in the run folder, which the model's
@@ -54,6 +56,7 @@ F_SIG, P_OUT = 1e3, 0.5
 T_SETTLE_NS = 200e3
 CARRIER = 4e-6
 RIPPLE, F_RIPPLE, T_RIPPLE_NS, T_MEAS_NS, RIPPLE_PERIODS = 0.1, 20e3, 60e3, 120e3, 2
+DPV_HB = 0.1          # V, PVDD's steps for the dead time's supply slope (HB_TDTK)
 
 
 class BenchError(Exception):
@@ -157,20 +160,22 @@ def fit_blocks(folder, header, net_text, cells_path, code=128):
     tr, tf = model_fit.fit_comparator(cmp_[:, 0], cmp_[:, 1], cmp_[:, 2], vdd / 2)
     p.update(CMP_TPDR=tr, CMP_TPDF=tf, CMP_VOS=0.0)
     info.update(cmp_tpd_r_ns=tr, cmp_tpd_f_ns=tf)
-    hb = plain["model_hbridge"]
-    vals = dict(re.findall(r"(?m)^model_hbridge (\w+) = (\S+)", hb))
-    try:
-        ron_h, ron_l = float(vals["ron_h"]), float(vals["ron_l"])
-        currents = [float(vals[f"i{k}"]) for k in (1, 2, 3, 4)]
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"model_hbridge's figures: {error}") from error
-    runs = []
-    for k, i_load in zip((1, 2, 3, 4), currents):
-        d = model_fit.read_table(folder / f"model_hbridge_{k}.dat", 3)
-        runs.append((d[:, 0], d[:, 1], d[:, 2], i_load, k >= 3))
-    toff, tdt, vf = model_fit.fit_bridge(runs, vdd)
-    p.update(HB_RONH=ron_h, HB_RONL=ron_l, HB_TOFF=toff, HB_TDT=tdt, HB_VF=vf)
-    info.update(hb_ron_h_ohm=ron_h, hb_ron_l_ohm=ron_l, hb_toff_ns=toff, hb_tdt_ns=tdt, hb_vf_v=vf)
+    ron_h, ron_l, toff, tdt, vf = _bridge_figures(plain["model_hbridge"], folder, vdd)
+    # the dead time's supply slope: the same deck at PVDD -+ DPV_HB, each in its own folder
+    tdts = []
+    for tag, dpv in (("lo", -DPV_HB), ("hi", DPV_HB)):
+        sub = folder / f"model_hbridge_{tag}"
+        sub.mkdir(exist_ok=True)
+        deck = settled.expand(_hbridge_deck(dpv), header, cells_path)
+        sub_cpu = {}
+        tdts.append(_bridge_figures(_run(deck, sub, "model_hbridge", sub_cpu), sub, vdd + dpv)[3])
+        cpu[f"model_hbridge_{tag}"] = sub_cpu["model_hbridge"]
+    tdt_k = model_fit.fit_supply_slope(tdts[0], tdt, tdts[1], DPV_HB)
+    cout = _bridge_cout(plain["model_hbridge"], folder, vdd)
+    p.update(HB_RONH=ron_h, HB_RONL=ron_l, HB_TOFF=toff, HB_TDT=tdt, HB_TDTK=tdt_k, HB_VF=vf,
+             HB_COUT=cout)
+    info.update(hb_ron_h_ohm=ron_h, hb_ron_l_ohm=ron_l, hb_toff_ns=toff, hb_tdt_ns=tdt, hb_vf_v=vf,
+                hb_tdt_k_per_v=tdt_k, hb_cout_pf=cout * 1e12)
     dac, step = model_fit.fit_trimdac(plain["model_trimdac"].splitlines())
     p.update(dac)
     info.update(dac_ilsb_na=dac["DAC_ILSB"] * 1e9, dac_step_max_lsb=step)
@@ -186,6 +191,49 @@ def fit_blocks(folder, header, net_text, cells_path, code=128):
              VH_TAU=tau_vh)
     info.update(vcm_r_kohm=r_vcm / 1e3)
     return p, info, cpu
+
+
+def _hbridge_deck(dpv, text=None):
+    """benches/model_hbridge.sp (or text) with PVDD at the corner's supply plus dpv (V), without its
+    two slew runs at 4 mA (only the dead time is read from it)."""
+    if text is None:
+        text = (ROOT / "benches" / "model_hbridge.sp").read_text()
+    if text.count(".param dpv=0\n") != 1:
+        raise BenchError("model_hbridge.sp has no single .param dpv=0 line to set")
+    start, end = text.find("* 5 and 6:"), text.find(".endc")
+    if text.count("* 5 and 6:") != 1 or not 0 < start < end:
+        raise BenchError("model_hbridge.sp's slew runs (5 and 6) are not one block before .endc")
+    return text[:start].replace(".param dpv=0\n", f".param dpv={dpv:g}\n") + text[end:]
+
+
+def _bridge_figures(log, folder, pvdd):
+    """(RON_H, RON_L, TOFF, TDT, VF) from a model_hbridge run's log and records in folder."""
+    vals = dict(re.findall(r"(?m)^model_hbridge (\w+) = (\S+)", log))
+    try:
+        ron_h, ron_l = float(vals["ron_h"]), float(vals["ron_l"])
+        currents = [float(vals[f"i{k}"]) for k in (1, 2, 3, 4)]
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"model_hbridge's figures: {error}") from error
+    runs = []
+    for k, i_load in zip((1, 2, 3, 4), currents):
+        d = model_fit.read_table(Path(folder) / f"model_hbridge_{k}.dat", 3)
+        runs.append((d[:, 0], d[:, 1], d[:, 2], i_load, k >= 3))
+    toff, tdt, vf = model_fit.fit_bridge(runs, pvdd)
+    return ron_h, ron_l, toff, tdt, vf
+
+
+def _bridge_cout(log, folder, pvdd):
+    """HB_COUT from the 4 mA runs (model_hbridge_5.dat falling, _6.dat rising)."""
+    vals = dict(re.findall(r"(?m)^model_hbridge (\w+) = (\S+)", log))
+    runs = []
+    for k, rising in ((5, False), (6, True)):
+        try:
+            i_load = float(vals[f"i{k}"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"model_hbridge's figures: {error}") from error
+        d = model_fit.read_table(Path(folder) / f"model_hbridge_{k}.dat", 3)
+        runs.append((d[:, 0], d[:, 2], i_load, rising))
+    return model_fit.fit_cout(runs, pvdd)
 
 
 def model_triangle_vpp(vdd, dt=5e-9, periods=40):

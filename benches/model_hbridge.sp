@@ -10,7 +10,13 @@ model bench, hbridge: switch resistance, edge delays with the load current of ea
 *   VDD/2 to OA crossing PVDD/2: the short ones are the turn-off (the current itself moves OA), the
 *   long ones the turn-off and the dead time (OA waits on a body diode), and the excursion beyond the
 *   rail while it waits.
-VP pv 0 {vdd}
+*   two more transients of 60 ns at 4 mA (A falling with the current out of A, A rising with it into
+*   A): OA slews through the dead time on its own capacitance; benches/model.py reads COUT from the
+*   slew between 0.7 and 0.4 of PVDD (model_hbridge_5.dat, _6.dat; model_hbridge i5, i6).
+* dpv: PVDD's step from the corner's supply (benches/model.py runs the deck at 0 and at -+0.1 V
+* for the dead time's supply slope, TDT_K)
+.param dpv=0
+VP pv 0 {vdd+dpv}
 XR pv 0 vref bgr
 VEN en 0 {vdd}
 VIA ia 0 pwl(0 {vdd} 1 {vdd})
@@ -35,11 +41,15 @@ let vl2 = v(pv) + 0.3*(8 + rh + rl)
 let vl3 = -0.3*(8 + 2*rl)
 let vl4 = 0.3*(8 + 2*rl)
 let pvv = v(pv)
+let vl5 = v(pv) - 0.004*(8 + rh + rl)
+let vl6 = 0.004*(8 + 2*rl)
 set vl1 = $&vl1
 set vl2 = $&vl2
 set vl3 = $&vl3
 set vl4 = $&vl4
 set pvv = $&pvv
+set vl5 = $&vl5
+set vl6 = $&vl6
 set wr_singlescale
 set wr_vecnames
 * 1: A falls, +0.3 A (out of A): A high and B low at the start
@@ -68,5 +78,20 @@ tran 0.05n 50n
 let ik = i(vlb)[0]
 echo "model_hbridge i4 = $&ik"
 wrdata model_hbridge_4.dat v(ina) v(oa)
+* 5 and 6: the dead time at a small load current (4 mA, the DC load current of a trim code 40 LSB
+* off the middle), where OUT slews through the dead time on its own capacitance: A falls with
+* +4 mA (out of A), A rises with -4 mA; model_hbridge_5.dat and _6.dat, 60 ns each
+alter vlb dc = $vl5
+alter @via[pwl] = [ 0 $pvv 20n $pvv 21n 0 1 0 ]
+tran 0.05n 60n
+let ik = i(vlb)[0]
+echo "model_hbridge i5 = $&ik"
+wrdata model_hbridge_5.dat v(ina) v(oa)
+alter vlb dc = $vl6
+alter @via[pwl] = [ 0 0 20n 0 21n $pvv 1 $pvv ]
+tran 0.05n 60n
+let ik = i(vlb)[0]
+echo "model_hbridge i6 = $&ik"
+wrdata model_hbridge_6.dat v(ina) v(oa)
 .endc
 .end

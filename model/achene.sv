@@ -82,12 +82,12 @@ module achene #(
   signcmp #(.DT_NS(`DT_NS)) u_sign (.inp(o1p), .inn(o1n), .run(run), .trk(rst1), .out(sign));
 
   // in CAL and MUTED (run low) the P-side comparator drives both halves
-  hbridge #(.RON_H(`HB_RONH), .RON_L(`HB_RONL), .TOFF_NS(`HB_TOFF), .TDT_NS(`HB_TDT), .VF(`HB_VF),
-            .COUT(`HB_COUT), .DT_NS(`DT_NS))
+  hbridge #(.RON_H(`HB_RONH), .RON_L(`HB_RONL), .TOFF_NS(`HB_TOFF), .TDT_NS(`HB_TDT), .TDT_K(`HB_TDTK),
+            .PVDD0(`VDD0), .VF(`HB_VF), .COUT(`HB_COUT), .DT_NS(`DT_NS))
       u_hbp (.pvdd(pvdd), .pgnd(pgnd), .ina(cmpp), .inb(cmpp), .sel(run), .en(bren), .iout(iload),
              .out(outp));
-  hbridge #(.RON_H(`HB_RONH), .RON_L(`HB_RONL), .TOFF_NS(`HB_TOFF), .TDT_NS(`HB_TDT), .VF(`HB_VF),
-            .COUT(`HB_COUT), .DT_NS(`DT_NS))
+  hbridge #(.RON_H(`HB_RONH), .RON_L(`HB_RONL), .TOFF_NS(`HB_TOFF), .TDT_NS(`HB_TDT), .TDT_K(`HB_TDTK),
+            .PVDD0(`VDD0), .VF(`HB_VF), .COUT(`HB_COUT), .DT_NS(`DT_NS))
       u_hbn (.pvdd(pvdd), .pgnd(pgnd), .ina(cmpp), .inb(cmpn), .sel(run), .en(bren), .iout(-iload),
              .out(outn));
 endmodule

@@ -14,6 +14,10 @@
 // yet. On: OUT = pvdd - RON_H iout (high side) or pgnd - RON_L iout (low side). Both off (dead
 // time): the load current slews OUT's capacitance COUT, dv/dt = -iout/COUT, until a body diode
 // clamps it at pgnd - VF or pvdd + VF; with a small current OUT stays where it was.
+// The dead time follows PVDD: TDT_NS (1 + TDT_K (pvdd - PVDD0)), pvdd at the request's change (its
+// non-overlap delay is a current from PVDD through a resistor). With a DC load current (a trim code
+// away from the middle holds the output off zero) one edge of each half waits the dead time and the
+// other does not, so this turns PVDD's ripple into a differential error that the loop sees.
 // Time base: the switch states change at exact event times (1 ps precision); the output is the
 // exact mean of OUT over each step DT_NS, so the pulse areas that the integrators and the load
 // see carry no step quantisation (the step only delays them by up to one step).
@@ -23,7 +27,9 @@ module hbridge #(
     parameter real RON_H = 0.35,    // ohm, high-side switch with its metal
     parameter real RON_L = 0.35,    // ohm, low-side switch with its metal
     parameter real TOFF_NS = 3.0,   // ns, request to the conducting switch off
-    parameter real TDT_NS = 8.0,    // ns, dead time (both off)
+    parameter real TDT_NS = 8.0,    // ns, dead time (both off) at PVDD0
+    parameter real TDT_K = 0.0,     // 1/V, the dead time's fractional change per volt of pvdd
+    parameter real PVDD0 = 5.0,     // V, supply at which TDT_NS holds
     parameter real VF = 0.8,        // V, body diode drop at the load current
     parameter real COUT = 30.0e-12, // F, OUT's capacitance in the dead time
     parameter real DT_NS = 5.0
@@ -86,12 +92,15 @@ module hbridge #(
   // one change of the request: its own frame (automatic), so overlapping changes keep their own
   // generation number and the newest one wins
   task automatic switch_to(input logic target, input integer g);
+    real tdt;
+    tdt = TDT_NS * (1.0 + TDT_K * (pvdd - PVDD0));
+    if (tdt < 0.0) tdt = 0.0;
     #(TOFF_NS);
     if (g == gen && st != OFF && st != (target ? HIGH : LOW)) begin
       advance($realtime);
       st = OFF;
     end
-    #(TDT_NS);
+    #(tdt);
     if (g == gen && st != (target ? HIGH : LOW)) begin
       advance($realtime);
       st = target ? HIGH : LOW;

@@ -63,6 +63,7 @@
 `define HB_RONL 0.35
 `define HB_TOFF 3.0
 `define HB_TDT 8.0
+`define HB_TDTK 0.0
 `define HB_VF 0.8
 `define HB_COUT 30.0e-12
 `endif

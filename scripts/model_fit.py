@@ -11,6 +11,8 @@ fit needs. Units: SI (V, A, ohm, F, Hz, s), delays in ns.
   crossings(t, y, level)          times where y crosses level, linearly interpolated, with direction
   fit_comparator(t, d, out, vhalf)  (rising delay, falling delay) in ns from an input's crossings
   fit_bridge(runs, pvdd)          (TOFF, TDT in ns, VF in V) from edges with the load current of each sign
+  fit_supply_slope(lo, mid, hi, dv)  a figure's fractional change per volt from three supplies
+  fit_cout(runs, pvdd)            OUT's capacitance in the dead time from its slew at a small current
   fit_triangle(t, u, vdd, t0, t1) (Vpp, mean) of the triangle over [t0, t1]
   fit_trimdac(lines)              ILSB and the bits' errors from "model_trimdac ..." lines
   fit_vcm_pole(f, h, k, c_byp)    the VCM divider's Thevenin resistance from |VCM/VDD|
@@ -182,6 +184,49 @@ def fit_bridge(runs, pvdd):
     if tdt <= 0:
         raise FitError(f"the waiting edges are not later than the others ({tdt:.3g} ns)")
     return toff, tdt, float(np.mean(vf))
+
+
+def fit_supply_slope(lo, mid, hi, dv):
+    """A figure's fractional change per volt of supply, (hi - lo)/(2 dv mid), from its values at
+    the supply minus dv, at it and plus dv (the model's TDT_K from the dead times at PVDD -+ 0.1 V).
+    Each value must be a positive finite number, and the three must lie near a line (mid within
+    a quarter of the half-span, or 1e-3 of mid, of the chord's middle): a curve that bends that
+    much is no slope."""
+    values = [lo, mid, hi]
+    if dv <= 0 or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise FitError(f"a supply slope needs three positive values and a positive step: {values}, {dv}")
+    bend = abs(mid - (lo + hi) / 2)
+    if bend > max(0.25 * abs(hi - lo) / 2, 1e-3 * mid):
+        raise FitError(f"the values {values} do not lie near a line: no slope")
+    return (hi - lo) / (2 * dv * mid)
+
+
+def fit_cout(runs, pvdd, levels=(0.7, 0.4)):
+    """OUT's capacitance in the dead time (F) from runs [(t, v_out, i_load, rising)] at a small load
+    current, where the current alone slews OUT between the rails while both switches are off: a
+    falling edge with current out of the half (i_load > 0), a rising edge with it into the half.
+    C = |i| dt/dV over OUT's first pass between levels (fractions of pvdd: 0.7 to 0.4 falling, 0.4
+    to 0.7 rising); the runs' mean. A run whose current has the other sign (then OUT waits on a
+    diode and does not slew), that does not pass both levels, or runs that disagree by more than
+    a factor of 1.5 fail."""
+    hi, lo = max(levels), min(levels)
+    values = []
+    for t, vout, i_load, rising in runs:
+        if not math.isfinite(i_load) or i_load == 0 or (i_load > 0) == rising:
+            raise FitError(f"a slew run at {i_load:.3g} A on a {'rising' if rising else 'falling'} edge: "
+                           "the current does not move OUT that way")
+        first, second = (lo, hi) if rising else (hi, lo)
+        direction = 1 if rising else -1
+        t1 = [tc for tc, k in crossings(t, vout, first * pvdd) if k == direction]
+        t2 = [tc for tc, k in crossings(t, vout, second * pvdd) if k == direction]
+        if not t1 or not t2 or t2[0] <= t1[0]:
+            raise FitError("a slew run does not pass both levels in order")
+        values.append(abs(i_load) * (t2[0] - t1[0]) / ((hi - lo) * pvdd))
+    if not values:
+        raise FitError("no slew runs")
+    if max(values) > 1.5 * min(values):
+        raise FitError(f"the slew runs disagree: {values}")
+    return float(np.mean(values))
 
 
 def fit_triangle(t, u, t0, t1):

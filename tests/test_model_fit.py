@@ -307,3 +307,77 @@ def test_records_read_params(tmp_path):
     with pytest.raises(OSError):
         model_records.read_params(tmp_path / "missing.svh")
     assert model_records.main([str(good), str(tmp_path / "o"), "--mismatch", "1,2"]) == 1
+
+
+def test_supply_slope_known_answer_and_sign():
+    # the dead times at tt (model bench's deck at PVDD 4.9, 5.0, 5.1 V): about -0.155 per volt
+    k = model_fit.fit_supply_slope(9.779, 9.624, 9.481, 0.1)
+    assert k == pytest.approx(-0.1548, abs=2e-3)
+    # a figure that doubles its spread reads twice the slope; swapped ends read the other sign
+    assert model_fit.fit_supply_slope(9.934, 9.624, 9.338, 0.1) == pytest.approx(2 * k, rel=0.02)
+    assert model_fit.fit_supply_slope(9.481, 9.624, 9.779, 0.1) == pytest.approx(-k, rel=1e-9)
+    # a step given twice as large halves it
+    assert model_fit.fit_supply_slope(9.779, 9.624, 9.481, 0.2) == pytest.approx(k / 2, rel=1e-9)
+
+
+def test_supply_slope_garbled_fails():
+    for bad in ((float("nan"), 9.6, 9.5), (9.7, 0.0, 9.5), (9.7, -9.6, 9.5), (9.7, 9.6, float("inf"))):
+        with pytest.raises(FitError):
+            model_fit.fit_supply_slope(*bad, 0.1)
+    with pytest.raises(FitError):
+        model_fit.fit_supply_slope(9.7, 9.6, 9.5, 0.0)
+    # a bent curve (the middle far off the chord) is no slope
+    with pytest.raises(FitError):
+        model_fit.fit_supply_slope(9.7, 12.0, 9.5, 0.1)
+
+
+def slew_run(rising, i_load, c, pvdd=5.0, t_off=22e-9):
+    """OUT held at its rail, then slewed by i_load into c from t_off until the other rail."""
+    t = np.linspace(0, 60e-9, 1201)
+    rate = abs(i_load) / c
+    if rising:
+        v = np.clip((t - t_off) * rate, 0, pvdd)
+    else:
+        v = np.clip(pvdd - (t - t_off) * rate, 0, pvdd)
+    return t, v, i_load, rising
+
+
+def test_cout_known_answer_factor_two_and_sign():
+    runs = [slew_run(False, 4e-3, 7e-12), slew_run(True, -4e-3, 7e-12)]
+    assert model_fit.fit_cout(runs, 5.0) == pytest.approx(7e-12, rel=0.01)
+    runs2 = [slew_run(False, 4e-3, 14e-12), slew_run(True, -4e-3, 14e-12)]
+    assert model_fit.fit_cout(runs2, 5.0) == pytest.approx(14e-12, rel=0.01)
+    # unequal runs in both orders give their mean
+    mixed = [slew_run(False, 4e-3, 7e-12), slew_run(True, -4e-3, 9e-12)]
+    assert model_fit.fit_cout(mixed, 5.0) == pytest.approx(8e-12, rel=0.01)
+    assert model_fit.fit_cout(mixed[::-1], 5.0) == pytest.approx(8e-12, rel=0.01)
+    # the current's sign swapped: OUT would wait on a diode, not slew
+    swapped = [(t, v, -i, r) for t, v, i, r in runs]
+    with pytest.raises(FitError):
+        model_fit.fit_cout(swapped, 5.0)
+
+
+def test_cout_garbled_fails():
+    t, v, i, r = slew_run(False, 4e-3, 7e-12)
+    with pytest.raises(FitError):  # never reaches 0.4 of PVDD
+        model_fit.fit_cout([(t, np.maximum(v, 2.5), i, r)], 5.0)
+    with pytest.raises(FitError):  # no current
+        model_fit.fit_cout([(t, v, 0.0, r)], 5.0)
+    with pytest.raises(FitError):  # runs a factor of 2 apart
+        model_fit.fit_cout([slew_run(False, 4e-3, 7e-12), slew_run(True, -4e-3, 14e-12)], 5.0)
+    with pytest.raises(FitError):
+        model_fit.fit_cout([], 5.0)
+
+
+def test_hbridge_supply_deck():
+    deck = model._hbridge_deck(-0.1)
+    assert ".param dpv=-0.1\n" in deck and ".param dpv=0\n" not in deck
+    # the slew runs are cut, the dead-time runs and the deck's end stay
+    assert "tran 0.05n 60n" not in deck and "wrdata model_hbridge_5.dat" not in deck
+    assert "wrdata model_hbridge_4.dat" in deck
+    assert deck.rstrip().endswith(".endc\n.end")
+    text = (Path(model.ROOT) / "benches" / "model_hbridge.sp").read_text()
+    with pytest.raises(model.BenchError):  # no dpv line to set
+        model._hbridge_deck(0.1, text.replace(".param dpv=0\n", ""))
+    with pytest.raises(model.BenchError):  # no slew block
+        model._hbridge_deck(0.1, text.replace("* 5 and 6:", "* runs:"))

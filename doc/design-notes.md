@@ -2052,6 +2052,63 @@ commit f9f603f unless a line says otherwise; scratch runs are named as such and 
   and whether the nanosecond edge jitter is the circuit's or the solver's is not separated (a third
   step, or reltol, was not run). Left open in signoff/pending with the bench's figure.
 
+### PSRR at code 168 (R2-4): the bridge's dead time at a DC load current
+With the psrr bench holding code 168 (commit cd7e89b) the model read 62.31 dB against the
+transistors' 54.11 dB at tt (8.20 dB; build/signoff/upsr-psrr0-tt, commit 6c1e739's tree), and
+7-8 dB at the other corners in the run that found it. The cause is not the trim DAC's unit current
+(section "psrr at a 3-sigma trim code"): the output sits at 31 mV, so the two halves' duties differ
+by 0.6 % and about 3.9 mA of DC flows in the load; PVDD's ripple acts on that offset at the bridge
+and VDD's through the triangle's Vpp, and the two nearly cancel. Split by supply (scratch: the
+bench's deck with one source quiet; for the model a copy of model/tb_achene.sv with the ripple on one
+supply, on the same run's fitted parameters):
+
+| 20 kHz part of OUTP - OUTN for 100 mV, tt | PVDD alone | VDD alone | both |
+|---|---|---|---|
+| transistors | 469 uV at 126 deg | 300 uV at -42 deg | 183 uV at 111 deg (bench 197 uV) |
+| model, fits of commit 6c1e739 (COUT 30 pF, TDT fixed) | 306 at 126 | 238 at -47 | 77 at 102 |
+| model, TDT_K -0.155 /V only | 348 at 125 | not run | 119 at 108 |
+| model, TDT_K and COUT 10 pF | 460 at 120 | 275 at -54 | 193 at 111 |
+| model, TDT_K and COUT 7.3 pF (fitted) | 534 at 117 | 305 at -54 | 240 at 105 |
+
+- **Attempt 1 (not kept alone): the dead time's supply slope.** The non-overlap delay is a current
+  from PVDD through a resistor: model_hbridge's deck at PVDD 4.9 / 5.0 / 5.1 V reads TDT 9.779 /
+  9.624 / 9.481 ns at tt (-0.155 of it per volt; ss_cold -0.143, ss_hot -0.145, ff_cold -0.286).
+  With a DC load current one edge of each half waits the dead time and the other does not, so its 20 kHz change is a differential
+  error at the bridge. Fix: model/hbridge.sv's TDT_K, fitted by benches/model.py from the deck at
+  -+0.1 V (model_fit.fit_supply_slope). Alone it took the model's PVDD part from 306 to 348 uV,
+  the whole from 62.3 to 58.5 dB (scratch, 4.4 dB from the transistors). Its bench runs
+  (build/signoff/upsr-psrr1-C) read the hbridge deck after attempt 2's runs had been added in a
+  form that failed (their settings read vectors of the op plot after a transient): transistor
+  figures only, 54.11 dB at tt and 55.72 dB at ss_cold.
+- **Attempt 2: OUT's capacitance in the dead time.** COUT was the model's default, 30 pF, never
+  fitted; it sets how far a small load current slews OUT while both switches are off, and so the
+  area that the dead time takes from a pulse. At 0.3 A (the deck's edges) it does not show. New
+  runs 5 and 6 of model_hbridge.sp at 4 mA: OUT slews linearly at 0.55 V/ns between 0.95 and 0.05
+  of PVDD, 7.3 pF (7.1-7.6 pF over bands from 0.6-0.4 to 0.95-0.05; ss_cold 7.4, ss_hot 7.4,
+  ff_cold 5.9 pF); fitted as HB_COUT (model_fit.fit_cout). With both, the psrr bench (`signoff sim
+  signoff/achene.toml psrr --corner C --samples 0 -j 1 --out build/signoff/upsr-psrr2-C`, the tree
+  of the commit that added them, whose lo and hi hbridge decks still carried the slew runs, cut
+  since: the same TDT) reads
+
+  | corner | transistors, psrr_db (out uV) | model, model_psrr_db (out uV) | model_error_db (limit 3) | small-signal, dB |
+  |---|---|---|---|---|
+  | tt | 54.11 (197.1) | 52.43 (239.1) | 1.68 | 62.78 |
+  | ss_cold | 55.72 (163.6) | 53.89 (202.1) | 1.83 | 64.13 |
+  | ss_hot | 55.40 (169.8) | 55.70 (164.1) | 0.30 | 65.23 |
+  | ff_cold | 56.22 (154.6) | 54.16 (195.9) | 2.06 | 60.99 |
+
+  Kept. The small-signal analysis (psrr_linear) leaves out the dead time, as it says, so it stays
+  near the model's old figure. The stretch row psrr_model_stretch (60 dB, model, gates nothing) is
+  missed now at tt and ss_cold: it was met only while the model missed the transistors' 54 dB.
+  model_agreement is met at the four corners at code 168 (CPU of the model part 25-32 s against
+  13-15 s: the hbridge deck runs three times). The model bench's THD+N at tt moved from 0.0202 to
+  0.0186 % with COUT 7.3 pF, its decks took 29.4 CPU-seconds against 13.4 (signoff sim model,
+  build/signoff/upsr-model2-tt); the other corners' model bench was not rerun.
+- What is left: the model's PVDD part is 14 % over the transistors' (534 against 469 uV) and its
+  VDD part 2 % (305 against 300): the transistor bridge's turn-off is not a step (OUT kicks to
+  5.19 V before it slews) and the dead time's slope is fitted at 0.3 A, not at 4 mA; not separated.
+
+
 ## psrr at a 3-sigma trim code (R2-4)
 
 The psrr bench holds the trim at code 168 (40 LSB above the middle: the 3-sigma raw offset of the
@@ -2064,18 +2121,35 @@ code while it reads the trim DAC's supply path). Runs: `signoff sim signoff/ache
   output's 20 kHz part 235 uV against 61 uV) and 52.91 dB at ss_cold (55.63 at code 128). With the
   unit current from `trimref` (the bandgap's VBG over a res_high_po, a scratch merge of that block):
   54.11 dB at tt (197 uV). The row (>= 50 dB) holds at both, with 2.6-4.1 dB left.
-- **Cause:** at code 168 the DAC carries 40 LSB = 156 nA of differential current into the summing
-  nodes, and the loop holds the output at Rfb times it (31 mV). A 20 kHz ripple on VDD that moves
-  the DAC's unit current by a fraction moves that output by the same fraction: about 140-170 uV of
-  the output for 100 mV of ripple is 0.5-0.55 % of 31 mV, the unit current's 20 kHz supply
-  sensitivity (bias's IB7 or trimref's pfet mirror from VDD; the bias row holds 0.016 % for 100 mV
-  only at DC). The DAC's own difference current at a fixed unit current stays near 440 pA for
-  100 mV at codes 128 and 168 (the model bench's int1 deck, which feeds IBD from an ideal 10 uA).
-- **The model misses it** (model_error_db 9.7 dB at tt, 9.9 at ss_cold): its int1 fit deck feeds the
-  DAC from an ideal current source, so the unit current's supply path is not in INT1_DACG. Next
-  attempt: the fit deck takes IBD from the real source (trimref with the bandgap), and the unit
-  current's 20 kHz supply sensitivity is reduced in the circuit (a filtered or cascoded mirror
-  reference), which would restore the margin the 3-sigma code took.
+- **Cause: the output's 31 mV offset against the bridge's and the triangle's supplies, not the
+  DAC's unit current.** A first reading put it on the unit current (0.5 % of it per 100 mV would
+  give the 140-170 uV); measured, it moves 67 times less. Runs on commit 6c1e739's tree, int1
+  extracted, signoff's headers and .spiceinit (scratch decks, not committed):
+  - AC, 1 V on VDD at 20 kHz, bias, bgr, trimref and trimdac as in the top cell, the DAC's outputs
+    on quiet sources at VDD/2, for 100 mV: VBG 0.0032 % (tt) / 0.0044 % (ss_cold), IOUT 0.0075 % /
+    0.0076 % (trimref's row of the same figure: 0.0075 %), I(IOP) - I(ION) 10.7 / 10.5 pA at code
+    128 and 36.0 / 44.6 pA at code 168 (38.6 / 45.5 pA with the DAC on an ideal 10 uA). The unit
+    current's share at code 168 is 156 nA x 0.0075 % = 12 pA, 2.4 uV at the output.
+  - The psrr bench's whole-driver deck at tt (build/signoff/upsr-psrr0-tt's deck, a 0 V probe in
+    series with IBT): IOUT's 20 kHz part 1.13 nA of 10.0 uA (0.011 %), VBG's 89 uV (0.007 %). The
+    output read 183 uV at 111 deg from the ripple (the bench itself, without the probe: 197 uV).
+  - The same deck with the ripple on one supply (the other source quiet): PVDD alone 469 uV at 126
+    deg, VDD alone 300 uV at -42 deg; they add (as vectors) to the 183 uV. At code 168 with no raw
+    offset to cancel, the loop holds OUTP - OUTN at 31 mV (read: 31.4 mV), a duty difference of the
+    two halves of 0.6 %: PVDD's ripple scales the bridge's output by it (0.62 mV for 100 mV) and
+    VDD's scales the triangle's Vpp (2.02 % for 2 % of VDD, the feed-forward), which takes it back;
+    the loop leaves about half (VDD) and three quarters (PVDD) of each at 20 kHz, and the two do
+    not cancel.
+  The 3-sigma code thus costs PSRR only because the bench holds it without the raw offset it is
+  there to cancel: in a calibrated die the output sits near zero at any code, and what the code
+  adds is the DAC's own difference current (36-45 pA for 100 mV at code 168 on the schematic,
+  about 8 uV). Planting the raw offset that code 168 cancels (for example a 3-sigma OTA offset in
+  int1) would make the bench read the die's case; not done here (the bench is R2-4's as reviewed).
+- **No circuit change.** The finding asked for the unit current's 20 kHz rejection in trimref or
+  bgr to be improved; both are 60-70 times below what the loss needs, so a filter or cascode
+  there would not move psrr. The psrr row (>= 50 dB) holds: 54.11 dB at tt, 55.72 dB at ss_cold
+  (signoff sim psrr, this tree, build/signoff/upsr-psrr1-C).
+- **The model's part:** see "model", "PSRR at code 168".
 
 ## trim reference
 

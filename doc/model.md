@@ -16,7 +16,7 @@ from the model or the schematic/extraction as it says, with the command and comm
 | `int2` | as int1 without switches and DAC, a3, b3, c3, CMFB at VH | `model_int2.sp`: cut like int1: A0, GBW; R3 = Rfb3 and C3 from 1 A into SA |
 | `trigen` | tri = vh_t + u, du/dt = -KSLOPE (v_clk - vh)/(RC) - f/TAU_P, TAU_F df/dt = u - OFS - f, TAU_TRK dvh_t/dt = vh - vh_t: Vpp = 0.4 KSLOPE VDD (the feed-forward) | `model_trigen.sp`: Vpp and mean over 5 periods; the mean's lag behind VH with 100 mV of 20 kHz on VDD |
 | `pwmcmp` | out = (inp - inn > VOS) after TPD_R/TPD_F; crossings interpolated between samples, edges at 1 ps | `model_pwmcmp.sp`: delays at the carrier's 1 V/us (offset folded into them) |
-| `hbridge` | request change -> conducting switch off after TOFF, the other on after TDT more; on: PVDD - RON_H i or PGND - RON_L i; both off: dv/dt = -i/COUT clamped at the diodes (VF); the output is the exact mean over each step | `model_hbridge.sp`: Ron at 0.55 A; edges at +-0.3 A: TOFF (the short delays), TDT (the long ones), VF (the excursion) |
+| `hbridge` | request change -> conducting switch off after TOFF, the other on after TDT (1 + TDT_K (PVDD - VDD0)) more; on: PVDD - RON_H i or PGND - RON_L i; both off: dv/dt = -i/COUT clamped at the diodes (VF); the output is the exact mean over each step | `model_hbridge.sp`: Ron at 0.55 A; edges at +-0.3 A: TOFF (the short delays), TDT (the long ones), VF (the excursion); TDT again at PVDD -+0.1 V: TDT_K; OUT's slew between 0.7 and 0.4 of PVDD at 4 mA: COUT |
 | `vcm` | VCM: K_VCM VDD through R_VCM into the board's C_BYP (A = abs(1 + j w R_VCM C_BYP), about 12600 at 20 kHz); VH: K_VH VDD through TAU_VH | `model_vcm.sp`: ratios; R_VCM from abs(VCM/VDD); TAU_VH from VH's phase |
 | `achene` | the top cell's wiring; RUN_HOLD = 1 holds calctl's RUN outputs (as benches/run_hold.v), 0 runs rtl/calctl.sv | |
 | `tb_achene` | the board: supply through 50 mohm with 10 uF + 10 mohm (PVDD) and 1 uF (VDD); inputs on VCM; 8 ohm + 40 uH | |
@@ -126,6 +126,27 @@ bin. With the transient's largest step at 10 ns instead of 50 ns the transistors
 model is clean (no bursts; 65.50 dB at model steps of 5, 2.5 and 1.25 ns). Whether the jitter is
 the circuit's or the solver's is not separated. signoff/pending keeps the row with the bench's
 figure (doc/design-notes.md, "model", the three attempts).
+
+### At trim code 168 (R2-4)
+
+Since commit cd7e89b the psrr bench holds code 168 with no raw offset to cancel, so the output sits
+at 31 mV and about 3.9 mA of DC flows in the load. PVDD's ripple then acts on that offset at the
+bridge and VDD's through the triangle's Vpp; they nearly cancel, and what is left depends on the
+dead time: with a DC load current one edge of each half waits it, and OUT's own capacitance sets
+how far the current slews OUT meanwhile. The model fits both (hbridge: TDT_K, COUT; its default
+COUT of 30 pF read the PVDD part 35 % low at tt). `signoff sim signoff/achene.toml psrr --corner C
+--samples 0 -j 1` (build/signoff/upsr-psrr2-C, the tree of the commit that added the two fits):
+
+| 20 kHz, 100 mV on VDD and PVDD, code 168 | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| transistors, psrr_db | 54.11 | 55.72 | 55.40 | 56.22 |
+| model, model_psrr_db | 52.43 | 53.89 | 55.70 | 54.16 |
+| model_error_db (limit 3) | 1.68 | 1.83 | 0.30 | 2.06 |
+| small-signal, dB (no dead time in it) | 62.78 | 64.13 | 65.23 | 60.99 |
+| fitted TDT_K (1/V) / COUT (pF), from the hbridge deck | -0.155 / 7.32 | -0.143 / 7.36 | -0.145 / 7.43 | -0.286 / 5.93 |
+
+The table above at code 128 is kept as its record; those runs had COUT at 30 pF. Design notes,
+"model" and "psrr at a 3-sigma trim code", hold the split by supply and the attempts.
 
 ## Longer records (make model-records)
 
