@@ -2087,8 +2087,8 @@ supply, on the same run's fitted parameters):
   of PVDD, 7.3 pF (7.1-7.6 pF over bands from 0.6-0.4 to 0.95-0.05; ss_cold 7.4, ss_hot 7.4,
   ff_cold 5.9 pF); fitted as HB_COUT (model_fit.fit_cout). With both, the psrr bench (`signoff sim
   signoff/achene.toml psrr --corner C --samples 0 -j 1 --out build/signoff/upsr-psrr2-C`, the tree
-  of the commit that added them, whose lo and hi hbridge decks still carried the slew runs, cut
-  since: the same TDT) reads
+  of commit 1d58609, whose lo and hi hbridge decks still carried the slew runs, cut in that
+  commit: the same TDT) reads
 
   | corner | transistors, psrr_db (out uV) | model, model_psrr_db (out uV) | model_error_db (limit 3) | small-signal, dB |
   |---|---|---|---|---|
@@ -2103,7 +2103,7 @@ supply, on the same run's fitted parameters):
   model_agreement is met at the four corners at code 168 (CPU of the model part 25-32 s against
   13-15 s: the hbridge deck runs three times). The model bench's THD+N at tt moved from 0.0202 to
   0.0186 % with COUT 7.3 pF, its decks took 29.4 CPU-seconds against 13.4 (signoff sim model,
-  build/signoff/upsr-model2-tt); the other corners' model bench was not rerun.
+  build/signoff/upsr-model2-tt, commit 1d58609); the other corners' model bench was not rerun.
 - What is left: the model's PVDD part is 14 % over the transistors' (534 against 469 uV) and its
   VDD part 2 % (305 against 300): the transistor bridge's turn-off is not a step (OUT kicks to
   5.19 V before it slews) and the dead time's slope is fitted at 0.3 A, not at 4 mA; not separated.

@@ -135,7 +135,8 @@ bridge and VDD's through the triangle's Vpp; they nearly cancel, and what is lef
 dead time: with a DC load current one edge of each half waits it, and OUT's own capacitance sets
 how far the current slews OUT meanwhile. The model fits both (hbridge: TDT_K, COUT; its default
 COUT of 30 pF read the PVDD part 35 % low at tt). `signoff sim signoff/achene.toml psrr --corner C
---samples 0 -j 1` (build/signoff/upsr-psrr2-C, the tree of the commit that added the two fits):
+--samples 0 -j 1` (build/signoff/upsr-psrr2-C, commit 1d58609's fits; its PVDD -+0.1 V hbridge
+decks still carried the two slew runs, cut in that commit: the same TDT):
 
 | 20 kHz, 100 mV on VDD and PVDD, code 168 | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
