@@ -23,17 +23,17 @@
 
 * case D
 VDDD vddd 0 {vdd}
-XBD vddd 0 vbgd bgr
+XBD vddd 0 vbgd rdyd bgr
 CLD vbgd 0 1p
 .ic v(xbd.vg)={vdd} v(xbd.vc)={vdd} v(xbd.va)=0 v(xbd.vb)=0 v(xbd.e2)=0 v(vbgd)=0 v(xbd.e3)=0
 + v(xbd.vt)=0 v(xbd.d1)=0 v(xbd.v1)=0 v(xbd.vs)=0
 * case A
 VDDA vdda 0 DC {vdd} PWL(0 0 {tramp_a} {vdd})
-XBA vdda 0 vbga bgr
+XBA vdda 0 vbga rdya bgr
 CLA vbga 0 1p
 * case C
 VDDC vddc 0 DC {vdd} PWL(0 0 {tramp_c} {vdd})
-XBC vddc 0 vbgc bgr
+XBC vddc 0 vbgc rdyc bgr
 CLC vbgc 0 1p
 
 .save v(vbgd) v(vbga) v(vbgc) v(vdda) i(VDDD)

@@ -53,7 +53,7 @@ VP pv 0 {vdd}
 * VREF: the gate-drive rails' reference, the bandgap as in the top cell, on its own copy of the
 * supply (the PVDD sensors read the halves alone)
 VR vr 0 {vdd}
-XR vr 0 vref bgr
+XR vr 0 vref rdy bgr
 VPA pv pva 0
 VPB pv pvb 0
 VEN ens 0 pwl(0 {vdd} 1 {vdd})

@@ -12,7 +12,7 @@ VP pv 0 {vdd}
 * VREF: the gate-drive rails' reference, the bandgap as in the top cell, on its own copy of the
 * supply (the PVDD sensors read the halves alone)
 VR vr 0 {vdd}
-XR vr 0 vref bgr
+XR vr 0 vref rdy bgr
 VEN ens 0 {vdd}
 REN ens en 50
 VIN is 0 pwl(0 0 10n 0 11n {vdd} 111n {vdd} 112n 0)

@@ -112,7 +112,7 @@ XDSIGN VDD DVDD 0 sign5 signd lsdn
 XBIAS VDD 0 en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD 0 VCM VH vcm
 * the bandgap, as in the top cell: the bridge halves' gate-drive clamp (VREF)
-XBGR VDD 0 vbg bgr
+XBGR VDD 0 vbg bgrdy bgr
 * bias outputs of the blocks left out: int2's OTA (L = 2, W = 4), trigen and the pwmcmps (L = 1, W = 5)
 XLIB2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLIB3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

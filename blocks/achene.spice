@@ -27,7 +27,7 @@
 XBCLK CLK VSS VSS DVDD DVDD clkd sky130_fd_sc_hd__buf_2
 XBEN EN VSS VSS DVDD DVDD end sky130_fd_sc_hd__buf_2
 XBMUTE MUTE VSS VSS DVDD DVDD muted sky130_fd_sc_hd__buf_2
-AIN [end muted signd DVDD DVDD clkd] [d_en d_mute d_sign d_pok d_vok d_clk] achene_lin
+AIN [end muted signd pokd vokd clkd] [d_en d_mute d_sign d_pok d_vok d_clk] achene_lin
 * in = {vok, pok, sign, mute, en, clk}; out = {rst2, done, bren, run, rst1, trim[7:0]}
 * (MSB first, as d_cosim maps a vector port)
 ACAL [d_vok d_pok d_sign d_mute d_en d_clk]
@@ -63,14 +63,21 @@ XUT3 DVDD VDD VSS b_t3 t35 lsup
 XUT2 DVDD VDD VSS b_t2 t25 lsup
 XUT1 DVDD VDD VSS b_t1 t15 lsup
 XUT0 DVDD VDD VSS b_t0 t05 lsup
-* 5 V -> 1.8 V: the sign comparator's decision
+* 5 V -> 1.8 V: the sign comparator's decision, and pgood's POK and VOK
 XDSIGN VDD DVDD VSS sign5 signd lsdn
+XDPOK VDD DVDD VSS pok5 pokd lsdn
+XDVOK VDD DVDD VSS vok5 vokd lsdn
 
 * ---- references ----
 XBIAS VDD VSS en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD VSS VCM VH vcm
-* bandgap: VBG sets the bridge halves' gate-drive clamp (VREF)
-XBGR VDD VSS vbg bgr
+* bandgap: VBG sets the bridge halves' gate-drive clamp (VREF) and pgood's thresholds; RDY is its
+* core's ready flag
+XBGR VDD VSS vbg bgrdy bgr
+* supply supervision (UVLO, DVDD, bandgap ready, VCM window) and the VCM pin's precharge
+XPG VDD VSS DVDD vbg bgrdy VCM pok5 vok5 pgref pgood
+* the precharge runs while calctl holds the bridge off (bren low: IDLE, EN low or POK low)
+XPRE VDD VSS VCM pgref bren5 vcmpre
 
 * ---- loop: integrators, triangle, comparators ----
 XINT1 VDD VSS ib1 ib7 INP INN VCM OUTP OUTN run5 bren5 rst15 t05 t15 t25 t35 t45 t55 t65 t75 o1p o1n int1
@@ -104,6 +111,12 @@ CWT5 t55 VSS 20f
 CWT6 t65 VSS 20f
 CWT7 t75 VSS 20f
 CWSIGN5 sign5 VSS 20f
+CWPOK5 pok5 VSS 50f
+CWVOK5 vok5 VSS 50f
+CWPOKD pokd VSS 20f
+CWVOKD vokd VSS 20f
+CWBGRDY bgrdy VSS 20f
+CWPGREF pgref VSS 30f
 CWIB1 ib1 VSS 30f
 CWIB2 ib2 VSS 50f
 CWIB3 ib3 VSS 50f

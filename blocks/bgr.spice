@@ -39,7 +39,7 @@
 * 11.7-17.5 uA at the corners (signoff sim bgr).
 * Later loads (pgood's UVLO, the trim DAC's VBG/R) take a buffer or another copy of the output
 * branch (MP3, MPC3, R2, Q3): VBG itself is a 170 k source.
-.subckt bgr VDD VSS VBG
+.subckt bgr VDD VSS VBG RDY
 * ---- pfet mirror: one unit W/L = 8/8 (two fingers) for every branch (3.1 uA, Vdsat 0.36 V); 64 um2
 * for matching (MP3 against MP1 moves VBG by 0.53 V x their current error) and L = 8 um for output
 * resistance; bodies on VDD. Cascodes W/L = 8/1 (Vdsat 0.16 V) ----
@@ -117,6 +117,22 @@ XMNL2 V1  D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4 nf=1 ad=1.16 as=1.16
 XMN2S VC  V1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
 * CC: the loop's dominant pole at V1, 2 pF (32 x 32 um MIM)
 XCC   V1  VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* ---- ready flag (for pgood) ----
+* RDY is high while the core regulates. There V1 rests at D1. MRDN (gate V1) and MRRN (gate D1) are
+* one size, a quarter of a load unit's W at its L (0.39 uA each at D1); MRRN's current, mirrored twice
+* (MRRP -> MRDP), pulls RDY up against MRDN: RDY sits near VDD while V1 is below D1 + n VT ln 2
+* (about 24 mV at 27 C; V1 - D1 is -2 mV in regulation). Below about 3.6-3.85 V of VDD the master
+* branch runs out of headroom (VC, about 3.6 V below VDD, reaches VSS): the amplifier's output V1
+* climbs 0.4-1.2 V above D1 while VBG sags to 0.4-1.1 V, and MRDN pulls RDY down. So RDY is what tells
+* a sagging VBG from a good one: against a sagging VBG, pgood's UVLO would read a 3 V supply as good.
+* A ratio of 8 instead of 2 let hot corners (ss and ff, 125 C) read ready from 2.9-3.2 V, where V1's
+* overdrive on the long, narrow MRDN did not beat eight times MRRN's current (scratch runs).
+* V1 also passes its operating point during the start's overshoot. In the zero-current state RDY is
+* undriven: pgood reads VBG itself there. 0.8 uA in regulation.
+XMRRN RRY D1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRRP RRY RRY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRDP RDY RRY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRDN RDY V1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- start-up ----
 * MS2A-D: weak pull-up of VS, four minimum-width L = 20 um pfets in series (the model's longest),
 * about 1 uA
