@@ -10,14 +10,28 @@
 #                  with m (scripts/merge_extracted.py): build/merged/int1.spice
 #   make trtol1    outside CI: cal on mismatch seeds 1 to 9 and tone at tt with XSPICE's trtol at 1
 #                  instead of CI's 7 (architecture, "Numerics"); records in build/signoff/trtol1-*
+#   make logic     calctl's bench around the real-number model and its reset test in Icarus
+#                  (benches/logic.py, the logic bench's command): build/logic
+#   make flow      calctl through the kit's stock OpenROAD-flow-scripts on sky130_fd_sc_hd (flow/run.py,
+#                  the flow bench's command): work folder build/flow, figures from the flow's reports
 #   make crossings outside CI: every block bench once at each crossing of signoff/crossings.toml
 #                  (specification, "crossings"), one signoff sim a case into build/signoff/xing-CASE
 #                  (hbwidth on 2 seeds into xing-CASE-hbwidth); the table doc/crossings.md
+#   make coldhot   outside CI: DR8's cold-to-hot run (signoff/coldhot.toml, benches/coldhot.py): cal at
+#                  27 C on mismatch seeds 1 to COLDHOT_SAMPLES at tt, then each seed's code held from
+#                  RUN at 27 C and at 85 C; records in build/signoff/coldhot
+#   make currents  outside CI: each block's supply current in the whole driver in RUN, inputs at VCM
+#                  (signoff/currents.toml, benches/currents.py) at the four corners, into
+#                  build/signoff/currents-CORNER; the datasheet's block-current table
+#   make model-records  outside CI: the model bench at CORNER (default tt), then the real-number
+#                  model's THD+N against power (10 mW to clipping) and PSRR against frequency
+#                  (100 Hz to 20 kHz) with its fitted parameters (scripts/model_records.py):
+#                  build/model-records-CORNER/*.csv and doc/model_records.png
 SHELL := /bin/bash
 PYTHON ?= python3
 RTL := rtl/calctl.sv rtl/calctl_cosim.sv
 
-.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings clean
+.PHONY: all rtl layout extracted layout-png demo test pytest signoff trtol1 crossings currents coldhot logic flow model-records clean
 all: rtl layout extracted
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,7 +80,7 @@ trtol1: rtl
 # against transistors). Each case's log ends with signoff sim's exit status (1 when a row is missed);
 # the run goes on through every case, and scripts/crossings.py gathers signoff's row lines.
 XING_CASES := ss_cold_hv ff_hot_lv ff_cold_rchigh ss_cold_rclow ss_hot_rclow
-XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr
+XING_BENCHES := int1 int2 trimdac trigen pwmcmp hbridge startup signcmp lsup bgr trimref
 crossings: extracted
 	mkdir -p build/signoff
 	$(PYTHON) scripts/crossings.py stamp build/signoff/xing-stamp.txt
@@ -82,12 +96,38 @@ crossings: extracted
 	$(PYTHON) scripts/crossings.py table signoff/crossings.toml build/signoff build/signoff/xing-stamp.txt \
 	  doc/crossings.md $(XING_CASES)
 
+CURRENT_CORNERS := tt ss_cold ss_hot ff_cold
+currents: rtl extracted
+	@for corner in $(CURRENT_CORNERS); do \
+	  signoff sim signoff/currents.toml currents --corner $$corner --samples 0 -j 1 \
+	    --out build/signoff/currents-$$corner || exit 1; \
+	done
+
+COLDHOT_SAMPLES ?= 3
+coldhot: rtl extracted
+	signoff sim signoff/coldhot.toml coldhot --corner tt --samples $(COLDHOT_SAMPLES) -j $(J) \
+	  --out build/signoff/coldhot
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
+# The model's longer records at one corner; MISMATCH: a1,b1,c1,a3,b3,c3 (fractions) for the PSRR
+# sweep, by default the psrr bench's 3-sigma values at tt (scripts/model_records.py)
+CORNER ?= tt
+model-records:
+	signoff sim signoff/achene.toml model --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model-records-$(CORNER)
+	$(PYTHON) scripts/model_records.py build/signoff/model-records-$(CORNER)/spec/model/$(CORNER)/tone/params.svh \
+	  build/model-records-$(CORNER) $(if $(MISMATCH),--mismatch $(MISMATCH)) --plot doc/model_records.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout extracted
 	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/crossings.toml) continue;; esac; \
+	  case $$config in *.limits.toml|*/crossings.toml|*/currents.toml|*/coldhot.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 

@@ -17,7 +17,7 @@ set against the bandgap `bgr`, so the power switches' gates stay inside their do
 it calibrates in 311 us to within 0.55 mV (0.76 mV over 20 mismatch seeds), plays the 1 kHz tone at
 0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 55.6-66.5 dB of PSRR and 87-92 %
 efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met or not
-built yet, all in `signoff/pending`: the real-number model, the logic's own bench and flow, pgood,
+built yet, all in `signoff/pending`: the real-number model, pgood, calctl's power-on reset (R3-2),
 and CI's CPU budget.
 
 ## Block diagram
@@ -35,7 +35,8 @@ and CI's CPU budget.
 
 Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
 `int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge` (with `gdrail`, its gate-drive rails),
-`bias`, `vcm`, `lsup`, `lsdn`, `bgr`; the top cell
+`bias`, `vcm`, `lsup`, `lsdn`, `bgr`, `trimref` (the trim DAC's unit current, 2 VBG over a
+res_high_po like Rfb's); the top cell
 `achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.
@@ -70,9 +71,9 @@ CI prints.
 | int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 98.7 (ss_cold) / 66.5 deg (ff_cold) | met |
 | trigen phase margin | >= 60 deg | | 85.9 deg (ss_hot) | met |
 | bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
-| THD+N at 1 kHz, 0.5 W, model | <= 0.1 % | | | open: model is step 3 |
-| model agreement on PSRR | <= 3 dB | | | open: model is step 3 |
-| logic bench, flow violations and slack | 0 / 0 / >= 0 ns | | | open: step 3 |
+| THD+N at 1 kHz, 0.5 W, model (doc/model.md; signoff sim, commit f9f603f) | <= 0.1 % | 0.020 % | 0.022 % (ff_cold) | met |
+| model agreement on PSRR (doc/model.md; signoff sim psrr, commits f9f603f, bd932fa) | <= 3 dB | 0.59 dB | 9.87 dB (ss_cold) | open (pending) |
+| logic bench failures; flow violations, setup and hold slack (slow and fast, 5 % derate) | 0; 0, >= 0, >= 0 ns | 0; 0, 99.37 ns, 0.159 ns | | met (`signoff sim`, commit e2daea0, RTL and model; 13 listed misses, R3-2) |
 
 Project rows (the review's answers and the blocks' own limits, same run):
 
@@ -103,6 +104,16 @@ Project rows (the review's answers and the blocks' own limits, same run):
 | bandgap VBG over -40..125 C at the corner's process and supply | <= 1 % | 0.405 % (ff_cold) | met |
 | bandgap VBG change from 4.5 to 5.5 V | <= 0.2 % | 0.0058 % (ss_hot) | met |
 | bandgap supply current | <= 50 uA | 17.5 uA (ss_hot) | met |
+
+Added after that run, not yet in a CI run: the trim DAC's unit current from the bandgap (`trimref`,
+R2-4). From `signoff sim signoff/achene.toml trimref --corner C --samples 0 -j 1` at the four
+corners on commit c705e13 (schematic): the trim step at int1's output (ILSB x Rfb) within 0.62-0.66 %
+over -40..125 C (row 1.5 %; the constant-gm unit current it replaces drifted from x0.72 to x1.46 of
+its 25 C value) and 0.03-0.09 % over 4.5-5.5 V (1.5 %), the span 198.1-199.3 mV at the output
+(196-220 mV), the reference's phase margin 84.3-87.1 deg (60), its off current at most 0.40 nA (10)
+and its start 1.35-2.66 us after EN (20): all met. `cal` at tt and `trim` on seeds 1-2 with it met
+their rows (offset 0.017 mV, code 128; 0.52-0.72 mV). Design notes, "trim reference";
+`doc/trimref.png`.
 
 The power switches' gate row is met by clamped rails for hbridge's last driver stages
 (`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's
@@ -202,7 +213,8 @@ from build/layout/int1.gds of `make layout`); marker layers hidden.
 Tools the project needs: `signoff` (the sign-off command installed on this machine; only its last
 line SIGNOFF PASS means signed off, and SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`), ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (`ivlng`), the SKY130 kit
-under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, scipy and matplotlib
+under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), Yosys, OpenROAD and KLayout with
+OpenROAD-flow-scripts in `$FLOW_HOME` (calctl's flow), and Python 3 with numpy, scipy and matplotlib
 (`requirements.txt`); the layout's PNG and its tests use a Python with KLayout's module (`$PYTHON_EXE`).
 
 - `make demo`: the main job. Builds the logic for d_cosim, runs the `cal` and `tone` benches at
@@ -222,10 +234,19 @@ under `$PDK_ROOT`, GNU make, Magic 8.3 (the layout), and Python 3 with numpy, sc
   (nominal and seeds 1-3, tone; seed 9 from a copy of a run's header), on the schematic; figures in
   the design notes ("Session 4: the merged design at tt, trtol 1"). At seed 9 trtol 1 and 7 agree
   within 0.006 mV of offset and on the code, and the tone's gain within 0.003 %.
+- `make logic`: calctl's bench around the real-number model and its reset test in Icarus
+  (`benches/logic.py`, the `logic` bench; 44 cases, about 15 CPU-seconds). `make flow`: calctl
+  through the stock OpenROAD-flow-scripts on sky130_fd_sc_hd, slow and fast (`flow/run.py`, the
+  `flow` bench; about 2 CPU-minutes, work folder build/flow). Both run in `make test` too.
 - `make crossings` (outside CI): every block bench once at the five crossings of
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
   `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 20 minutes on 2 cores.
+- `make coldhot` (outside CI; `J=2` runs two at a time): DR8's cold-to-hot run
+  (`signoff/coldhot.toml`, `benches/coldhot.py`): the whole driver calibrated at 27 C on mismatch
+  seeds 1 to `COLDHOT_SAMPLES` (3) at tt, then each seed's code held from RUN at 27 C and at 85 C
+  (`benches/hold.sp`, trtol 1); about 8 CPU-minutes a seed; figures in the design notes ("trim
+  reference").
 
 Benches (`benches/`, plain ngspice decks; `signoff/achene.toml` lists them): `cal` (EN, START,
 calibration, unmute, with the real calctl; also on 5 fixed mismatch seeds and with CLK at 45 and 55 %
@@ -235,7 +256,8 @@ duty), `tone` (from RUN: a bench module, `benches/run_hold.v`, holds calctl's RU
 tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, calctl and the two real
 bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 on its extraction, cut at its
 OTA's gates by `benches/int1.py`, also its loaded gain at the operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
-`trimdac`, `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
+`trimdac`, `trimref` (the trim step at int1's output over -40..125 C and 4.5..5.5 V, the reference's
+loop gain, off current and start), `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point
@@ -250,8 +272,8 @@ decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
-`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `benches/` decks, post scripts and the
-bench logic module, `scripts/` measurements, plots and run times (Python), `tests/` own tests
+`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `flow/` calctl's
+OpenROAD flow, `benches/` decks, post scripts, the bench logic module and calctl's benches (`benches/logic/`), `scripts/` measurements, plots and run times (Python), `tests/` own tests
 (`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
 the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table
 (`design_review.rst`), the CI run's table (`results.md`) and plots.

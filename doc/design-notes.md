@@ -1854,3 +1854,367 @@ The unmute and RUN period means are in the plot (doc/cal_tt.png). Nothing outsid
 The cal fix above (pass 1 at pivrel 1e-2) mends the bench's numerics, not the bandgap: the
 bandgap's own start-up is judged by its bgr rows, and the start check keeps the transient on the
 operating point found.
+
+## Whole driver: block currents (currents bench)
+
+`benches/currents.py` (signoff/currents.toml, `make currents`, outside CI) gives each instance of the
+top cell its own zero-volt sensor on each supply in the bench's copy of the netlist and averages
+them over 10 carrier periods in RUN with the inputs at VCM. Failures met while building it
+(commit de5b169's parent, tt, int1 extracted):
+- **The operating point with EN low failed with the sensors in** ("Too many analog/event-driven
+  solution alternations" after gmin and source stepping and two transient operating points, 226 s
+  of CPU), where the same circuit without them converges in every CI run. 61 zero-volt sources
+  changed nothing physical, only the matrix's structure and KLU's pivots: the whole driver's
+  operating point with EN low sits close to the edge of what the solver finds. This is the same
+  symptom as the failing mismatch draws of the third review (R3-6), and is noted here for that
+  work. Fix for this bench only: pass 1 solves the circuit without the sensors, and the transient
+  with them starts from that point (the start check holds it there).
+- **"doAnalyses: out of memory" at the transient's start.** With every device behind a sensor, the
+  board's VDD and DVDD pins became nodes between ideal sources only, and a nodeset on such a node
+  stops KLU (benches/settled.py says the same of the bench's icm). Fix: the bench drops the
+  nodesets of those two pins (`isolated_nodesets`, with a test).
+- The sensors add up to the pins' own currents within 1 % + 1 uA, or the bench fails: at tt
+  1.2005 mA in all (VDD 923 uA, PVDD 277 uA, DVDD 0.02 uA) against cal's 1.19 mA idle current in
+  the CI run of 74c9b1d. 78 CPU-seconds at tt.
+
+## calctl
+
+calctl (rtl/calctl.sv) is unchanged by the work below: its bench, reset test and flow found no bug
+to mend. Figures from `python3 benches/logic.py`, `python3 flow/run.py` and `signoff sim
+signoff/achene.toml logic|flow --corner tt -j 1` on commits db17312 and e2daea0 (the RTL and the
+real-number model of the calibration path, model/int1.sv, trimdac.sv, signcmp.sv; no transistors),
+and a clean clone of e2daea0 (2026-12-21).
+
+### The flow (flow/config.mk, flow/constraint.sdc, flow/run.py; bench `flow`)
+- The kit's stock OpenROAD-flow-scripts on sky130_fd_sc_hd, SystemVerilog through Yosys's built-in
+  slang frontend, CORNERS = slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V: the kit has no 125 C
+  view; DVDD is 1.62-1.98 V), HOLD_SLACK_MARGIN 0.1 ns, 5 % early and late derates in the SDC.
+  The SDC: 4 us clock at 50 % with 250 ns of setup uncertainty (the 45-55 % duty moves the falling
+  edge by 200 ns, plus 50 ns of jitter); sign timed against the rising edge; en, mute, pok and vok
+  asynchronous (two-flop synchronisers): a 100 ns path bound from the pin, no hold check.
+- 168 cells after synthesis (32 flops), 242 instances after the flow (23 timing-repair buffers),
+  die 68 x 68 um at 40 % utilisation.
+- Figures (extracted parasitics of the routed block, OpenRCX): violations 0 (routing DRC, antenna
+  nets and pins, placement, slew, capacitance, fanout, setup and hold counts, flow errors);
+  setup_slack_ns 99.37 (slow: the 100 ns bound on mute; the worst clocked path, the rst1 output,
+  1147.6 ns; recovery 1949.5 ns); hold_slack_ns 0.159 (fast: mute's synchroniser, flop to flop;
+  slow 0.635). Each corner's worst endpoints come from a hook in the flow's final report
+  (flow/corners.tcl, POST_FINAL_REPORT_TCL), checked against the flow's own worst slacks.
+- Run time: 125 CPU-seconds (113 user, 12 system), 98 s on 2 cores (NUM_CORES=2), from nothing in
+  the run folder.
+- **The stock global route drops a clock's waveform.** A first SDC gave the clock 45 % high time
+  (-waveform); ORFS's global-route step (write_ref_sdc.tcl, which writes a reference SDC) recreates
+  the clock with its period alone, so from 5_1_grt.sdc on the clock was at 50 %. Fix: no
+  waveform; the duty's 200 ns are setup uncertainty on every path.
+- **check_setup listed the synchronisers' first flops as unconstrained** while the asynchronous
+  inputs had only the path bound. Fix: a zero input delay on them as well, the bound overriding it.
+
+### The reset test (benches/logic/reset_tb.sv)
+Every register starts unknown (Icarus's X; nothing preset). After a reset has been applied no
+output (trim, rst1, run, rst2, bren, done) may be X or Z through START, the 8 steps and into RUN.
+The check is armed 1 ns after EN's falling edge (or pok's), or, where EN is low from time zero and
+has no edge, 1 ns after the first rising CLK edge, and from then reads the outputs at that instant
+and at every change. With EN low from time zero the RTL's clear, written on EN's falling edge,
+sees no edge; the flops clear at the first rising edge, where en_sync loads 0 and rst_n falls (a
+real flop's clear is a level). Cases: EN falling with CLK running, with CLK stopped from power-up,
+after 20 clocks with EN high from power-up, EN low from time zero; all pass. pok low from time zero
+and pok falling after EN-high power-up leave rst1, run, rst2 unknown (pok is a synchronous input,
+trim and int1's release flops are not cleared by it): listed misses until R3-2.
+
+### The bench around the model (benches/logic/cal_tb.sv, benches/logic.py; bench `logic`)
+calctl drives model/int1.sv (its trim DAC inside) and model/signcmp.sv as in the top cell. The
+offset to trim is a DC difference FBP - FBN (x LSB needs code 128 + x through Rfb alike in CAL
+and RUN). A reference successive approximation on the DAC's own equation with the half cell gives
+the expected code; int1's ramp in RUN gives the residual. Invariants held in every case: rst2 =
+not run; run only with bren and done; int1 released only with the bridge on; trim still while
+int1 integrates; releases at rising edges, returns into reset at falling ones during a
+calibration; no unknown output. Each calibration: 17 rising edges from the bridge's start to the
+first release (16 of START, 1 reset clock), 8 releases 7 periods apart, each low 6.5 periods,
+DONE 7 periods after the 8th, DONE within 350 us of EN (311 us).
+Cases (44, 636 checks): offsets at codes (128, 165, 91, 255, 0) and between (165.3, 91.7, 128.45,
+128.55, 0.4), beyond the range both ways; a DAC build with a 1.5 LSB step at mid code (E7 =
+0.5/128), offsets inside and beside it (residual up to 0.60 LSB against 1.0); EN again after RUN;
+EN falling in START, CAL and RUN; pok falling in IDLE, START, CAL, MUTED and RUN; vok late, vok
+falling in CAL; MUTE held through CAL then falling after the offset moved (DR8: DONE low, 8 steps,
+the new code, RUN within 60 clocks), MUTE rising in RUN, a MUTE pulse inside CAL; CLK stopped
+100 us in START, mid-step, in MUTED and in RUN (no output moves; it goes on after); power-up in
+each legal state with EN high (R3-2, the registers forced for 1 ps).
+- Result: failures 0, 13 listed misses, all R3-2 (signoff/pending: logic_powerup): started in
+  START the bridge is on for 10 rising edges before the first release, not 17 (a short START); in
+  CAL 5 releases then DONE with code 127 for 173; in MUTED DONE is high at power-up and the code stays 90; in RUN
+  DONE and RUN at power-up with code 195. Power-up in IDLE passes.
+- Run time: 14 CPU-seconds for all cases (the model at 10 ns steps).
+- A scratch mutation run (each edit of rtl/calctl.sv alone, not kept): the SAR bit cleared on the
+  wrong sign 76 failures, sign inverted 76, 8 clocks a step 68, 7 steps 75, LSB never tried 36,
+  START 15 clocks 33, MUTE's re-trim removed 8, vok ignored 2, RUN ignoring MUTE 5, int1 held in
+  reset in RUN 15. The planted fault is the LSB one (tests/faults/calctl_last_bit.patch).
+- **START of 15 clocks passed the first bench.** It asked for at least 16 periods of bridge before
+  the first release, which the reset clock of step 0 made up. Fix: exactly 17 rising edges (16
+  of START, 1 of reset), counted as edges so that a stopped CLK in START does not stretch them.
+- **An exact tie failed the code check.** At an offset of -17.5 LSB the trial code 111 gives a zero
+  ramp, and the model's rounding decided either way (110 against the reference's 111). Fix: offsets
+  keep at least 0.05 LSB from a decision (-17.3).
+- **Icarus 13 ran every case as the first.** A `case` on a string variable compared nothing
+  (vvp printed "%cmp/u operand width mismatch" and went on, exit status 0), and a `?:` between
+  two $sformatf strings gave an empty string. Fix: if/else on strings; benches/logic.py fails a run
+  on any such error line, on a missing END line or a tally that disagrees with its CHECK lines.
+- Seen, not a fault: MUTE rising in RUN drops run at a rising edge and puts int1 into reset at the
+  next falling edge (rst1 rises only at falling edges), so int1 runs in CAL's configuration for half
+  a period first; the mute_in_run case checks MUTED 4 clocks after MUTE.
+
+## model
+The real-number model (model/, doc/model.md), its bench (benches/model.py, benches/model_*.sp,
+scripts/model_fit.py) and psrr's model part. Figures from `signoff sim signoff/achene.toml model`
+and `... psrr` at each corner (`--samples 0 -j 1`, build/signoff/model-model-C, model-psrr3-C) on
+commit f9f603f unless a line says otherwise; scratch runs are named as such and not committed.
+
+### Calibration path (first part, commit e23eb1f)
+- **An unknown trim code froze int1's states at NaN.** A bench that raised EN before any CLK edge
+  left calctl's outputs unknown (its asynchronous clear is edge-modelled, pending logic_bench), the
+  trim DAC gave NaN for the unknown code, and the integrator's charges kept it after the code was
+  known. Fix: an unknown code gives NaN on purpose (never a silent zero), and int1's states clear
+  while RST is high, as the reset switches clear the capacitors; the bench holds EN low over a CLK
+  edge.
+- **What the model shows of CAL against RUN (model only, not run on transistors):** in CAL R1's outer
+  end sits on VCM through the shunt leg (RSH), in RUN on the input through the series leg (RSW,
+  about 100 ohm), so the OTA's offset current that the trim cancels is VOS/(R1 + RSH) in CAL and
+  VOS/(R1 + RSW) in RUN: the trimmed output keeps about VOS x Rfb x RSH/R1^2, 0.36 mV for 3 mV of
+  VOS at RSH = 1.5 k (the model's default, not fitted). The shunt leg's resistance (nfet W 2, pfet
+  W 4 at VCM) is not measured yet; a scratch run of the model at VOS = 3 mV landed on code 110
+  against the 109 that RUN wants.
+
+### Model
+- **`tri` is a net type in SystemVerilog**: the triangle's ports are `vtri`.
+- **A fixed step alone quantised the PWM**: at the triangle's 1 V/us a 5 ns step is 5 mV of
+  comparator input. The comparators interpolate each crossing and schedule the edge at its time
+  plus the delay (1 ps), the triangle takes the clock's edges at their times, and the bridge gives
+  its exact mean over each step. What is left is the blocks' one-step lag: THD+N at tt 0.0203 % at
+  5 ns, 0.0188 % at 2.5 ns, 0.0182 % at 1.25 ns (scratch, commit 1683738): 5 ns reads high.
+- **int2's amplifier is no one-pole amplifier in its network**: a least-squares pole fit failed on
+  it (residual 1.0): the folded cascode's output resistance against C4 and the summing node's 100 k
+  makes a pole near 1 kHz and a zero near 50 kHz. Fix: A0 from the DC gain, GBW from the stretch at
+  -90 deg above the pole; the model's gain between them is high by up to 4.5 times, at gains over
+  200 (its loop's errors stay under 1/200). The small-signal PSRR with int2's measured gain at 20
+  kHz in place of the one-pole value moved 0.02 dB.
+- **int2's C3 read 19.4 pF from the summing node's admittance**, against 33 pF drawn: the folded
+  cascode's output is no AC short, so C3's far end moved. Fix: the deck writes V(sa) and V(on) for 1 A
+  into sa, and the fit solves 1 = V(sa) G + j w C3 (V(sa) - V(on)): 33.6 pF at tt. int1's C1 the same
+  way: 43.2 pF (its extraction's 40 pF and wiring).
+- **The trim DAC's single bits did not add up**: bit weights measured one at a time gave a 127 to
+  128 carry of 1.54 LSB, while the trimdac bench reads 1.003 LSB: the cells' drains move with the
+  total current. Fix: 16 codes (0, 255, every carry) fitted by least squares; the carries are the
+  deck's own currents (1.001 LSB at tt).
+- **The trigen deck's clock at a fixed 5 V made its mean ride 150 mV on 100 mV of supply ripple**:
+  on the chip the clock comes from lsup, between VSS and VDD. Fix: the clock pattern times v(vdd).
+  Then the triangle's mean lags VH by 1.8 mV at -79 deg for 100 mV (tt), TRI_TAUTRK 0.29 us.
+- **trigen's operating point failed at ss_cold under signoff but not by hand**: signoff's .spiceinit
+  (SPICE_USERINIT_DIR: one thread, `ngbehavior=hsa`) changes ngspice's convergence; with it the op
+  failed in gmin and source stepping and ended in a transient op (VI, the integral servo's state, has
+  no DC path but the servo loop). Fix: nodesets on TRI, VH, S, F, N and VI at VDD/2. Scratch runs
+  that should match signoff set SPICE_USERINIT_DIR to a run folder's spice/ and OMP_NUM_THREADS=1.
+- **signoff runs `python3` from PATH**: without /work/venv/bin first, psrr's import of scipy
+  (scripts/measure.py) failed; CI puts its venv first.
+
+### PSRR agreement
+- **Attempt at tt without int1's supply paths: 61.11 dB against the transistors' 64.26 (3.15 dB).**
+  The model agreed with the small-signal analysis (61.38 dB) and with the architecture's budget
+  (int1's network 75 uV, int2's 57 uV). Scratch transistor runs at tt with one network mismatched
+  at a time (benches/psrr.py's deck, build/model_try/split_*, commit 1683738's tree) did not add up
+  to the full run: subtracting gave a part with no mismatch at all, 64.4 uV at 32 deg, and network
+  parts of 72 uV (int1) and 59 uV (int2) that match the model's 74 and 55 uV within 13 deg. The part
+  without mismatch is the trim DAC's: at code 128 its two outputs answer VDD differently (436 pA of
+  difference for 100 mV at 20 kHz, int1's deck on int1's extraction), 87 uV through Rfb; the OTA's
+  own path is 0.2 nV/mV. Fix: int1's deck applies 1 V of AC to VDD at 20 kHz and the model takes the
+  DAC's difference current (DACG, DACC) and the OTA's input-referred path (PSR, PSRD). Then the
+  model's part without mismatch is 66.2 uV at 32 deg, and tt reads 63.67 against 64.26 dB (0.59 dB);
+  ss_hot 0.15 dB, ff_cold 0.13 dB. The DAC's path is the largest single part of tt's PSRR: it bears
+  on psrr_code (R2-4) too.
+- **ss_cold, attempt 1: 65.49 dB (model) against 55.63 dB (transistors), 9.87 dB.** The transistors'
+  165 uV is not a sum of parts there: scratch runs at ss_cold with no mismatch (71.6 uV at -25 deg),
+  int1's alone (34.3 uV at 103 deg) and int2's alone (91.1 uV at -34 deg) give network parts that
+  do not add up to the full run's 165.5 uV at 49 deg. The carrier-period means of OUTP - OUTN carry
+  0.46-0.60 mV rms besides the 20 kHz line (tt: 0.075 mV), in bursts of +-1-2 mV over two adjacent
+  periods: the bridge halves' edges, 0.2-1.5 ns apart at idle, move by about a nanosecond from
+  period to period. Over the two ripple periods that psrr reads, that reaches the 20 kHz bin.
+- **ss_cold, attempt 2 (model): the dead time's supply path.** The dead time's current comes from
+  PVDD through a resistor (hbridge), so the ripple moves it, most at ss_cold (an estimate: -0.23 of
+  the dead time per volt). Put into the model's bridge at that and at ten times that value
+  (scratch, params of the ss_cold psrr run): 53.1 -> 53.4 and 56.4 uV. Not the cause; not kept.
+- **ss_cold, attempt 3: the transistors' figure against their own time step.** benches/psrr.py's
+  deck at ss_cold with the transient's largest step at 10 ns instead of 50 ns (scratch, the same
+  3-sigma mismatch, signoff's .spiceinit; 314 against 263 ngspice CPU-seconds): 61.89 dB (80.4 uV at
+  100 deg) against the bench's 55.63 dB (165.5 uV at 49 deg), so the model's 65.49 dB (53.1 uV at
+  108 deg, the same at model steps of 5, 2.5 and 1.25 ns) is 3.60 dB from it. At tt the same change
+  moved the transistors' figure by 0.04 dB (64.30 against 64.26). Without mismatch at ss_cold the
+  10 ns step read 68.7 uV at 28 deg (50 ns: 71.6 uV at -25 deg) against the model's 62.6 uV at 22
+  deg, and the bursts stayed (0.46 mV rms of carrier-period means besides the line): at ss_cold the
+  20 kHz figure of a two-period window moves with the solver by more than the 3 dB the row allows,
+  and whether the nanosecond edge jitter is the circuit's or the solver's is not separated (a third
+  step, or reltol, was not run). Left open in signoff/pending with the bench's figure.
+
+## psrr at a 3-sigma trim code (R2-4)
+
+The psrr bench holds the trim at code 168 (40 LSB above the middle: the 3-sigma raw offset of the
+architecture's budget, 31 mV) instead of 128, in the transistor run (benches/run_hold.v's CODE,
+built by the bench with `-Prun_hold.CODE=168`) and in the model's (int1's fit deck holds the same
+code while it reads the trim DAC's supply path). Runs: `signoff sim signoff/achene.toml psrr
+--corner C --samples 0 -j 1`, int1 extracted, every other block schematic.
+- **The 3-sigma code costs about 12 dB of PSRR.** With the DAC's unit current from bias's IB7 (commit
+  a7c5a59's tree): 52.58 dB at tt (64.26 at code 128 in the model's runs of commit f9f603f; the
+  output's 20 kHz part 235 uV against 61 uV) and 52.91 dB at ss_cold (55.63 at code 128). With the
+  unit current from `trimref` (the bandgap's VBG over a res_high_po, a scratch merge of that block):
+  54.11 dB at tt (197 uV). The row (>= 50 dB) holds at both, with 2.6-4.1 dB left. With trimref
+  merged (commit 6c1e739's tree) at the four corners: 54.11 (tt), 55.72 (ss_cold), 55.40 (ss_hot)
+  and 56.22 dB (ff_cold); the model 62.31, 62.74, 62.87 and 61.14 dB.
+- **Cause:** at code 168 the DAC carries 40 LSB = 156 nA of differential current into the summing
+  nodes, and the loop holds the output at Rfb times it (31 mV). A 20 kHz ripple on VDD that moves
+  the DAC's unit current by a fraction moves that output by the same fraction: about 140-170 uV of
+  the output for 100 mV of ripple is 0.5-0.55 % of 31 mV, the unit current's 20 kHz supply
+  sensitivity (bias's IB7 or trimref's pfet mirror from VDD; the bias row holds 0.016 % for 100 mV
+  only at DC). The DAC's own difference current at a fixed unit current stays near 440 pA for
+  100 mV at codes 128 and 168 (the model bench's int1 deck, which feeds IBD from an ideal 10 uA).
+- **The model misses it** (model_error_db 9.7 dB at tt, 9.9 at ss_cold): its int1 fit deck feeds the
+  DAC from an ideal current source, so the unit current's supply path is not in INT1_DACG. Next
+  attempt: the fit deck takes IBD from the real source (trimref with the bandgap), and the unit
+  current's 20 kHz supply sensitivity is reduced in the circuit (a filtered or cascoded mirror
+  reference), which would restore the margin the 3-sigma code took.
+
+## trim reference
+
+`blocks/trimref.spice` (R2-4, DR8): the trim DAC's unit current as 2 VBG over RREF, five
+res_high_po_2p85 units (Rfb's poly and width, l = 432.7 um, 247 k), made outside int1 and fed in at
+IBD, so int1's drawn cell stays as it is. A pfet-input amplifier and a Miller-compensated nfet stage
+drive a follower that holds RREF's top at VBG; the follower's current is the master of a wide-swing
+cascoded pfet mirror whose 2x copy is IOUT (10.0 uA at tt). IB7 (10 uA) biases it and enables it,
+so it is off with the bias block. Bench `trimref` (`benches/trimref.sp`): bias, bgr, trimref and
+trimdac as wired in the top cell, the DAC's outputs held at VDD/2, a copy of Rfb at the same
+temperature, the step ILSB x Rfb at codes 0 and 255 over -40..125 C (5 C steps and 27 C) and
+4.5-5.5 V (0.1 V steps); the loop gain on a second instance of the core broken at the amplifier's
+feedback gate; EN low; the start after EN. Figures from the schematic: `signoff sim
+signoff/achene.toml trimref --corner C --samples 0 -j 1 --out build/signoff/tref-trimref-C`, commit
+c705e13 (rerun on 1b01ecb for the plot's records, same figures); "scratch" marks hand-run decks on
+signoff's headers and .spiceinit.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| IOUT into the DAC (uA) | 10.003 | 9.044 | 8.292 | 11.992 |
+| trim step ILSB x Rfb (mV) / span (mV, row 196-220) | 0.7814 / 199.26 | 0.7767 / 198.06 | 0.7811 / 199.17 | 0.7769 / 198.11 |
+| step over -40..125 C, worst from 27 C (%, row 1.5) | 0.633 | 0.617 | 0.617 | 0.658 |
+| step over 4.5-5.5 V, worst from 5.0 V (%, row 1.5) | 0.052 | 0.031 | 0.092 | 0.039 |
+| loop gain at 1 Hz (dB) / unity gain (kHz) / phase margin (deg, row 60) | 99.2 / 779 / 85.9 | 102.8 / 549 / 86.2 | 94.2 / 606 / 84.3 | 101.2 / 1023 / 87.1 |
+| VR - VBG (mV) | -0.043 | -0.030 | -0.085 | -0.022 |
+| IOUT with EN low (nA, row 10) | 0.015 | 0.009 | 0.395 | 0.013 |
+| start after EN, within 1 % (us, row 20) | 1.35 | 2.66 | 1.40 | 1.40 |
+| IOUT's change for 100 mV of 20 kHz on VDD (%) | 0.0075 | 0.0076 | 0.016 | 0.032 |
+| supply current with IOUT (uA) | 24.5 | 19.2 | 22.3 | 28.0 |
+| bench run, wall span on a shared machine (s) | 36 | 44 | 39 | 32 |
+
+ss_cold and ss_hot share the temperature sweep (same process, passives and supply). What is left of
+the drift at tt (scratch split of the same sweep): VBG's bow (-0.39 % at -40 C from its 27 C value)
+and the DAC's own ratio, span over IB, which rises 0.43 % from -40 to 125 C; RREF against Rfb's copy
+moves no more than VBG. The constant-gm unit current that it replaces (IB7 straight into the DAC, the
+same bench otherwise, scratch): step 0.562 / 0.776 / 0.986 / 1.131 mV at -40 / 25 / 85 / 125 C at
+tt, x0.72 to x1.46 of its 25 C value (the review's x0.71 and x1.46).
+
+Over signoff's five mismatch seeds at tt (`--samples 5`, commit c705e13): IOUT 9.79-10.29 uA, VR -
+VBG -2.9 to +5.1 mV (sigma 3.3 mV, the amplifier's offset), the span 193.4-202.3 mV (sigma 3.5 mV:
+VBG's and the amplifier's spread; seed 5 is under trim_span_output's 196 mV, a row judged at the
+corners only), the temperature figure 0.45-0.93 % (sigma 0.20), supply 0.044-0.060 %, phase
+margin 83.3-86.6 deg. The temperature figure grows with mismatch (scratch split of seeds 1 and 5):
+the DAC's span over IB rises 0.77-0.81 % from -40 to 125 C on those seeds against 0.43 % nominal,
+VBG's own curve barely changes. A plausible cause, not separated further: the DAC's 1:31 splitters
+run in weak inversion, where a threshold mismatch scales the span by exp(dVth/(n VT)), a factor that
+changes with temperature. Not judged over 20 seeds (signoff/pending: trim_temperature_seeds).
+
+`doc/trimref.png`: `python3 scripts/plots.py trimref doc/trimref.png tt=build/signoff/tref-trimref-tt/spec/trimref/tt ...`
+(each corner's run folder of the runs on 1b01ecb).
+
+### The trim span in uA follows the poly, by design
+With IOUT = 2 VBG/RREF the DAC's span in uA moves with the poly's corner and temperature, as Rfb
+does: 0.83 to 1.20 times nominal at the corners, so the trimdac bench's span row (0.98-1.1 uA) could
+not hold if that bench took its current from trimref, and no RREF would fix it (the window is 11 %
+wide, the poly's corners +-14 %). What the row stands for, +-100 mV at int1's output, is ILSB x Rfb
+x 255, which holds: 198.1-199.3 mV at the corners. So `trimdac` keeps its bench source of 10 uA
+(trim_span, trim_step and trim_step_mismatch read the DAC's own ratio, unchanged: 0.996 uA at tt)
+and the new row trim_span_output reads the span at the output with the DAC fed by trimref. RREF
+(l = 432.7 um instead of Rfb's 437.7) sets IOUT to 10.0 uA at tt, so the DAC runs at its designed
+current there.
+
+### Failures met, with cause and fix
+- **The first loop had no phase margin.** The amplifier's output drove an nfet that sank the
+  mirror's master, and RREF took a 2x copy: a second gain stage (about 12: gm x 2 x 247 k) whose
+  node, RREF's top, makes a second pole (247 k and about 0.5 pF: near 1.3 MHz, estimated). With 1 pF
+  from the amplifier's output to VSS the loop crossed unity at 4.7 MHz with -12 deg (scratch, tt); by
+  the same estimate about 190 pF would have put the crossing low enough. Fix: RREF's top held by a follower (no voltage gain of its own), driven by a two-stage
+  amplifier with its Miller capacitor across the second stage: 84-87 deg at the corners.
+- **Without a nulling resistor the Miller loop had 35-45 deg** (1 to 4 pF, scratch, tt): the
+  right-half-plane zero gm/CC of a 15 uS stage sits near the crossing. Fix: RZ = 71 k (about 1/gm,
+  68 k at tt) in series with 2 pF.
+- **One weak diode for the cascode line left the master near triode.** A W/L = 1/8 pfet diode on
+  an eighth of IB gave the mirror's lower devices 0.23 V at ss_cold and the cascodes 0.29 V at
+  ss_hot, and IOUT moved 0.8 % with that diode's length at ss_cold (scratch): its overdrive grew with
+  temperature and with IB's 1.8x, the mirror's did not. Fix: two stacked W/L = 8/1 diodes near weak
+  inversion: 0.82-1.07 V and 0.40-0.45 V at the corners; with stacked diodes of W = 2, 4 or 8 um
+  IOUT is the same within 0.01 %.
+- **The temperature sweeps took 50 s each.** At 1 C steps every point re-evaluates every device's
+  temperature parameters, and with the bandgap in the deck about a fifth of the points fell back
+  to gmin stepping (more iterations: itl2 200 or 500 made it slower). Fix: one nested sweep, the
+  code inside and the temperature outside (34 temperature changes for both codes), in 5 C steps plus
+  27 C: 22 s.
+- **A nested DC sweep skips a plot name** (dc1 then dc3), so the deck's references to earlier plots
+  by name found nothing. Fix: scalars are carried as control variables, and the record reads the
+  sweep's plot through $curplot.
+- **signoff gave the bench no trimref_core**: it includes a cell's file only when the deck
+  instantiates the cell by its own name. Fix: the DUT is `trimref` itself, as the top cell has it,
+  and the loop is taken on a second instance of the core.
+- **Scratch decks without signoff's .spiceinit** (ngbehavior hsa) gave other operating points and
+  other mismatch draws (seed 5's VBG at -40 C 1.2375 against 1.2135 V): every scratch figure here is from a
+  folder with that .spiceinit.
+
+### In the driver
+`cal` at tt (`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1 --out
+build/signoff/tref-cal-tt`, commit c705e13, int1 extracted, every other block its schematic): every
+row met, offset 0.017 mV, code 128, raw 0.057 mV, t_cal 311 us, pop 1.02 mV, idle current 1.224 mA
+(about 30 uA above the 74c9b1d CI run's 1.19 mA); 217 CPU-seconds. `trim` on seeds 1-2 (`signoff sim
+signoff/achene.toml trim --corner tt --samples 2 -j 1 --out build/signoff/tref-trim`, same commit):
+offset 0.52 and 0.72 mV (limit 2), raw 6.58 and 14.40 mV, codes 110-120, t_cal 311 us; 262
+CPU-seconds for both. The trim bench's seeds draw otherwise than before (trimref's devices come
+before int1's in the deck), so these are new dies, not the earlier seeds 1 and 2. Not run with
+trimref: tone, psrr, cal at the other corners, the crossings, the currents bench, an extraction of
+trimref (not drawn).
+
+### Calibrated at 27 C, held at 85 C (DR8, R2-4)
+`make coldhot J=2` (`signoff sim signoff/coldhot.toml coldhot --corner tt --samples 3 -j 2 --out
+build/signoff/coldhot`, commit 1b01ecb, int1 extracted, every other block its schematic): for each of
+signoff's mismatch seeds 1-3 the whole driver calibrates at 27 C (cal's deck and figures, trtol 7 as
+in CI), then runs from RUN with run_hold holding the code it found, at 27 C and at 85 C (trtol 1).
+Offsets as cal's (loop mean over 10 whole carrier periods from 60 us after RUN), signed drift = hot
+minus cold. Row cold_hot_offset (at most 2 mV) met on all three:
+
+| seed | raw mV (code 128) | code | cal's offset mV | held at 27 C mV | held at 85 C mV | drift mV |
+|---|---|---|---|---|---|---|
+| 1 | 1.49 | 125 | 0.0015 | 0.098 | 0.213 | +0.116 |
+| 2 | 10.02 | 114 | 0.401 | 0.358 | 1.067 | -0.709 |
+| 3 | 13.81 | 147 | 0.153 | 0.116 | 0.176 | -0.060 |
+
+The largest raw offset of the three seeds is 13.8 mV (seed 3), not the 30 mV of the review's case,
+which is about 3 sigma: no seed of the three comes near it, and more seeds cost about 8 CPU-minutes
+each (24.6 CPU-minutes for the three, 16.9 minutes of wall time on two cores). The held halves
+agreed within 0.016 mV in every run (the bench's settle check, limit 0.1 mV). The held run at 27 C
+reads within 0.04-0.10 mV of cal's own offset at 27 C (same code, trtol 1 against 7, from RUN
+against after CAL).
+- **The hot offset is the die's own drift, not the trim's.** Seed 2 held at code 128 (scratch, this
+  bench's hold deck on seed 2's header at trtol 1): +10.666 mV at 27 C, +9.956 mV at 85 C, a drift of
+  -0.710 mV; held at its code 114 the drift is -0.709 mV. So the trim's 14 codes moved by 0.001 mV
+  from 27 to 85 C (the trimref bench's step at tt is +0.10 % at 85 C: 0.011 mV for 14 codes); with
+  the constant-gm unit current, x1.27 at 85 C, they would have moved about 2.9 mV (scratch estimate
+  from that bench's curve). What is left, 0.71 mV for 10.7 mV of raw offset on seed 2 but 0.06 mV
+  for 13.8 mV on seed 3, depends on where a die's offset comes from; its source is not separated
+  (candidates: int1's OTA offset, the bridge halves' width difference, the DAC's zero code). At the
+  review's 30 mV such a die could drift about 2 mV, which the offset budget (0.45 mV for the trim's
+  drift) does not hold: kept open in signoff/pending (review_cold_hot).
+- Not run: DR8's own case (calibrate at -40 C, unmute at 125 C), the pop when a hot die unmutes
+  (MUTE's re-trim is calctl's, tested in the logic bench), other corners.
+
+When this branch meets pgood's, whose bandgap gains a port (RDY), the bgr instance lines of
+blocks/achene.spice, benches/trim.sp and benches/trimref.sp take it.
