@@ -26,10 +26,11 @@
 *    final value, the smaller of A and B; pok_false_v: calctl's POK and VOK inputs at their highest
 *    before then, and in A before VDD arrives (VDD absent, DVDD present).
 * C  VDD 0 -> vdd in 0.6 ms (a slow supply, through the bandgap's sag below 3.6-3.85 V), held, then
-*    down to 3.7 V and back at 3 V/ms, BREN low. pok_rise_slow_v: VDD when POK reaches calctl;
+*    down to 3.9 V and back at 1.5 V/ms, BREN low. pok_rise_slow_v: VDD when POK reaches calctl;
 *    uvlo_fall_v, uvlo_rise_v: VDD where the UVLO comparator's output u falls and rises again (the
-*    internal node, so the 20 us hold is not in them; the comparator's delay of about 1 us adds
-*    about 3 mV at 3 V/ms); pok_fall_v: VDD when calctl's POK falls; uvlo_hyst_mv.
+*    internal node, so the 20 us hold is not in them; the tap's 2 us and the comparator's delay
+*    move each by a few mV the way the ramp goes); pok_fall_v: VDD when calctl's POK falls;
+*    uvlo_hyst_mv.
 * chatter: transitions of the comparators' outputs, POK and VOK beyond those the stimulus asks for
 *    (A: POK 1, VOK 1 before the ripple; B: POK 1 before DVDD goes, d 3, wlo 2, whi 2; C: u 2 and
 *    POK 2 after the slow rise, POK 1 in it): hysteresis by positive feedback must switch once.
@@ -89,7 +90,7 @@ XBVB vokdb 0 0 dvdb dvdb vokbb sky130_fd_sc_hd__buf_2
 + v(xbb.vt)=0 v(xbb.d1)=0 v(xbb.v1)=0 v(xbb.vs)=0
 
 * ---------------- case C: slow power-up, then UVLO down and up ----------------
-VSC sc 0 PWL(0 0 0.6m {vdd} 0.7m {vdd} {0.7m+(vdd-3.7)/3k} 3.7 {0.7m+2*(vdd-3.7)/3k} {vdd})
+VSC sc 0 PWL(0 0 0.6m {vdd} 0.7m {vdd} {0.7m+(vdd-3.9)/1.5k} 3.9 {0.7m+2*(vdd-3.9)/1.5k} {vdd})
 RSC sc vddc 0.05
 CBC vddc 0 1u
 VDC dvdc 0 {dvdd}

@@ -13,8 +13,11 @@
 *   OUTP OUTN   bridge outputs             VCM        mid-rail AC ground pin (bypassed off chip)
 *   CLK EN MUTE 1.8 V inputs               DONE       1.8 V output: trim code final
 *
-* Not built yet (signoff/pending): pgood (UVLO and VCM window) and the VCM precharge. Until then
-* calctl's pok and vok inputs are tied to DVDD, so START counts its 16 clocks from EN.
+* Supply supervision: pgood's POK (VDD above UVLO, DVDD in range, the bandgap in regulation) and VOK
+* (POK and VCM within 10 mV of VDD/2) reach calctl's pok and vok through lsdn; vcmpre precharges the
+* VCM pin while calctl holds the bridge off (BREN low). With EN low and VCM settled, as the
+* whole-driver benches take their operating point, both read good, so START counts its 16 clocks
+* from EN as before. Not yet: POK as calctl's asynchronous reset (R3-2; signoff/pending).
 
 * Logic boundary of the co-simulated calctl: thresholds at DVDD/2, outputs at the DVDD rail.
 * These model the register pins of calctl only; every signal reaches the analog through kit cells.

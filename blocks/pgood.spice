@@ -81,6 +81,9 @@ XRU22 u21 u22 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRU23 u22 u23 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRU24 u23 xu VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRU25 xu  VSS VSS sky130_fd_pr__res_high_po_0p69 l=215
+* 2 pF on the tap (32 x 32 um MIM; with the divider's 1 Mohm, 2 us): a comparator's flip kicked the
+* bare tap back through its gate, and u switched three times at its falling edge on some seeds
+XCTU tu VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XMSU xu ub VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCU VDD VSS PB tu vbgf u pgood_cmp
 XIU u ub VDD VSS pgood_inv
@@ -106,6 +109,7 @@ XRD14 d13 d14 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRD15 d14 d15 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRD16 d15 d16 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRD17 d16 VSS VSS sky130_fd_pr__res_high_po_0p69 l=430
+XCTD td VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XMSD DVDD d xd VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCD VDD VSS PB td vbgf d pgood_cmp
 
@@ -155,8 +159,8 @@ XRW09 w08 w09 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRW10 w09 w10 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRW11 w10 w11 VSS sky130_fd_pr__res_high_po_0p69 l=430
 XRW12 w11 VSS VSS sky130_fd_pr__res_high_po_0p69 l=430
-XCL VDD VSS PB VCM tli wlo pgood_cmp
-XCH VDD VSS PB thi VCM whi pgood_cmp
+XCL VDD VSS PB VCM tli wlo pgood_cmpw
+XCH VDD VSS PB thi VCM whi pgood_cmpw
 
 * ---- VOK ----
 XNV wlo whi pk vkb VDD VSS pgood_nand3
@@ -164,9 +168,11 @@ XIVO vkb VOK VDD VSS pgood_inv
 XMKV VOK DVDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends pgood
 
-* pgood_cmp: OUT = VDD while INP > INN. PMOS pair (16/8 um, 128 um2 each for about 1 mV of offset
-* sigma with the loads) on a 1 uA tail, bodies on the tail (own well) so that inputs from 0 to about
-* VDD - 1.5 V work; NMOS mirror load; NMOS common-source second stage on a 1 uA pfet; inverter.
+* pgood_cmp: OUT = VDD while INP > INN. PMOS pair (16/8 um, 128 um2 each) on a 1 uA tail, bodies on
+* the tail (own well) so that inputs from 0 to about VDD - 1.5 V work; NMOS mirror load (4/8 um);
+* NMOS common-source second stage on a 1 uA pfet; inverter. For the UVLO and DVDD comparators,
+* whose offset (about 2 mV sigma) is small beside VBG's 15 mV; 512 um2 pairs there kicked VBG by
+* 20 mV instead of 7 when DVDD went (scratch, tt).
 .subckt pgood_cmp VDD VSS PB INP INN OUT
 XMT  t   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1  a   INP t   t   sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=2 ad=3.48 as=3.48 pd=24.43 ps=24.43
@@ -178,6 +184,21 @@ XM6  y   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 p
 XM7  OUT y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8  OUT y   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pgood_cmp
+
+* pgood_cmpw: the window's comparator, as pgood_cmp with a PMOS pair of 32/16 um (512 um2 each) and
+* loads of 8/16 um: with pgood_cmp's sizes the window's edges spread with a sigma of about 2 mV over
+* 20 seeds at tt (signoff sim pgood --samples 20): inner edge down to 5.4 mV, outer up to 15.0 mV.
+.subckt pgood_cmpw VDD VSS PB INP INN OUT
+XMT  t   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1  a   INP t   t   sky130_fd_pr__pfet_g5v0d10v5 L=16 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
+XM2  x   INN t   t   sky130_fd_pr__pfet_g5v0d10v5 L=16 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
+XM3  a   a   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XM4  x   a   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=16 W=8 nf=2 ad=1.74 as=1.74 pd=12.43 ps=12.43
+XM5  y   x   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6  y   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7  OUT y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8  OUT y   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pgood_cmpw
 
 * 5 V logic of pgood: minimum-length g5v0d10v5, pfets twice the nfets' width
 .subckt pgood_inv A Y VDD VSS

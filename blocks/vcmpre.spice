@@ -17,24 +17,24 @@
 * Offset: the rectifiers' copies sit at unequal drain voltages (MNA2 at VDD - 1 V, MPC3 near VSS),
 * so the loop settles 3.4-5.2 mV below REF over the corners (scratch DC sweeps); REF is put 4 mV
 * above VDD/2 for it. The pair (64 um2 each) and the mirrors add about 2 mV (sigma).
-* Off: the bias leg is open (MBS), the tail has no current and the output gates sit on their rails
-* (MPX, MNX); the output drains (about 2 pF) hang on the pin beside its 1 uF, so the divider's 20 kHz
-* attenuation stays (vcm_atten) and the off current is leakage: 0.3-23 nA (pre_run_ua,
-* pre_ripple_ua; most at 125 C). On with VCM at REF: about 12 uA from VDD.
+* Off: the output gates sit on their rails (MPX, MNX) while the pair and the rectifiers stay biased;
+* the output drains (about 2 pF) hang on the pin beside its 1 uF, so the divider's 20 kHz
+* attenuation stays (vcm_atten) and the off current into the pin is leakage (pre_run_ua,
+* pre_ripple_ua). About 16 uA from VDD, on or off.
 .subckt vcmpre VDD VSS VCM REF OFF
-* ---- bias: (VDD - Vsg)/2 Mohm into a pfet diode, 2 uA at 5 V, only while OFF is low; the tail is
-* two units (4 uA) ----
+* ---- bias: (VDD - Vsg)/2 Mohm into a pfet diode, 2 uA at 5 V; the tail is two units (4 uA). Always
+* on, OFF or not: switching the tail off kicked REF through the pair's gate as BREN switched (VOK
+* dipped for a few us on mismatch seeds), and an unbiased pair left its nodes without a DC path
+* (an operating point failed on a seed) ----
 XIOP on OFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XION on OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB  pq pq  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRB1 pq  rq1 VSS sky130_fd_pr__res_high_po_0p35 l=1000
-XRB2 rq1 rq2 VSS sky130_fd_pr__res_high_po_0p35 l=1000
-XMBS rq2 on  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBO pq  on  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- pair: M1 on VCM, M2 on REF, 64 um2 each, bodies on the tail ----
+XRB2 rq1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=1000
+* ---- pair: M1 on VCM, M2 on REF, 256 um2 each, bodies on the tail ----
 XMT  t   pq  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1  a   VCM t   t   sky130_fd_pr__pfet_g5v0d10v5 L=4 W=16 nf=2 ad=3.48 as=3.48 pd=24.43 ps=24.43
-XM2  b   REF t   t   sky130_fd_pr__pfet_g5v0d10v5 L=4 W=16 nf=2 ad=3.48 as=3.48 pd=24.43 ps=24.43
+XM1  a   VCM t   t   sky130_fd_pr__pfet_g5v0d10v5 L=8 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
+XM2  b   REF t   t   sky130_fd_pr__pfet_g5v0d10v5 L=8 W=32 nf=4 ad=5.8 as=5.8 pd=40.36 ps=40.36
 XMNA a   a   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB b   b   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- rectifiers: node p carries (Ia - Ib) into MPP when positive, node q (Ib - Ia) into MNQ ----
@@ -49,7 +49,7 @@ XMNQ  q  q   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 p
 * ---- outputs: 500 x MPP and 500 x MNQ, in 25 um fingers ----
 XMPO VCM p   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1000 nf=40 ad=148.6 as=148.6 pd=1025.3 ps=1025.3
 XMNO VCM q   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=500 nf=20 ad=76.1 as=76.1 pd=525.3 ps=525.3
-* ---- off: output gates to their rails ----
+* ---- off: output gates to their rails (MPX takes MNA2's Ia, MNX MPC3's Ib, a few uA each) ----
 XMPX p   on  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNX q   OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vcmpre

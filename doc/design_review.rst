@@ -80,10 +80,14 @@ First review (DR1-DR10)
    * - DR6
      - Calibration could run before VDD and VCM are valid; fails with EN tied high at power-up.
      - high
-     - calctl waits for pok and vok and counts START from them; ``pgood`` and the VCM precharge are
-       the next step (until then pok and vok are tied to DVDD in the top cell).
-     - ``startup`` with a VDD ramp and EN high.
-     - Not built (pending: pgood, vcm_precharge, review_powerup).
+     - calctl waits for pok and vok and counts START from them; ``pgood`` (UVLO about 4.24 / 4.03 V,
+       DVDD, the bandgap's ready flag, a 10 mV VCM window) drives them through ``lsdn``; ``vcmpre``
+       precharges the VCM pin while calctl holds the bridge off.
+     - ``pgood`` bench (power-up with the 1 uF pin, slow supply, UVLO and DVDD edges, window); the
+       whole driver's power-up with EN high.
+     - ``pgood`` met at the four corners (``signoff sim pgood``, schematic, 18 rows): UVLO 4.22-4.24 V
+       rising, 4.01-4.03 V falling, VCM settled 1.8-2.9 ms after VDD. The whole-driver power-up is
+       not run (pending: review_powerup).
    * - DR7
      - EN low could shoot through the bridge; fails when EN falls mid-pulse at ff_cold.
      - high
@@ -140,7 +144,8 @@ Second review (cases 1-4)
      - calctl reads the VCM window (vok) only while it waits to start; after that only undervoltage
        (pok) returns it to reset.
      - A 5.0 to 4.9 V step in RUN.
-     - The logic is built; ``pgood`` and the run are not (pending: pgood, review_supply_step).
+     - The logic and ``pgood`` are built (UVLO falling 4.01-4.03 V, so 4.9 V keeps POK high;
+       ``vcmpre`` is off in RUN); the run is not (pending: review_supply_step).
    * - 2
      - A constant-gm current cannot keep the trim over temperature: I x Rfb rises roughly with
        absolute temperature, so a trim set cold is worth about 1.7 times as much hot.
@@ -157,7 +162,7 @@ Second review (cases 1-4)
      - The bias follows EN alone (the EN pin through its level shifter); calctl counts its 16 start
        clocks only once pok and vok are both high.
      - Power-up with EN high and 20 mV of raw offset of each sign.
-     - The logic is built; the run waits for ``pgood`` (pending: review_powerup).
+     - The logic and ``pgood`` are built; the whole-driver run is not (pending: review_powerup).
    * - 4
      - With EN low the feedback resistors pull VCM down: with the bridge held low and R1/R2 on VCM,
        each branch loads the VCM divider with 250 k to ground.

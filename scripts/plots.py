@@ -12,7 +12,11 @@
                                             ramp, one curve a corner (bgr_temp.dat, bgr_start.dat)
     plots.py trimref OUT_PNG CORNER=RUN_DIR ... trimref bench: the trim step at int1's output (ILSB x Rfb)
                                             against its 27 C value over -40..125 C, one curve a corner
-                                            (trimref_temp.dat)"""
+                                            (trimref_temp.dat)
+    plots.py pgood OUT_PNG CORNER=RUN_DIR ...   pgood bench: VCM's distance from VDD/2 while the precharge
+                                            brings the 1 uF pin up (case A) and POK against VDD on the
+                                            UVLO's down and up ramp (case C), one curve a corner
+                                            (pgood_a.dat, pgood_c.dat)"""
 import sys
 from pathlib import Path
 
@@ -211,6 +215,54 @@ def trimref(out_png, runs):
     return worst
 
 
+def pgood_vok_ms(record, t_vdd=30e-6):
+    """Milliseconds from VDD's arrival (t_vdd) to VOK's first rise through half its highest value at
+    calctl's input (case A of the pgood bench: v(vokda))."""
+    t, vok = record["time"], record["v(vokda)"]
+    high = float(np.max(vok))
+    if not high > 0.5:
+        raise measure.MeasureError(f"VOK never rose (highest {high:.3g} V)")
+    k = int(np.argmax(vok > high / 2))
+    if k == 0:
+        raise measure.MeasureError("VOK is high from the start")
+    frac = (high / 2 - vok[k - 1]) / (vok[k] - vok[k - 1])
+    return 1e3 * (t[k - 1] + frac * (t[k] - t[k - 1]) - t_vdd)
+
+
+def pgood(out_png, runs):
+    """Returns {corner: ms from VDD's arrival to VOK}, the bench's vcm_settle_ms from its records."""
+    settle = {}
+    fig, axes = plt.subplots(2, 1, figsize=(8, 6.5))
+    for run in runs:
+        corner, folder = run.split("=", 1)
+        a = measure.read_wrdata(Path(folder) / "pgood_a.dat")
+        c = measure.read_wrdata(Path(folder) / "pgood_c.dat")
+        settle[corner] = pgood_vok_ms(a)
+        keep = a["time"] < 3.0e-3
+        err = 1e3 * (a["v(vcma)"] - a["v(vdda)"] / 2)
+        line, = axes[0].plot(a["time"][keep] * 1e3, err[keep], lw=0.9,
+                             label=f"{corner}: VOK {settle[corner]:.2f} ms after VDD")
+        axes[0].axvline(settle[corner] + 0.03, color=line.get_color(), lw=0.6, ls=":")
+        late = c["time"] > 0.65e-3
+        pok = c["v(pokdc)"][late] / max(float(np.max(c["v(pokdc)"])), 1e-9)
+        axes[1].plot(c["v(vddc)"][late], pok, lw=0.9, label=corner)
+    axes[0].axhspan(-10, 10, color="k", alpha=0.06)
+    axes[0].set_ylim(-60, 20)
+    axes[0].set_xlabel("time (ms); VDD reaches its corner's value at 0.03 ms")
+    axes[0].set_ylabel("VCM - VDD/2 (mV)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_xlabel("VDD (V), ramped down to 3.7 V and up again at 3 V/ms")
+    axes[1].set_ylabel("POK at calctl (normalised)")
+    axes[1].legend(fontsize=7)
+    for ax in axes:
+        ax.grid(alpha=0.3)
+    fig.suptitle("pgood: the VCM pin's precharge on its 1 uF, shaded the 10 mV window; POK's UVLO\n"
+                 "hysteresis (pgood bench, cases A and C, schematic)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out_png, dpi=80)
+    return settle
+
+
 def main(argv):
     if len(argv) >= 4 and argv[1] == "loop":
         return loop(argv[2], argv[3:])
@@ -223,6 +275,10 @@ def main(argv):
     if len(argv) >= 4 and argv[1] == "trimref":
         for corner, pct in trimref(argv[2], argv[3:]).items():
             print(f"{corner}: worst {pct:.4f} %")
+        return 0
+    if len(argv) >= 4 and argv[1] == "pgood":
+        for corner, ms in pgood(argv[2], argv[3:]).items():
+            print(f"{corner}: VOK {ms:.4f} ms after VDD")
         return 0
     kinds = {"cal": cal, "tone": tone}
     if len(argv) < 4 or argv[1] not in kinds:

@@ -106,3 +106,40 @@ def test_trimref_needs_its_record_and_its_range(tmp_path):
     (garbled / "trimref_temp.dat").write_text(" temp_c step_mv step_pct vbg_v\n-40 0.78 0 1.2\n27 x 0 1.2\n125 0.78 0 1.2\n")
     with pytest.raises(measure.MeasureError):
         plots.trimref(str(tmp_path / "x.png"), [f"tt={garbled}"])
+
+
+def write_pgood_records(folder, t, vok):
+    folder.mkdir()
+    vdd = np.minimum(5.0, np.maximum(0.0, (t - 10e-6) / 20e-6 * 5.0))
+    cols = [t, vdd, 1.23 + 0 * t, vdd / 2 - 0.5 * np.exp(-t / 1e-3), 1.8 * (t > 50e-6), vok, 0 * t]
+    rows = "\n".join(" ".join(f"{x:.9e}" for x in r) for r in zip(*cols))
+    (folder / "pgood_a.dat").write_text(
+        " time v(vdda) v(vbga) v(vcma) v(pokda) v(vokda) i(vipa)\n" + rows + "\n")
+    tc = np.linspace(0, 2e-3, 400)
+    vc = np.interp(tc, [0, 0.6e-3, 0.7e-3, 1.2e-3, 1.7e-3], [0, 5, 5, 3.7, 5])
+    rows = "\n".join(f"{a:.9e} {b:.9e} {5.0 * (b > 4.2):.9e} {1.8 * (b > 4.2):.9e}" for a, b in zip(tc, vc))
+    (folder / "pgood_c.dat").write_text(" time v(vddc) v(xpc.u) v(pokdc)\n" + rows + "\n")
+
+
+def test_pgood_vok_time_from_vdd(tmp_path):
+    # VOK rises linearly from 0 at 2.00 ms to 1.8 V at 2.01 ms: half at 2.005 ms, VDD arrived at 0.03 ms
+    t = np.linspace(0, 3e-3, 30001)
+    vok = np.clip((t - 2.0e-3) / 10e-6, 0, 1) * 1.8
+    write_pgood_records(tmp_path / "run", t, vok)
+    out = tmp_path / "pgood.png"
+    settle = plots.pgood(str(out), [f"tt={tmp_path / 'run'}"])
+    assert settle["tt"] == pytest.approx(1.975, abs=1e-4)
+    assert out.stat().st_size > 1000
+
+
+def test_pgood_needs_vok_and_its_records(tmp_path):
+    t = np.linspace(0, 3e-3, 3001)
+    write_pgood_records(tmp_path / "never", t, 0 * t)
+    with pytest.raises(measure.MeasureError):
+        plots.pgood(str(tmp_path / "x.png"), [f"tt={tmp_path / 'never'}"])
+    write_pgood_records(tmp_path / "always", t, 1.8 + 0 * t)
+    with pytest.raises(measure.MeasureError):
+        plots.pgood(str(tmp_path / "x.png"), [f"tt={tmp_path / 'always'}"])
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(measure.MeasureError):
+        plots.pgood(str(tmp_path / "x.png"), [f"tt={tmp_path / 'empty'}"])

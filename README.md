@@ -17,7 +17,7 @@ set against the bandgap `bgr`, so the power switches' gates stay inside their do
 it calibrates in 311 us to within 0.55 mV (0.76 mV over 20 mismatch seeds), plays the 1 kHz tone at
 0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 55.6-66.5 dB of PSRR and 87-92 %
 efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met or not
-built yet, all in `signoff/pending`: the real-number model, pgood, calctl's power-on reset (R3-2),
+built yet, all in `signoff/pending`: the real-number model, calctl's power-on reset (R3-2),
 and CI's CPU budget.
 
 ## Block diagram
@@ -36,7 +36,8 @@ and CI's CPU budget.
 Blocks (one file each in `blocks/`, ports in `doc/blocks.md`): `ota`, `ota2s` (int1's), `trimdac`,
 `int1`, `int2`, `trigen`, `pwmcmp`, `signcmp`, `hbridge` (with `gdrail`, its gate-drive rails),
 `bias`, `vcm`, `lsup`, `lsdn`, `bgr`, `trimref` (the trim DAC's unit current, 2 VBG over a
-res_high_po like Rfb's); the top cell
+res_high_po like Rfb's), `pgood` (supply supervision: UVLO, DVDD, the bandgap's ready flag, the VCM
+window) and `vcmpre` (the VCM pin's precharge); the top cell
 `achene` (`blocks/achene.spice`) holds only instances, wiring and estimated wire loads. `calctl`
 (`rtl/calctl.sv`) sequences EN -> START (16 clocks) -> CAL (8 steps of 1 reset + 6 integrate
 clocks) -> MUTED or RUN.
@@ -114,6 +115,17 @@ its 25 C value) and 0.03-0.09 % over 4.5-5.5 V (1.5 %), the span 198.1-199.3 mV 
 and its start 1.35-2.66 us after EN (20): all met. `cal` at tt and `trim` on seeds 1-2 with it met
 their rows (offset 0.017 mV, code 128; 0.52-0.72 mV). Design notes, "trim reference";
 `doc/trimref.png`.
+
+Added after that run, not yet in a CI run: supply supervision (`pgood`, DR6, R3-2's DVDD sensing,
+R3-5) and the VCM pin's precharge (`vcmpre`), wired into calctl's pok and vok in place of their DVDD
+ties. From `signoff sim signoff/achene.toml pgood --corner C --samples 0 -j 1` at the four corners on
+commit 6bb34d6 (schematic): UVLO 4.22-4.24 V rising and 4.01-4.03 V falling (rows 4.34 and 3.95 V,
+which leave the 3-sigma allowance of 3.8 % for VBG's mismatch inside 4.5 V), DVDD 1.50 V rising
+(1.56), POK 12-21 us after VBG settles and never before, the VCM window 9.0-11.5 mV, VCM settled
+1.8-2.9 ms after VDD from 0 V on its 1 uF (5 ms; the divider alone takes 100 ms), the precharge off in
+RUN (at most 13 nA with 20 kHz ripple on VDD) and its loop's phase margin 90 deg, pgood's own
+10.8-20.8 uA: all 18 rows met. `cal` at tt with it met its rows (t_cal 311 us, offset 0.017 mV, idle
+current 1.228 mA). Design notes, "pgood"; doc/blocks.md, "pgood".
 
 The power switches' gate row is met by clamped rails for hbridge's last driver stages
 (`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's
@@ -257,7 +269,8 @@ tracking of the triangle's common mode), `trim` (int1 with its DAC, signcmp, cal
 bridge halves on the same board, 20 seeds), `int1`, `int2`, `trigen` (loop gains; int1 on its extraction, cut at its
 OTA's gates by `benches/int1.py`, also its loaded gain at the operating point and at +-1.5 V a side; trigen also at 45 and 55 % duty), `startup` (bias start-up),
 `trimdac`, `trimref` (the trim step at int1's output over -40..125 C and 4.5..5.5 V, the reference's
-loop gain, off current and start), `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
+loop gain, off current and start), `pgood` (power-up with the 1 uF pin, the bandgap from its
+zero state, DVDD, the VCM window, a slow supply and the UVLO's edges), `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
 device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point

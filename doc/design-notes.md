@@ -2218,3 +2218,80 @@ against after CAL).
 
 When this branch meets pgood's, whose bandgap gains a port (RDY), the bgr instance lines of
 blocks/achene.spice, benches/trim.sp and benches/trimref.sp take it.
+
+## pgood
+
+`blocks/pgood.spice` (UVLO, DVDD, bandgap ready, VCM window), bgr's new RDY flag, bench
+`benches/pgood.sp` (doc/blocks.md, "pgood", for function and figures). "Scratch" marks decks run by
+hand on the kit's combined models with the corner set by hand (tt, ss_cold, ss_hot, ff_cold and
+ff_hot, the last a crossing); other figures are from `signoff sim signoff/achene.toml pgood --corner
+C --samples 0 -j 1`, commit 6bb34d6, schematic.
+
+### Failures met, with cause and fix
+- **Against a sagging bandgap the UVLO read a 3 V supply as good.** The bandgap regulates only above
+  3.5-3.9 V of VDD (its 1 % point; the master branch needs VDD - 3.6 V on VC); below it VBG sags to
+  0.4-1.1 V at 2-3.5 V of VDD, and VDD x 0.29 exceeds it from 1 V up to 2.5-3.5 V (scratch 1 ms ramps
+  of bgr alone at the five corners). A VBG-above-a-threshold check cannot tell 1.0 V (sagging, at
+  125 C) from 1.18 V (a good part at -3 sigma) with a device threshold. Fix: a ready flag in bgr.
+  Tried first: a replica of the output branch with 190 mV less headroom, read as "VBGR above VBG":
+  no, the sag is the core's (VC at VSS, the loop open: VA - VB 10-70 mV, V1 0.4-1.2 V above D1), not
+  the output branch's, and the replica stayed above VBG all the way down. Then V1 against D1 through
+  one-size nfets with a mirror ratio of 8: at 125 C (ss and ff) RDY read ready from 2.9-3.2 V, where
+  V1's overdrive on the long, narrow device did not beat eight times the reference current; with a
+  ratio of 2 RDY comes at 3.67-3.84 V rising and goes at 3.60-3.80 V falling, VBG within 1-5 % there
+  (scratch, five corners), and POK on a 0.6 ms supply ramp comes at 4.37-4.46 V (pok_rise_slow_v).
+- **A switched precharge broke the operating point.** The first precharge was a pfet from VDD and
+  an nfet to VSS through 2.7 k of poly, commanded by the window comparators: a bang-bang loop around
+  the pin with no solution outside the window. A bench case with the precharge armed failed
+  dynamic and true gmin and source stepping and fell back to a transient operating point (scratch,
+  tt). Fix: vcmpre, a rectified transconductor whose current fades to zero at REF: a linear loop;
+  every case converges (true gmin stepping for the whole bench, as the whole driver already needed
+  before pgood: the EN-low point of the cal deck at tt takes true gmin stepping with and without it,
+  scratch).
+- **A settled latch flipped under microsecond steps.** The precharge was first armed until VCM
+  entered the window (a NOR latch set by VOK, cleared while POK was low). With 0.3-2 us steps the
+  latch flipped with no input moving and then hung at mid-rail (sq 2.52 V) for hundreds of us: an
+  implicit step longer than the latch's regeneration time makes its metastable point attractive
+  (scratch, tt; not at 20 ns steps; 0.2 pF on each side did not help). Fix: no latch; the precharge
+  is off while calctl's BREN is high, so calctl's flops hold the state.
+- **Hysteresis by a tap mux made the window comparators chatter.** Switching a comparator's input
+  between taps 4 mV apart kicked the tap (600 k Thevenin) by more than the hysteresis; the lower
+  comparator switched three times on a 0.1 mV/us ramp (scratch, tt). Fix: no hysteresis on the
+  window: VCM crosses an edge once at the precharge's pace and settles 10 mV inside.
+- **The trapezoidal rule rang on the pin.** 1 uF with 30 mOhm is a 30 ns time constant under 2 us
+  steps; the ringing grew through the logic (scratch, tt). Fix: the bench runs Gear.
+- **The bench crawled at ss_cold.** At KLU's pivot threshold 1e-2 (the header's) the run did not pass
+  0.53 ms in 15 CPU-minutes once case C's bandgap came into regulation, while each case alone ran in
+  seconds; at 1e-3 or with Sparse it passed. Device bypass halved the time at tt but gave a false
+  operating point at ss_hot (VCM 0.68 V off, 57 mA) and missed edges at ss_cold. Fix: pivrel 1e-3,
+  no bypass; and three cases instead of five (each case's edges cost every other case's devices a
+  time point): 70 to 15 CPU-seconds a corner.
+- **vcmpre settled 3.4-5.2 mV below its REF** (scratch DC sweeps at the five corners, after its
+  mirrors' L went from 4 to 8 um; 5.1 mV at tt before). The rectifiers' copies sit at unequal drain
+  voltages (MNA2 near VDD, MPC3 near VSS). Fix: REF is a tap 4 mV above VDD/2.
+- **VBG moved 19 mV when DVDD went.** The DVDD comparator's tail moved by volts and its input gate
+  kicked VBG, which also sets the bridge halves' gate-drive clamp. Fix: the comparators read VBG
+  through 1 Mohm onto 2 pF: 6.6 mV at tt, 5.7-8.0 mV at the corners (vbg_kick_mv; 13 mV through
+  100 k).
+- **VOK dipped for 0.3 us as BREN rose.** vcmpre's tail switching kicked REF, whose neighbours are
+  the window's taps (scratch, tt). Fix: 2 pF on REF. calctl no longer reads VOK then, but the row
+  counts every edge.
+
+### Tolerance and mismatch
+The thresholds' 3-sigma tolerance is designed as 3.8 % (VBG's 1.25 % sigma dominating; divider
+units of 297 um2 and comparator offsets add 0.05 % and 0.08 %): the rows hold the nominal thresholds
+at every corner inside the spec's edges less that allowance (uvlo_rising 4.34 V, uvlo_falling
+3.95 V, dvdd_rising 1.56 V).
+
+### Open
+- POK as calctl's asynchronous reset (R3-2) and the whole-driver power-up and supply-step runs
+  (signoff/pending: pgood_reset, review_powerup, review_supply_step).
+- Not run: crossings, extraction, noise.
+
+## vcm
+
+The pin's precharge is `blocks/vcmpre.spice` (its own cell; `vcm` is unchanged), figures in
+doc/blocks.md, "pgood". From 0 V the 1 uF pin reaches VOK 1.8-2.9 ms after VDD (vcm_settle_ms),
+against 100 ms from the divider. Off, the divider's 20 kHz attenuation is 21200-30400 (vcm_atten,
+limit 1000) and the precharge's largest current with 100 mV of 20 kHz ripple on VDD 6-13 nA
+(pre_ripple_ua). At 125 C its off leakage moves VCM's operating point by 0.9 mV (ss_hot, vcm_op_mv).
