@@ -90,7 +90,7 @@ XBVB vokdb 0 0 dvdb dvdb vokbb sky130_fd_sc_hd__buf_2
 + v(xbb.vt)=0 v(xbb.d1)=0 v(xbb.v1)=0 v(xbb.vs)=0
 
 * ---------------- case C: slow power-up, then UVLO down and up ----------------
-VSC sc 0 PWL(0 0 0.6m {vdd} 0.7m {vdd} {0.7m+(vdd-3.9)/1.5k} 3.9 {0.7m+2*(vdd-3.9)/1.5k} {vdd})
+VSC sc 0 DC {vdd} PWL(0 0 0.6m {vdd} 0.7m {vdd} {0.7m+(vdd-3.9)/1.5k} 3.9 {0.7m+2*(vdd-3.9)/1.5k} {vdd})
 RSC sc vddc 0.05
 CBC vddc 0 1u
 VDC dvdc 0 {dvdd}
@@ -133,6 +133,7 @@ op
 let ivdd = i(VIVA)
 let idvdd = i(VIDA)
 let vcmop = v(vcma) - v(vdda)/2
+let vbgop = v(vbga)
 * ---- small signal (plot ac1): A's supply-to-VCM transfer; B's precharge transconductance and the
 * pin's impedance (case Z) ----
 ac dec 20 100 10meg
@@ -264,6 +265,10 @@ if abs(ed - 3) gt 0.5
 end
 if abs(ewl - 2) + abs(ewh - 2) gt 0.5
   echo "pgood bench: case B's window comparators did not leave and enter once each"
+  let ok = 0
+end
+if (op1.vbgop lt 1.1) or (op1.vbgop gt 1.4) or (op1.ivdd lt 1e-6) or (op1.ivdd gt 100e-6)
+  echo "pgood bench: case A's operating point is not the settled state (VBG or pgood's current)"
   let ok = 0
 end
 if ac1.fcl le 0

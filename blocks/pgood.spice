@@ -183,6 +183,15 @@ XM5  y   x   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=0.58 as=0.58 p
 XM6  y   PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7  OUT y   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8  OUT y   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fast hysteresis: while OUT is high (y low) MH2 lets about 36 nA (three 0.42/20 um pfets in series
+* on PB, a 1/30 copy of the unit) into x, so OUT stays high until INP is about 36 nA/gm (3 mV) below
+* INN. The divider's switch gives the large hysteresis but only as fast as the tap's 2 pF allow
+* (2 us); without this the output bounced once at its falling edge on two of 20 seeds on a 1.5 V/ms
+* ramp. With one such pfet (108 nA) the UVLO's falling edge moved 50 mV lower (scratch, tt)
+XMH1 h1  PB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH3 h2  PB  h1  VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH4 h   PB  h2  VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMH2 x   y   h   VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends pgood_cmp
 
 * pgood_cmpw: the window's comparator, as pgood_cmp with a PMOS pair of 32/16 um (512 um2 each) and

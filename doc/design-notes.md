@@ -2277,6 +2277,20 @@ C --samples 0 -j 1`, commit 6bb34d6, schematic.
   the window's taps (scratch, tt). Fix: 2 pF on REF. calctl no longer reads VOK then, but the row
   counts every edge.
 
+- **Over 20 mismatch seeds at tt four more things showed** (`signoff sim signoff/achene.toml pgood
+  --corner tt --samples 20`, commit 6bb34d6): (1) on three seeds the UVLO comparator switched three
+  times at its falling edge: its flip kicked the bare tap (1 Mohm, a few hundred fF) back through the
+  input gate; fix: 2 pF on the UVLO and DVDD taps. (2) The window's edges spread with a sigma of
+  about 2 mV (inner edge down to 5.4 mV, outer up to 15.0 mV, against rows of 5 and 15): fix, the
+  window's comparators got 512 um2 pairs and 128 um2 loads (pgood_cmpw); the UVLO and DVDD ones kept
+  their 128 um2 pairs, since 512 um2 there kicked VBG by 20 mV instead of 7 when DVDD went. (3) On
+  four seeds VOK dipped for a few us as BREN rose, with VCM 7 mV inside the window: vcmpre's tail,
+  switched off by BREN, kicked REF and its neighbouring taps; fix, vcmpre's pair and rectifiers stay
+  biased (about 16 uA) and BREN only ties the output gates to their rails. (4) On one seed (16) the
+  operating point failed gmin and source stepping (case A, BREN high): the unbiased pair left
+  vcmpre's inner nodes without a DC path; the same fix mends it (seed 16's case A converges with true
+  gmin stepping, scratch).
+
 ### Tolerance and mismatch
 The thresholds' 3-sigma tolerance is designed as 3.8 % (VBG's 1.25 % sigma dominating; divider
 units of 297 um2 and comparator offsets add 0.05 % and 0.08 %): the rows hold the nominal thresholds
