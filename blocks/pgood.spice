@@ -15,6 +15,8 @@
 *       feedback, the tap jumps 4.9 % (60 mV at the comparator) the way the comparator went.
 *   d   DVDD: DVDD x 14/17 > VBG, 1.50 V rising; once good MSD shorts half a unit of the top:
 *       DVDD x 14/16.5, 1.46 V falling. Same kind of positive feedback.
+*   Both comparators also have a fast hysteresis of a few mV inside (pgood_cmp), which moves each
+*   falling edge about 15 mV of VDD lower: 4.00-4.01 V and 1.44-1.45 V at the corners.
 *   rd  bgr's RDY: its core regulates. Below 3.6-3.85 V of VDD the bandgap sags (0.4-1.1 V at 2-3.5 V
 *       of VDD), and against a sagging VBG the UVLO tap reads a 3 V supply as good (scratch ramps at
 *       five corners); RDY, not VBG's level, says when VBG can be trusted.
@@ -23,11 +25,12 @@
 * POK is the four, held for 20 us by a timer (CT charged by 0.25 uA, reset at once when any fails):
 * VBG overshoots to 1.8-3.0 V for about 1 us in its start and the flags settle only after it.
 * Tolerance, 3 sigma: VBG's mismatch (sigma 1.25 %, bgr's notes) dominates; a divider's ratio (200 k
-* units of 297 um2, 0.12 % each: 0.05 % for 7 against 17) and a comparator's offset (about 1 mV at
-* 1.23 V, 0.08 %) add little: 3.8 % of each threshold. UVLO rising 4.22-4.24 V over the corners:
-* at most 4.40 V at 3 sigma, below the 4.5 V range; falling 4.01-4.03 V: at least 3.86 V, where the
+* units of 297 um2, 0.12 % each: 0.05 % for 7 against 17) and a comparator's offset (about 2 mV at
+* 1.23 V, 0.16 %) add little: 3.8 % of each threshold. UVLO rising 4.22-4.24 V over the corners:
+* at most 4.40 V at 3 sigma, below the 4.5 V range; falling 4.00-4.01 V: at least 3.84 V, where the
 * bandgap still holds 1 % at the four locked corners (it does down to 3.52-3.79 V). DVDD rising
-* 1.49-1.50 V: at most 1.56 V, below the 1.62 V range. (pgood bench, schematic.)
+* 1.50 V: at most 1.56 V, below the 1.62 V range. Over 20 seeds at tt the UVLO's rising edge had a
+* sigma of 34 mV (0.8 %). (pgood bench, schematic.)
 *
 * VCM window: a private string (12 units of 200 k and two small taps, 2 uA) puts thi and tli at
 * VDD/2 +-10 mV, so that the VH divider stays unloaded (trigen and int2 read it). wlo = VCM above
@@ -35,8 +38,8 @@
 * precharge's pace, and then settles near REF, 10 mV inside. In RUN VOK may follow 20 kHz ripple on
 * VDD (VH moves, VCM does not): calctl reads VOK only while it waits to start, and the precharge is
 * then off (vcmpre's OFF is calctl's BREN).
-* Current: bias 2 uA, five comparators 2 uA each, dividers and string 3.5 uA: 15 uA at tt (pgood
-* bench, pgood_ua), 11-21 uA over the corners; 0.5 uA from DVDD.
+* Current: bias 2 uA, five comparators 2 uA each, dividers and string 3.5 uA: 14.9 uA at tt (pgood
+* bench, pgood_ua), 10.8-20.9 uA over the corners; 0.4-0.7 uA from DVDD.
 .subckt pgood VDD VSS DVDD VBG RDY VCM POK VOK REF
 * ---- bias: (VDD - Vsg)/2 Mohm into a pfet diode of two units, 2 uA at 5 V (1.5-2.2 uA from 4 to
 * 5.5 V); every current here is a copy of one unit (1 uA). Long poly (0.35 um, 2 x 1000 um) ----

@@ -10,17 +10,17 @@
 * bench, scratch). This loop is linear: the current into the pin is B x (Ia - Ib), rectified into
 * an up half (MPO) and a down half (MNO), Ia and Ib the currents of a PMOS pair (VCM against REF) on
 * a tail It; it saturates at B x It either way and fades to zero as VCM reaches REF. B = 500,
-* It = 4 uA nominal: 1.0-2.0 mA at most over the corners (pre_peak_ma), so the 1 uF pin reaches
-* VDD/2 from 0 V in 1.7-2.9 ms (vcm_settle_ms) against the divider's 100 k x 1 uF = 100 ms.
-* Loop: gm into the pin's 1 uF, one pole; 4-6 mS 24 mV off REF, crossover 0.65-1.0 kHz and about
-* 90 deg of phase margin (pre_fc_khz, pre_pm_deg); the mirrors' poles sit above 1 MHz.
+* It = 4 uA nominal: 1.0-1.95 mA at most over the corners (pre_peak_ma), so the 1 uF pin reaches
+* VDD/2 from 0 V in 1.8-2.9 ms (vcm_settle_ms) against the divider's 100 k x 1 uF = 100 ms.
+* Loop: gm into the pin's 1 uF, one pole; 4-6 mS 24 mV off REF, crossover 0.64-0.94 kHz and
+* 89.5-89.9 deg of phase margin (pre_fc_khz, pre_pm_deg); the mirrors' poles sit above 1 MHz.
 * Offset: the rectifiers' copies sit at unequal drain voltages (MNA2 at VDD - 1 V, MPC3 near VSS),
-* so the loop settles 3.4-5.2 mV below REF over the corners (scratch DC sweeps); REF is put 4 mV
-* above VDD/2 for it. The pair (64 um2 each) and the mirrors add about 2 mV (sigma).
+* so the loop settles 3.4-5.2 mV below REF over the corners (scratch DC sweeps, 64 um2 pair); REF
+* is put 4 mV above VDD/2 for it. The pair (256 um2 each) and the mirrors add about 1-2 mV (sigma).
 * Off: the output gates sit on their rails (MPX, MNX) while the pair and the rectifiers stay biased;
 * the output drains (about 2 pF) hang on the pin beside its 1 uF, so the divider's 20 kHz
 * attenuation stays (vcm_atten) and the off current into the pin is leakage (pre_run_ua,
-* pre_ripple_ua). About 16 uA from VDD, on or off.
+* pre_ripple_ua). From VDD: about 10 uA off, 30 uA on with VCM at REF (scratch, tt).
 .subckt vcmpre VDD VSS VCM REF OFF
 * ---- bias: (VDD - Vsg)/2 Mohm into a pfet diode, 2 uA at 5 V; the tail is two units (4 uA). Always
 * on, OFF or not: switching the tail off kicked REF through the pair's gate as BREN switched (VOK

@@ -86,7 +86,7 @@ First review (DR1-DR10)
      - ``pgood`` bench (power-up with the 1 uF pin, slow supply, UVLO and DVDD edges, window); the
        whole driver's power-up with EN high.
      - ``pgood`` met at the four corners (``signoff sim pgood``, schematic, 18 rows): UVLO 4.22-4.24 V
-       rising, 4.01-4.03 V falling, VCM settled 1.8-2.9 ms after VDD. The whole-driver power-up is
+       rising, 4.00-4.01 V falling, VCM settled 1.8-2.9 ms after VDD. The whole-driver power-up is
        not run (pending: review_powerup).
    * - DR7
      - EN low could shoot through the bridge; fails when EN falls mid-pulse at ff_cold.
@@ -144,7 +144,7 @@ Second review (cases 1-4)
      - calctl reads the VCM window (vok) only while it waits to start; after that only undervoltage
        (pok) returns it to reset.
      - A 5.0 to 4.9 V step in RUN.
-     - The logic and ``pgood`` are built (UVLO falling 4.01-4.03 V, so 4.9 V keeps POK high;
+     - The logic and ``pgood`` are built (UVLO falling 4.00-4.01 V, so 4.9 V keeps POK high;
        ``vcmpre`` is off in RUN); the run is not (pending: review_supply_step).
    * - 2
      - A constant-gm current cannot keep the trim over temperature: I x Rfb rises roughly with

@@ -119,13 +119,14 @@ their rows (offset 0.017 mV, code 128; 0.52-0.72 mV). Design notes, "trim refere
 Added after that run, not yet in a CI run: supply supervision (`pgood`, DR6, R3-2's DVDD sensing,
 R3-5) and the VCM pin's precharge (`vcmpre`), wired into calctl's pok and vok in place of their DVDD
 ties. From `signoff sim signoff/achene.toml pgood --corner C --samples 0 -j 1` at the four corners on
-commit 6bb34d6 (schematic): UVLO 4.22-4.24 V rising and 4.01-4.03 V falling (rows 4.34 and 3.95 V,
+commit 9d04a8c (schematic): UVLO 4.22-4.24 V rising and 4.00-4.01 V falling (rows 4.34 and 3.95 V,
 which leave the 3-sigma allowance of 3.8 % for VBG's mismatch inside 4.5 V), DVDD 1.50 V rising
-(1.56), POK 12-21 us after VBG settles and never before, the VCM window 9.0-11.5 mV, VCM settled
+(1.56), POK 12-22 us after VBG settles and never before, the VCM window 8.9-11.7 mV, VCM settled
 1.8-2.9 ms after VDD from 0 V on its 1 uF (5 ms; the divider alone takes 100 ms), the precharge off in
-RUN (at most 13 nA with 20 kHz ripple on VDD) and its loop's phase margin 90 deg, pgood's own
-10.8-20.8 uA: all 18 rows met. `cal` at tt with it met its rows (t_cal 311 us, offset 0.017 mV, idle
-current 1.228 mA). Design notes, "pgood"; doc/blocks.md, "pgood".
+RUN (at most 14 nA with 20 kHz ripple on VDD) and its loop's phase margin 90 deg, pgood's own
+10.8-20.9 uA: all 18 rows met; over 20 seeds at tt every comparator switched once (UVLO rising
+4.17-4.31 V). `cal` at tt with it met its rows (t_cal 311 us, offset 0.003 mV, idle current
+1.253 mA). Design notes, "pgood"; doc/blocks.md, "pgood".
 
 The power switches' gate row is met by clamped rails for hbridge's last driver stages
 (`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's

@@ -45,8 +45,8 @@ One block a file in `blocks/`, each a hand-written SPICE subcircuit on the SKY13
 | `lsup` | DVDD VDD VSS A Y | 1.8 V to 5 V level shifter; Y low while DVDD is absent |
 | `lsdn` | VDD DVDD VSS A Y | 5 V to 1.8 V level shifter |
 | `bgr` | VDD VSS VBG RDY | bandgap reference with the kit's substrate PNP, VBG about 1.23 V, always on while VDD is present (no enable, no IB), own start-up; VBG is a 170 k source for gate loads only; RDY (5 V, high impedance) is high while the core regulates (its amplifier's output V1 within about 24 mV of its operating point) and low while the master branch lacks headroom (VDD below 3.6-3.85 V) or V1 overshoots in the start; undriven in the zero-current state; 16.9 uA at tt |
-| `pgood` | VDD VSS DVDD VBG RDY VCM POK VOK REF | supply supervision, always on with VDD, own bias: POK (5 V) high while VDD is above UVLO (4.22-4.24 V rising, 4.01-4.03 V falling over the corners), DVDD is above 1.50 V (1.45 V falling; sensed on a DVDD divider against VBG), RDY is high and VBG is above an nfet threshold, all four held 20 us (12-21 us); VOK (5 V) = POK and VCM within 9.0-11.5 mV of VDD/2 (a private string, VH unloaded); REF = VDD/2 + 4 mV for vcmpre; POK and VOK go to calctl through lsdn, each with a DVDD-gated pull-down; 11-21 uA from VDD, 0.4-0.7 uA from DVDD |
-| `vcmpre` | VDD VSS VCM REF OFF | VCM pin precharge while OFF (calctl's BREN) is low: a transconductor, current B x (Ia - Ib) of a pair on VCM and REF, 1.0-1.9 mA at most, fading to zero at REF (settles 3.4-5.2 mV below it); off (OFF high): tail unbiased, output gates on their rails, leakage only |
+| `pgood` | VDD VSS DVDD VBG RDY VCM POK VOK REF | supply supervision, always on with VDD, own bias: POK (5 V) high while VDD is above UVLO (4.22-4.24 V rising, 4.00-4.01 V falling over the corners), DVDD is above 1.50 V (1.44 V falling; sensed on a DVDD divider against VBG), RDY is high and VBG is above an nfet threshold, all four held 20 us (12-22 us); VOK (5 V) = POK and VCM within 8.9-11.7 mV of VDD/2 (a private string, VH unloaded); REF = VDD/2 + 4 mV for vcmpre; POK and VOK go to calctl through lsdn, each with a DVDD-gated pull-down; 11-21 uA from VDD, 0.4-0.7 uA from DVDD |
+| `vcmpre` | VDD VSS VCM REF OFF | VCM pin precharge while OFF (calctl's BREN) is low: a transconductor, current B x (Ia - Ib) of a pair on VCM and REF, 1.0-1.9 mA at most, fading to zero at REF (settles 3.4-5.2 mV below it); off (OFF high): output gates tied to their rails, the pair still biased (about 10 uA), leakage into the pin |
 | `trimref` | VDD VSS IB VBG IOUT | the trim DAC's unit current: IOUT = 2 VBG/RREF into int1's IBD (the DAC's IB diode), RREF = 247 k of res_high_po_2p85 (Rfb's poly and width), so the DAC's step at int1's output, ILSB x Rfb, holds over temperature, supply and the poly's corner; 10.0 uA at tt, 8.3-12.0 uA at the corners (as Rfb moves); biased from IB (the bias block's IB7), off while IB is absent (EN low); VBG drives a gate only; 24.5 uA at tt with IOUT; split as `trimref_core` (feedback gate FB and RREF's top VR as ports, for the loop-gain bench) |
 
 Bias outputs: IB1 int1's OTA, IB2 int2's OTA, IB3 trigen, IB4 pwmcmp (P), IB5 pwmcmp (N), IB6 signcmp,
@@ -61,49 +61,53 @@ vcmpre on the VCM pin.
 
 Function. POK needs four conditions, each from its own comparator or flag, and then holds 20 us:
 VDD x 7/24 above VBG (UVLO; the tap becomes 7.5/24.5 once good: hysteresis by the comparator's own
-output switching half a unit of the divider), DVDD x 14/17 above VBG (16.5 once good), bgr's RDY,
-and VBG above an nfet's threshold (the zero-current state, where RDY is undriven). RDY is needed
-because the bandgap sags below 3.6-3.85 V of VDD (0.4-1.1 V of VBG at 2-3.5 V of VDD): against a
-sagging VBG the UVLO tap alone reads a 3 V supply as good. VBG reaches the comparators through
-1 Mohm and 2 pF, so that their swings kick a local node and not the bridge halves' gate-drive
-reference. VOK is POK and VCM inside VDD/2 +-10 mV (taps of a private 2.4 Mohm string; the VH
-divider stays unloaded). vcmpre pulls the pin towards REF (VDD/2 + 4 mV) with at most about 1 mA
-while calctl holds the bridge off (BREN low: EN low, POK low, or IDLE waiting for VOK), and is off
-from START on, RUN included, whatever VCM does then. Tolerance designed to (3 sigma, VBG's mismatch
-of sigma 1.25 % dominating): 3.8 % of each threshold, so UVLO rising at most 4.40 V and falling at
-least 3.86 V, DVDD rising at most 1.56 V.
+output switching half a unit of the divider, with a fast few-mV hysteresis inside the comparator),
+DVDD x 14/17 above VBG (16.5 once good), bgr's RDY, and VBG above an nfet's threshold (the
+zero-current state, where RDY is undriven). RDY is needed because the bandgap sags below 3.6-3.85 V
+of VDD (0.4-1.1 V of VBG at 2-3.5 V of VDD): against a sagging VBG the UVLO tap alone reads a 3 V
+supply as good. VBG reaches the comparators through 1 Mohm and 2 pF, so that their swings kick a
+local node and not the bridge halves' gate-drive reference. VOK is POK and VCM inside VDD/2 +-10 mV
+(taps of a private 2.4 Mohm string; the VH divider stays unloaded; no hysteresis). vcmpre pulls the
+pin towards REF (VDD/2 + 4 mV) with at most 1.0-1.9 mA while calctl holds the bridge off (BREN low:
+EN low, POK low, or IDLE waiting for VOK), and only ties its output gates to their rails from START
+on, RUN included, whatever VCM does then. Tolerance designed to (3 sigma, VBG's mismatch of sigma
+1.25 % dominating): 3.8 % of each threshold, so UVLO rising at most 4.40 V and falling at least
+3.84 V, DVDD rising at most 1.56 V.
 
 Figures from `signoff sim signoff/achene.toml pgood --corner C --samples 0 -j 1 --out
-build/signoff/pg-pgood-C` at each locked corner, schematic, commit 6bb34d6 (14-17 CPU-seconds a
+build/signoff/pg-pgood-C` at each locked corner, schematic, commit 9d04a8c (20-26 CPU-seconds a
 corner):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| UVLO rising / falling (V, 3 V/ms ramp) | 4.240 / 4.027 | 4.229 / 4.015 | 4.234 / 4.012 | 4.220 / 4.011 |
-| UVLO hysteresis (mV) | 213 | 215 | 222 | 210 |
-| VDD when POK reaches calctl, 0.6 ms supply ramp (V) | 4.43 | 4.43 | 4.46 | 4.37 |
-| DVDD rising / falling (V) | 1.500 / 1.453 | 1.498 / 1.449 | 1.498 / 1.449 | 1.495 / 1.449 |
-| VCM window: edge at leaving / entering (mV from VDD/2) | 10.6 / 10.1 | 9.6 / 9.0 | 9.7 / 9.0 | 11.5 / 11.1 |
-| VCM settled (VOK) after VDD arrives, 1 uF from 0 V (ms) | 2.17 | 2.85 | 2.55 | 1.81 |
-| precharge's largest current (mA) | 1.45 | 0.99 | 1.14 | 1.91 |
-| precharge loop: gm 24 mV off REF (mS), crossover (kHz), phase margin (deg) | 5.1, 0.81, 89.9 | 4.2, 0.67, 90.0 | 4.1, 0.65, 89.9 | 6.2, 0.99, 89.8 |
-| precharge off (BREN high): largest current with VCM driven +-20 mV / with 20 kHz ripple (nA) | 0.9 / 5.7 | 1.9 / 5.9 | 8.4 / 12.7 | 0.3 / 5.9 |
-| VDD / VCM at 20 kHz, precharge off | 25400 | 27900 | 30400 | 21200 |
-| POK after VBG's last exit from its 1 % band (us, smaller of a 20 us ramp and the zero-current start) | 15.8 | 21.2 | 20.7 | 11.9 |
-| VBG's largest kick when DVDD goes and comes (mV) | 6.6 | 5.7 | 6.3 | 8.0 |
-| pgood's supply current, VDD / DVDD (uA) | 14.8 / 0.54 | 11.5 / 0.44 | 10.8 / 0.41 | 20.8 / 0.70 |
+| UVLO rising / falling (V, 1.5 V/ms ramp) | 4.241 / 4.014 | 4.229 / 4.003 | 4.235 / 3.997 | 4.218 / 3.996 |
+| UVLO hysteresis (mV) | 227 | 226 | 238 | 222 |
+| VDD when POK reaches calctl, 0.6 ms supply ramp (V) | 4.45 | 4.45 | 4.48 | 4.38 |
+| DVDD rising / falling (V) | 1.505 / 1.445 | 1.501 / 1.445 | 1.503 / 1.445 | 1.495 / 1.441 |
+| VCM window: edge at leaving / entering (mV from VDD/2) | 10.8 / 9.9 | 9.7 / 8.9 | 9.8 / 8.9 | 11.7 / 11.0 |
+| VCM settled (VOK) after VDD arrives, 1 uF from 0 V (ms) | 2.19 | 2.87 | 2.56 | 1.82 |
+| precharge's largest current (mA) | 1.48 | 1.01 | 1.16 | 1.95 |
+| precharge loop: gm 24 mV off REF (mS), crossover (kHz), phase margin (deg) | 4.9, 0.78, 89.7 | 4.0, 0.64, 89.9 | 4.0, 0.64, 89.9 | 5.9, 0.94, 89.5 |
+| precharge off (BREN high): largest current with VCM driven +-20 mV / with 20 kHz ripple (nA) | 3.5 / 6.3 | 3.7 / 6.0 | 204 / 14 | 2.1 / 7.0 |
+| VDD / VCM at 20 kHz, precharge off | 25100 | 27500 | 29800 | 21100 |
+| POK after VBG's last exit from its 1 % band (us, smaller of a 20 us ramp and the zero-current start) | 14.9 | 21.6 | 20.7 | 11.9 |
+| VBG's largest kick when DVDD goes and comes (mV) | 6.0 | 4.8 | 5.4 | 7.6 |
+| pgood's supply current, VDD / DVDD (uA) | 14.9 / 0.54 | 11.6 / 0.44 | 10.8 / 0.41 | 20.9 / 0.70 |
 
 Every comparator, POK and VOK switched exactly as often as its stimulus asks (chatter 0); calctl's
-inputs stayed below 1 uV while VDD was absent, DVDD absent or VBG unsettled. Not run: extraction
-(not drawn), noise, the crossings (`make crossings` now lists the bench), a whole-driver power-up
-(signoff/pending).
+inputs stayed below 0.1 uV while VDD was absent, DVDD absent or VBG unsettled. Over 20 mismatch
+seeds at tt (`--samples 20`, same commit; the rows judge the nominal runs): UVLO rising 4.17-4.31 V
+(sigma 34 mV), falling 3.95-4.07 V, DVDD rising 1.47-1.53 V, the window's edges 7.2-13.2 mV, VCM
+settled in 1.7-2.6 ms, chatter 0 on every seed. vcmpre draws about 10 uA off (RUN) and 30 uA on
+with VCM at REF (scratch). Not run: extraction (not drawn), noise, the crossings (`make crossings`
+now lists the bench), a whole-driver power-up (signoff/pending).
 
 ![pgood: the precharge and the UVLO's hysteresis](pgood.png)
 
 `doc/pgood.png`: `python3 scripts/plots.py pgood doc/pgood.png tt=build/signoff/pg-pgood-tt/spec/pgood/tt
 ss_cold=... ss_hot=... ff_cold=...` (each corner's run folder of the runs above; the bench writes
-pgood_a.dat and pgood_c.dat there). POK rises 20 us after the UVLO's comparator, so 0.06 V above its
-threshold on the 3 V/ms ramp.
+pgood_a.dat and pgood_c.dat there). POK rises 20 us after the UVLO's comparator, so 0.03 V above its
+threshold on the 1.5 V/ms ramp.
 
 ## bgr: bandgap reference
 

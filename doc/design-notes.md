@@ -2225,7 +2225,7 @@ blocks/achene.spice, benches/trim.sp and benches/trimref.sp take it.
 `benches/pgood.sp` (doc/blocks.md, "pgood", for function and figures). "Scratch" marks decks run by
 hand on the kit's combined models with the corner set by hand (tt, ss_cold, ss_hot, ff_cold and
 ff_hot, the last a crossing); other figures are from `signoff sim signoff/achene.toml pgood --corner
-C --samples 0 -j 1`, commit 6bb34d6, schematic.
+C --samples 0 -j 1`, commit 9d04a8c, schematic, unless a commit is named.
 
 ### Failures met, with cause and fix
 - **Against a sagging bandgap the UVLO read a 3 V supply as good.** The bandgap regulates only above
@@ -2239,7 +2239,7 @@ C --samples 0 -j 1`, commit 6bb34d6, schematic.
   one-size nfets with a mirror ratio of 8: at 125 C (ss and ff) RDY read ready from 2.9-3.2 V, where
   V1's overdrive on the long, narrow device did not beat eight times the reference current; with a
   ratio of 2 RDY comes at 3.67-3.84 V rising and goes at 3.60-3.80 V falling, VBG within 1-5 % there
-  (scratch, five corners), and POK on a 0.6 ms supply ramp comes at 4.37-4.46 V (pok_rise_slow_v).
+  (scratch, five corners), and POK on a 0.6 ms supply ramp comes at 4.38-4.48 V (pok_rise_slow_v).
 - **A switched precharge broke the operating point.** The first precharge was a pfet from VDD and
   an nfet to VSS through 2.7 k of poly, commanded by the window comparators: a bang-bang loop around
   the pin with no solution outside the window. A bench case with the precharge armed failed
@@ -2271,8 +2271,8 @@ C --samples 0 -j 1`, commit 6bb34d6, schematic.
   voltages (MNA2 near VDD, MPC3 near VSS). Fix: REF is a tap 4 mV above VDD/2.
 - **VBG moved 19 mV when DVDD went.** The DVDD comparator's tail moved by volts and its input gate
   kicked VBG, which also sets the bridge halves' gate-drive clamp. Fix: the comparators read VBG
-  through 1 Mohm onto 2 pF: 6.6 mV at tt, 5.7-8.0 mV at the corners (vbg_kick_mv; 13 mV through
-  100 k).
+  through 1 Mohm onto 2 pF: 6.0 mV at tt, 4.8-7.6 mV at the corners (vbg_kick_mv; 13 mV through
+  100 k, scratch).
 - **VOK dipped for 0.3 us as BREN rose.** vcmpre's tail switching kicked REF, whose neighbours are
   the window's taps (scratch, tt). Fix: 2 pF on REF. calctl no longer reads VOK then, but the row
   counts every edge.
@@ -2290,12 +2290,26 @@ C --samples 0 -j 1`, commit 6bb34d6, schematic.
   operating point failed gmin and source stepping (case A, BREN high): the unbiased pair left
   vcmpre's inner nodes without a DC path; the same fix mends it (seed 16's case A converges with true
   gmin stepping, scratch).
+- **With 2 pF on the tap the UVLO's output still bounced once at its falling edge on two of 20 seeds**
+  (seeds 11 and 18, commit bcbd751): the divider's switch now moves the tap only as fast as its 2 us,
+  and the comparator sat near its threshold meanwhile. Fix: a fast hysteresis inside the UVLO and
+  DVDD comparators, about 36 nA into the first stage's output while the output is high (a few mV
+  at the input). With 108 nA the UVLO's falling edge moved 50 mV lower at tt; the window's
+  comparators, which never bounced, have none (with 108 nA there they stuck high). Seeds 11 and 18
+  then switch once each (scratch). Also on seed 14 the bench's operating point, with case C at 0 V
+  of supply, failed and fell back to a transient one that printed 0 uA for pgood's current: case C's
+  supply now carries its corner's value for the operating point, and the bench prints no figure
+  unless VBG and pgood's current there are those of a settled part.
 
 ### Tolerance and mismatch
 The thresholds' 3-sigma tolerance is designed as 3.8 % (VBG's 1.25 % sigma dominating; divider
 units of 297 um2 and comparator offsets add 0.05 % and 0.08 %): the rows hold the nominal thresholds
 at every corner inside the spec's edges less that allowance (uvlo_rising 4.34 V, uvlo_falling
-3.95 V, dvdd_rising 1.56 V).
+3.95 V, dvdd_rising 1.56 V). Over 20 seeds at tt (`signoff sim signoff/achene.toml pgood --corner tt
+--samples 20 -j 1`, commit 9d04a8c, 412 CPU-seconds): UVLO rising 4.17-4.31 V (sigma 34 mV, 0.8 %:
+the bench's three bandgaps draw their own seeds), falling 3.95-4.07 V, DVDD rising 1.47-1.53 V, the
+window's edges 7.2-13.2 mV from VDD/2, VCM settled in 1.7-2.6 ms, POK 14-16 us after VBG, chatter 0
+and a settled operating point on every seed. Not run: mismatch at the other corners.
 
 ### Open
 - POK as calctl's asynchronous reset (R3-2) and the whole-driver power-up and supply-step runs
@@ -2306,6 +2320,12 @@ at every corner inside the spec's edges less that allowance (uvlo_rising 4.34 V,
 
 The pin's precharge is `blocks/vcmpre.spice` (its own cell; `vcm` is unchanged), figures in
 doc/blocks.md, "pgood". From 0 V the 1 uF pin reaches VOK 1.8-2.9 ms after VDD (vcm_settle_ms),
-against 100 ms from the divider. Off, the divider's 20 kHz attenuation is 21200-30400 (vcm_atten,
-limit 1000) and the precharge's largest current with 100 mV of 20 kHz ripple on VDD 6-13 nA
-(pre_ripple_ua). At 125 C its off leakage moves VCM's operating point by 0.9 mV (ss_hot, vcm_op_mv).
+against 100 ms from the divider. Off, the divider's 20 kHz attenuation is 21100-29800 (vcm_atten,
+limit 1000) and the precharge's largest current with 100 mV of 20 kHz ripple on VDD 6-14 nA
+(pre_ripple_ua), with VCM driven 20 mV either side 2-204 nA (pre_run_ua, the most at ss_hot). At
+125 C its off leakage moves VCM's operating point by 1.0 mV (ss_hot, vcm_op_mv). Off it still draws
+about 10 uA (its pair stays biased, design notes above); the idle current of `cal` at tt came to
+1.253 mA (`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5`, commit
+9d04a8c, int1 extracted), 1.228 mA with the first cut of pgood and vcmpre (commit 6bb34d6): pgood
+15 uA, vcmpre 10 uA and bgr's flag 0.65 uA are the static part; the rest of the difference between
+runs was not separated.
