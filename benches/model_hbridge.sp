@@ -17,7 +17,7 @@ model bench, hbridge: switch resistance, edge delays with the load current of ea
 * for the dead time's supply slope, TDT_K)
 .param dpv=0
 VP pv 0 {vdd+dpv}
-XR pv 0 vref bgr
+XR pv 0 vref rdy bgr
 VEN en 0 {vdd}
 VIA ia 0 pwl(0 {vdd} 1 {vdd})
 RIA ia ina 50

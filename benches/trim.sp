@@ -113,7 +113,7 @@ XDSIGN VDD DVDD 0 sign5 signd lsdn
 XBIAS VDD 0 en5 ib1 ib2 ib3 ib4 ib5 ib6 ib7 bias
 XVCM VDD 0 VCM VH vcm
 * the bandgap, as in the top cell: the bridge halves' gate-drive clamp (VREF) and trimref's reference
-XBGR VDD 0 vbg bgr
+XBGR VDD 0 vbg bgrdy bgr
 * the trim DAC's unit current from the bandgap, as in the top cell (IB7 biases and enables it)
 XTREF VDD 0 ib7 vbg ibt trimref
 * bias outputs of the blocks left out: int2's OTA (L = 2, W = 4), trigen and the pwmcmps (L = 1, W = 5)

@@ -44,7 +44,7 @@ XL2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=
 XL3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL4 ib4 ib4 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL5 ib5 ib5 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG vdd 0 vbg bgr
+XG vdd 0 vbg rdy bgr
 * ---- DUT and its load, with the top cell's wire loads ----
 XT vddt 0 ib7 vbg ibd trimref
 CWIB7 ib7 0 30f
