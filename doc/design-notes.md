@@ -2311,6 +2311,20 @@ the bench's three bandgaps draw their own seeds), falling 3.95-4.07 V, DVDD risi
 window's edges 7.2-13.2 mV from VDD/2, VCM settled in 1.7-2.6 ms, POK 14-16 us after VBG, chatter 0
 and a settled operating point on every seed. Not run: mismatch at the other corners.
 
+### In the whole driver
+- `cal` at tt (`signoff sim signoff/achene.toml cal --corner tt --samples 0 --at duty=0.5 -j 1`,
+  commit 9d04a8c, int1 extracted): every row met, t_cal 311 us as before (POK and VOK are high at the
+  EN-low operating point, so START still counts from EN), offset 0.003 mV, pop 0.36 mV, idle current
+  1.253 mA, vcm_at_start 0.07 mV; 258 CPU-seconds.
+- The EN-low operating point of the cal deck alone (scratch, int1's merged extraction, the header's
+  KLU pivrel 1e-2, no bypass): converged by true gmin stepping, as before pgood, at the four corners
+  and on seeds 1-8 at tt, with POK and VOK high at calctl's inputs and VCM within 3.2 mV of VDD/2
+  (the precharge holds it at REF there, EN being low). Not run: tone, psrr and trim's 20 seeds with
+  pgood in the top cell. trim's deck has no pgood, but its bandgap gained RDY: `signoff sim
+  signoff/achene.toml trim --corner tt --samples 2 -j 2` (commit bd2e231, 229 CPU-seconds) met its
+  rows, offset 0.41-0.49 mV on seeds 1-2 (0.52-0.72 mV before RDY in trimref's notes: the four added
+  devices draw from the same seeds, so the other devices' draws are not those of that run).
+
 ### Open
 - POK as calctl's asynchronous reset (R3-2) and the whole-driver power-up and supply-step runs
   (signoff/pending: pgood_reset, review_powerup, review_supply_step).
