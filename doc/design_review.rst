@@ -60,9 +60,12 @@ First review (DR1-DR10)
      - A half-LSB cell is on during decisions (HALF = not RUN); the search clears a bit when the ramp
        rose.
      - ``trimdac`` bench (steps over all codes, 20 seeds); the logic bench with offsets at and
-       between codes (step 3).
-     - Largest step 1.003 LSB at the corners; 1.55 LSB on one of 20 seeds (first-cut CI run,
-       pending: trim_step_mismatch); logic bench pending.
+       between codes.
+     - Largest step 1.003 LSB at the corners; 1.31 LSB over 20 seeds (CI run of commit 74c9b1d).
+       Logic bench (``benches/logic.py``, calctl around the model's calibration path): every final
+       code equals an independent reference search and the residual offset stays within half an
+       LSB plus the DAC's step error, also with a 1.5 LSB step at mid code; 0 failures (``signoff
+       sim logic``, commit e2daea0).
    * - DR5
      - Calibration drove the bridge from CLK; fails with CLK at 45 % or 55 % duty.
      - medium
@@ -231,8 +234,12 @@ Review after the first cut (R2-1 to R2-5)
      - ``trimdac`` over temperature and supply; calibrate at 27 C, measure at 85 C; ``psrr`` at code
        88 or 168.
      - Unit current built and met at the four corners (``trimref`` rows; pending:
-       trim_temperature_seeds); cold-to-hot run under DR8; ``psrr`` at a 3-sigma code not done
-       (pending: psrr_code).
+       trim_temperature_seeds); cold-to-hot run under DR8. ``psrr`` holds code 168 in RUN (transistors
+       and model, commit cd7e89b on): 54.1-56.2 dB at the four corners against 64.3 dB at code 128
+       at tt (``signoff sim psrr``, commit 6c1e739's tree, schematic with int1 extracted), met. The loss
+       is the 31 mV that the code holds at the output with no raw offset to cancel, against the
+       bridge's and the triangle's supplies; the unit current moves 0.0075 % for 100 mV (design
+       notes, psrr at a 3-sigma trim code).
    * - R2-5
      - A dead time from the bias current leaves the EN-low outputs undriven.
      - high
