@@ -1,8 +1,9 @@
 """Run times of a signoff run, for README's CPU table. Usage: run_times.py SPEC_DIR
 
 SPEC_DIR is the spec folder of a whole run (build/signoff/achene/spec). Each bench has a folder
-there, and each of its runs (a corner, a mismatch sample, a fault's rerun) a folder of its own in
-which the deck, its log and its records are written. A run's time is the span from the first file
+there, and each of its runs (a corner, a mismatch sample, an `at` point) a folder of its own directly
+below it, in which the deck, its log and its records are written (a command bench's own work
+folders below that belong to the run). A run's time is the span from the first file
 written in its folder to the last; a command bench's decks (psrr) run one after another in one
 folder, so their span is theirs together. Each run is one ngspice process on one core, so on a
 machine with at least as many cores as runs at once the span is the run's CPU time; on fewer cores
@@ -27,14 +28,10 @@ def run_span(folder):
 
 
 def run_folders(bench_dir):
-    """The run folders of a bench: the lowest folders that hold files."""
-    found = []
-    for folder in sorted(p for p in Path(bench_dir).rglob("*") if p.is_dir()):
-        has_files = any(child.is_file() for child in folder.iterdir())
-        has_dirs = any(child.is_dir() for child in folder.iterdir())
-        if has_files and not has_dirs:
-            found.append(folder)
-    return found
+    """The run folders of a bench: the folders directly below it (signoff writes one a corner,
+    sample or `at` point). A command bench's own subfolders (psrr's and the model's Icarus runs,
+    the flow's work folder) belong to the run that made them, and run_span counts their files."""
+    return [folder for folder in sorted(Path(bench_dir).iterdir()) if folder.is_dir()]
 
 
 def table(spec_dir):

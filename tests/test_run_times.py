@@ -35,10 +35,13 @@ def test_longest_is_the_larger_in_either_order(tmp_path):
     assert rows["a"][2] == rows["b"][2] == 300
 
 
-def test_nested_sample_folders_are_runs(tmp_path):
-    make_run(tmp_path / "trimdac" / "tt" / "s1", 0, 10)
-    make_run(tmp_path / "trimdac" / "tt" / "s2", 0, 20)
-    assert run_times.table(tmp_path)["trimdac"] == (2, 30, 20)
+def test_a_command_benchs_work_folders_belong_to_its_run(tmp_path):
+    # psrr/tt holds its deck and log, and the model's runs in folders of their own, written later
+    make_run(tmp_path / "psrr" / "tt", 0, 420)
+    make_run(tmp_path / "psrr" / "tt" / "model_hbridge_hi", 430, 440)
+    make_run(tmp_path / "psrr" / "tt" / "psrr", 445, 460)
+    make_run(tmp_path / "psrr" / "ss_cold", 0, 300)
+    assert run_times.table(tmp_path)["psrr"] == (2, 460 + 300, 460)
 
 
 def test_a_link_counts_by_its_own_time(tmp_path):
