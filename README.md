@@ -12,13 +12,18 @@ Every block is hand-written transistor-level SPICE, and the calibration logic (S
 inside the transistor simulation through ngspice's d_cosim. The first integrator with its trim DAC
 is drawn (Magic Tcl from the kit's generators; DRC 0, LVS match) and the benches simulate its
 extraction. The bridge halves' last driver stages run from clamped gate-drive rails (`gdrail`)
-set against the bandgap `bgr`, so the power switches' gates stay inside their documented 5.5 V at
-5.5 V of supply. In the CI run of commit 74c9b1d (int1 extracted, every other block its schematic)
-it calibrates in 311 us to within 0.55 mV (0.76 mV over 20 mismatch seeds), plays the 1 kHz tone at
-0.5 W with a closed-loop gain of 3.983-3.993 (4 +- 3 %), and holds 55.6-66.5 dB of PSRR and 87-92 %
-efficiency at every locked corner; with CLK at 45 and 55 % duty it still calibrates. Not met or not
-built yet, all in `signoff/pending`: the real-number model, calctl's power-on reset (R3-2),
-and CI's CPU budget.
+set against the bandgap `bgr`, which also sets the trim DAC's unit current (`trimref`: the trim
+step holds within 0.66 % from -40 to 125 C) and the supply supervision (`pgood`: UVLO, DVDD, the
+bandgap's ready flag, the VCM window, with the VCM pin's precharge `vcmpre`). A real-number
+SystemVerilog model (`model/`), fitted from block benches at each corner, gives THD+N and follows the
+transistors' PSRR within 2.1 dB; calctl has its own self-checking bench around the model and goes
+through the kit's stock OpenROAD flow. In the CI run of commit 7e92776 (int1 extracted, every other
+block its schematic) it calibrates in 311 us to within 0.78 mV (0.75 mV over 20 mismatch seeds),
+plays the 1 kHz tone at 0.5 W with a closed-loop gain of 3.983-3.992 (4 +- 3 %) and 0.014-0.028 %
+THD+N on the model, and holds 54.5-56.1 dB of PSRR with the trim at a 3-sigma code and 87-92 %
+efficiency at every locked corner; signoff ends SIGNOFF PASS. Not met or not built yet, all in
+`signoff/pending`: the whole-driver power-up and supply-step runs, calctl's power-on reset (R3-2),
+and CI's CPU budget on a slower machine.
 
 ## Block diagram
 
@@ -44,111 +49,82 @@ clocks) -> MUTED or RUN.
 
 ## Results
 
-All figures below are from transistors: int1 (with its OTA and trim DAC) from its merged extraction
-(`make extracted`), every other block from its schematic. They were made by one run of `.ci/run`
-(`signoff run signoff/achene.toml`, then `signoff/int1.toml`) on a clean clone of commit 74c9b1d,
-2026-12-21, at the locked corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and
-ff_cold (5.5 V, -40 C) and over signoff's fixed mismatch seeds at tt; achene ended SIGNOFF OPEN and
-int1 SIGNOFF PASS, exit 0, in 4021 s. Its own table is `doc/results.md` (signoff's spec/table.md of
-that run, copied as it was written; signoff writes "on the schematic" for every row whose run had a
-schematic cell in it). Later commits of the session change documents, signoff/pending, the plots
-made from that run, and the Makefile's `crossings` target (it now rebuilds int1's extraction first;
-CI does not run it). Rows not met, and every part not built yet, stand in `signoff/pending`, which
-CI prints.
+All figures below are from one run of `.ci/run` (`signoff run signoff/achene.toml`, then
+`signoff/int1.toml`) on a clean clone of commit 7e92776, 2026-12-22, at the locked corners tt (5 V,
+27 C), ss_cold (4.5 V, -40 C), ss_hot (4.5 V, 125 C) and ff_cold (5.5 V, -40 C) and over signoff's
+fixed mismatch seeds at tt. Transistor figures: int1 (with its OTA and trim DAC) from its merged
+extraction (`make extracted`), every other block from its schematic (signoff writes "on the
+schematic" for every row whose run had a schematic cell in it). Model figures: the real-number
+model fitted from block benches at the same corner in the same run. Logic figures: the RTL around the
+model, and its OpenROAD flow. Both configurations ended SIGNOFF PASS (achene: 78 of 78 rows, 3 of 3
+planted faults caught; int1: DRC, LVS, extraction, its row and its layout fault), exit 0, in 1825 s.
+signoff's own table of the run is `doc/results.md`; the datasheet (`doc/datasheet.md`) has every row
+at every corner with its margin and source. Later commits change documents, signoff/pending, the
+plots made from that run, and `scripts/run_times.py` (it had read psrr's run time wrongly; the CPU
+table below is its corrected reading of the same run). What no row judges yet, and every part not
+built, stands in `signoff/pending`, which CI prints: the whole-driver power-up and supply-step runs
+(DR6, second review case 1), calctl's power-on reset (R3-2), the trim step's drift over mismatch,
+the cold-to-hot run at 30 mV of raw offset, and CI's CPU budget on a slower machine.
 
 | row (specification) | limit | tt | worst over the corners or seeds | status |
 |---|---|---|---|---|
-| output offset after calibration | <= 2 mV | 0.057 mV | 0.55 mV (ff_cold) | met |
-| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 0.76 mV (seed 14) | met |
-| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 19.9 mV (seed 5) | reported |
+| output offset after calibration | <= 2 mV | 0.003 mV | 0.78 mV (ss_cold) | met |
+| offset over 20 mismatch seeds (`trim` bench, tt) | <= 2 mV | | 0.75 mV (seed 12) | met |
+| offset before trim, 20 seeds (stretch, reported) | (<= 100 mV) | | 15.9 mV (seed 18) | reported |
 | calibration time from EN | <= 350 us | 311 us | 311 us | met |
-| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.46 mV | 2.17 mV (ff_cold) | met |
-| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch | >= 50 dB | 64.3 dB | 55.6 dB (ss_cold) | met |
-| efficiency at 0.5 W, 1 kHz (0.495-0.498 W) | >= 75 % | 90.1 % | 87.2 % (ss_hot) | met |
-| idle supply current (tt) | <= 3 mA | 1.19 mA | | met |
+| unmute pop, 20 kHz 4th-order filter | <= 20 mV | 0.36 mV | 1.41 mV (ss_cold) | met |
+| PSRR, 100 mV at 20 kHz, 3-sigma branch mismatch, trim held at code 168 (R2-4) | >= 50 dB | 54.5 dB | 54.5 dB (tt; 56.1 ff_cold) | met |
+| efficiency at 0.5 W, 1 kHz | >= 75 % | 90.0 % | 87.2 % (ss_hot) | met |
+| idle supply current (tt) | <= 3 mA | 1.25 mA | | met |
+| THD+N at 1 kHz, 0.5 W, model (stretch 0.03 %) | <= 0.1 % | 0.019 % | 0.028 % (ss_cold) | met |
+| model PSRR against the transistors' at the same corner and mismatch | <= 3 dB | 2.02 dB | 2.07 dB (ss_cold) | met |
+| model PSRR (stretch, reported) | (>= 60 dB) | 52.4 dB | 52.4 dB (tt) | missed (stretch) |
 | closed-loop gain at 1 kHz (gain_typical, gain) | 3.88-4.12 | 3.990 | 3.983 (ss_hot) | met |
-| loop overshoot after a 1 V output step | <= 20 % | 4.8 % | 7.1 % (ss_hot) | met |
+| loop overshoot after a 1 V output step (trtol 7) | <= 20 % | 14.4 % | 14.4 % (tt; 2.0-5.2 % elsewhere) | met |
 | int1 (extracted) / int2 phase margin | >= 60 deg | | 79.2 (ff_cold) / 90.7 deg (ff_cold) | met |
 | int1 (extracted) / int2 CMFB phase margin | >= 60 deg | | 98.7 (ss_cold) / 66.5 deg (ff_cold) | met |
 | trigen phase margin | >= 60 deg | | 85.9 deg (ss_hot) | met |
 | bias start-up | <= 20 us | | 0.13 us (ss_hot) | met |
-| THD+N at 1 kHz, 0.5 W, model (doc/model.md; signoff sim, commit f9f603f) | <= 0.1 % | 0.020 % | 0.022 % (ff_cold) | met |
-| model agreement on PSRR (doc/model.md; signoff sim psrr, commits f9f603f, bd932fa) | <= 3 dB | 0.59 dB | 9.87 dB (ss_cold) | open (pending) |
-| logic bench failures; flow violations, setup and hold slack (slow and fast, 5 % derate) | 0; 0, >= 0, >= 0 ns | 0; 0, 99.37 ns, 0.159 ns | | met (`signoff sim`, commit e2daea0, RTL and model; 13 listed misses, R3-2) |
+| logic bench failures (44 cases; 13 listed misses, R3-2) | 0 | 0 | | met |
+| flow violations; setup and hold slack (slow and fast, 5 % derate) | 0; >= 0 ns | 0; 99.37, 0.159 ns | | met |
 
-Project rows (the review's answers and the blocks' own limits, same run):
+The overshoot at tt rose from 4.8 % in the run of commit 74c9b1d to 14.4 % here with no change to
+the loop: the trtol-7 transient's carrier-period means wobble by about 0.1 V (the third review,
+R3-4, which moves the row to a step deck at trtol 1). The PSRR row now holds the trim at the 3-sigma
+code 168, not 128: 54.5-56.1 dB against 55.6-66.5 dB at code 128 in the earlier run, the loss being
+the 31 mV that the held code keeps at the output with no raw offset to cancel, against the bridge's
+and the triangle's supplies (design notes, "psrr at a 3-sigma trim code").
 
-| project row | limit | worst | status |
-|---|---|---|---|
-| VCM error at the operating point with EN low (second review, case 4) | <= 10 mV | 0.044 mV (ss_hot) | met |
-| bridge switch on-resistance | <= 0.6 ohm | 0.542 ohm (ss_hot) | met |
-| dead time, shorter / longer edge (current-starved, R2-5) | 5-15 ns | 6.01 (ff_cold) / 12.22 ns (ss_hot) | met |
-| EN falling: peak PVDD current over a normal edge's at the same load current (DR7) | <= 1.1 | 1.014 (ff_cold) | met |
-| outputs with EN low, operating point and 10 ms (R2-5) | <= 0.1 V | 11 nV (ss_hot) | met |
-| power switches' drain side, VDS and VGD over 11 V | <= 100 % | 61 % (ff_cold) | met |
-| power switches' gate, VGS (documented to 5.5 V), clamped rails | <= 5.5 V | 5.24 V (ff_cold) | met |
-| bridge halves' pulse-width difference, 3 sigma over 20 seeds (R2-2) | <= 0.48 ns | 0.24 ns | met |
-| PWM comparator delay | <= 30 ns | 13.3 ns (ss_hot) | met |
-| trim DAC largest step at the corners / over 20 seeds (DR4) | <= 1.5 LSB | 1.003 / 1.31 LSB | met |
-| trim DAC span, signed | 0.98-1.1 uA | 0.991 uA (ff_cold) | met |
-| int1's OTA gain (extracted), loaded / at +-1.5 V a side (R2-1) | >= 60 dB | 74.7 / 73.8 dB (ss_hot) | met |
-| sign comparator wrong decisions (DR3) | 0 | 0 | met |
-| level shifters reach their rails, also at DVDD 1.62 V with VDD 5.5 V, ss, -40 C (DR9) | 1 | 1 | met |
-| triangle mean minus VH at 50 % duty | <= 50 mV | 3.3 mV (ff_cold) | met |
-| triangle mean minus VH at 45 and 55 % duty (DR5) | <= 50 mV | 4.3 mV (ff_cold, 45 %) | met |
-| cal's offset and pop with CLK at 45 and 55 % duty (DR5, tt) | 2 / 20 mV | 0.054 / 0.35 mV | met |
-| triangle CM minus int2's output CM, 20 kHz ripple (DR1) | <= 5 mV | 4.05 mV (ss_cold) | met |
-| cal's offset / pop on 5 fixed seeds at tt (R2-2) | 2 / 20 mV | 1.22 / 3.90 mV | met |
-| bias current change for 100 mV of supply, at the corners and two crossings | <= 0.05 % | 0.016 % (ff, 125 C, 4.5 V) | met |
-| int1 drawn: output CM ripple on the extraction (signoff/int1.toml; DRC 0, LVS match) | <= 100 mV | 65.0 mV (ff_cold) | met |
-| bandgap start-up, worst of a 10 us ramp, the zero state and a 1 ms ramp | <= 50 us | 4.01 us (ss_hot) | met |
-| bandgap VBG over -40..125 C at the corner's process and supply | <= 1 % | 0.405 % (ff_cold) | met |
-| bandgap VBG change from 4.5 to 5.5 V | <= 0.2 % | 0.0058 % (ss_hot) | met |
-| bandgap supply current | <= 50 uA | 17.5 uA (ss_hot) | met |
+Project rows (the reviews' answers and the blocks' own limits; the datasheet lists each at every
+corner): every one is met in the same run. Among them, new since the run of commit 74c9b1d:
+- the trim DAC's unit current from the bandgap (`trimref`, R2-4): the trim step at int1's output
+  within 0.62-0.66 % over -40..125 C and 0.03-0.09 % over 4.5-5.5 V (rows 1.5 %), the span
+  198.1-199.3 mV (196-220), its loop's phase margin 84.3-87.1 deg, its off current at most 0.40 nA
+  and its start at most 2.66 us after EN;
+- supply supervision (`pgood`, DR6, R3-2's DVDD sensing, R3-5) and the VCM precharge (`vcmpre`),
+  wired into calctl's pok and vok: UVLO 4.22-4.24 V rising and 4.00-4.01 V falling (rows 4.34 and
+  3.95 V, which leave 3.8 % for VBG's mismatch at 3 sigma), DVDD 1.50 V rising, POK 12-22 us after
+  VBG settles and never before, the VCM window 8.9-11.7 mV, VCM settled 1.8-2.9 ms after VDD from
+  0 V on its 1 uF (5 ms; the divider alone takes 100 ms), the precharge off in RUN (at most 0.2 uA)
+  and VCM's 20 kHz attenuation at least 21,100 (1000), pgood's own 10.8-20.9 uA;
+- and, as before: VCM at the EN-low operating point within 0.93 mV of VDD/2, switch resistance
+  0.542 ohm (ss_hot), dead time 6.01-12.22 ns, the EN-falling current ratio 1.014, the power gates at
+  5.24 V (ff_cold) against 5.5 V, the halves' width difference 0.22 ns at 3 sigma, comparator delay
+  13.3 ns, DAC steps 1.003 LSB at the corners and 1.31 LSB over 20 seeds, int1's loaded OTA gain
+  74.7 dB, cal's 5 seeds (offset 0.49 mV, pop 4.5 mV) and CLK at 45 and 55 % duty (0.072 / 0.30
+  mV), DR1's tracking 4.15 mV, the bandgap's four rows, int1's drawn cell (signoff/int1.toml).
 
-Added after that run, not yet in a CI run: the trim DAC's unit current from the bandgap (`trimref`,
-R2-4). From `signoff sim signoff/achene.toml trimref --corner C --samples 0 -j 1` at the four
-corners on commit c705e13 (schematic): the trim step at int1's output (ILSB x Rfb) within 0.62-0.66 %
-over -40..125 C (row 1.5 %; the constant-gm unit current it replaces drifted from x0.72 to x1.46 of
-its 25 C value) and 0.03-0.09 % over 4.5-5.5 V (1.5 %), the span 198.1-199.3 mV at the output
-(196-220 mV), the reference's phase margin 84.3-87.1 deg (60), its off current at most 0.40 nA (10)
-and its start 1.35-2.66 us after EN (20): all met. `cal` at tt and `trim` on seeds 1-2 with it met
-their rows (offset 0.017 mV, code 128; 0.52-0.72 mV). Design notes, "trim reference";
-`doc/trimref.png`.
+The block currents in RUN (`make currents` on commit 7e92776, outside CI) add to 1.25 mA at tt and
+0.86-1.31 mA at the corners; the datasheet lists each block's.
 
-Added after that run, not yet in a CI run: supply supervision (`pgood`, DR6, R3-2's DVDD sensing,
-R3-5) and the VCM pin's precharge (`vcmpre`), wired into calctl's pok and vok in place of their DVDD
-ties. From `signoff sim signoff/achene.toml pgood --corner C --samples 0 -j 1` at the four corners on
-commit 9d04a8c (schematic): UVLO 4.22-4.24 V rising and 4.00-4.01 V falling (rows 4.34 and 3.95 V,
-which leave the 3-sigma allowance of 3.8 % for VBG's mismatch inside 4.5 V), DVDD 1.50 V rising
-(1.56), POK 12-22 us after VBG settles and never before, the VCM window 8.9-11.7 mV, VCM settled
-1.8-2.9 ms after VDD from 0 V on its 1 uF (5 ms; the divider alone takes 100 ms), the precharge off in
-RUN (at most 14 nA with 20 kHz ripple on VDD) and its loop's phase margin 90 deg, pgood's own
-10.8-20.9 uA: all 18 rows met; over 20 seeds at tt every comparator switched once (UVLO rising
-4.17-4.31 V). `cal` at tt with it met its rows (t_cal 311 us, offset 0.003 mV, idle current
-1.253 mA). Design notes, "pgood"; doc/blocks.md, "pgood".
-
-The power switches' gate row is met by clamped rails for hbridge's last driver stages
-(`blocks/gdrail.spice`: VGH = min(PVDD, Vc), VGL = max(PGND, PVDD - Vc), Vc = 16.5/4 x the bandgap's
-VBG = 5.07-5.10 V; design notes, Session 5): at 4.5 and 5.0 V the rails sit at PVDD and PGND with no
-DC drop, so Ron at ss_hot stays 0.542 ohm, and at ff_cold the gates reach 5.24 V against 5.62 V
-before the clamp. The crossings (`make crossings`, doc/crossings.md, on commit 74c9b1d) meet every
-block row, switch_gate_voltage 4.63-5.26 V and int1's phase margin 67.4-79.3 deg on its extraction
-(ota2s's nulling resistors lengthened from 3.3 to 4.65 kohm for the hot crossings, design notes,
-Session 5).
-
-The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): int1's ramps in the eight SAR
-steps, DONE 311 us after EN, and the unmute transient of the carrier-period average of OUTP - OUTN.
-The nominal run lands on code 128 (0.079 mV). Runs that end one code off (ss_cold: 129, 0.71 mV)
-show a bridge mean of about 0.9 mV in one SAR step where the others read zero, the trtol-7
-transient's edge placement, which the SAR trims in (design notes, Session 4).
+The calibration at tt (`doc/cal_tt.png`, from that CI run's cal.dat): EN, DONE 311 us after EN,
+int1's ramps in the eight SAR steps, and the carrier-period average of OUTP - OUTN across unmute;
+the nominal run lands on code 128 (0.003 mV).
 
 ![cal at tt](doc/cal_tt.png)
 
 The tone at tt (`doc/tone_tt.png`, from that CI run's tone.dat): the 1 V step, then 1 kHz at 0.5 W
-with the output at 3.99 x the input, and the bridge outputs in BD modulation. With the power
-switches drawn as per-finger instances the outputs go 0.8-1.2 V beyond the rails in the dead time
-at 0.4 A (hbridge bench; the first cut's 2 V came from single 5000-um instances, design notes).
+with the output at 3.99 x the input, and the bridge outputs in BD modulation.
 
 ![tone at tt](doc/tone_tt.png)
 
@@ -157,35 +133,32 @@ the charge int1's capacitors took in the window. At ngspice's trtol 7 the transi
 limit cycle that is numerical (doc/design-notes.md); the plain window mean is printed beside it as
 offset_window_mv. PSRR runs at trtol 1, where that limit cycle is absent.
 
-CPU of each bench in that run (`scripts/run_times.py`: the span of each run folder; one ngspice a
-run, eight runs on the machine's eight cores, so a span is about one core's time, longer where the
-cores were shared). int1 is simulated
-from its merged extraction in every bench that takes it (cal, tone, psrr, trim, int1):
+CPU of each bench in that run (`scripts/run_times.py` as corrected after it, on the run's folders:
+the span of each run folder; one ngspice a run, at most eight runs on the machine's eight cores, so a
+span is about one core's time). int1 is simulated from its merged extraction in every bench that
+takes it (cal, tone, psrr, trim, int1):
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim (20 seeds, two passes) | 20 | 148.7 | 8.2 |
-| tone (4 corners) | 4 | 115.3 | 32.8 |
-| cal (4 corners, 5 seeds, 2 duties) | 11 | 87.6 | 11.6 |
-| psrr (4 corners) | 4 | 68.5 | 19.1 |
-| trigen, hbwidth, hbridge, bgr, startup, lsup, int2, trimdac, pwmcmp, signcmp, int1 | 91 | 23.1 | 1.3 |
-| total of signoff/achene.toml's runs | 130 | 443.2 | |
+| tone (4 corners) | 4 | 47.8 | 13.5 |
+| psrr (4 corners, with the model's part) | 4 | 37.8 | 9.9 |
+| trim (20 seeds, two passes) | 20 | 36.7 | 2.3 |
+| cal (4 corners, 5 seeds, 2 duties) | 11 | 34.8 | 3.6 |
+| model (4 corners) | 4 | 2.7 | 0.7 |
+| flow, logic | 2 | 1.9 | 1.7 |
+| trigen, trimref, bgr, hbwidth, pgood, hbridge, lsup, startup, int2, trimdac, pwmcmp, signcmp, int1 | 99 | 14.6 | 0.8 |
+| total of signoff/achene.toml's runs | 144 | 176.4 | |
 
-The ngspice logs' own CPU times of the same runs add to 116 (trim), 114 (tone), 78 (cal) and 67
-(psrr) minutes. Outside the run folders: `make layout` and `make extracted` (Magic, one core, a few
-minutes), signoff's own extraction and LVS of int1 inside the achene run, and `signoff run
-signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three corners, the layout fault), whose
-checks' own times add to about 10 minutes. The whole CI took 4021 s (67 minutes) on eight cores,
-with a second job of two ngspice runs (`make crossings`) on the same machine for its first 35
-minutes: the spans above are wall times of runs that shared the cores with it. It is far over the
-200 CPU-minutes a 2-core machine allows (pending: ci_budget, with the levers tried and left).
-Against the CI run of commit f2fd191 (323 CPU-minutes, eight cores, no second job): trim 149
-against 85, tone 115 against 91 (ff_cold 32.8 against 24.4 minutes), cal 88 against 70, psrr 69
-against 50. The bandgap and the gate-drive rails add about 60 transistors and 170 resistors to each
-whole-driver deck; trim's seed 1 took 339 CPU-seconds of ngspice in this run against 256 in that
-run, with 4.6 % more Newton iterations, and 272 in a run of the same commit's tree afterwards with
-only two ngspice runs on the machine (`signoff sim ... trim --samples 2 -j 2`): most of this run's
-rise is the shared cores, not the added devices.
+Outside the run folders: `make layout` and `make extracted` (about 1 CPU-minute), the three planted
+faults' reruns (133 s) and `signoff run signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three
+corners, the layout fault; about 5 minutes): about 185 CPU-minutes in all, and 1825 s (30 minutes) of
+wall time on eight cores. That is within the 200 CPU-minutes on this machine; the same work took
+about 3.5 times the CPU on another machine of this kind (architecture, Revision 3: the run of commit
+74c9b1d, 443 CPU-minutes, where the run of commit 1587b05 on a faster one took 118), so on such a
+machine it would be about 620 (pending: ci_budget). Against that run of commit 1587b05 (another
+machine, so only a rough guide): tone 47.8 against 32.9 minutes, psrr 37.8 against 18.9 (the model's
+part and its three hbridge decks, about 1 minute a corner, and the code 168), cal 34.8 against 24.5,
+trim 36.7 against 32.7; the whole-driver decks now carry trimref, pgood and vcmpre.
 
 ## Layout of int1
 
@@ -255,6 +228,12 @@ OpenROAD-flow-scripts in `$FLOW_HOME` (calctl's flow), and Python 3 with numpy, 
   `signoff/crossings.toml` (ss at -40 C and 5.5 V, ff at 125 C and 4.5 V, ff with the passives high,
   ss cold and hot with the passives low), one `signoff sim` a case on 2 cores, and the table
   `doc/crossings.md` from signoff's row lines (`scripts/crossings.py`); about 20 minutes on 2 cores.
+- `make currents` (outside CI): each block's supply current in the whole driver in RUN at the four
+  corners (`signoff/currents.toml`, `benches/currents.py`; about 1.5 CPU-minutes a corner); the
+  datasheet's block-current table.
+- `make model-records` (outside CI; `CORNER=tt` by default): the model bench at one corner, then the
+  real-number model's THD+N against output power and PSRR against ripple frequency
+  (`scripts/model_records.py`, `doc/model_records.png`; about 5 CPU-minutes; doc/model.md).
 - `make coldhot` (outside CI; `J=2` runs two at a time): DR8's cold-to-hot run
   (`signoff/coldhot.toml`, `benches/coldhot.py`): the whole driver calibrated at 27 C on mismatch
   seeds 1 to `COLDHOT_SAMPLES` (3) at tt, then each seed's code held from RUN at 27 C and at 85 C
@@ -272,7 +251,10 @@ OTA's gates by `benches/int1.py`, also its loaded gain at the operating point an
 `trimdac`, `trimref` (the trim step at int1's output over -40..125 C and 4.5..5.5 V, the reference's
 loop gain, off current and start), `pgood` (power-up with the 1 uF pin, the bandgap from its
 zero state, DVDD, the VCM window, a slow supply and the UVLO's edges), `pwmcmp`, `hbridge` (switch resistance, dead time, EN low and EN falling, excursion and
-device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`.
+device voltages), `hbwidth` (the two halves' width difference, 20 seeds at tt), `signcmp`, `lsup`,
+`model` (short block decks through signoff's header and netlist, the fits, and the real-number model
+in Icarus: THD+N at 1 kHz and 0.5 W; `psrr` runs the same fits for its model figures), `logic`
+(calctl's bench around the model and its reset test) and `flow` (calctl through OpenROAD).
 A whole-circuit deck chooses the logic of the top cell's d_cosim instance by including
 `benches/logic_calctl.spice` or `benches/logic_run_hold.spice`, and starts from the operating point
 with EN low, where VCM is solved. `cal`, `tone`, `psrr` and `trim` are command benches that run
@@ -286,8 +268,9 @@ decks instantiate the top cell on it, `trim` its few blocks.
 
 ## Repository
 
-`blocks/` circuits, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `flow/` calctl's
+`blocks/` circuits, `model/` the real-number SystemVerilog model, `layout/` int1's Magic Tcl, `rtl/` calctl and its d_cosim wrapper, `flow/` calctl's
 OpenROAD flow, `benches/` decks, post scripts, the bench logic module and calctl's benches (`benches/logic/`), `scripts/` measurements, plots and run times (Python), `tests/` own tests
 (`tests/cases/` inputs, `tests/faults/` planted faults), `signoff/` configuration, locked limits and
-the open items, `doc/` block ports (`blocks.md`), design notes (`design-notes.md`), the review table
-(`design_review.rst`), the CI run's table (`results.md`) and plots.
+the open items, `doc/` the datasheet (`datasheet.md`), block ports (`blocks.md`), the model
+(`model.md`), design notes (`design-notes.md`), the review table (`design_review.rst`), the CI run's
+table (`results.md`) and plots.

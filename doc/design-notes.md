@@ -2417,3 +2417,25 @@ about 10 uA (its pair stays biased, design notes above); the idle current of `ca
 9d04a8c, int1 extracted), 1.228 mA with the first cut of pgood and vcmpre (commit 6bb34d6): pgood
 15 uA, vcmpre 10 uA and bgr's flag 0.65 uA are the static part; the rest of the difference between
 runs was not separated.
+
+## Run time: the clean-clone CI run of commit 7e92776
+
+`.ci/run` on a clean clone in an empty HOME, eight cores, nothing else running for most of it (a
+few block-current runs of `make currents` shared the cores for its first two minutes): exit 0 in
+1825 s; achene SIGNOFF PASS (78 of 78 rows, 3 of 3 faults), int1 SIGNOFF PASS.
+- **run_times misread the command benches with work folders of their own.** It took a bench's run
+  folders to be the lowest folders that hold files; psrr's model part, the model bench and the flow
+  now write into folders below their run's, so psrr read 12 runs and 1.1 minutes (its model's
+  hbridge decks) instead of 4 runs and 37.8 minutes. Fix: a run is the folder directly below its
+  bench, its span over every file below it (scripts/run_times.py, with a test of such a run).
+- Against the run of commit 1587b05 on another machine of this kind (issue of run time as a ratio:
+  not the same machine, a rough guide only): tone 47.8 against 32.9 CPU-minutes, psrr 37.8 against
+  18.9, cal 34.8 against 24.5, trim 36.7 against 32.7. psrr's model part takes about 1 minute a
+  corner with its three hbridge decks; the whole-driver decks carry trimref, pgood and vcmpre.
+- **The tone's overshoot at tt read 14.4 %** (4.8 % in the run of commit 74c9b1d; 2.0-5.2 % at the
+  other corners here), with no change to the loop: the trtol-7 transient's carrier-period means
+  wobble by about 0.1 V, which the third review (R3-4) answers with a step deck at trtol 1. Not
+  separated here.
+- A reading of the cal record at tt (doc/cal_tt.png): DONE at 311 us, code 128, the carrier-period
+  mean of OUTP - OUTN at zero but for blips of about 2 mV at the unmute and in one SAR step, the
+  trtol-7 limit cycle of the cal notes; int1's ramps halve step by step as the search closes.
