@@ -589,7 +589,7 @@ sw_cap_mim_ca and dw).
 
 Figures below are from the schematic (transistors): `signoff sim signoff/achene.toml trim --corner
 tt --samples 0`, then `--samples 20 -j 1` (one ngspice at a time), on a machine shared with CI and
-two other workers' runs (load 4 to 13 on 8 cores, so CPU times vary by 10-20 %).
+two other jobs' runs (load 4 to 13 on 8 cores, so CPU times vary by 10-20 %).
 
 ### Failures and fixes
 - **A figure from int1's ramp alone would have hidden the bridge's share** (found writing the post,
@@ -832,7 +832,7 @@ first cut; the rows' limits did not move.
 Branch `tri` (trigen's PI servo, Session 3: "trigen at 45 and 55 % duty") merged into main (merge
 commit 93aa265). Runs on the merged design, schematic, `signoff sim signoff/achene.toml BENCH --corner
 tt,ss_cold,ss_hot,ff_cold --samples 0` (--out build/signoff/m-tone, m-cal, m-psrr, m-trigen), on the
-8-core machine shared with three other workers. With --corner the duty rows' runs are made at all
+8-core machine shared with three other jobs. With --corner the duty rows' runs are made at all
 four corners (12 cal runs), not only where the rows ask for them.
 
 | corner | tone gain | pout W | eff % | overshoot % | cal offset mV | pop mV | code | psrr dB | tracking mV |
@@ -995,7 +995,7 @@ not bench figures).
 Runs: `signoff sim signoff/achene.toml BENCH --corner tt ... -j 1 --out build/signoff/cpu-*` and scratch
 reruns of the decks those runs wrote (ngspice alone, one thread, signoff's .spiceinit through
 SPICE_USERINIT_DIR, OMP_NUM_THREADS=1), all schematic, at tt, on the machine shared with other
-workers (load 3 to 10 on 8 cores). CPU is ngspice's user + system time (the two-pass benches now end
+jobs (load 3 to 10 on 8 cores). CPU is ngspice's user + system time (the two-pass benches now end
 every log with it, from the child's rusage); time points and Newton iterations are rusage's.
 
 - **CPU time is a noisy measure here; Newton iterations are not.** Two reruns of one tone deck cut
@@ -2428,8 +2428,8 @@ few block-current runs of `make currents` shared the cores for its first two min
   now write into folders below their run's, so psrr read 12 runs and 1.1 minutes (its model's
   hbridge decks) instead of 4 runs and 37.8 minutes. Fix: a run is the folder directly below its
   bench, its span over every file below it (scripts/run_times.py, with a test of such a run).
-- Against the run of commit 1587b05 on another machine of this kind (issue of run time as a ratio:
-  not the same machine, a rough guide only): tone 47.8 against 32.9 CPU-minutes, psrr 37.8 against
+- Against the run of commit 1587b05 on another machine of this kind (not the same machine, so a
+  rough guide only; architecture, Revision 3, "Run time as a ratio"): tone 47.8 against 32.9 CPU-minutes, psrr 37.8 against
   18.9, cal 34.8 against 24.5, trim 36.7 against 32.7. psrr's model part takes about 1 minute a
   corner with its three hbridge decks; the whole-driver decks carry trimref, pgood and vcmpre.
 - **The tone's overshoot at tt read 14.4 %** (4.8 % in the run of commit 74c9b1d; 2.0-5.2 % at the
