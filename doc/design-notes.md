@@ -2439,3 +2439,21 @@ few block-current runs of `make currents` shared the cores for its first two min
 - A reading of the cal record at tt (doc/cal_tt.png): DONE at 311 us, code 128, the carrier-period
   mean of OUTP - OUTN at zero but for blips of about 2 mV at the unmute and in one SAR step, the
   trtol-7 limit cycle of the cal notes; int1's ramps halve step by step as the search closes.
+
+## Whole driver: a 5.0 to 4.9 V supply step in RUN (second review, case 1)
+
+One scratch run, not committed as a bench: the cal deck of the CI run of commit 7e92776 at tt (its
+expanded deck with signoff's header, int1 extracted, every other block schematic, and its nodeset
+file), with its `.control` changed to `stop when time = 340u`, `tran 5n 440u 0 50n`, `alter
+@vsup[sin] = [ 4.9 0 20k 0 ]`, `resume`: the board's 5 V source steps to 4.9 V 29 us after DONE,
+in RUN, through the board's 50 mOhm and decoupling. Read from its record:
+- DONE stays at 1.800 V, RUN (run5) stays high (4.87-4.93 V, the new supply), calctl's POK input
+  stays at 1.800 V: the UVLO (4.00-4.01 V falling) does not trip, and the driver goes on.
+- calctl's VOK input falls to 0 V: VH follows the step at once and VCM, on its 1 uF through the
+  100 k divider, does not, so VCM leaves the 10 mV window; calctl reads VOK only while it waits to
+  start, so nothing happens, as designed.
+- The output's carrier-period mean (4 periods) moves by up to 4.1 mV at 380 us and is back within
+  0.1 mV of zero at 400-420 us; the VDD pin draws 0.96 mA after the step.
+Not done: a bench or make target that runs it (the board's supply has no step of its own; the
+run used ngspice's stop, alter and resume), the other corners, a slower step, and a pop figure
+through the 20 kHz filter.
