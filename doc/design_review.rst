@@ -148,7 +148,10 @@ Second review (cases 1-4)
        (pok) returns it to reset.
      - A 5.0 to 4.9 V step in RUN.
      - The logic and ``pgood`` are built (UVLO falling 4.00-4.01 V, so 4.9 V keeps POK high;
-       ``vcmpre`` is off in RUN); the run is not (pending: review_supply_step).
+       ``vcmpre`` is off in RUN). One scratch run at tt (the CI run's cal deck of commit 7e92776 with
+       the supply stepped at 340 us, schematic with int1 extracted): DONE, RUN and POK stay high, VOK
+       falls and is not read, the output's mean moves up to 4.1 mV and settles; no bench or make
+       target yet, other corners not run (pending: review_supply_step).
    * - 2
      - A constant-gm current cannot keep the trim over temperature: I x Rfb rises roughly with
        absolute temperature, so a trim set cold is worth about 1.7 times as much hot.
