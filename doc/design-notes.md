@@ -2457,3 +2457,14 @@ in RUN, through the board's 50 mOhm and decoupling. Read from its record:
 Not done: a bench or make target that runs it (the board's supply has no step of its own; the
 run used ngspice's stop, alter and resume), the other corners, a slower step, and a pop figure
 through the 20 kHz filter.
+
+### A reviewer's reading of the CI run's tone and cal records (commit 7e92776, tt, int1 extracted)
+From build/signoff/achene/spec/tone/tt/tone.dat and cal/tt/cal.dat of that run (read by a short
+script over scripts/measure.py, after 80 us):
+- The bridge outputs reach 1.11 V above PVDD and 0.92 V below PGND in the dead time at up to
+  0.384 A of load current, the body diodes' forward drop, as the hbridge bench's excursion rows
+  hold (switch_drain_voltage 60.8 % at ff_cold). PVDD dips 17 mV at the pin under the 0.5 W tone.
+- The bridge common mode's carrier-period mean stays at 2.40-2.60 V (BD modulation around PVDD/2);
+  the load draws 110 mA mean from PVDD, the analog 0.97 mA from VDD.
+- In cal, VCM holds 2.4999 V throughout, and int1's output common mode 2.46-2.55 V against it.
+Nothing outside its range; no failure met in this reading.
