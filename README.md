@@ -152,7 +152,11 @@ takes it (cal, tone, psrr, trim, int1):
 Outside the run folders: `make layout` and `make extracted` (about 1 CPU-minute), the three planted
 faults' reruns (133 s) and `signoff run signoff/int1.toml` (DRC, LVS, extraction, int1_cell at three
 corners, the layout fault; about 5 minutes): about 185 CPU-minutes in all, and 1825 s (30 minutes) of
-wall time on eight cores. That is within the 200 CPU-minutes on this machine; the same work took
+wall time on eight cores. A second clean-clone run of the final commit (edebf11: the same benches,
+only scripts/run_times.py and documents changed) on the same machine, also green (SIGNOFF PASS for
+both configurations, 1869 s), read 199.0 CPU-minutes of spans (tone 52.0, psrr 45.2, trim 45.2,
+cal 38.1): the same work varies by 13 % between two runs on one machine, and with the 8 or so
+minutes outside the run folders it reaches 200 CPU-minutes even here. The same work took
 about 3.5 times the CPU on another machine of this kind (architecture, Revision 3: the run of commit
 74c9b1d, 443 CPU-minutes, where the run of commit 1587b05 on a faster one took 118), so on such a
 machine it would be about 620 (pending: ci_budget). Against that run of commit 1587b05 (another
