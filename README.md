@@ -4,9 +4,10 @@ A filterless class-D bridge-tied-load speaker driver for the chime and warning-t
 automotive body controller, on SKY130 (g5v0d10v5 devices, res_high_po, cap_mim_m3_1). It drives an
 8 ohm + 40 uH cabin speaker from the 5 V rail (4.5-5.5 V, -40..125 C) with a closed-loop gain of 4,
 through a 250 kHz three-state (BD) modulator in a double-feedback loop of two first-order fully
-differential integrators. At every power-up it trims its output offset by an 8-bit current DAC,
-searched by successive approximation from a correlated-double-sampling sign comparator, so that no
-DC heats the voice coil and unmute does not pop.
+differential integrators. At each rise of EN (held low until the supplies are up: calctl has no
+power-on reset yet) it trims its output offset by an 8-bit current DAC, searched by successive
+approximation from a correlated-double-sampling sign comparator, so that no DC heats the voice
+coil and unmute does not pop.
 
 Every block is hand-written transistor-level SPICE, and the calibration logic (SystemVerilog) runs
 inside the transistor simulation through ngspice's d_cosim. The first integrator with its trim DAC

@@ -15,8 +15,9 @@ each figure is named at the head of its table. Nothing here was measured on sili
 - Closed-loop gain 4 (differential), 50 kohm input resistors to the summing nodes
 - 250 kHz three-state (BD) PWM from the 1.8 V carrier clock, double-feedback loop of two first-order
   fully differential integrators; the triangle's amplitude is 0.4 x VDD (supply feed-forward)
-- Offset trimmed at every power-up by an 8-bit current DAC searched by successive approximation from a
-  correlated-double-sampling sign comparator: output offset within 2 mV, calibration within 350 us
+- Offset trimmed at each rise of EN, by an 8-bit current DAC searched by successive approximation
+  from a correlated-double-sampling sign comparator: output offset within 2 mV, calibration within
+  350 us
 - Mute with re-trim at unmute; EN low holds both outputs at PGND through the non-overlap stages
 - Bandgap reference and clamped gate-drive rails for the power switches
 
@@ -31,7 +32,7 @@ each figure is named at the head of its table. Nothing here was measured on sili
 | OUTP, OUTN | output | 5 V | bridge outputs to the speaker |
 | VCM | in/out | analog | mid-rail AC ground: on-chip divider, bypass with 1 uF to VSS |
 | CLK | input | 1.8 V | 250 kHz carrier clock, duty 45-55 % |
-| EN | input | 1.8 V | low: bias off, both outputs at PGND, logic in reset |
+| EN | input | 1.8 V | low: bias off, both outputs at PGND, logic in reset; hold low until the supplies are up (no power-on reset yet) |
 | MUTE | input | 1.8 V | high: after calibration stay muted (outputs in phase at 50 %) |
 | DONE | output | 1.8 V | the trim code is final |
 
@@ -51,6 +52,9 @@ The locked corners: tt (5.0 V, 27 C, DVDD 1.8 V); ss_cold (4.5 V, -40 C, 1.62 V,
 ss_hot (4.5 V, 125 C, 1.62 V, passives high); ff_cold (5.5 V, -40 C, 1.98 V, passives low).
 
 ## Sequence and timing
+
+Hold EN low until VDD, PVDD and DVDD are within their ranges. calctl has no power-on reset yet:
+with EN high at power-up it can skip the calibration and keep a random trim code.
 
 calctl (SystemVerilog, 1.8 V, clocked by CLK) runs:
 
